@@ -1,0 +1,51 @@
+# temporing-entropy: build and test.
+#   make run    the main job: the whole circuit (top bench) at typical, with its figures
+#   make test   builds everything from source, runs the measurement tests and signoff on
+#               each configuration in signoff/, and fails on any failure
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists run test measure-test signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Leaf netlists come from the xschem schematics; the symbol gives the port order.
+# xschem needs $HOME/.xschem; with an empty HOME some runs exit 1 with no netlist.
+build/xschem/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  --rcfile $(XSCHEMRC) -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+clean:
+	rm -rf build
+
+# The main job: the whole circuit at typical (top bench), with its figures.
+run: netlists
+	signoff sim signoff/entropy.toml top --corner tt
+
+# Measurement scripts against signals with known answers.
+measure-test:
+	tclsh measure/tests/all.tcl
+
+# Every configuration in signoff/, whole. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
+# means that all that failed is on signoff/pending. Any other verdict fails here.
+signoff: netlists
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
+	@echo "== signoff/pending (open items)"; cat signoff/pending
+	@for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  signoff run $$c > build/signoff-$$(basename $$c .toml).log 2>&1; rc=$$?; \
+	  cat build/signoff-$$(basename $$c .toml).log; \
+	  last=$$(tail -n 1 build/signoff-$$(basename $$c .toml).log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$c: $$last" >&2; exit 1;; esac; \
+	  test $$rc -eq 0 || exit $$rc; \
+	done
+
+test: netlists measure-test signoff

@@ -1,0 +1,140 @@
+# measure/ring.tcl -- post script of the ring bench.
+#   tclsh measure/ring.tcl ?DIR?     (DIR defaults to $env(SIGNOFF_DIR))
+#
+# Reads DIR/ring_fast.dat and DIR/ring_slow.dat (columns time vdd rst clk p0 .. p12). For each ring:
+#   release   the falling 50% crossing of rst (active high)
+#   events    every 50% crossing of p12 after release; intervals are successive events
+#   window    the intervals starting at or after release + 30 ns (at least 20)
+#   mean      mean window interval; period = 2 x mean
+#   spread    max |interval - mean| / mean over the window
+#   lock      end of the last interval after release more than 10% from mean, less release
+#   high/low  mean window interval starting at a rising / falling crossing of p12
+#   clkstep   (mean window interval whose midpoint sees clk high - same with clk low) / mean
+#   parity    share of time from release + 30 ns to the last sample for which the XOR of the
+#             13 phases, each digitised at 50%, is 1, from the crossing times of all phases
+# 50% is half of the vdd column at the same instant.
+# A ring with fewer than 20 window intervals, or with no p12 event in the last two mean intervals
+# of the data (stopped), is an error.
+
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
+namespace eval ::ring {
+    variable phases {}
+    for {set k 0} {$k < 13} {incr k} { lappend phases p$k }
+}
+
+proc ::ring::measure {path} {
+    variable phases
+    set d [wave::read $path [concat vdd rst clk $phases]]
+    set t [dict get $d time]
+    set vdd [dict get $d vdd]
+    set clk [dict get $d clk]
+    set tend [lindex $t end]
+    set rel [wave::release $t [dict get $d rst] $vdd]
+    set from [expr {$rel + 30e-9}]
+
+    # Events of p12 after release, each as {time rising?}.
+    set p12 [dict get $d p12]
+    set events {}
+    foreach tc [wave::crossings $t $p12 $vdd rise] { if {$tc > $rel} { lappend events [list $tc 1] } }
+    foreach tc [wave::crossings $t $p12 $vdd fall] { if {$tc > $rel} { lappend events [list $tc 0] } }
+    set events [lsort -real -index 0 $events]
+
+    # Intervals as {start end rising-start}.
+    set all {}
+    foreach a [lrange $events 0 end-1] b [lrange $events 1 end] {
+        lappend all [list [lindex $a 0] [lindex $b 0] [lindex $a 1]]
+    }
+    set win [lmap i $all { if {[lindex $i 0] < $from} continue; set i }]
+    if {[llength $win] < 20} {
+        error "$path: [llength $win] intervals of p12 from release + 30 ns, need at least 20"
+    }
+    set len [lmap i $win { expr {[lindex $i 1] - [lindex $i 0]} }]
+    set mean [wave::mean $len]
+    wave::running "$path: p12" [lmap e $events { lindex $e 0 }] $tend $mean
+
+    set lock 0
+    foreach i $all {
+        lassign $i a b
+        if {abs($b - $a - $mean) > 0.1 * $mean} { set lock [expr {($b - $rel) * 1e9}] }
+    }
+
+    set high {}
+    set low {}
+    set clkhi {}
+    set clklo {}
+    foreach i $win l $len {
+        lassign $i a b rising
+        if {$rising} { lappend high $l } else { lappend low $l }
+        set mid [expr {0.5 * ($a + $b)}]
+        if {[wave::at $t $clk $mid] > 0.5 * [wave::at $t $vdd $mid]} {
+            lappend clkhi $l
+        } else {
+            lappend clklo $l
+        }
+    }
+    if {[llength $high] == 0 || [llength $low] == 0} {
+        error "$path: window lacks intervals starting at a rising or at a falling crossing"
+    }
+    if {[llength $clkhi] == 0 || [llength $clklo] == 0} {
+        error "$path: no window interval with clk [expr {[llength $clkhi] ? {low} : {high}}] at its midpoint"
+    }
+
+    return [dict create \
+        period [expr {2.0 * $mean}] \
+        spread [expr {100.0 * [wave::maxdev $len $mean] / $mean}] \
+        lock $lock \
+        high [wave::mean $high] \
+        low [wave::mean $low] \
+        clkstep [expr {100.0 * ([wave::mean $clkhi] - [wave::mean $clklo]) / $mean}] \
+        parity [parity $d $from $tend]]
+}
+
+# Percent of [FROM, TEND] for which the XOR of the digitised phases is 1. Each phase starts at its
+# digitised level at the first sample and toggles at each of its crossings.
+proc ::ring::parity {d from tend} {
+    variable phases
+    set t [dict get $d time]
+    set vdd [dict get $d vdd]
+    set bit 0
+    set toggles {}
+    foreach p $phases {
+        set v [dict get $d $p]
+        set bit [expr {$bit ^ ([lindex $v 0] > 0.5 * [lindex $vdd 0])}]
+        lappend toggles {*}[wave::crossings $t $v $vdd both]
+    }
+    set on 0.0
+    set now [lindex $t 0]
+    foreach tc [concat [lsort -real $toggles] $tend] {
+        if {$bit} {
+            set on [expr {$on + max(0.0, min($tc, $tend) - max($now, $from))}]
+        }
+        set bit [expr {!$bit}]
+        set now $tc
+    }
+    return [expr {100.0 * $on / ($tend - $from)}]
+}
+
+wave::main [info script] {
+    set dir [wave::datadir $argv]
+    set fast [ring::measure [file join $dir ring_fast.dat]]
+    set slow [ring::measure [file join $dir ring_slow.dat]]
+    set pf [dict get $fast period]
+    set ps [dict get $slow period]
+    wave::figure freq_fast_mhz [expr {1e-6 / $pf}]
+    wave::figure period_fast_ps [expr {$pf * 1e12}]
+    wave::figure period_slow_ps [expr {$ps * 1e12}]
+    wave::figure period_ratio [expr {$ps / $pf}]
+    wave::figure spread_fast_pct [dict get $fast spread]
+    wave::figure spread_slow_pct [dict get $slow spread]
+    wave::figure lock_fast_ns [dict get $fast lock]
+    wave::figure lock_slow_ns [dict get $slow lock]
+    wave::figure high_fast_ps [expr {[dict get $fast high] * 1e12}]
+    wave::figure low_fast_ps [expr {[dict get $fast low] * 1e12}]
+    wave::figure high_slow_ps [expr {[dict get $slow high] * 1e12}]
+    wave::figure low_slow_ps [expr {[dict get $slow low] * 1e12}]
+    wave::figure clkstep_fast_pct [dict get $fast clkstep]
+    wave::figure clkstep_slow_pct [dict get $slow clkstep]
+    wave::figure parity_duty_fast_pct [dict get $fast parity]
+    wave::figure parity_duty_slow_pct [dict get $slow parity]
+}
