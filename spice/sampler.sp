@@ -1,21 +1,22 @@
 * sampler: clock buffer and 13 tg_dff sampling the ring phases P0..P12 at the CLK rising edge.
 * Flop i: D = Pi, Q = Qi, QB = QBi (Qi = Pi as sampled at the last CLK rising edge, QBi its complement).
-* Clock: CLK pin -> XB1 (small input) -> CLKN -> XB2 -> CKD, one net that drives the CK input of all
-* 13 flops. CK of every flop is one local inverter gate (N 0.42 / P 0.84), so all 13 load CKD alike;
-* skew across the flops is the RC of the CKD spine alone (about 1 ps estimated for 100 um of metal 1
-* at about 0.9 ohm/um and 0.15 fF/um, within the 5 ps limit; not simulated with a distributed wire).
-* Each flop holds its own CK inverter pair, so CKD sees 13 gate loads and no transmission gate.
+* Clock: CLK pin -> XB1 -> CLKN -> XB2 -> CKD, and CKD is one net driving the CK input of all 13 flops.
+* Each flop's CK input is its own local inverter (N 0.42 / P 0.84, about 1.6 fF), so CKD sees 13 equal
+* gate loads and no transmission gate, and every flop makes its own CKB and CKP behind the same net.
+* Skew across the 13 flops is then the RC of the CKD spine alone: about 1 ps estimated for 100 um of
+* metal 1 (about 0.9 ohm/um, 0.15 fF/um), against the 5 ps limit. The spine is lumped here (one
+* estimated wire capacitor); a distributed wire was not simulated.
 * L = 0.15 um throughout; junction geometry for nf=1: ad=as=0.29 W, pd=ps=2 (W + 0.29).
 * Uses: tg_dff (cells/tg_dff.sch).
 .subckt sampler CLK P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12
 + QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8 QB9 QB10 QB11 QB12 VDD VSS
 
-* XB1: first clock inverter; small, so that the CLK pin is a small load; drives XB2 at a fan-out of 3.
+* XB1: the CLK pin's only load (about 3 fF); 2x minimum, drives XB2 (about 10 fF) at a fan-out near 3.
 XMB1N CLKN CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMB1P CLKN CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* XB2: clock driver; 13 CK inputs (about 2.3 fF each) plus the spine, about 50 fF at a fan-out of
-* about 4, for CKD edges near 70 ps at tt.
+* XB2: clock driver; 13 CK inputs (about 21 fF) plus the spine (20 fF) plus its own drains, about 45 fF
+* at a fan-out near 4.5, for CKD edges of about 110 ps (10-90%) at tt.
 XMB2N CKD CLKN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMB2P CKD CLKN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.04 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 * estimated wire load: CLKN, XB1 to XB2, about 10 um of metal 1
