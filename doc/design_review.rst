@@ -86,16 +86,20 @@ signoff/pending. Figures are from the schematic (estimated wire loads) unless st
      - RANGE changing as RST falls can leave a mixed preset (8 tokens)
      - mode change
      - RANGE stable 2 ns either side of RST falling, stated at the pins
-     - not run yet: the ring bench case with RANGE moved inside that window is listed on
-       signoff/pending
+     - ring bench case outside CI, once, at tt: RANGE rising from 0 to 1 with the same 100 ps edge
+       as RST falling (both at 4.95 ns) left the slow preset, 4 tokens, which the ring kept to
+       the end of the run (scratch copy of benches/ring.sp, schematic). Other instants in the
+       window and other corners were not run
    * - DR12
      - Both token counts are even, so rising edges take the even T/26 slots and falling edges
        the odd ones: a high time of (T/2)(1 + x) holds the parity at one value for 0.5 + 6.5 x
        of the time. Spread and function rows can pass while the raw bit is biased or stuck and
        the start-up test fails a healthy part
      - biases OUT, breaks the health test
-     - Rise/fall balance of c_stage set on the ring (tt: high 520.5 ps, low 518.6 ps, parity
-       duty 51%). Over corners x reaches -2% to +3.4% (duty 36-72%): open. The model, the
-       entropy claim and the cutoffs must carry the measured offset (model not built yet)
+     - Rise/fall balance of c_stage set on the ring (tt: high 520.5 ps, low 518.7 ps, parity
+       duty 51.2%). Over corners the ring's duty is 36.3-72.2% in the fast range: open. The
+       sampled parity is worse, 11-30% over the corners, from the flip-flops' capture offset
+       between rising and falling phases: open, not yet budgeted. The model, the entropy claim
+       and the cutoffs must carry the measured offset (model not built yet)
      - project rows parity_duty_fast and parity_duty_slow (ring bench, 40-60%); top bench
        prints out_duty_pct, the sampled duty over 200 cycles

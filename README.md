@@ -24,7 +24,38 @@ valid 3 ns after it, into 2 pF).
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one whole `signoff run signoff/entropy.toml` on a clean clone at
+a874fb2 (`.ci/run`, 3,791 s of wall time on 8 cores; later commits change comments,
+documents and the pending list only, no device), from the **schematic** (kit devices,
+junction areas, estimated wire loads as capacitors; no layout exists yet). "worst" is the worst
+of the four corners tt, ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C) and ff_cold
+(ff, 1.98 V, -40 C); lock rows are worst of 20 mismatch samples at each slow corner.
+
+| row | limit | worst (corner) | range over corners | status |
+|---|---|---|---|---|
+| spread_fast (ring) | <= 10% | 3.45% (ss_cold) | 0.25% (tt) to 3.45% | met |
+| spread_slow (ring) | <= 10% | 46.4% (ss_cold) | 39.7% to 46.4% | **open**: slow range clusters (doc/notes/charlie_parameter.md) |
+| freq_fast (ring) | >= 300 MHz | 592 MHz (ss_cold) | 592 to 1,357 MHz; 962 MHz at tt | met |
+| period_ratio (ring) | >= 1.2 | 1.394 (tt) | 1.394 to 1.485 | met |
+| lock_fast (ring, 20 samples) | <= 30 ns | 2.19 ns (ss_cold) | 0 to 2.19 ns | met |
+| lock_slow (ring, 20 samples) | <= 30 ns | 69.97 ns (ss_hot) | 68.5 to 70.0 ns (end of run) | **open** |
+| settle (top) | <= 10% | 5.67% (ss_cold) | 0.002% (tt) to 5.67% | met |
+| power_fast (top) | <= 3 mW | 2.44 mW (tt) | | met |
+| function_tt (top) | 0 | 0 (tt) | | met |
+| function_all (top) | 0 | 0 | 0 at every corner | met |
+| parity_duty_fast (ring, own row) | 40-60% | 72.2% (ss_cold) | 36.3% (ss_hot) to 72.2%; 51.2% at tt | **open** |
+| parity_duty_slow (ring, own row) | 40-60% | 79.0% (ss_cold) | 32.7% to 79.0% | **open** |
+| model_fast, model_slow | <= 5% | | | **open**: model not built |
+| health_bench, health_reset, flow_violations, slack_slow, slack_fast | | | | **open**: logic not built |
+| ripple (stretch) | < 1 | 1.037 (ss_hot) | 0.847 to 1.037 | printed only |
+
+Other figures of the same run (schematic): sampled duty of OUT over the 200 cycles 11% (tt),
+28% (ss_cold), 21% (ss_hot), 30% (ff_cold): the raw bit is biased (design review DR12, open);
+top bench power 1.10 mW (ss_cold) to 3.93 mW (ff_cold, not a row). Stage bench
+(`signoff sim signoff/entropy.toml stage`, schematic, run outside CI): at tt Dff 221.5 ps,
+Drr 274.1 ps, Dch 11.2 ps (0.045 Dmean), rise-fall -11.1 ps; at ss_hot Dff 337.9 ps,
+Drr 414.0 ps, Dch 16.6 ps (0.044 Dmean), rise-fall +17.3 ps. The planted fault (stage 7's
+decoded preset lines swapped) is caught by period_ratio.
 
 ## Use
 
