@@ -26,7 +26,8 @@ valid 3 ns after it, into 2 pF).
 
 All figures come from one whole `signoff run signoff/entropy.toml` on a clean clone at
 a874fb2 (`.ci/run`, 3,791 s of wall time on 8 cores; later commits change comments,
-documents and the pending list only, no device), from the **schematic** (kit devices,
+documents and the pending list only, no device; a second whole run at 16b191f, 1,664 s, gave
+the same figures to the digits printed here), from the **schematic** (kit devices,
 junction areas, estimated wire loads as capacitors; no layout exists yet). "worst" is the worst
 of the four corners tt, ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C) and ff_cold
 (ff, 1.98 V, -40 C); lock rows are worst of 20 mismatch samples at each slow corner.
@@ -47,7 +48,7 @@ of the four corners tt, ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C) 
 | parity_duty_slow (ring, own row) | 40-60% | 79.0% (ss_cold) | 32.7% to 79.0% | **open** |
 | model_fast, model_slow | <= 5% | | | **open**: model not built |
 | health_bench, health_reset, flow_violations, slack_slow, slack_fast | | | | **open**: logic not built |
-| ripple (stretch) | < 1 | 1.037 (ss_hot) | 0.847 to 1.037 | printed only |
+| ripple (stretch) | <= 1 | 1.037 (ss_hot) | 0.847 to 1.037 | printed only |
 
 Other figures of the same run (schematic): sampled duty of OUT over the 200 cycles 11% (tt),
 28% (ss_cold), 21% (ss_hot), 30% (ff_cold): the raw bit is biased (design review DR12, open);
