@@ -13,13 +13,13 @@ rfs fs_s fs 50
 * reverse source, inverted: xb's Q falls as xa's Q rises
 vrs rs_s 0 pwl(0 {vdd} 500p {vdd} 580p 0 2500p 0 2580p {vdd} 4700p {vdd} 4780p 0 6700p 0 6780p {vdd} 8800p {vdd} 8880p 0 10800p 0 10880p {vdd} 12880p {vdd} 12960p 0 14880p 0 14960p {vdd} 16940p {vdd} 17020p 0 18940p 0 19020p {vdd} 20970p {vdd} 21050p 0 22970p 0 23050p {vdd} 25000p {vdd} 25080p 0 27000p 0 27080p {vdd} 29030p {vdd} 29110p 0 31030p 0 31110p {vdd} 33060p {vdd} 33140p 0 35060p 0 35140p {vdd} 37120p {vdd} 37200p 0 39120p 0 39200p {vdd} 41200p {vdd} 41280p 0 43200p 0 43280p {vdd} 45300p {vdd} 45380p 0 47300p 0 47380p {vdd} 49500p {vdd} 49580p 0 51500p 0 51580p {vdd})
 rrs rs_s rs 50
-xa fs fs 0 0 f fab vdd 0 c_stage
-xb rs rs 0 0 r rb vdd 0 c_stage
-xd f rb 0 0 q qb vdd 0 c_stage
+xa fs fs 0 0 0 f fab vdd 0 c_stage
+xb rs rs 0 0 0 r rb vdd 0 c_stage
+xd f rb 0 0 0 q qb vdd 0 c_stage
 * loads of q (stage after: F) and qb (stage before: RB), and of f and r likewise
-xlq q fs 0 0 lq lqb vdd 0 c_stage
-xlqb rs qb 0 0 lb lbb vdd 0 c_stage
-xlr r fs 0 0 lr lrb vdd 0 c_stage
+xlq q fs 0 0 0 lq lqb vdd 0 c_stage
+xlqb rs qb 0 0 0 lb lbb vdd 0 c_stage
+xlr r fs 0 0 0 lr lrb vdd 0 c_stage
 xffq q 0 ffq ffqb vdd 0 tg_dff
 xfff f 0 fff fffb vdd 0 tg_dff
 xffr r 0 ffr ffrb vdd 0 tg_dff

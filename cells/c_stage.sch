@@ -12,6 +12,7 @@ C {ipin.sym} -360 -420 0 0 {name=p1 lab=F}
 C {ipin.sym} -360 -390 0 0 {name=p2 lab=RB}
 C {ipin.sym} -360 -360 0 0 {name=p3 lab=SET}
 C {ipin.sym} -360 -330 0 0 {name=p4 lab=CLR}
+C {ipin.sym} -360 -300 0 0 {name=p9 lab=SLOW}
 C {opin.sym} -220 -420 0 0 {name=p5 lab=Q}
 C {opin.sym} -220 -390 0 0 {name=p6 lab=QB}
 C {iopin.sym} -220 -360 0 0 {name=p7 lab=VDD}

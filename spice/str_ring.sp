@@ -36,21 +36,21 @@ XGSNB gsx rangeb VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as
 XISP rsts ns_ VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XISN rsts ns_ VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 
-* --- the ring: c_stage F RB SET CLR Q QB VDD VSS ---
-*     stage  F    RB    SET   CLR   Q   QB          preset fast/slow
-XS0   P12  QB1  rstp  VSS   P0  QB0  VDD VSS c_stage  $ 1 / 1
-XS1   P0   QB2  rstp  VSS   P1  QB1  VDD VSS c_stage  $ 1 / 1
-XS2   P1   QB3  rsts  rstf  P2  QB2  VDD VSS c_stage  $ 0 / 1
-XS3   P2   QB4  VSS   rstp  P3  QB3  VDD VSS c_stage  $ 0 / 0
-XS4   P3   QB5  rstf  rsts  P4  QB4  VDD VSS c_stage  $ 1 / 0
-XS5   P4   QB6  rstf  rsts  P5  QB5  VDD VSS c_stage  $ 1 / 0
-XS6   P5   QB7  rsts  rstf  P6  QB6  VDD VSS c_stage  $ 0 / 1
-XS7   P6   QB8  rsts  rstf  P7  QB7  VDD VSS c_stage  $ 0 / 1
-XS8   P7   QB9  rstp  VSS   P8  QB8  VDD VSS c_stage  $ 1 / 1
-XS9   P8   QB10 rstf  rsts  P9  QB9  VDD VSS c_stage  $ 1 / 0
-XS10  P9   QB11 VSS   rstp  P10 QB10 VDD VSS c_stage  $ 0 / 0
-XS11  P10  QB12 VSS   rstp  P11 QB11 VDD VSS c_stage  $ 0 / 0
-XS12  P11  QB0  VSS   rstp  P12 QB12 VDD VSS c_stage  $ 0 / 0
+* --- the ring: c_stage F RB SET CLR SLOW Q QB VDD VSS (SLOW not yet used: VSS) ---
+*     stage  F    RB    SET   CLR   SLOW Q   QB          preset fast/slow
+XS0   P12  QB1  rstp  VSS   VSS  P0  QB0  VDD VSS c_stage  $ 1 / 1
+XS1   P0   QB2  rstp  VSS   VSS  P1  QB1  VDD VSS c_stage  $ 1 / 1
+XS2   P1   QB3  rsts  rstf  VSS  P2  QB2  VDD VSS c_stage  $ 0 / 1
+XS3   P2   QB4  VSS   rstp  VSS  P3  QB3  VDD VSS c_stage  $ 0 / 0
+XS4   P3   QB5  rstf  rsts  VSS  P4  QB4  VDD VSS c_stage  $ 1 / 0
+XS5   P4   QB6  rstf  rsts  VSS  P5  QB5  VDD VSS c_stage  $ 1 / 0
+XS6   P5   QB7  rsts  rstf  VSS  P6  QB6  VDD VSS c_stage  $ 0 / 1
+XS7   P6   QB8  rsts  rstf  VSS  P7  QB7  VDD VSS c_stage  $ 0 / 1
+XS8   P7   QB9  rstp  VSS   VSS  P8  QB8  VDD VSS c_stage  $ 1 / 1
+XS9   P8   QB10 rstf  rsts  VSS  P9  QB9  VDD VSS c_stage  $ 1 / 0
+XS10  P9   QB11 VSS   rstp  VSS  P10 QB10 VDD VSS c_stage  $ 0 / 0
+XS11  P10  QB12 VSS   rstp  VSS  P11 QB11 VDD VSS c_stage  $ 0 / 0
+XS12  P11  QB0  VSS   rstp  VSS  P12 QB12 VDD VSS c_stage  $ 0 / 0
 
 * --- estimated wire loads (two facing rows of 7 and 6 stages, equal stage-to-stage
 * wires, each phase routed on to its flip-flop): P about 20 um of metal, QB about 10 um ---
