@@ -1,9 +1,4 @@
-* ripple bench (stretch row): the self-timed ring in its fast range and the five-stage inverter
-* ring ref_iro5, each fed from its own 1.8 V supply with 50 mVpp at 20 MHz through 1 ohm.
-* RST releases the ring and EN starts the inverter ring at the same instant (5 ns); the run
-* covers 30 ns of lock and then two ripple periods. The ring's phases carry their sampler bank
-* (clocked at 100 MHz, on the same rippled supply); ref_iro5 drives one minimum inverter.
-* Writes ripple.dat (time rst vstr viro p12 y) for measure/ripple.tcl.
+* ripple bench (stretch row): the fast ring and ref_iro5 on rippled supplies; doc/benches/ripple.md
 .include $ROOT/spice/str_ring.sp
 .include $ROOT/spice/sampler.sp
 

@@ -1,15 +1,4 @@
-# measure/ripple.tcl -- post script of the supply-ripple bench.
-#   tclsh measure/ripple.tcl ?DIR?   (DIR defaults to $env(SIGNOFF_DIR))
-#
-# Reads DIR/ripple.dat (columns time rst vstr viro p12 y): p12 is the last phase of the ring fed
-# from vstr, y the output of the five-stage inverter ring fed from viro. release is the falling
-# crossing of rst through vstr / 2. The periods of each ring are the differences of its successive
-# rising crossings through half of its own supply, from release + 30 ns to the end (at least 10).
-#   spread_*_pct   100 x max |P - mean| / mean
-#   freq_*_mhz     1 / mean
-#   spread_ratio   spread_str_pct / spread_iro_pct
-# A ring with fewer than 10 periods, or with no rising edge in the last two mean periods of the
-# data (stopped), is an error, and so is an iro spread of zero.
+# measure/ripple.tcl -- post script of the supply-ripple bench; doc/benches/ripple.md.
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 

@@ -1,30 +1,20 @@
-# measure/top.tcl -- post script of the whole-circuit bench.
-#   tclsh measure/top.tcl ?DIR?      (DIR defaults to $env(SIGNOFF_DIR))
-#
-# Reads DIR/top.dat (columns time vdd rst clk q0 .. q12 x out). release is the falling 50%
-# crossing of rst; the edges are the first 200 rising 50% crossings of clk at or after
-# release + 30 ns, and the data must reach the last edge + 3 ns. At each edge + 3 ns the 15
-# signals q0 .. q12, x, out and vdd are interpolated:
-#   settle_worst_pct  max of 100 x (distance of a signal to the nearer rail) / vdd
-#   function_errors   edges where out differs from the XOR of the 13 q, digitised at vdd / 2,
-#                     plus each of the 15 signals that never shows both levels in the 200 samples
-#   out_duty_pct      share of the 200 samples where out is 1
-#   x_errors          edges where x differs from the XOR of the 13 q
-#   edges             200
+# measure/top.tcl -- post script of the whole-circuit benches (top, top_slow); doc/benches/top.md.
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval ::top {
     variable nedges 200
     variable qs {}
-    for {set k 0} {$k < 13} {incr k} { lappend qs q$k }
+    variable ps {}
+    for {set k 0} {$k < 13} {incr k} { lappend qs q$k; lappend ps p$k }
 }
 
-proc ::top::measure {path} {
+# Settling, function and duty over the 200 clock edges of DIR/top.dat.
+proc ::top::samples {path} {
     variable nedges
     variable qs
     set sigs [concat $qs x out]
-    set d [wave::read $path [concat vdd rst clk $sigs]]
+    set d [wave::read $path [concat vdd rst clk range $sigs]]
     set t [dict get $d time]
     set vdd [dict get $d vdd]
     set rel [wave::release $t [dict get $d rst] $vdd]
@@ -36,6 +26,12 @@ proc ::top::measure {path} {
     if {[lindex $t end] < [lindex $edges end] + 3e-9} {
         error "$path: data end before the last edge + 3 ns"
     }
+    # The range is the RANGE pin's level over the measured edges; it must not change.
+    set levels [lsort -unique [lmap e $edges {
+        expr {[wave::at $t [dict get $d range] $e] > 0.5 * [wave::at $t $vdd $e]}
+    }]]
+    if {[llength $levels] != 1} { error "$path: range changes during the measured edges" }
+    set name [expr {$levels ? "fast" : "slow"}]
 
     set settle 0.0
     set outerr 0
@@ -63,14 +59,54 @@ proc ::top::measure {path} {
     return [dict create \
         settle_worst_pct $settle \
         function_errors [expr {$outerr + $stuck}] \
-        out_duty_pct [expr {100.0 * $ones / $nedges}] \
+        out_duty_${name}_pct [expr {100.0 * $ones / $nedges}] \
         x_errors $xerr \
-        edges $nedges]
+        edges $nedges \
+        window [list [lindex $edges 0] [lindex $edges end]]]
+}
+
+# Closest approach of a phase edge to a rising edge of the flops' clock net, and the ring
+# frequency, from DIR/top_d.dat over the window (first edge - 5 ns .. last edge).
+proc ::top::phases {path window} {
+    variable ps
+    set d [wave::read $path [concat vdd ckd $ps]]
+    set t [dict get $d time]
+    set vdd [dict get $d vdd]
+    lassign $window from to
+    set from [expr {$from - 5e-9}]
+    set ck [lmap c [wave::crossings $t [dict get $d ckd] $vdd rise] {
+        if {$c < $from - 10e-9 || $c > $to + 10e-9} continue; set c
+    }]
+    if {[llength $ck] < 2} { error "$path: fewer than two rising ckd edges in the window" }
+    set closest inf
+    foreach p $ps {
+        set ev [lmap c [wave::crossings $t [dict get $d $p] $vdd both] {
+            if {$c < $from || $c > $to} continue; set c
+        }]
+        if {[llength $ev] < 2} { error "$path: $p has fewer than two edges in the window" }
+        # Both lists are in time order: walk the clock edges along with the phase edges.
+        set j 0
+        set last [expr {[llength $ck] - 1}]
+        foreach c $ev {
+            while {$j < $last && [lindex $ck $j+1] <= $c} { incr j }
+            set closest [expr {min($closest, abs($c - [lindex $ck $j]))}]
+            if {$j < $last} { set closest [expr {min($closest, abs([lindex $ck $j+1] - $c))}] }
+        }
+        if {$p eq "p12"} { set iv [wave::diffs $ev] }
+    }
+    return [dict create \
+        d_clk_min_ps [expr {$closest * 1e12}] \
+        ring_freq_mhz [expr {1e-6 / (2.0 * [wave::mean $iv])}]]
+}
+
+proc ::top::measure {dir} {
+    set s [samples [file join $dir top.dat]]
+    set p [phases [file join $dir top_d.dat] [dict get $s window]]
+    return [dict merge [dict remove $s window] $p]
 }
 
 wave::main [info script] {
-    set dir [wave::datadir $argv]
-    dict for {name value} [top::measure [file join $dir top.dat]] {
+    dict for {name value} [top::measure [wave::datadir $argv]] {
         wave::figure $name $value
     }
 }

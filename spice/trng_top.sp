@@ -1,8 +1,4 @@
-* trng_top: the whole entropy source. Pins VDD VSS CLK RST RANGE OUT.
-* str_ring (13 phases P0..P12) -> sampler (13 tg_dff at CLK rising) -> xor_tree (parity X)
-* -> out_buffer into the 2 pF load outside. OUT is the parity of the 13 phases sampled at the
-* last CLK rising edge. Uses spice/str_ring.sp, spice/sampler.sp, spice/xor_tree.sp and the
-* leaf cells c_stage, tg_dff, tg_xor, out_buffer.
+* trng_top: the whole entropy source (ring, sampler, XOR tree, output buffer); doc/blocks.md
 .subckt trng_top VDD VSS CLK RST RANGE OUT
 XRING RST RANGE P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 VDD VSS str_ring
 XSMP CLK P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12

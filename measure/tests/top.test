@@ -71,7 +71,8 @@ proc parity {bits} {
 # -tend (last sample), -drop COLUMN, -plant {signal edge value ...} holds a signal at value
 # (fraction of vdd) from edge + 2.5 ns to edge + 3.5 ns.
 proc topfile {dir args} {
-    array set opt [list -bits $::bits -vdd 1.8 -tend 2030e-9 -drop {} -plant {}]
+    array set opt [list -bits $::bits -vdd 1.8 -tend 2030e-9 -drop {} -plant {} -range 1 \
+                       -offsets $::offsets]
     array set opt $args
     set par [parity $opt(-bits)]
     if {![info exists opt(-out)]} { set opt(-out) $par }
@@ -82,9 +83,9 @@ proc topfile {dir args} {
     set v $opt(-vdd)
     set clk {}
     for {set c 5e-9} {$c < $opt(-tend)} {set c [expr {$c + 5e-9}]} { lappend clk $c }
-    set names {time vdd rst clk}
+    set names {time vdd rst clk range}
     set cols [list $grid [lrepeat $n $v] [pulses $grid [list $::rel] 1 0.5e-9 0 $v] \
-                  [pulses $grid $clk 0 0.5e-9 0 $v]]
+                  [pulses $grid $clk 0 0.5e-9 0 $v] [lrepeat $n [expr {$opt(-range) * $v}]]]
     for {set i 0} {$i < 13} {incr i} {
         lappend names q$i
         lappend cols [pulses $grid [transitions [lindex $opt(-bits) $i] 0.5e-9] 0 0.5e-9 0 $v]
@@ -106,6 +107,33 @@ proc topfile {dir args} {
     if {$i >= 0} { set names [lreplace $names $i $i]; set cols [lreplace $cols $i $i] }
     file mkdir $dir
     wave::write [file join $dir top.dat] $names $cols
+    phasefile $dir $opt(-offsets) $opt(-tend) $v
+}
+
+# Phase edges: p_i toggles every 2 ns from offset a_i (ns); the flops' clock net ckd rises
+# 0.3 ns after each clk rising edge (5.3 ns + k 10 ns, 1.3 ns modulo 2 ns). With the default
+# offsets the closest phase edge is p9's (1.27 ns), 30 ps before ckd; p12 toggles every 2 ns,
+# so the ring frequency is 250 MHz.
+set offsets {}
+for {set i 0} {$i < 13} {incr i} { lappend offsets [expr {0.1 + 0.13 * $i}] }
+
+proc phasefile {dir offsets tend v} {
+    set grid {}
+    for {set k 0} {$k * 0.05e-9 <= $tend + 1e-15} {incr k} { lappend grid [expr {$k * 0.05e-9}] }
+    set n [llength $grid]
+    set ck {}
+    for {set c 5.3e-9} {$c < $tend} {set c [expr {$c + 5e-9}]} { lappend ck $c }
+    set names {time vdd ckd}
+    set cols [list $grid [lrepeat $n $v] [pulses $grid $ck 0 0.1e-9 0 $v]]
+    set i 0
+    foreach a $offsets {
+        set tr {}
+        for {set c [expr {$a * 1e-9}]} {$c < $tend - 0.2e-9} {set c [expr {$c + 2e-9}]} { lappend tr $c }
+        lappend names p$i
+        lappend cols [pulses $grid $tr [expr {$i % 2}] 0.2e-9 0 $v]
+        incr i
+    }
+    wave::write [file join $dir top_d.dat] $names $cols
 }
 
 # Run the script on DIR: {exit-status figures-dict stderr}.
@@ -150,7 +178,8 @@ set duty [format %.3f [expr {100.0 * [tcl::mathop::+ {*}[parity $bits]] / 200}]]
 test top-1.1 {a clean run: settled at the rails, no errors, known out duty} -body {
     topfile $tmp/1.1
     figs $tmp/1.1
-} -result [list settle_worst_pct 0.000 function_errors 0.000 out_duty_pct $duty x_errors 0.000 edges 200.000]
+} -result [list settle_worst_pct 0.000 function_errors 0.000 out_duty_fast_pct $duty x_errors 0.000 \
+              edges 200.000 d_clk_min_ps 30.000 ring_freq_mhz 250.000]
 
 test top-1.2 {settle: 25 % off ground beats 10 % off vdd} -body {
     topfile $tmp/1.2 -plant [list q5 [edge_with 5 0] 0.25 x [lsearch [parity $bits] 1] 0.9]
@@ -173,7 +202,7 @@ test top-1.4 {one planted out/parity mismatch counts once; x mismatches count in
     topfile $tmp/1.4 -out $out -x $x
     set f [figs $tmp/1.4]
     list [dict get $f function_errors] [dict get $f x_errors] \
-        [expr {[dict get $f out_duty_pct] == 100.0 * [tcl::mathop::+ {*}$out] / 200}]
+        [expr {[dict get $f out_duty_fast_pct] == 100.0 * [tcl::mathop::+ {*}$out] / 200}]
 } -result {1.000 2.000 1}
 
 test top-1.5 {a q stuck high counts one function error} -body {
@@ -190,6 +219,64 @@ test top-1.6 {x stuck low counts one function error and its parity mismatches} -
     set f [figs $tmp/1.6]
     list [dict get $f function_errors] [expr {[dict get $f x_errors] == [tcl::mathop::+ {*}[parity $bits]]}]
 } -result {1.000 1}
+
+test top-1.7 {RANGE low names the duty of the slow range} -body {
+    topfile $tmp/1.7 -range 0
+    set f [figs $tmp/1.7]
+    list [dict exists $f out_duty_fast_pct] [dict get $f out_duty_slow_pct]
+} -result [list 0 $duty]
+
+test top-1.8 {closest approach: the nearer of two planted edges, p2 nearer} -body {
+    set o $offsets
+    lset o 2 1.29
+    lset o 11 1.315
+    topfile $tmp/1.8 -offsets $o
+    dict get [figs $tmp/1.8] d_clk_min_ps
+} -result 10.000
+
+test top-1.9 {closest approach: the nearer of two planted edges, p11 nearer} -body {
+    set o $offsets
+    lset o 2 1.315
+    lset o 11 1.29
+    topfile $tmp/1.9 -offsets $o
+    dict get [figs $tmp/1.9] d_clk_min_ps
+} -result 10.000
+
+test top-1.10 {ring frequency from p12: a 4 ns half period gives 125 MHz} -body {
+    topfile $tmp/1.10
+    set ph [wave::read $tmp/1.10/top_d.dat {vdd ckd p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12}]
+    set t [dict get $ph time]
+    set tr {}
+    for {set c 0.5e-9} {$c < 2029e-9} {set c [expr {$c + 4e-9}]} { lappend tr $c }
+    dict set ph p12 [pulses $t $tr 0 0.2e-9 0 1.8]
+    set names {time vdd ckd p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12}
+    wave::write $tmp/1.10/top_d.dat $names [lmap k $names { dict get $ph $k }]
+    set f [figs $tmp/1.10]
+    list [dict get $f ring_freq_mhz] [dict get $f d_clk_min_ps]
+} -result {125.000 30.000}
+
+test top-2.6 {a RANGE pin that changes during the measured edges exits non-zero} -body {
+    topfile $tmp/2.6
+    set d [wave::read $tmp/2.6/top.dat {vdd rst clk range}]
+    set all [wave::read $tmp/2.6/top.dat [lrange [regexp -all -inline {\S+} [lindex [split [read [set f [open $tmp/2.6/top.dat]]] \n] 0]] 1 end]]
+    close $f
+    set names [concat time [lrange [dict keys $all] 1 end]]
+    set r [lmap x [dict get $all time] { expr {$x > 1000e-9 ? 1.8 : 0.0} }]
+    dict set all range $r
+    wave::write $tmp/2.6/top.dat $names [lmap k $names { dict get $all $k }]
+    failure $tmp/2.6
+} -match regexp -result {^exit 1: top\.tcl: .*top\.dat: range changes during the measured edges$}
+
+test top-2.7 {a missing phase file exits non-zero} -body {
+    topfile $tmp/2.7
+    file delete $tmp/2.7/top_d.dat
+    failure $tmp/2.7
+} -match regexp -result {^exit 1: top\.tcl: missing data file .*top_d\.dat$}
+
+test top-2.8 {a phase that never switches in the window exits non-zero} -body {
+    topfile $tmp/2.8 -offsets [lreplace $offsets 4 4 5000]
+    failure $tmp/2.8
+} -match regexp -result {^exit 1: top\.tcl: .*top_d\.dat: p4 has fewer than two edges in the window$}
 
 test top-2.1 {a missing file exits non-zero} -body {
     file mkdir $tmp/2.1
