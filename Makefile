@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists run test measure-test signoff clean
+.PHONY: all netlists run test measure-test signoff clean crossings
 
 all: netlists
 
@@ -29,6 +29,17 @@ clean:
 # The main job: the whole circuit at typical (top bench), with its figures.
 run: netlists
 	signoff sim signoff/entropy.toml top --corner tt
+
+# Once, outside CI: the stage, sampler and ring benches at the crossings of the specification's
+# ranges (crossings/crossings.toml); figures recorded in doc/crossings.md, failures too.
+CROSSINGS := ff_lowv_hot ss_highv_cold ss_cold_rclow ff_cold_rchigh
+crossings: netlists
+	@mkdir -p build/crossings
+	@for c in $(CROSSINGS); do for b in stage sampler ring; do \
+	  echo "== $$b at $$c"; \
+	  signoff sim crossings/crossings.toml $$b --corner $$c --out build/crossings/$$b.$$c \
+	    2>&1 | tee build/crossings/$$b.$$c.log | grep -v '^$$'; \
+	done; done
 
 # Measurement scripts against signals with known answers.
 measure-test:
