@@ -10,10 +10,11 @@ vdd vdd 0 {vdd}
 * reset: high from the start (every latch starts forced), falls at 5 ns
 vrst rst_s 0 pulse({vdd} 0 4.95n 100p 100p 1u 2u)
 rrst rst_s rst 50
-* range pins: fast ring RANGE = 1, slow ring RANGE = 0
-vrgf rgf_s 0 {vdd}
+* range pins: fast ring RANGE = 1, slow ring RANGE = 0 through reset; each pin flips at
+* release + 10 ns, which the RANGE latch must ignore
+vrgf rgf_s 0 pwl(0 {vdd} 14.95n {vdd} 15.05n 0)
 rrgf rgf_s rgf 50
-vrgs rgs_s 0 0
+vrgs rgs_s 0 pwl(0 0 14.95n 0 15.05n {vdd})
 rrgs rgs_s rgs 50
 * sampling clock, 100 MHz, 100 ps edges, first rising edge at 2 ns
 vclk clk_s 0 pulse(0 {vdd} 1.95n 100p 100p 4.9n 10n)

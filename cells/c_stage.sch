@@ -4,19 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {c_stage: one stage of the 13-stage self-timed ring. Core node N = not C(F, RB), Q = not N, QB = not Q.
-F is Q of the stage before, RB is QB of the stage after. SET forces Q = 1 and CLR forces Q = 0 (active high),
-each cutting the opposing core stack off, so reset never fights. Widths in um, L = 0.15 unless given.
-Sizes set at tt with benches/stage.sp and benches/ring.sp (schematic, estimated wire loads).} -400 -560 0 0 0.3 0.3 {}
+T {c_stage: one stage of the 13-stage self-timed ring. Core node N = not C(F, RB), Q = not N, QB = N through two inverters (X between).
+F is Q of the stage before, RB is QB of the stage after. SET forces Q = 1 and CLR forces Q = 0 (active high), each cutting the opposing
+core stack off, so reset never fights. SLOW = 1 (slow range) switches a MOS capacitor onto X and one onto QB, slowing the reverse path;
+with SLOW = 0 the capacitors are cut off and X and QB carry only the switches' junctions. Widths and lengths in um.
+Sizes set with benches/stage.sp and benches/ring.sp (schematic, estimated wire loads); see doc/notes/c_stage_slow.md.} -400 -640 0 0 0.3 0.3 {}
 C {ipin.sym} -360 -420 0 0 {name=p1 lab=F}
 C {ipin.sym} -360 -390 0 0 {name=p2 lab=RB}
 C {ipin.sym} -360 -360 0 0 {name=p3 lab=SET}
 C {ipin.sym} -360 -330 0 0 {name=p4 lab=CLR}
-C {ipin.sym} -360 -300 0 0 {name=p9 lab=SLOW}
-C {opin.sym} -220 -420 0 0 {name=p5 lab=Q}
-C {opin.sym} -220 -390 0 0 {name=p6 lab=QB}
-C {iopin.sym} -220 -360 0 0 {name=p7 lab=VDD}
-C {iopin.sym} -220 -330 0 0 {name=p8 lab=VSS}
+C {ipin.sym} -360 -300 0 0 {name=p5 lab=SLOW}
+C {opin.sym} -220 -420 0 0 {name=p6 lab=Q}
+C {opin.sym} -220 -390 0 0 {name=p7 lab=QB}
+C {iopin.sym} -220 -360 0 0 {name=p8 lab=VDD}
+C {iopin.sym} -220 -330 0 0 {name=p9 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MPC L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l1 lab=SET}
 C {lab_pin.sym} 20 -330 0 0 {name=l2 lab=VDD}
@@ -36,8 +37,7 @@ C {lab_pin.sym} -20 -100 0 0 {name=l9 lab=F}
 C {lab_pin.sym} 20 -130 0 0 {name=l10 lab=pu2}
 C {lab_pin.sym} 20 -70 0 0 {name=l11 lab=N}
 C {lab_pin.sym} 20 -100 0 0 {name=l12 lab=VDD}
-T {forward input next to N, widest: N rises as fast as it falls
-through MNF, so Q rise and fall match within a few ps at tt} 60 -120 0 0 0.2 0.2 {}
+T {forward input next to N, widest: N rises about as fast as it falls through MNF} 60 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNF L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l13 lab=F}
 C {lab_pin.sym} 20 70 0 0 {name=l14 lab=N}
@@ -61,26 +61,26 @@ C {lab_pin.sym} 380 -300 0 0 {name=l25 lab=CLR}
 C {lab_pin.sym} 420 -330 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 420 -270 0 0 {name=l27 lab=CLRB}
 C {lab_pin.sym} 420 -300 0 0 {name=l28 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MNI L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 300 0 0 {name=l29 lab=CLR}
-C {lab_pin.sym} 420 270 0 0 {name=l30 lab=CLRB}
-C {lab_pin.sym} 420 330 0 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 420 300 0 0 {name=l32 lab=VSS}
-T {CLR inverter, minimum: static while the ring runs} 460 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MPS L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 -100 0 0 {name=l33 lab=CLRB}
-C {lab_pin.sym} 420 -130 0 0 {name=l34 lab=VDD}
-C {lab_pin.sym} 420 -70 0 0 {name=l35 lab=N}
-C {lab_pin.sym} 420 -100 0 0 {name=l36 lab=VDD}
+C {lab_pin.sym} 380 -100 0 0 {name=l29 lab=CLRB}
+C {lab_pin.sym} 420 -130 0 0 {name=l30 lab=VDD}
+C {lab_pin.sym} 420 -70 0 0 {name=l31 lab=N}
+C {lab_pin.sym} 420 -100 0 0 {name=l32 lab=VDD}
 T {CLR force of N high, minimum: acts only
 in reset, with the pull-down cut} 460 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MNS L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 100 0 0 {name=l37 lab=SET}
-C {lab_pin.sym} 420 70 0 0 {name=l38 lab=N}
-C {lab_pin.sym} 420 130 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 420 100 0 0 {name=l40 lab=VSS}
+C {lab_pin.sym} 380 100 0 0 {name=l33 lab=SET}
+C {lab_pin.sym} 420 70 0 0 {name=l34 lab=N}
+C {lab_pin.sym} 420 130 0 0 {name=l35 lab=VSS}
+C {lab_pin.sym} 420 100 0 0 {name=l36 lab=VSS}
 T {SET force of N low, minimum: acts only
 in reset, with the pull-up cut} 460 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MNI L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 300 0 0 {name=l37 lab=CLR}
+C {lab_pin.sym} 420 270 0 0 {name=l38 lab=CLRB}
+C {lab_pin.sym} 420 330 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 420 300 0 0 {name=l40 lab=VSS}
+T {CLR inverter, minimum: static while the ring runs} 460 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MPK L=0.7 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -100 0 0 {name=l41 lab=Q}
 C {lab_pin.sym} 820 -130 0 0 {name=l42 lab=VDD}
@@ -101,23 +101,91 @@ C {lab_pin.sym} 1220 -130 0 0 {name=l50 lab=VDD}
 C {lab_pin.sym} 1220 -70 0 0 {name=l51 lab=Q}
 C {lab_pin.sym} 1220 -100 0 0 {name=l52 lab=VDD}
 T {output inverter: Q carries F of the next stage (4 um of gate),
-the flip-flop's input inverter, the keeper gates and the wire, about 15 fF} 1260 -120 0 0 0.2 0.2 {}
+the flip-flop input inverter, the keeper gates and the wire, about 15 fF} 1260 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MNO L=0.15 W=0.95 nf=1 mult=1 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 100 0 0 {name=l53 lab=N}
 C {lab_pin.sym} 1220 70 0 0 {name=l54 lab=Q}
 C {lab_pin.sym} 1220 130 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1220 100 0 0 {name=l56 lab=VSS}
-T {0.95 against MPO 1.8: sets the ring's high and low times equal at tt
-(parity duty 51% with benches/ring.sp); 0.84 gave 65%} 1260 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=MP2 L=0.15 W=0.55 nf=1 mult=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 -100 0 0 {name=l57 lab=Q}
+T {MPO/MNO ratio sets the stage rise/fall difference} 1260 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=MP3 L=0.2 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 -100 0 0 {name=l57 lab=N}
 C {lab_pin.sym} 1620 -130 0 0 {name=l58 lab=VDD}
-C {lab_pin.sym} 1620 -70 0 0 {name=l59 lab=QB}
+C {lab_pin.sym} 1620 -70 0 0 {name=l59 lab=X}
 C {lab_pin.sym} 1620 -100 0 0 {name=l60 lab=VDD}
-T {reverse-path inverter, small: its delay puts Drr above Dff
-and its slow edge on RB widens the Charlie region} 1660 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MN2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 100 0 0 {name=l61 lab=Q}
-C {lab_pin.sym} 1620 70 0 0 {name=l62 lab=QB}
+T {reverse-path inverter 1 (N to X), equal to inverter 2 so that each
+reverse edge holds one P-driven and one N-driven transition} 1660 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MN3 L=0.2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 100 0 0 {name=l61 lab=N}
+C {lab_pin.sym} 1620 70 0 0 {name=l62 lab=X}
 C {lab_pin.sym} 1620 130 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1620 100 0 0 {name=l64 lab=VSS}
+T {L sets the fast reverse delay (Drr/Dff near 7/6)} 1660 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -100 0 0 {name=MP2 L=0.2 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 -100 0 0 {name=l65 lab=X}
+C {lab_pin.sym} 2020 -130 0 0 {name=l66 lab=VDD}
+C {lab_pin.sym} 2020 -70 0 0 {name=l67 lab=QB}
+C {lab_pin.sym} 2020 -100 0 0 {name=l68 lab=VDD}
+T {reverse-path inverter 2 (X to QB), as inverter 1} 2060 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MN2 L=0.2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1980 100 0 0 {name=l69 lab=X}
+C {lab_pin.sym} 2020 70 0 0 {name=l70 lab=QB}
+C {lab_pin.sym} 2020 130 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 2020 100 0 0 {name=l72 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -100 0 0 {name=MPSL L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 -100 0 0 {name=l73 lab=SLOW}
+C {lab_pin.sym} 2420 -130 0 0 {name=l74 lab=VDD}
+C {lab_pin.sym} 2420 -70 0 0 {name=l75 lab=SLOWB}
+C {lab_pin.sym} 2420 -100 0 0 {name=l76 lab=VDD}
+T {local SLOW inverter for the switches, minimum: static while the ring runs} 2460 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MNSL L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2380 100 0 0 {name=l77 lab=SLOW}
+C {lab_pin.sym} 2420 70 0 0 {name=l78 lab=SLOWB}
+C {lab_pin.sym} 2420 130 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 2420 100 0 0 {name=l80 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -100 0 0 {name=MTP1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 -100 0 0 {name=l81 lab=SLOWB}
+C {lab_pin.sym} 2820 -130 0 0 {name=l82 lab=X}
+C {lab_pin.sym} 2820 -70 0 0 {name=l83 lab=C1}
+C {lab_pin.sym} 2820 -100 0 0 {name=l84 lab=VDD}
+T {switch of the X capacitor (transmission gate, minimum:
+its junctions are all that X carries of it with SLOW = 0)} 2860 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 100 0 0 {name=MTN1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2780 100 0 0 {name=l85 lab=SLOW}
+C {lab_pin.sym} 2820 70 0 0 {name=l86 lab=X}
+C {lab_pin.sym} 2820 130 0 0 {name=l87 lab=C1}
+C {lab_pin.sym} 2820 100 0 0 {name=l88 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -100 0 0 {name=MCP1 L=1.4 W=1.4 nf=1 mult=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3180 -100 0 0 {name=l89 lab=C1}
+C {lab_pin.sym} 3220 -130 0 0 {name=l90 lab=VDD}
+C {lab_pin.sym} 3220 -70 0 0 {name=l91 lab=VDD}
+C {lab_pin.sym} 3220 -100 0 0 {name=l92 lab=VDD}
+T {MOS capacitors of the slow range, a pfet and an nfet so that
+C(V) is about flat across the swing; area sets Drr in the slow range} 3260 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 100 0 0 {name=MCN1 L=1.4 W=1.4 nf=1 mult=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3180 100 0 0 {name=l93 lab=C1}
+C {lab_pin.sym} 3220 70 0 0 {name=l94 lab=VSS}
+C {lab_pin.sym} 3220 130 0 0 {name=l95 lab=VSS}
+C {lab_pin.sym} 3220 100 0 0 {name=l96 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -100 0 0 {name=MTP2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3580 -100 0 0 {name=l97 lab=SLOWB}
+C {lab_pin.sym} 3620 -130 0 0 {name=l98 lab=QB}
+C {lab_pin.sym} 3620 -70 0 0 {name=l99 lab=C2}
+C {lab_pin.sym} 3620 -100 0 0 {name=l100 lab=VDD}
+T {switch of the QB capacitor, as on X} 3660 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 100 0 0 {name=MTN2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3580 100 0 0 {name=l101 lab=SLOW}
+C {lab_pin.sym} 3620 70 0 0 {name=l102 lab=QB}
+C {lab_pin.sym} 3620 130 0 0 {name=l103 lab=C2}
+C {lab_pin.sym} 3620 100 0 0 {name=l104 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -100 0 0 {name=MCP2 L=1.4 W=1.4 nf=1 mult=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3980 -100 0 0 {name=l105 lab=C2}
+C {lab_pin.sym} 4020 -130 0 0 {name=l106 lab=VDD}
+C {lab_pin.sym} 4020 -70 0 0 {name=l107 lab=VDD}
+C {lab_pin.sym} 4020 -100 0 0 {name=l108 lab=VDD}
+T {capacitors on QB, equal to those on X (paired edges)} 4060 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 100 0 0 {name=MCN2 L=1.4 W=1.4 nf=1 mult=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3980 100 0 0 {name=l109 lab=C2}
+C {lab_pin.sym} 4020 70 0 0 {name=l110 lab=VSS}
+C {lab_pin.sym} 4020 130 0 0 {name=l111 lab=VSS}
+C {lab_pin.sym} 4020 100 0 0 {name=l112 lab=VSS}
