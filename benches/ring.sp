@@ -1,8 +1,5 @@
-* ring bench: the two ranges of the self-timed ring, each str_ring loaded by its sampler bank
-* clocked at 100 MHz. RST (active high) is released at 5 ns; the run ends at release + 70 ns.
-* RST, RANGE and CLK come through 50 ohm with 100 ps edges. Each flip-flop output carries
-* 5 fF, standing in for the XOR-tree input that loads it in the whole circuit (top bench).
-* Writes ring_fast.dat and ring_slow.dat (time vdd rst clk p0..p12) for measure/ring.tcl.
+* ring bench: the two ranges of the self-timed ring, each str_ring loaded by its sampler bank, RANGE flipped after release
+* Circuit, timing and data files: doc/benches/ring.md.
 .include $ROOT/spice/str_ring.sp
 .include $ROOT/spice/sampler.sp
 

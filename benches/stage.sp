@@ -1,12 +1,11 @@
-* stage bench: one c_stage (xd) loaded as in the ring, its delay against input separation.
-* xa stands for the stage before (its Q is F of xd), xb for the stage after (its QB is RB of xd,
-* its Q is the reverse event Q(i+1)). Each Q carries the next stage's F input, a tg_dff input and
-* the estimated 3 fF wire; each QB the previous stage's RB input and 1.5 fF, as in spice/str_ring.sp.
-* 13 cycles of 4 ns; in cycle k the reverse edge is moved by -500 -300 -200 -120 -60 -30 0 30 60 120 200 300 500 ps against the forward one.
-* Writes stage.dat (time vdd f r q) for measure/stage.tcl, which fits
-*   t_q = (t_f + t_r)/2 + Dmean + sqrt(Dch^2 + ((t_f - t_r)/2 - smean)^2)
-* separately for rising and falling q, all times at 50% of the Q nodes.
+* stage bench: c_stage in two three-stage chains loaded as in the ring, SLOW = 0 and SLOW = 1, delay against input separation
+* Chain, loads, sweeps and the data files: doc/benches/stage.md.
 vdd vdd 0 {vdd}
+* SLOW of the slow chain, static, through 50 ohm; the fast chain's SLOW is tied to ground
+vsl sl_s 0 {vdd}
+rsl sl_s sl 50
+
+* --- fast chain (SLOW = 0): 13 cycles of 4 ns, reverse edge moved by -500 -300 -200 -120 -60 -30 0 30 60 120 200 300 500 ps ---
 * forward source: xa switches with both its inputs tied to it
 vfs fs_s 0 pwl(0 0 1000p 0 1080p {vdd} 3000p {vdd} 3080p 0 5000p 0 5080p {vdd} 7000p {vdd} 7080p 0 9000p 0 9080p {vdd} 11000p {vdd} 11080p 0 13000p 0 13080p {vdd} 15000p {vdd} 15080p 0 17000p 0 17080p {vdd} 19000p {vdd} 19080p 0 21000p 0 21080p {vdd} 23000p {vdd} 23080p 0 25000p 0 25080p {vdd} 27000p {vdd} 27080p 0 29000p 0 29080p {vdd} 31000p {vdd} 31080p 0 33000p 0 33080p {vdd} 35000p {vdd} 35080p 0 37000p 0 37080p {vdd} 39000p {vdd} 39080p 0 41000p 0 41080p {vdd} 43000p {vdd} 43080p 0 45000p 0 45080p {vdd} 47000p {vdd} 47080p 0 49000p 0 49080p {vdd} 51000p {vdd} 51080p 0)
 rfs fs_s fs 50
@@ -16,7 +15,6 @@ rrs rs_s rs 50
 xa fs fs 0 0 0 f fab vdd 0 c_stage
 xb rs rs 0 0 0 r rb vdd 0 c_stage
 xd f rb 0 0 0 q qb vdd 0 c_stage
-* loads of q (stage after: F) and qb (stage before: RB), and of f and r likewise
 xlq q fs 0 0 0 lq lqb vdd 0 c_stage
 xlqb rs qb 0 0 0 lb lbb vdd 0 c_stage
 xlr r fs 0 0 0 lr lrb vdd 0 c_stage
@@ -28,11 +26,32 @@ cwqb qb 0 1.5f
 cwf f 0 3f
 cwrb rb 0 1.5f
 cwr r 0 3f
+
+* --- slow chain (SLOW = 1): 13 cycles of 8 ns, reverse edge moved by -2400 -1800 -1400 -1100 -900 -750 -600 -450 -300 -150 0 200 500 ps ---
+vfs2 fs2_s 0 pwl(0 0 3500p 0 3580p {vdd} 7500p {vdd} 7580p 0 11500p 0 11580p {vdd} 15500p {vdd} 15580p 0 19500p 0 19580p {vdd} 23500p {vdd} 23580p 0 27500p 0 27580p {vdd} 31500p {vdd} 31580p 0 35500p 0 35580p {vdd} 39500p {vdd} 39580p 0 43500p 0 43580p {vdd} 47500p {vdd} 47580p 0 51500p 0 51580p {vdd} 55500p {vdd} 55580p 0 59500p 0 59580p {vdd} 63500p {vdd} 63580p 0 67500p 0 67580p {vdd} 71500p {vdd} 71580p 0 75500p 0 75580p {vdd} 79500p {vdd} 79580p 0 83500p 0 83580p {vdd} 87500p {vdd} 87580p 0 91500p 0 91580p {vdd} 95500p {vdd} 95580p 0 99500p 0 99580p {vdd} 103500p {vdd} 103580p 0)
+rfs2 fs2_s fs2 50
+vrs2 rs2_s 0 pwl(0 {vdd} 1100p {vdd} 1180p 0 5100p 0 5180p {vdd} 9700p {vdd} 9780p 0 13700p 0 13780p {vdd} 18100p {vdd} 18180p 0 22100p 0 22180p {vdd} 26400p {vdd} 26480p 0 30400p 0 30480p {vdd} 34600p {vdd} 34680p 0 38600p 0 38680p {vdd} 42750p {vdd} 42830p 0 46750p 0 46830p {vdd} 50900p {vdd} 50980p 0 54900p 0 54980p {vdd} 59050p {vdd} 59130p 0 63050p 0 63130p {vdd} 67200p {vdd} 67280p 0 71200p 0 71280p {vdd} 75350p {vdd} 75430p 0 79350p 0 79430p {vdd} 83500p {vdd} 83580p 0 87500p 0 87580p {vdd} 91700p {vdd} 91780p 0 95700p 0 95780p {vdd} 100000p {vdd} 100080p 0 104000p 0 104080p {vdd})
+rrs2 rs2_s rs2 50
+xa2 fs2 fs2 0 0 sl f2 fab2 vdd 0 c_stage
+xb2 rs2 rs2 0 0 sl r2 rb2 vdd 0 c_stage
+xd2 f2 rb2 0 0 sl q2 qb2 vdd 0 c_stage
+xlq2 q2 fs2 0 0 sl lq2 lqb2 vdd 0 c_stage
+xlqb2 rs2 qb2 0 0 sl lb2 lbb2 vdd 0 c_stage
+xlr2 r2 fs2 0 0 sl lr2 lrb2 vdd 0 c_stage
+xffq2 q2 0 ffq2 ffqb2 vdd 0 tg_dff
+xfff2 f2 0 fff2 fffb2 vdd 0 tg_dff
+xffr2 r2 0 ffr2 ffrb2 vdd 0 tg_dff
+cwq2 q2 0 3f
+cwqb2 qb2 0 1.5f
+cwf2 f2 0 3f
+cwrb2 rb2 0 1.5f
+cwr2 r2 0 3f
+
 .option klu
-.tran 2p 53n 0 5p
+.tran 2p 105n 0 5p
 .control
 set num_threads=1
-save v(vdd) v(f) v(r) v(q)
+save v(vdd) v(f) v(r) v(q) v(f2) v(r2) v(q2)
 run
 linearize
 set wr_singlescale
@@ -42,6 +61,10 @@ let vdd = v(vdd)
 let f = v(f)
 let r = v(r)
 let q = v(q)
-wrdata stage.dat vdd f r q
+wrdata stage_fast.dat vdd f r q
+let f = v(f2)
+let r = v(r2)
+let q = v(q2)
+wrdata stage_slow.dat vdd f r q
 .endc
 .end

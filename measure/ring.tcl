@@ -1,20 +1,5 @@
-# measure/ring.tcl -- post script of the ring bench.
-#   tclsh measure/ring.tcl ?DIR?     (DIR defaults to $env(SIGNOFF_DIR))
-#
-# Reads DIR/ring_fast.dat and DIR/ring_slow.dat (columns time vdd rst clk p0 .. p12). For each ring:
-#   release   the falling 50% crossing of rst (active high)
-#   events    every 50% crossing of p12 after release; intervals are successive events
-#   window    the intervals starting at or after release + 30 ns (at least 20)
-#   mean      mean window interval; period = 2 x mean
-#   spread    max |interval - mean| / mean over the window
-#   lock      end of the last interval after release more than 10% from mean, less release
-#   high/low  mean window interval starting at a rising / falling crossing of p12
-#   clkstep   (mean window interval whose midpoint sees clk high - same with clk low) / mean
-#   parity    share of time from release + 30 ns to the last sample for which the XOR of the
-#             13 phases, each digitised at 50%, is 1, from the crossing times of all phases
-# 50% is half of the vdd column at the same instant.
-# A ring with fewer than 20 window intervals, or with no p12 event in the last two mean intervals
-# of the data (stopped), is an error.
+# measure/ring.tcl -- post script of the ring bench: period, spread, lock, high/low times, CLK step and parity of each range.
+#   tclsh measure/ring.tcl ?DIR?     (DIR defaults to $env(SIGNOFF_DIR)); definitions: doc/benches/ring.md
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 

@@ -1,31 +1,12 @@
-# measure/stage.tcl -- post script of the stage bench.
-#   tclsh measure/stage.tcl ?DIR?    (DIR defaults to $env(SIGNOFF_DIR))
-#
-# Reads DIR/stage.dat (columns time vdd f r q): f is Q of the stage before the stage under test
-# (the forward input), r is Q of the stage after (the reverse event Q(i+1)), q the stage's own Q.
-# All times are 50% crossings, against half of the vdd column at the same instant.
-#   events    each crossing of q. A rising q takes tF = the last rising f and tR = the last falling
-#             r before it, a falling q the last falling f and the last rising r; both must lie
-#             after the previous crossing of q, else q moved without its inputs (an error).
-#             u = (tF - tR) / 2, y = tq - (tF + tR) / 2
-#   fit       for rising and for falling q apart, least squares of
-#             y = Dmean + sqrt(Dch^2 + (u - smean)^2)
-#             from the best point of a grid in (smean, Dch), where Dmean is the mean of
-#             y - sqrt(...), refined by Levenberg-Marquardt in all three
-#   figures   Dff = Dmean - smean, Drr = Dmean + smean. dff_ps, drr_ps, charlie_ps and dmean_ps
-#             are the means of the rising and falling fits; charlie_ratio = charlie_ps / dmean_ps,
-#             dff_drr_ratio = (dff_ps - drr_ps) / dmean_ps, risefall_ps = Dmean(rise) - Dmean(fall)
-#             and risefall_pct = 100 risefall_ps / dmean_ps; beside them the values of each fit,
-#             and fit_rms_ps, the larger rms residual of the two fits.
-# Fewer than 9 events of a polarity is an error, and so is a fit whose u does not reach below
-# smean - 2 Dch and above smean + 2 Dch (the curve is then not decided by the data). A fit with an
-# rms residual above 5 ps is printed, with a warning on stderr.
+# measure/stage.tcl -- post script of the stage bench: fits of the stage delay and the Charlie slopes of both ranges.
+#   tclsh measure/stage.tcl ?DIR?    (DIR defaults to $env(SIGNOFF_DIR)); columns, fit and figures: doc/benches/stage.md
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval ::stage {
     variable minevents 9
     variable rmswarn 5.0
+    variable stages 13
 }
 
 # Last element of the increasing list TIMES before AT, or "" if none.
@@ -203,7 +184,25 @@ proc ::stage::fit {events} {
         rms [expr {sqrt($sse / [llength $events])}] umin $umin umax $umax]
 }
 
-# Rising and falling fits of DIR/stage.dat: dict rise|fall -> fit.
+# Charlie slope S and period T (ps) of the evenly spaced mode of a ring of 13 stages with NT tokens,
+# from the period equation T/4 = Dmean + sqrt(Dch^2 + x^2), x = T (NB - NT) / (4 L) - smean:
+# with a = T/4 - Dmean, b = (NB - NT) / L and c = b Dmean - smean, x = b a + c and
+# (1 - b^2) a^2 - 2 b c a - c^2 - Dch^2 = 0, whose root with a >= Dch is taken.
+proc ::stage::slope {dff drr dch nt} {
+    variable stages
+    set nb [expr {$stages - $nt}]
+    set b [expr {double($nb - $nt) / $stages}]
+    set dmean [expr {0.5 * ($dff + $drr)}]
+    set smean [expr {0.5 * ($drr - $dff)}]
+    set c [expr {$b * $dmean - $smean}]
+    set a [expr {($b * $c + sqrt($b * $b * $c * $c + (1.0 - $b * $b) * ($c * $c + $dch * $dch))) / (1.0 - $b * $b)}]
+    set x [expr {$b * $a + $c}]
+    set g [expr {sqrt($dch * $dch + $x * $x)}]
+    if {!($g > 0)} { error "slope: Dch and x both zero" }
+    return [list [expr {0.5 + 0.5 * $x / $g}] [expr {4.0 * ($a + $dmean)}]]
+}
+
+# Rising and falling fits of a stage data file: dict rise|fall -> fit.
 proc ::stage::measure {path} {
     variable minevents
     set d [wave::read $path {vdd f r q}]
@@ -229,39 +228,59 @@ proc ::stage::measure {path} {
     return $out
 }
 
-wave::main [info script] {
-    set path [file join [wave::datadir $argv] stage.dat]
-    set m [stage::measure $path]
+# Figures of one chain's fits M (dict rise|fall -> fit): dict dff drr dch dmean rf rfrev rms.
+proc ::stage::figures {m} {
     foreach dir {rise fall} {
         set dm($dir) [dict get $m $dir dmean]
-        set ch($dir) [dict get $m $dir dch]
         set sm($dir) [dict get $m $dir smean]
-        set rms($dir) [dict get $m $dir rms]
     }
     set dmean [expr {0.5 * ($dm(rise) + $dm(fall))}]
-    set charlie [expr {0.5 * ($ch(rise) + $ch(fall))}]
-    set dff [expr {$dmean - 0.5 * ($sm(rise) + $sm(fall))}]
-    set drr [expr {$dmean + 0.5 * ($sm(rise) + $sm(fall))}]
-    set risefall [expr {$dm(rise) - $dm(fall)}]
-    wave::figure dff_ps $dff
-    wave::figure drr_ps $drr
-    wave::figure charlie_ps $charlie
-    wave::figure dmean_ps $dmean
-    wave::figure charlie_ratio [expr {$charlie / $dmean}]
-    wave::figure dff_drr_ratio [expr {($dff - $drr) / $dmean}]
-    wave::figure risefall_ps $risefall
-    wave::figure risefall_pct [expr {100.0 * $risefall / $dmean}]
-    wave::figure dmean_rise_ps $dm(rise)
-    wave::figure dmean_fall_ps $dm(fall)
-    wave::figure charlie_rise_ps $ch(rise)
-    wave::figure charlie_fall_ps $ch(fall)
-    wave::figure smean_rise_ps $sm(rise)
-    wave::figure smean_fall_ps $sm(fall)
-    wave::figure fit_rms_ps [expr {max($rms(rise), $rms(fall))}]
-    foreach dir {rise fall} what {rising falling} {
-        if {$rms($dir) > $stage::rmswarn} {
-            puts stderr [format "%s: warning: rms residual of the %s fit is %.2f ps, above %g ps" \
-                [file tail [info script]] $what $rms($dir) $stage::rmswarn]
+    set smean [expr {0.5 * ($sm(rise) + $sm(fall))}]
+    return [dict create \
+        dff [expr {$dmean - $smean}] \
+        drr [expr {$dmean + $smean}] \
+        dch [expr {0.5 * ([dict get $m rise dch] + [dict get $m fall dch])}] \
+        dmean $dmean \
+        rf [expr {$dm(rise) - $dm(fall)}] \
+        rfrev [expr {($dm(rise) + $sm(rise)) - ($dm(fall) + $sm(fall))}] \
+        rms [expr {max([dict get $m rise rms], [dict get $m fall rms])}]]
+}
+
+wave::main [info script] {
+    set dir [wave::datadir $argv]
+    set fits {}
+    foreach chain {fast slow} {
+        dict set fits $chain [stage::measure [file join $dir stage_$chain.dat]]
+    }
+    set f [stage::figures [dict get $fits fast]]
+    set s [stage::figures [dict get $fits slow]]
+    lassign [stage::slope [dict get $f dff] [dict get $f drr] [dict get $f dch] 6] sf tf
+    lassign [stage::slope [dict get $s dff] [dict get $s drr] [dict get $s dch] 4] ss ts
+    wave::figure dff_ps [dict get $f dff]
+    wave::figure drr_fast_ps [dict get $f drr]
+    wave::figure drr_slow_ps [dict get $s drr]
+    wave::figure charlie_ps [dict get $f dch]
+    wave::figure charlie_slow_ps [dict get $s dch]
+    wave::figure dff_slow_ps [dict get $s dff]
+    wave::figure dmean_ps [dict get $f dmean]
+    wave::figure charlie_ratio [expr {[dict get $f dch] / [dict get $f dmean]}]
+    wave::figure drr_dff_fast [expr {[dict get $f drr] / [dict get $f dff]}]
+    wave::figure drr_dff_slow [expr {[dict get $s drr] / [dict get $s dff]}]
+    wave::figure risefall_ps [dict get $f rf]
+    wave::figure risefall_rev_fast_ps [dict get $f rfrev]
+    wave::figure risefall_rev_slow_ps [dict get $s rfrev]
+    wave::figure slope_fast $sf
+    wave::figure slope_slow $ss
+    wave::figure period_fast_eq_ps $tf
+    wave::figure period_slow_eq_ps $ts
+    wave::figure fit_rms_ps [expr {max([dict get $f rms], [dict get $s rms])}]
+    foreach chain {fast slow} {
+        foreach d {rise fall} what {rising falling} {
+            set rms [dict get $fits $chain $d rms]
+            if {$rms > $stage::rmswarn} {
+                puts stderr [format "%s: warning: rms residual of the %s %s fit is %.2f ps, above %g ps" \
+                    [file tail [info script]] $chain $what $rms $stage::rmswarn]
+            }
         }
     }
 }

@@ -1,4 +1,4 @@
-# Tests of measure/stage.tcl on synthetic stage waveforms built from the Charlie equation.
+# Tests of measure/stage.tcl on synthetic stage waveforms built from the Charlie equation, both chains.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -39,13 +39,13 @@ proc charlie {p u} {
     expr {$dmean + sqrt($dch * $dch + ($u - $smean) ** 2)}
 }
 
-# Write DIR/stage.dat: cycle k (4 ns) has the rising q event at half-separation U(k) about
+# Write DIR/NAME (stage_fast.dat or stage_slow.dat): cycle k (4 ns) has the rising q event at half-separation U(k) about
 # 1.2 ns + 4k ns and the falling one at the same U about 3.2 ns + 4k ns, q placed by RISE and FALL
 # ({Dmean Dch smean}, ps). f starts low, r high, q low; 40 ps linear edges, 5 ps samples.
 # Options: -ufall LIST half-separations of the falling events; -noise LIST ps added to the q
 # events in turn (rise, fall, rise, ...); -tend NS end of the data; -drop COLUMN; -nof K leaves out
 # the f pulse of cycle K.
-proc stagefile {dir rise fall us args} {
+proc stagefile {dir name rise fall us args} {
     array set opt [list -ufall $us -noise 0 -tend [expr {4 * [llength $us] + 0.5}] -drop {} -nof -1]
     array set opt $args
     file mkdir $dir
@@ -74,7 +74,36 @@ proc stagefile {dir rise fall us args} {
                   [pulses $grid $rt 1 4e-11 0 1.8] [pulses $grid $qt 0 4e-11 0 1.8]]
     set i [lsearch $names $opt(-drop)]
     if {$i >= 0} { set names [lreplace $names $i $i]; set cols [lreplace $cols $i $i] }
-    wave::write [file join $dir stage.dat] $names $cols
+    wave::write [file join $dir $name] $names $cols
+}
+
+# Half-separations of the slow chain's sweep (ps): far enough past smean + 2 Dch of the slow fits.
+set slowdeck {500 420 350 300 250 200 160 120 80 40 0 -100 -250}
+
+# Fits used when a test sets only one chain ({Dmean Dch smean}, ps).
+set fastfit {{160.0 15.0 25.0} {150.0 13.0 15.0}}
+set slowfit {{300.0 55.0 160.0} {290.0 45.0 150.0}}
+
+# Write both data files of DIR: FAST and SLOW are {rise fall} fits; options go to both.
+proc chains {dir fast slow args} {
+    stagefile $dir stage_fast.dat {*}$fast $::deck {*}$args
+    stagefile $dir stage_slow.dat {*}$slow $::slowdeck {*}$args
+}
+
+# Slope and period (ps) of the evenly spaced mode, 13 stages and NT tokens, by fixed-point
+# iteration of T = 4 (Dmean + sqrt(Dch^2 + x^2)), x = T (13 - 2 NT) / 52 - smean (independent of
+# the closed form in the script).
+proc eqslope {dff drr dch nt} {
+    set dmean [expr {0.5 * ($dff + $drr)}]
+    set smean [expr {0.5 * ($drr - $dff)}]
+    set k [expr {(13.0 - 2 * $nt) / 52.0}]
+    set t [expr {4.0 * $dmean}]
+    for {set i 0} {$i < 2000} {incr i} {
+        set x [expr {$t * $k - $smean}]
+        set t [expr {4.0 * ($dmean + sqrt($dch * $dch + $x * $x))}]
+    }
+    set x [expr {$t * $k - $smean}]
+    return [list [expr {0.5 + 0.5 * $x / sqrt($dch * $dch + $x * $x)}] $t]
 }
 
 # Run the script on DIR: {exit-status figures-dict stderr}.
@@ -97,32 +126,43 @@ proc run {dir} {
     return [list $status $fig $err]
 }
 
-# The figures expected for fits RISE and FALL ({Dmean Dch smean}, ps), each with its tolerance:
-# 0.5 ps, or what 0.5 ps of Dmean makes of a ratio or a percentage.
-proc expected {rise fall} {
+# The figures of one chain's fits RISE and FALL ({Dmean Dch smean}, ps): dff drr dch dmean rf rfrev.
+proc chainfigs {rise fall} {
     lassign $rise dr cr sr
     lassign $fall df cf sf
     set dm [expr {0.5 * ($dr + $df)}]
     set sm [expr {0.5 * ($sr + $sf)}]
-    set ch [expr {0.5 * ($cr + $cf)}]
+    return [dict create dff [expr {$dm - $sm}] drr [expr {$dm + $sm}] dch [expr {0.5 * ($cr + $cf)}] \
+        dmean $dm rf [expr {$dr - $df}] rfrev [expr {($dr + $sr) - ($df + $sf)}]]
+}
+
+# The figures expected for FAST and SLOW ({rise fall} fits), each with its tolerance: 0.5 ps, what
+# 0.5 ps makes of a ratio, 0.01 on a slope, 2 ps on a period.
+proc expected {fast slow} {
+    set f [chainfigs {*}$fast]
+    set s [chainfigs {*}$slow]
+    lassign [eqslope [dict get $f dff] [dict get $f drr] [dict get $f dch] 6] sf tf
+    lassign [eqslope [dict get $s dff] [dict get $s drr] [dict get $s dch] 4] ss ts
     set ps 0.5
-    set ratio [expr {0.5 / $dm}]
-    set pct [expr {50.0 / $dm}]
+    set ratio [expr {0.5 / [dict get $f dmean]}]
     return [dict create \
-        dff_ps [list [expr {$dm - $sm}] $ps] \
-        drr_ps [list [expr {$dm + $sm}] $ps] \
-        charlie_ps [list $ch $ps] \
-        dmean_ps [list $dm $ps] \
-        charlie_ratio [list [expr {$ch / $dm}] $ratio] \
-        dff_drr_ratio [list [expr {-2.0 * $sm / $dm}] $ratio] \
-        risefall_ps [list [expr {$dr - $df}] $ps] \
-        risefall_pct [list [expr {100.0 * ($dr - $df) / $dm}] $pct] \
-        dmean_rise_ps [list $dr $ps] \
-        dmean_fall_ps [list $df $ps] \
-        charlie_rise_ps [list $cr $ps] \
-        charlie_fall_ps [list $cf $ps] \
-        smean_rise_ps [list $sr $ps] \
-        smean_fall_ps [list $sf $ps] \
+        dff_ps [list [dict get $f dff] $ps] \
+        drr_fast_ps [list [dict get $f drr] $ps] \
+        drr_slow_ps [list [dict get $s drr] $ps] \
+        charlie_ps [list [dict get $f dch] $ps] \
+        charlie_slow_ps [list [dict get $s dch] $ps] \
+        dff_slow_ps [list [dict get $s dff] $ps] \
+        dmean_ps [list [dict get $f dmean] $ps] \
+        charlie_ratio [list [expr {[dict get $f dch] / [dict get $f dmean]}] $ratio] \
+        drr_dff_fast [list [expr {[dict get $f drr] / [dict get $f dff]}] 0.01] \
+        drr_dff_slow [list [expr {[dict get $s drr] / [dict get $s dff]}] 0.01] \
+        risefall_ps [list [dict get $f rf] $ps] \
+        risefall_rev_fast_ps [list [dict get $f rfrev] $ps] \
+        risefall_rev_slow_ps [list [dict get $s rfrev] $ps] \
+        slope_fast [list $sf 0.01] \
+        slope_slow [list $ss 0.01] \
+        period_fast_eq_ps [list $tf 2.0] \
+        period_slow_eq_ps [list $ts 2.0] \
         fit_rms_ps [list 0.0 $ps]]
 }
 
@@ -143,7 +183,7 @@ proc compare {dir want} {
     foreach name [dict keys $fig] {
         if {![dict exists $want $name]} { lappend bad "$name unexpected" }
     }
-    if {[llength [dict keys $fig]] != 15} { lappend bad "[llength [dict keys $fig]] figures" }
+    if {[llength [dict keys $fig]] != 18} { lappend bad "[llength [dict keys $fig]] figures" }
     if {$err ne ""} { lappend bad "stderr: $err" }
     return [expr {[llength $bad] ? [join $bad "; "] : "ok"}]
 }
@@ -155,6 +195,13 @@ proc figs {dir args} {
     return [lmap n $args { format %.1f [dict get $fig $n] }]
 }
 
+# Figures NAMES of a passing run on DIR, rounded to 2 decimals.
+proc figs2 {dir args} {
+    lassign [run $dir] status fig err
+    if {$status != 0} { return "exit $status: $err" }
+    return [lmap n $args { format %.2f [dict get $fig $n] }]
+}
+
 # A failing run: "exit N: message" when the exit is non-zero with a one-line message.
 proc failure {dir} {
     lassign [run $dir] status fig err
@@ -162,61 +209,70 @@ proc failure {dir} {
     return "exit $status: $err"
 }
 
-test stage-1.1 {smean > 0, rise and fall apart: every figure within 0.5 ps} -body {
-    set rise {160.0 80.0 25.0}
-    set fall {150.0 70.0 15.0}
-    stagefile $tmp/1.1 $rise $fall $deck
-    list [compare $tmp/1.1 [expected $rise $fall]] \
-        [figs $tmp/1.1 smean_rise_ps smean_fall_ps dff_ps drr_ps]
-} -result {ok {25.0 15.0 135.0 175.0}}
+test stage-1.1 {both chains: every figure within its tolerance, slopes of a hand-checked case} -body {
+    chains $tmp/1.1 $fastfit $slowfit
+    list [compare $tmp/1.1 [expected $fastfit $slowfit]] \
+        [figs $tmp/1.1 dff_ps drr_fast_ps drr_slow_ps dff_slow_ps] [figs2 $tmp/1.1 slope_fast slope_slow]
+} -result {ok {135.0 175.0 450.0 140.0} {0.28 0.31}}
 
-test stage-1.2 {smean < 0: Dff above Drr, a positive dff_drr_ratio} -body {
-    set rise {165.0 75.0 -26.0}
-    set fall {155.0 85.0 -18.0}
-    stagefile $tmp/1.2 $rise $fall $deck
-    list [compare $tmp/1.2 [expected $rise $fall]] \
-        [figs $tmp/1.2 smean_rise_ps smean_fall_ps dff_ps drr_ps dff_drr_ratio]
-} -result {ok {-26.0 -18.0 182.0 138.0 0.3}}
+test stage-1.2 {fast and slow files swapped: the slopes move far from 1.1's (6 tokens against 4)} -body {
+    stagefile $tmp/1.2 stage_fast.dat {*}$slowfit $slowdeck
+    stagefile $tmp/1.2 stage_slow.dat {*}$fastfit $deck
+    list [compare $tmp/1.2 [expected $slowfit $fastfit]] [figs2 $tmp/1.2 slope_fast slope_slow]
+} -result {ok {0.04 0.99}}
 
-test stage-1.3 {risefall_ps has the sign of Dmean(rise) - Dmean(fall)} -body {
-    set slowrise {{180.0 78.0 -20.0} {150.0 78.0 -20.0}}
-    set slowfall {{140.0 70.0 -15.0} {170.0 72.0 -25.0}}
-    stagefile $tmp/1.3a {*}$slowrise $deck
-    stagefile $tmp/1.3b {*}$slowfall $deck
-    list [compare $tmp/1.3a [expected {*}$slowrise]] [compare $tmp/1.3b [expected {*}$slowfall]] \
-        [figs $tmp/1.3a risefall_ps risefall_pct] [figs $tmp/1.3b risefall_ps risefall_pct]
-} -result {ok ok {30.0 18.2} {-30.0 -19.4}}
+test stage-1.3 {smean < 0 in the fast chain: Dff above Drr} -body {
+    set fast {{165.0 15.0 -26.0} {155.0 17.0 -18.0}}
+    chains $tmp/1.3 $fast $slowfit
+    list [compare $tmp/1.3 [expected $fast $slowfit]] [figs $tmp/1.3 dff_ps drr_fast_ps]
+} -result {ok {182.0 138.0}}
 
-test stage-1.4 {a sharp corner (small Dch), cycles out of order, falling events on other separations} -body {
+test stage-1.4 {rise/fall figures have the sign of rise - fall, in both orders} -body {
+    set a {{180.0 14.0 20.0} {150.0 14.0 30.0}}
+    set b {{150.0 14.0 30.0} {180.0 14.0 20.0}}
+    set sa {{300.0 50.0 170.0} {300.0 50.0 140.0}}
+    set sb {{300.0 50.0 140.0} {300.0 50.0 170.0}}
+    chains $tmp/1.4a $a $sa
+    chains $tmp/1.4b $b $sb
+    list [compare $tmp/1.4a [expected $a $sa]] [compare $tmp/1.4b [expected $b $sb]] \
+        [figs $tmp/1.4a risefall_ps risefall_rev_fast_ps risefall_rev_slow_ps] \
+        [figs $tmp/1.4b risefall_ps risefall_rev_fast_ps risefall_rev_slow_ps]
+} -result {ok ok {30.0 20.0 30.0} {-30.0 -20.0 -30.0}}
+
+test stage-1.5 {a sharp corner (small Dch), cycles out of order, falling events on other separations} -body {
     set rise {120.0 15.0 40.0}
     set fall {130.0 25.0 -35.0}
     set us {-200 170 -40 60 0 -120 40 120 -60 90 200 20 -20 70}
     set uf {180 -30 -180 0 60 -90 30 -60 120 -120 15 -15 90 -200}
-    stagefile $tmp/1.4 $rise $fall $us -ufall $uf
-    compare $tmp/1.4 [expected $rise $fall]
+    stagefile $tmp/1.5 stage_fast.dat $rise $fall $us -ufall $uf
+    stagefile $tmp/1.5 stage_slow.dat {*}$slowfit $slowdeck
+    compare $tmp/1.5 [expected [list $rise $fall] $slowfit]
 } -result ok
 
-test stage-1.5 {9 events of each polarity are enough} -body {
-    set rise {150.0 60.0 10.0}
-    set fall {140.0 55.0 -10.0}
-    stagefile $tmp/1.5 $rise $fall {250 150 80 30 0 -30 -80 -150 -250}
-    compare $tmp/1.5 [expected $rise $fall]
+test stage-1.6 {9 events of each polarity are enough} -body {
+    set fast {{150.0 20.0 10.0} {140.0 25.0 -10.0}}
+    stagefile $tmp/1.6 stage_fast.dat {*}$fast {250 150 80 30 0 -30 -80 -150 -250}
+    stagefile $tmp/1.6 stage_slow.dat {*}$slowfit $slowdeck
+    compare $tmp/1.6 [expected $fast $slowfit]
 } -result ok
 
-test stage-1.6 {a fit with an rms residual over 5 ps is printed, with a warning} -body {
-    # q events moved by +7 ps and -7 ps in alternate cycles: about 7 ps rms on either fit.
-    stagefile $tmp/1.6 {160.0 80.0 -20.0} {150.0 75.0 -20.0} $deck -noise {7 7 -7 -7}
-    lassign [run $tmp/1.6] status fig err
-    list $status [llength [dict keys $fig]] [expr {[dict get $fig fit_rms_ps] > 5.0}] \
-        [expr {abs([dict get $fig dmean_ps] - 155.0) < 5.0}] $err
-} -match regexp -result {^0 15 1 1 \{stage\.tcl: warning: rms residual of the rising fit is [0-9.]+ ps, above 5 ps
-stage\.tcl: warning: rms residual of the falling fit is [0-9.]+ ps, above 5 ps\}$}
+test stage-1.7 {a fit with an rms residual over 5 ps is printed, with a warning naming it} -body {
+    # slow q events moved by +7 ps and -7 ps in alternate cycles: about 7 ps rms on either fit.
+    stagefile $tmp/1.7 stage_fast.dat {*}$fastfit $deck
+    stagefile $tmp/1.7 stage_slow.dat {*}$slowfit $slowdeck -noise {7 7 -7 -7}
+    lassign [run $tmp/1.7] status fig err
+    list $status [llength [dict keys $fig]] [expr {[dict get $fig fit_rms_ps] > 5.0}] $err
+} -match regexp -result {^0 18 1 \{stage\.tcl: warning: rms residual of the slow rising fit is [0-9.]+ ps, above 5 ps
+stage\.tcl: warning: rms residual of the slow falling fit is [0-9.]+ ps, above 5 ps\}$}
 
 # Error exits.
-test stage-2.1 {a missing file exits non-zero naming it} -body {
-    file mkdir $tmp/2.1
-    failure $tmp/2.1
-} -match regexp -result {^exit 1: stage\.tcl: missing data file .*/2\.1/stage\.dat$}
+test stage-2.1 {a missing file exits non-zero naming it, for either chain} -body {
+    file mkdir $tmp/2.1a
+    stagefile $tmp/2.1a stage_fast.dat {*}$fastfit $deck
+    file mkdir $tmp/2.1b
+    stagefile $tmp/2.1b stage_slow.dat {*}$slowfit $slowdeck
+    list [failure $tmp/2.1a] [failure $tmp/2.1b]
+} -match regexp -result {^\{exit 1: stage\.tcl: missing data file .*/2\.1a/stage_slow\.dat\} \{exit 1: stage\.tcl: missing data file .*/2\.1b/stage_fast\.dat\}$}
 
 proc spoil {path from to} {
     set f [open $path]; set s [read $f]; close $f
@@ -226,39 +282,44 @@ proc spoil {path from to} {
 }
 
 test stage-2.2 {a garbled row exits non-zero} -body {
-    stagefile $tmp/2.2 {160.0 80.0 25.0} {150.0 70.0 15.0} $deck
-    spoil $tmp/2.2/stage.dat "\n 1.0000000e-10  1.8000000e+00" "\n 1.0000000e-10  1.8000000e+0x"
+    chains $tmp/2.2 $fastfit $slowfit
+    spoil $tmp/2.2/stage_slow.dat "\n 1.0000000e-10  1.8000000e+00" "\n 1.0000000e-10  1.8000000e+0x"
     failure $tmp/2.2
-} -match regexp -result {^exit 1: stage\.tcl: .*stage\.dat: line 22: non-numeric field '1\.8000000e\+0x'$}
+} -match regexp -result {^exit 1: stage\.tcl: .*stage_slow\.dat: line 22: non-numeric field '1\.8000000e\+0x'$}
 
 test stage-2.3 {a missing column exits non-zero naming it} -body {
-    stagefile $tmp/2.3 {160.0 80.0 25.0} {150.0 70.0 15.0} $deck -drop r
+    chains $tmp/2.3 $fastfit $slowfit -drop r
     failure $tmp/2.3
-} -match regexp -result {^exit 1: stage\.tcl: .*stage\.dat: no column 'r'$}
+} -match regexp -result {^exit 1: stage\.tcl: .*stage_fast\.dat: no column 'r'$}
 
 test stage-2.4 {too few events: 8 rising q, and 9 rising but 8 falling} -body {
     set us {250 150 80 30 0 -30 -80 -150 -250}
-    stagefile $tmp/2.4a {160.0 80.0 25.0} {150.0 70.0 15.0} [lrange $us 0 7]
-    # 9 cycles, the data ending at 35.5 ns: before the last falling q (35.2 + 0.42 ns).
-    stagefile $tmp/2.4b {160.0 80.0 25.0} {150.0 70.0 15.0} $us -tend 35.5
+    stagefile $tmp/2.4a stage_fast.dat {*}$fastfit [lrange $us 0 7]
+    stagefile $tmp/2.4a stage_slow.dat {*}$slowfit $slowdeck
+    # 9 cycles, the data ending at 35.5 ns: before the last falling q (35.2 + 0.2 ns).
+    stagefile $tmp/2.4b stage_fast.dat {*}$fastfit $us -tend 35.5
+    stagefile $tmp/2.4b stage_slow.dat {*}$slowfit $slowdeck
     list [failure $tmp/2.4a] [failure $tmp/2.4b]
-} -match regexp -result {^\{exit 1: stage\.tcl: .*stage\.dat: 8 rising q events, need at least 9\} \{exit 1: stage\.tcl: .*stage\.dat: 8 falling q events, need at least 9\}$}
+} -match regexp -result {^\{exit 1: stage\.tcl: .*stage_fast\.dat: 8 rising q events, need at least 9\} \{exit 1: stage\.tcl: .*stage_fast\.dat: 8 falling q events, need at least 9\}$}
 
-test stage-2.5 {a sweep all on one side of the curve leaves the fit undecided} -body {
-    # smean -20 ps and Dch 60 ps, u from 30 to 250 ps: the fall of the curve is never seen.
-    stagefile $tmp/2.5 {160.0 60.0 -20.0} {150.0 60.0 -20.0} {250 220 190 160 130 110 90 70 50 30}
+test stage-2.5 {a slow sweep all on one side of the curve leaves the fit undecided} -body {
+    # smean 300 ps and Dch 50 ps, u from -250 to 250 ps: the rise of the curve is never seen.
+    stagefile $tmp/2.5 stage_fast.dat {*}$fastfit $deck
+    stagefile $tmp/2.5 stage_slow.dat {300.0 50.0 300.0} {290.0 50.0 300.0} $deck
     failure $tmp/2.5
-} -match regexp -result {^exit 1: stage\.tcl: .*stage\.dat: rising fit undecided: u spans 30\.0 \.\. 250\.0 ps, not beyond smean -?[0-9.]+ ps -/\+ 2 Dch \(Dch [0-9.]+ ps\)$}
+} -match regexp -result {^exit 1: stage\.tcl: .*stage_slow\.dat: rising fit undecided: u spans -250\.0 \.\. 250\.0 ps, not beyond smean -?[0-9.]+ ps -/\+ 2 Dch \(Dch [0-9.]+ ps\)$}
 
 test stage-2.6 {a sweep narrower than 4 Dch about smean leaves the fit undecided} -body {
-    stagefile $tmp/2.6 {160.0 80.0 0.0} {150.0 80.0 0.0} {150 110 80 50 20 0 -20 -50 -80 -110 -150}
+    stagefile $tmp/2.6 stage_fast.dat {160.0 80.0 0.0} {150.0 80.0 0.0} {150 110 80 50 20 0 -20 -50 -80 -110 -150}
+    stagefile $tmp/2.6 stage_slow.dat {*}$slowfit $slowdeck
     failure $tmp/2.6
-} -match regexp -result {^exit 1: stage\.tcl: .*stage\.dat: rising fit undecided: u spans -150\.0 \.\. 150\.0 ps, not beyond smean -?[0-9.]+ ps -/\+ 2 Dch \(Dch 80\.[0-9] ps\)$}
+} -match regexp -result {^exit 1: stage\.tcl: .*stage_fast\.dat: rising fit undecided: u spans -150\.0 \.\. 150\.0 ps, not beyond smean -?[0-9.]+ ps -/\+ 2 Dch \(Dch 80\.[0-9] ps\)$}
 
 test stage-2.7 {q that rises without a rising f exits non-zero} -body {
-    stagefile $tmp/2.7 {160.0 80.0 25.0} {150.0 70.0 15.0} $deck -nof 5
+    stagefile $tmp/2.7 stage_fast.dat {*}$fastfit $deck
+    stagefile $tmp/2.7 stage_slow.dat {*}$slowfit $slowdeck -nof 5
     failure $tmp/2.7
-} -match regexp -result {^exit 1: stage\.tcl: .*stage\.dat: q rises at 21\.[0-9]+ ns with no rise of f since the previous q crossing$}
+} -match regexp -result {^exit 1: stage\.tcl: .*stage_slow\.dat: q rises at 21\.[0-9]+ ns with no rise of f since the previous q crossing$}
 
 file delete -force $tmp
 cleanupTests
