@@ -102,34 +102,34 @@ C {lab_pin.sym} 1220 -70 0 0 {name=l51 lab=Q}
 C {lab_pin.sym} 1220 -100 0 0 {name=l52 lab=VDD}
 T {output inverter: Q carries F of the next stage (4 um of gate),
 the flip-flop input inverter, the keeper gates and the wire, about 15 fF} 1260 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MNO L=0.15 W=1.05 nf=1 mult=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MNO L=0.15 W=1.25 nf=1 mult=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 100 0 0 {name=l53 lab=N}
 C {lab_pin.sym} 1220 70 0 0 {name=l54 lab=Q}
 C {lab_pin.sym} 1220 130 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 1220 100 0 0 {name=l56 lab=VSS}
-T {1.05 against MPO 1.8: Q falls about as fast as it rises at tt
-(stage rise/fall within about 20 ps of zero at tt, benches/stage.sp)} 1260 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=MP3 L=0.25 W=0.85 nf=1 mult=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {1.25 against MPO 1.8: sets the ring high time against the low time, placed
+between ss_cold (Q falls late: P stack weak) and ss_hot (Q rises late: N stack weak)} 1260 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=MP3 L=0.21 W=0.85 nf=1 mult=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 -100 0 0 {name=l57 lab=N}
 C {lab_pin.sym} 1620 -130 0 0 {name=l58 lab=VDD}
 C {lab_pin.sym} 1620 -70 0 0 {name=l59 lab=X}
 C {lab_pin.sym} 1620 -100 0 0 {name=l60 lab=VDD}
-T {reverse-path inverter 1 (N to X), equal to inverter 2 so that each reverse
-edge holds one P-driven and one N-driven transition and N/P drift cancels} 1660 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MN3 L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {reverse-path inverter 1 (N to X), as inverter 2: each reverse edge holds one
+P-driven and one N-driven transition, so N/P drift cancels in part} 1660 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MN3 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 100 0 0 {name=l61 lab=N}
 C {lab_pin.sym} 1620 70 0 0 {name=l62 lab=X}
 C {lab_pin.sym} 1620 130 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1620 100 0 0 {name=l64 lab=VSS}
-T {L = 0.25 sets the fast reverse delay: Drr/Dff about 1.26 (Charlie slope
-of the fast range 0.2-0.3); L = 0.15 gave 1.03 and L = 0.4 gave 1.8} 1660 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -100 0 0 {name=MP2 L=0.25 W=0.85 nf=1 mult=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L = 0.21 (P) and 0.3 (N) set the fast reverse delay: Drr/Dff about 1.25
+(fast slope 0.1-0.6 at every corner); L = 0.15 gave 1.03, L = 0.4 gave 1.8} 1660 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -100 0 0 {name=MP2 L=0.21 W=0.85 nf=1 mult=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 -100 0 0 {name=l65 lab=X}
 C {lab_pin.sym} 2020 -130 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 2020 -70 0 0 {name=l67 lab=QB}
 C {lab_pin.sym} 2020 -100 0 0 {name=l68 lab=VDD}
 T {reverse-path inverter 2 (X to QB), as inverter 1} 2060 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MN2 L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MN2 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 100 0 0 {name=l69 lab=X}
 C {lab_pin.sym} 2020 70 0 0 {name=l70 lab=QB}
 C {lab_pin.sym} 2020 130 0 0 {name=l71 lab=VSS}
@@ -157,15 +157,15 @@ C {lab_pin.sym} 2780 100 0 0 {name=l85 lab=SLOW}
 C {lab_pin.sym} 2820 70 0 0 {name=l86 lab=X}
 C {lab_pin.sym} 2820 130 0 0 {name=l87 lab=C1}
 C {lab_pin.sym} 2820 100 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 -100 0 0 {name=MCP1 L=1.3 W=1.3 nf=1 mult=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -100 0 0 {name=MCP1 L=1.6 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3180 -100 0 0 {name=l89 lab=C1}
 C {lab_pin.sym} 3220 -130 0 0 {name=l90 lab=VDD}
 C {lab_pin.sym} 3220 -70 0 0 {name=l91 lab=VDD}
 C {lab_pin.sym} 3220 -100 0 0 {name=l92 lab=VDD}
-T {MOS capacitors of the slow range, a pfet and an nfet so that C(V)
-is about flat across the swing; 1.3 x 1.3 each gives Drr/Dff about 2.5-2.9
-(slow slope about 0.3); with SLOW = 0 the switch leaves them floating} 3260 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 100 0 0 {name=MCN1 L=1.3 W=1.3 nf=1 mult=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MOS capacitors on X, a pfet and an nfet so that C(V) is about flat across
+the swing; 1.6 x 1.6 each with 0.9 x 0.9 on QB gives Drr/Dff 2.5-2.9 in the
+slow range (slope 0.22-0.45); with SLOW = 0 the switch leaves them floating} 3260 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 100 0 0 {name=MCN1 L=1.6 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3180 100 0 0 {name=l93 lab=C1}
 C {lab_pin.sym} 3220 70 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} 3220 130 0 0 {name=l95 lab=VSS}
@@ -181,13 +181,15 @@ C {lab_pin.sym} 3580 100 0 0 {name=l101 lab=SLOW}
 C {lab_pin.sym} 3620 70 0 0 {name=l102 lab=QB}
 C {lab_pin.sym} 3620 130 0 0 {name=l103 lab=C2}
 C {lab_pin.sym} 3620 100 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -100 0 0 {name=MCP2 L=1.3 W=1.3 nf=1 mult=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -100 0 0 {name=MCP2 L=0.9 W=0.9 nf=1 mult=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 -100 0 0 {name=l105 lab=C2}
 C {lab_pin.sym} 4020 -130 0 0 {name=l106 lab=VDD}
 C {lab_pin.sym} 4020 -70 0 0 {name=l107 lab=VDD}
 C {lab_pin.sym} 4020 -100 0 0 {name=l108 lab=VDD}
-T {capacitors on QB, equal to those on X (paired edges)} 4060 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 100 0 0 {name=MCN2 L=1.3 W=1.3 nf=1 mult=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {capacitors on QB, smaller than on X: a slow RB edge widens the
+Charlie region (Dch 27-63 ps in the slow range), and 0.9 x 0.9 balances the
+reverse rise/fall (the P device of the inverter after a slow edge turns on late)} 4060 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 100 0 0 {name=MCN2 L=0.9 W=0.9 nf=1 mult=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 100 0 0 {name=l109 lab=C2}
 C {lab_pin.sym} 4020 70 0 0 {name=l110 lab=VSS}
 C {lab_pin.sym} 4020 130 0 0 {name=l111 lab=VSS}
