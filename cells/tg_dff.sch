@@ -8,7 +8,7 @@ T {tg_dff: positive-edge transmission-gate master-slave D flip-flop, Q = D at th
 T {D -> minimum inverter (DN = not D) -> master TG (on while CK low) -> M = not D, MB = D -> slave TG (on while CK high)} -300 -530 0 0 0.3 0.3 {}
 T {-> S = D, SB = not D -> Q = not SB, QB = not S. Each latch holds with a clocked inverter (on while its TG is off):} -300 -500 0 0 0.3 0.3 {}
 T {no transmission gate inside a regenerating loop and no write fight. CKB = not CK and CKP = CK are made here.} -300 -470 0 0 0.3 0.3 {}
-T {L = 0.15 um throughout; junction geometry for nf=1: ad=as=0.29 W, pd=ps=2 (W + 0.29).} -300 -440 0 0 0.3 0.3 {}
+T {Master loop (MN1, MP1, MN2, MP2) in the kit's low-Vt devices; L = 0.15 um elsewhere, 0.35 um for low-Vt P. Junction geometry for nf=1: ad=as=0.29 W, pd=ps=2 (W + 0.29).} -300 -440 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=D}
 C {ipin.sym} -300 -240 0 0 {name=p2 lab=CK}
 C {opin.sym} -300 -180 0 0 {name=p3 lab=Q}
@@ -60,73 +60,73 @@ C {lab_pin.sym} 1740 -330 0 1 {name=l26 sig_type=std_logic lab=M}
 C {lab_pin.sym} 1740 -270 0 1 {name=l27 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1740 -300 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {MNT1 W=0.42: minimum: light load on DN and M (power while CK low)} 1850 -308 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1720 -170 0 0 {name=MPT1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 -170 0 0 {name=MPT1 L=0.15 W=0.55 nf=1 mult=1 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 -170 0 0 {name=l29 sig_type=std_logic lab=CKP}
 C {lab_pin.sym} 1740 -200 0 1 {name=l30 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1740 -140 0 1 {name=l31 sig_type=std_logic lab=M}
 C {lab_pin.sym} 1740 -170 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {MPT1 W=0.42: minimum, as its N} 1850 -178 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 -40 0 0 {name=MN1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MPT1 W=0.55: closes one inverter after MNT1 (CKP); 0.55 against MNT1 0.42 centres the capture offset of rising and falling D at tt and ss_cold (benches/sampler.sp)} 1850 -178 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 -40 0 0 {name=MN1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 -40 0 0 {name=l33 sig_type=std_logic lab=M}
 C {lab_pin.sym} 1740 -70 0 1 {name=l34 sig_type=std_logic lab=MB}
 C {lab_pin.sym} 1740 -10 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1740 -40 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {MN1 W=0.84: 2x minimum: drives S through the slave TG at the CK edge (clk-to-Q)} 1850 -48 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1720 90 0 0 {name=MP1 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MN1 low-Vt W=0.42: loop device; at ss -40 C its balance point stays out of subthreshold (tau 50 ps against 330 ps with standard devices)} 1850 -48 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1720 90 0 0 {name=MP1 L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 90 0 0 {name=l37 sig_type=std_logic lab=M}
 C {lab_pin.sym} 1740 60 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1740 120 0 1 {name=l39 sig_type=std_logic lab=MB}
 C {lab_pin.sym} 1740 90 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {MP1 W=1.68: 2x N: mid-rail trip point} 1850 82 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 220 0 0 {name=MN2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MP1 low-Vt L=0.35 W=1.0: the kit has no low-Vt P below L=0.35; 1.0 against N 0.42 puts the trip point at 0.47-0.54 VDD over the corners} 1850 82 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1720 220 0 0 {name=MN2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 220 0 0 {name=l41 sig_type=std_logic lab=MB}
 C {lab_pin.sym} 1740 190 0 1 {name=l42 sig_type=std_logic lab=MKN}
 C {lab_pin.sym} 1740 250 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1740 220 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {MN2 W=0.42: minimum: keeper (clocked inverter, no TG in the loop); size barely moves the loop tau, keeps M light} 1850 212 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 350 0 0 {name=MNK1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MN2 low-Vt W=0.42: keeper data device, as MN1, so both halves of the loop regenerate alike} 1850 212 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 350 0 0 {name=MNK1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 350 0 0 {name=l45 sig_type=std_logic lab=CKP}
 C {lab_pin.sym} 1740 320 0 1 {name=l46 sig_type=std_logic lab=M}
 C {lab_pin.sym} 1740 380 0 1 {name=l47 sig_type=std_logic lab=MKN}
 C {lab_pin.sym} 1740 350 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {MNK1 W=0.42: minimum: enable, on while CK high; full gate drive at the rail side of M} 1850 342 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1720 480 0 0 {name=MP2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MNK1 W=0.84: enable, on while CK high; 2x MN2 so the stack keeps most of the keeper gm} 1850 342 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1720 480 0 0 {name=MP2 L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 480 0 0 {name=l49 sig_type=std_logic lab=MB}
 C {lab_pin.sym} 1740 450 0 1 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1740 510 0 1 {name=l51 sig_type=std_logic lab=MKP}
 C {lab_pin.sym} 1740 480 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {MP2 W=0.84: 2x N} 1850 472 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1720 610 0 0 {name=MPK1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MP2 low-Vt L=0.35 W=1.0: as MP1} 1850 472 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 610 0 0 {name=MPK1 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 610 0 0 {name=l53 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 1740 580 0 1 {name=l54 sig_type=std_logic lab=MKP}
 C {lab_pin.sym} 1740 640 0 1 {name=l55 sig_type=std_logic lab=M}
 C {lab_pin.sym} 1740 610 0 1 {name=l56 sig_type=std_logic lab=VDD}
-T {MPK1 W=0.84: 2x N: enable, on while CK high} 1850 602 0 0 0.18 0.18 {}
+T {MPK1 W=1.68: enable, on while CK high; 2x N enable} 1850 602 0 0 0.18 0.18 {}
 T {Slave: transparent while CK high (S = D, SB = not D); clocked keeper on while CK low} 2540 -370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2580 -300 0 0 {name=MNT2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 -300 0 0 {name=MNT2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2560 -300 0 0 {name=l57 sig_type=std_logic lab=CKP}
 C {lab_pin.sym} 2600 -330 0 1 {name=l58 sig_type=std_logic lab=S}
 C {lab_pin.sym} 2600 -270 0 1 {name=l59 sig_type=std_logic lab=MB}
 C {lab_pin.sym} 2600 -300 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {MNT2 W=0.84: 2x minimum: passes MB to S at the CK edge (clk-to-Q)} 2710 -308 0 0 0.18 0.18 {}
+T {MNT2 W=0.42: minimum: while CK is high the slave hangs on MB, so its diffusion adds to the loop load} 2710 -308 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2580 -170 0 0 {name=MPT2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2560 -170 0 0 {name=l61 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 2600 -200 0 1 {name=l62 sig_type=std_logic lab=MB}
 C {lab_pin.sym} 2600 -140 0 1 {name=l63 sig_type=std_logic lab=S}
 C {lab_pin.sym} 2600 -170 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {MPT2 W=0.84: 2x minimum, as its N; opens first, on CKB falling} 2710 -178 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2580 -40 0 0 {name=MN3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MPT2 W=0.84: 2x MNT2, equal S edges; opens first, on CKB falling} 2710 -178 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 -40 0 0 {name=MN3 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2560 -40 0 0 {name=l65 sig_type=std_logic lab=S}
 C {lab_pin.sym} 2600 -70 0 1 {name=l66 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 2600 -10 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2600 -40 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {MN3 W=0.84: 2x minimum: drives the Q inverter and the keeper (S to Q is two stages)} 2710 -48 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 90 0 0 {name=MP3 L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MN3 W=0.42: minimum: S is part of the master loop load while CK is high} 2710 -48 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 90 0 0 {name=MP3 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2560 90 0 0 {name=l69 sig_type=std_logic lab=S}
 C {lab_pin.sym} 2600 60 0 1 {name=l70 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2600 120 0 1 {name=l71 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 2600 90 0 1 {name=l72 sig_type=std_logic lab=VDD}
-T {MP3 W=1.68: 2x N: equal SB edges} 2710 82 0 0 0.18 0.18 {}
+T {MP3 W=0.84: 2x N} 2710 82 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 220 0 0 {name=MN4 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2560 220 0 0 {name=l73 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 2600 190 0 1 {name=l74 sig_type=std_logic lab=SKN}

@@ -6,10 +6,10 @@ S {}
 E {}
 T {tg_xor: dual-rail transmission-gate XOR, no select inverters.} 0 -560 0 0 0.4 0.4 {}
 T {NY = B ? A : AB  (XNOR), inverted to Y = A xor B.} 0 -520 0 0 0.3 0.3 {}
-T {NYB = B ? AB : A (XOR), inverted to YB = not (A xor B).} 0 -490 0 0 0.3 0.3 {}
-T {Each input pair sees equal loads: A and AB each two TG diffusions (plus one inverter gate through the conducting TG),} 0 -460 0 0 0.25 0.25 {}
-T {B and BB each two N and two P TG gates. Both output inverters are equal, so a chain of levels restores full swing and keeps the rails matched.} 0 -435 0 0 0.25 0.25 {}
-T {Input load at tt (charge over swing): A, AB 10.0 fF; B, BB 3.4 fF.} 0 -410 0 0 0.25 0.25 {}
+T {NYB = A ? BB : B (XOR), inverted to YB = not (A xor B). B selects for NY, A selects for NYB.} 0 -490 0 0 0.3 0.3 {}
+T {All four inputs see equal loads: each is the data input of one TG (its diffusions, plus one inverter gate while it conducts)} 0 -460 0 0 0.25 0.25 {}
+T {and the gates of one N and one P of the other half, so the flops on A and on B drive equal loads. Both output inverters are equal.} 0 -435 0 0 0.25 0.25 {}
+T {Input load: each input half of the former A load plus half of the former B load (10.0 and 3.4 fF at tt), about 6.7 fF (estimate; not measured).} 0 -410 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M2 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l8 sig_type=std_logic lab=BB}
 C {lab_pin.sym} 20 -230 0 1 {name=l9 sig_type=std_logic lab=A}
@@ -42,31 +42,31 @@ C {lab_pin.sym} 420 0 0 1 {name=l30 sig_type=std_logic lab=VSS}
 T {TG N 0.65: as M1} 470 -25 0 0 0.18 0.18 {layer=8}
 T {AB to NY while BB high} 380 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=M6 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 -200 0 0 {name=l34 sig_type=std_logic lab=B}
-C {lab_pin.sym} 820 -230 0 1 {name=l35 sig_type=std_logic lab=A}
+C {lab_pin.sym} 780 -200 0 0 {name=l34 sig_type=std_logic lab=AB}
+C {lab_pin.sym} 820 -230 0 1 {name=l35 sig_type=std_logic lab=BB}
 C {lab_pin.sym} 820 -170 0 1 {name=l36 sig_type=std_logic lab=NYB}
 C {lab_pin.sym} 820 -200 0 1 {name=l37 sig_type=std_logic lab=VDD}
 T {TG P 1.26: as M2} 870 -225 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M5 L=0.15 W=0.65 nf=1 mult=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 780 0 0 0 {name=l40 sig_type=std_logic lab=BB}
+C {lab_pin.sym} 780 0 0 0 {name=l40 sig_type=std_logic lab=A}
 C {lab_pin.sym} 820 -30 0 1 {name=l41 sig_type=std_logic lab=NYB}
-C {lab_pin.sym} 820 30 0 1 {name=l42 sig_type=std_logic lab=A}
+C {lab_pin.sym} 820 30 0 1 {name=l42 sig_type=std_logic lab=BB}
 C {lab_pin.sym} 820 0 0 1 {name=l43 sig_type=std_logic lab=VSS}
 T {TG N 0.65: as M1} 870 -25 0 0 0.18 0.18 {layer=8}
-T {A to NYB while BB high} 780 60 0 0 0.2 0.2 {}
+T {BB to NYB while A high} 780 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M8 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 -200 0 0 {name=l47 sig_type=std_logic lab=BB}
-C {lab_pin.sym} 1220 -230 0 1 {name=l48 sig_type=std_logic lab=AB}
+C {lab_pin.sym} 1180 -200 0 0 {name=l47 sig_type=std_logic lab=A}
+C {lab_pin.sym} 1220 -230 0 1 {name=l48 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1220 -170 0 1 {name=l49 sig_type=std_logic lab=NYB}
 C {lab_pin.sym} 1220 -200 0 1 {name=l50 sig_type=std_logic lab=VDD}
 T {TG P 1.26: as M2} 1270 -225 0 0 0.18 0.18 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M7 L=0.15 W=0.65 nf=1 mult=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 0 0 0 {name=l53 sig_type=std_logic lab=B}
+C {lab_pin.sym} 1180 0 0 0 {name=l53 sig_type=std_logic lab=AB}
 C {lab_pin.sym} 1220 -30 0 1 {name=l54 sig_type=std_logic lab=NYB}
-C {lab_pin.sym} 1220 30 0 1 {name=l55 sig_type=std_logic lab=AB}
+C {lab_pin.sym} 1220 30 0 1 {name=l55 sig_type=std_logic lab=B}
 C {lab_pin.sym} 1220 0 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {TG N 0.65: as M1} 1270 -25 0 0 0.18 0.18 {layer=8}
-T {AB to NYB while B high} 1180 60 0 0 0.2 0.2 {}
+T {B to NYB while AB high} 1180 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=M10 L=0.15 W=2.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 250 0 0 {name=l60 sig_type=std_logic lab=NY}
 C {lab_pin.sym} 20 220 0 1 {name=l61 sig_type=std_logic lab=VDD}
