@@ -5,14 +5,13 @@
 *   level 3: one cell closes the 8-input tree (Q0..Q7), one joins Q8..Q11 with Q12;
 *   level 4: one cell makes X.
 * Each tg_xor restores both rails with its own inverters, so every net below is a full-swing
-* complementary pair; each output pair drives exactly one input pair of the next level, so
-* both rails of every level see the same load. The complement rail of level 4 (XB) drives a
+* complementary pair; each output pair drives exactly one input pair of the next level. In
+* tg_xor, B selects for Y and A for YB, so all four inputs carry equal loads: the flop on an A
+* pair and the flop on a B pair see the same load. The complement rail of level 4 (XB) drives a
 * dummy inverter equal to out_buffer's input stage, so the last level is balanced as well.
 * Wire loads are estimates for a tree placed beside the 13-flop row (0.1 fF/um on met1/met2),
 * one capacitor per rail, equal on both rails of a pair.
-* Schematic runs so far: tt and ss_cold, parity over 129 vectors (all-zero, all-one, a single-bit
-* change on every input in both directions, 100 seeded random vectors) with each Q/QB from an
-* inverter of sky130_fd_sc_hd__inv_1 sizes, X into out_buffer into 2 pF. ss_hot and ff_cold not run.
+* Runs: doc/notes/xor_tree.md.
 
 .subckt xor_tree Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8 QB9 QB10 QB11 QB12 X VDD VSS
 * level 1: A/AB from the even flop, B/BB from the odd flop
@@ -35,8 +34,8 @@ xl2_0 N1_0 N1_0B N1_1 N1_1B N2_0 N2_0B VDD VSS tg_xor
 xl2_1 N1_2 N1_2B N1_3 N1_3B N2_1 N2_1B VDD VSS tg_xor
 * N2_2 = Q8..Q11
 xl2_2 N1_4 N1_4B N1_5 N1_5B N2_2 N2_2B VDD VSS tg_xor
-* level 3; Q12 joins here. Q12 is early, so it takes the data pair (A/AB, the slower input);
-* the late N2_2 takes the select pair (B/BB), about 100 ps faster over four levels at ss_cold
+* level 3; Q12 joins here. Each rail of a cell is the data path of one pair and the select
+* path of the other, so neither pair is the faster input
 * N3_0 = Q0..Q7
 xl3_0 N2_0 N2_0B N2_1 N2_1B N3_0 N3_0B VDD VSS tg_xor
 * N3_1 = Q8..Q12

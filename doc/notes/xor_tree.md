@@ -27,3 +27,27 @@ square wave would take about 180 uW at that toggle rate. The remaining ~50 uW is
 X: Q12 enters at level 3, and the data and select paths differ in delay, so X can pulse before
 it settles. At exactly 50% toggling the buffer plus tree comes to about 0.28 mW, against the
 0.3 mW budget.
+
+# xor_tree: even and odd flip-flops drove unequal loads
+
+**Failure.** In the first cut's `tg_xor`, the data inputs (A, AB) loaded about 10 fF each at tt
+and the select inputs (B, BB) 3.4 fF. Every level-1 cell takes an even flop on A and an odd flop
+on B, and Q12 enters level 3 on A, so even and odd flops drove loads 3x apart and their
+clock-to-Q, which the settle row judges, differed with them.
+
+**Cause.** Both halves of the cell were selected by B: A and AB were the data inputs of both NY
+and NYB (two TG diffusions each, and one output inverter's gate through the conducting TG), while
+B and BB only reached TG gates.
+
+**Fix.** The NYB half is selected by A instead: NYB = A ? BB : B, which is still A xor B (NY = B ?
+A : AB is unchanged). Each of the four inputs is now the data input of one TG and the gates of one
+N and one P of the other half, so all inputs carry the same load (about 6.7 fF at tt, an estimate
+from the two former loads, not measured) with no device added. The worst path to X is still four
+data levels: each output rail is the data path of one pair and the select path of the other, and
+a select takes effect only when both of its rails have switched. The wiring of `xor_tree` is
+unchanged; its comment on Q12 taking the slower pair no longer applies and was removed.
+
+**Result (schematic, top bench, with the final `tg_dff`).** `signoff sim signoff/entropy.toml top
+--corner ss_cold`: settle_worst_pct 0.0048%, function_errors 0, power 1.23 mW. At tt: settle
+0.0067%, function_errors 0, power 2.60 mW. The tree was not run on its own with the 129 vectors
+of the first cut, and not at ss_hot or ff_cold.

@@ -1,0 +1,44 @@
+# sampler_delta (capture offset of tg_dff): attempts
+
+Rows: sampler.delta_ps within +-4 ps (ff_cold), +-5.4 ps (tt), +-9 ps (ss_cold); ss_hot has no
+row. All figures from the sampler bench (doc/benches/sampler.md) at the corner named, one tg_dff.
+Candidates A to N ran as hand-written netlists in decks outside the project, whose devices lacked
+the schematic's nrd/nrs/sa/sb/sd = 0 (doc/notes/sampler.md, section 4): their figures differ from
+schematic runs by up to 7 ps and guided the choice only. Q and R are schematic runs through
+`signoff sim`. Best: R, the committed schematic.
+
+| candidate | change (from the one before, unless named) | tt | ss_cold | ss_hot | ff_cold | tau ss_cold |
+|---|---|---|---|---|---|---|
+| first cut | standard-Vt loop, one input inverter, MPT1 0.42 | +12.6 (schematic) | | | +1.6 (schematic) | 330-350 (earlier runs) |
+| A | low-Vt loop N 0.42 / P 1.0, slave and its TG at minimum | -6.0 | -15.8 | | -10.6 | 48.9 |
+| A2 | A with MPT1 0.84 | +18.4 | +28.8 | | | 49.6 |
+| B | A2 with a standard P in the loop | | +60.5 | | | 200 |
+| C | A with MPT1 0.55 | +4.1 | +3.3 | +32.9 | -5.6 | 50.1 |
+| D | A with MPT1's gate on CK (the P closes first) | | -164 | -89 | | 49.2 |
+| F | C with a 2x CKB-to-CKP inverter | | | +37.9 | -6.3 | |
+| commit 848b208 | C as a schematic, with the symmetric tg_xor load | +7.2 (schematic) | +7.8 | +38.1 | | 49.3 |
+| H | second input inverter (DN to DNN, N 0.84 / P 1.68) | -0.2 | +13.6 | +16.1 | -6.1 | 49.6 |
+| H2 | H with MN1 0.64 (trip point lower) | | +0.2 | -8.1 | -13.5 | 46.9 |
+| H1 | H with MPT1 0.84 | | -5.0 | -4.7 | -10.2 | 49.9 |
+| K | both master nodes driven through TGs (DN and DNN), both loop inverters clocked | | -39.1 | | -29.0 | 55.9 |
+| K2 | K with the DNN inverter's P 0.55 | -11.5 | -5.9 | +15.9 | -19.6 | 55.5 |
+| K3 | K with a gate load on DNN equal to the second inverter's input | | -45.5 | | -32.0 | 55.8 |
+| M2 | H1 with MPT1 1.26 | | -18.9 | | -16.7 | 50.7 |
+| M1 | M2 with MP1 two 1.0 um fingers | | +13.9 | | +4.6 | 51.4 |
+| N | H1 with MPT1 1.12 and MP1 1.0 + 0.55 um | -1.6 | +3.6 | +8.0 | -1.8 | 50.3 |
+| Q (schematic) | N with MPT1 1.15 | -6.74 | -2.11 | +0.99 | -5.81 | 50.6 |
+| R (schematic, committed) | MPT1 1.48, MP1 1.0 + 1.0 um | -3.16 | +2.27 | +7.37 | -3.08 | 52.0 |
+
+What the runs showed: the single-inverter forms (A to F) drift by 30-40 ps between ss_cold and
+ss_hot, from the standard input inverter's N/P balance; the second inverter (H and after) brings
+that to 2-8 ps. The remaining spread is between ss and ff, from the low-Vt loop's trip point (0.50
+VDD at ss_cold, 0.44 at ff_cold). The two-TG master (K) cut the ss-to-ff spread to 10 ps but needs
+clocked inverters on both nodes: clock-to-Q 770 ps and a window of 0.9 fs at ss_cold (R: 503 ps,
+4.3e-4 fs), and its offset moved with temperature as soon as the inverters were unequal.
+
+## Still to try
+
+Pairing the loop's trip drift with a device of the same kind elsewhere in the edge (for example
+the second input inverter in low-Vt devices, whose N/P drift with process would then oppose the
+loop's), which would leave MPT1 free to shrink back toward the minimum. A run of the ring with
+this flop, so that ss_hot's period and budget are known, and mismatch samples of the offset.

@@ -1,0 +1,84 @@
+# sampler bench: capture offset and regeneration of one tg_dff
+
+Deck `benches/sampler.sp`, measurement `measure/sampler.tcl` (tcltest cases in
+`measure/tests/sampler.test`). Run with `signoff sim signoff/entropy.toml sampler --corner C`;
+about 1 minute a corner at one thread (48-53 s a run at the crossing corners below).
+
+## Circuit
+
+- **Phase.** A c_stage driver (F and RB both on the source, SLOW at 0) makes the phase `p`, which
+  is loaded as in the ring: the next stage's F input, the flop's D, 3 fF of wire on Q; the previous
+  stage's RB input and 1.5 fF on QB. The source is a PWL through 50 ohm with 100 ps edges. RST
+  (CLR of the three c_stage instances) is high for the first 0.25 ns.
+- **Clock.** CLK through 50 ohm, 100 ps edges, into a copy of the sampler's clock buffer (XB1 and
+  XB2 of `spice/sampler.sp`, same sizes) whose output `ckd` carries the flop's CK, the spine's
+  20 fF and 20 fF for the other twelve CK inputs. A first rising edge at 1.0 ns loads the phase's
+  starting level; the measured rising edge is at 2.5 ns (50% points at the CLK pin).
+- **Load.** Q and QB drive one input pair of a `tg_xor` (its other pair held static) and 2 fF of
+  wire each, as in `spice/xor_tree.sp`.
+
+## Steps (one deck, `.control` loop, bounded by count)
+
+For each polarity of the phase edge (rising, then falling):
+
+1. **Bisection.** The source edge starts at `tb + k1 ps + k2 0.1 fs + k3 1e-19 s`. Three
+   bisections on integer steps find the balance point: k1 in -1000..500 (11 runs), k2 in
+   0..10000 (13-14 runs), k3 in 0..1000 (10 runs). Integer steps keep each run's edge exact,
+   since ngspice hands a vector to `alterparam` with 6 digits. A run *captures* when the master
+   ends (at 5 ns, 2.5 ns after the edge) on the phase's new level: `mb` above `m` for a rising
+   phase, below for a falling one. The master's sign is decided long before Q settles.
+2. **Sweep.** With the edge half a last step above the captured side, it is moved by
+   -100, -1, -0.1, -0.01, -0.001, -0.0001 ps (earlier: must capture) and +0.01, +1 ps (later: must
+   not capture), each run to 6.5 ns and written, linearised, to `sampler_rise_NN.dat` or
+   `sampler_fall_NN.dat` (columns `time vdd clk p q m mb off`; `off` is the offset in s).
+
+84 transient runs in all (tt).
+
+## Figures (`measure/sampler.tcl`)
+
+All times at 50% of `vdd`. `tclk` is the second rising crossing of the CLK pin.
+
+| figure | definition |
+|---|---|
+| `balance_rise_ps`, `balance_fall_ps` | phase crossing of the captured run nearest the balance point, less its offset, less `tclk` |
+| `delta_ps` | `balance_fall - balance_rise`: the sampled bit responds to a rising phase edge delta later than to a falling one (input inverters and master together) |
+| `tau_rise_ps`, `tau_fall_ps`, `tau_ps` | least squares `t_cq = t0' - tau ln|off|` over the captured runs with `|off| <= 1.5 ps` that show a Q crossing (5 points), `t_cq` = Q's crossing less `tclk`; `tau_ps` is the larger |
+| `window_rise_fs`, `window_fall_fs`, `window_fs` | `w = 2 exp((t0' - t) / tau)` with `t = 1.45 ns`, the time Q may take from the CLK pin for OUT to settle; `window_fs` is the larger |
+| `late_odds_1ghz` | `26 w / T` with `T = 1 ns`: odds that a sample is late, 13 flops seeing 26 phase edges a ring period |
+| `tcq_rise_ps`, `tcq_fall_ps`, `tcq_ps` | CLK pin to Q for the phase 100 ps before the balance point; `tcq_ps` is the larger |
+| `fit_rms_ps` | the larger rms residual of the two fits; above 5 ps a warning goes to stderr |
+
+Errors (exit 1): fewer than 6 files of a polarity; a file that is missing, garbled, without two
+rising CLK crossings or without the phase edge; a run before the balance point that did not
+capture or one after it that did (a failed bisection); fewer than 4 points for a fit; a fit whose
+clock-to-Q does not grow toward the balance point.
+
+## What it does not cover
+
+One flop, noiseless, nominal devices (no mismatch); the phase driver is a single c_stage with
+static neighbours, not a running ring. The window is extrapolated from the fit to 1.45 ns; runs
+do not reach that clock-to-Q. Points closer than 0.1 fs to the balance point are not used: at
+ff_cold the bisection's boundary lies about 1e-16 s from the true balance point (numerical),
+and clock-to-Q stops growing there.
+
+## Runs (schematic, committed tg_dff)
+
+`signoff sim signoff/entropy.toml sampler --corner C` for the four corners, and `signoff sim
+crossings/crossings.toml sampler --corner C` for the crossings. ps unless named.
+
+| corner | delta | tau (rise / fall) | window_fs | late odds, 1 GHz | tcq (rise / fall) | fit rms |
+|---|---|---|---|---|---|---|
+| tt | -3.16 | 34.0 (34.0 / 31.7) | 2.1e-10 | 5.5e-15 | 327 (327 / 306) | 2.9 |
+| ss_cold | +2.27 | 52.0 (50.8 / 52.0) | 4.3e-4 | 1.1e-8 | 503 (503 / 464) | 3.0 |
+| ss_hot | +7.37 | 61.6 (61.6 / 56.2) | 1.1e-2 | 2.9e-7 | 487 (487 / 456) | 1.9 |
+| ff_cold | -3.08 | 21.1 (21.1 / 20.3) | 2.6e-21 | 6.7e-26 | 231 (231 / 216) | 2.7 |
+| ff_lowv_hot | +5.92 | 39.9 (22.2 / 39.9) | 1.0e-8 | 2.7e-13 | 320 (320 / 308) | 16.2 |
+| ss_highv_cold | -7.29 | 33.3 (33.3 / 30.3) | 1.1e-10 | 2.9e-15 | 330 (330 / 306) | 2.2 |
+| ss_cold_rclow | +2.27 | 52.0 (50.8 / 52.0) | 4.3e-4 | 1.1e-8 | 503 (503 / 464) | 3.0 |
+| ff_cold_rchigh | -3.08 | 21.1 (21.1 / 20.3) | 2.6e-21 | 6.7e-26 | 231 (231 / 216) | 2.7 |
+
+The res/cap crossings equal their base corners to every digit: the bench holds no kit resistor
+or capacitor, only estimated wire capacitors. At ff_lowv_hot the rising fit's last two points
+(0.001 and 0.0001 ps) sit on the bisection's numerical floor (clock-to-Q grows 45 and 17 ps a
+decade there against 73 ps before), so tau_rise (22.2 ps) reads low and the rms is 16 ps; the
+falling fit (39.9 ps, about 95 ps a decade throughout) gives tau_ps.
