@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists run test measure-test signoff clean
+.PHONY: all netlists run test measure-test signoff clean layout layout-png
 
 all: netlists
 
@@ -25,6 +25,17 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 
 clean:
 	rm -rf build
+
+# The ring's layout (Magic, the kit's device generators): build/layout/c_stage.gds, str_ctrl.gds
+# (the preset decode) and str_ring.gds, with the stage-to-stage wire lengths in wires.txt.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/str_ring.tcl </dev/null
+	@test -s build/layout/str_ring.gds || { echo "magic wrote no build/layout/str_ring.gds" >&2; exit 1; }
+
+# A picture of the drawn ring for doc/ (KLayout, from the GDS).
+layout-png: layout
+	klayout -zz -r layout/png.py -rd gds=build/layout/str_ring.gds -rd png=doc/layout.png
 
 # The main job: the whole circuit at typical (top bench), with its figures.
 run: netlists

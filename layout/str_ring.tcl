@@ -1,0 +1,177 @@
+# str_ring.tcl: draws c_stage and the 13-stage ring str_ring in Magic, into build/layout/.
+# Run from the project's root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/str_ring.tcl
+
+# ---------------------------------------------------------------------------------------------
+# Device sizes (um), as in cells/c_stage.sch and spice/str_ring.sp. Each device:
+#   name {type W L left-contact gate right-contact}; type n or p; the left contact is the drain.
+# ---------------------------------------------------------------------------------------------
+set W(MPC) 2.5 ; set L(MPC) 0.15
+set W(MPR) 1.5 ; set L(MPR) 0.15
+set W(MPF) 3.0 ; set L(MPF) 0.15
+set W(MNF) 1.0 ; set L(MNF) 0.15
+set W(MNR) 0.5 ; set L(MNR) 0.15
+set W(MNC) 0.8 ; set L(MNC) 0.15
+set W(MPI) 0.42; set L(MPI) 0.15
+set W(MNI) 0.42; set L(MNI) 0.15
+set W(MPS) 0.42; set L(MPS) 0.15
+set W(MNS) 0.42; set L(MNS) 0.15
+set W(MPK) 0.42; set L(MPK) 0.7
+set W(MNK) 0.42; set L(MNK) 3
+set W(MPO) 1.8 ; set L(MPO) 0.15
+set W(MNO) 0.95; set L(MNO) 0.15
+set W(MP2) 0.55; set L(MP2) 0.15
+set W(MN2) 0.42; set L(MN2) 0.15
+
+# preset decode of str_ring
+set W(IRBP) 0.84; set W(IRBN) 0.42
+set W(IRPP) 1.68; set W(IRPN) 0.84
+set W(IGBP) 0.42; set W(IGBN) 0.42
+set W(GFPA) 0.84; set W(GFPB) 0.84; set W(GFNA) 0.84; set W(GFNB) 0.84
+set W(IFP) 1.68 ; set W(IFN) 0.84
+set W(GSPA) 0.84; set W(GSPB) 0.84; set W(GSNA) 0.84; set W(GSNB) 0.84
+set W(ISP) 1.68 ; set W(ISN) 0.84
+foreach d {IRBP IRBN IRPP IRPN IGBP IGBN GFPA GFPB GFNA GFNB IFP IFN GSPA GSPB GSNA GSNB ISP ISN} {
+    set L($d) 0.15
+}
+
+# ---------------------------------------------------------------------------------------------
+# Placement and wiring choices (um)
+# ---------------------------------------------------------------------------------------------
+set CHAN_GAP   0.50   ;# from a row's channel-side edge to the first channel track
+set TRACK      0.76   ;# pitch of channel levels, global lines and m3 verticals
+set NSTAGE     13
+set NBOT       7      ;# stages 0..6 in the bottom row, 7..12 in the top row
+
+set here [file dirname [file normalize [info script]]]
+source $here/rowcell.tcl
+
+# Devices of a cell from the size table: name {type W L left gate right}.
+proc devtable {rows} {
+    global W L
+    set out [dict create]
+    foreach {name type left gate right} $rows {
+        dict set out $name [list $type $W($name) $L($name) $left $gate $right]
+    }
+    return $out
+}
+
+# ---------------------------------------------------------------------------------------------
+# c_stage: N = not C(F, RB) with SET/CLR cuts at the rails, keeper, Q = not N, QB = not Q
+# ---------------------------------------------------------------------------------------------
+set stage_devs [devtable {
+    MPI p CLRB CLR  VDD
+    MNI n CLRB CLR  VSS
+    MPS p N    CLRB VDD
+    MNC n pd1  CLRB VSS
+    MPC p pu1  SET  VDD
+    MNS n N    SET  VSS
+    MPK p N    Q    VDD
+    MNK n N    Q    VSS
+    MPR p pu1  RB   pu2
+    MNR n pd1  RB   pd2
+    MPF p N    F    pu2
+    MNF n N    F    pd2
+    MP2 p QB   Q    VDD
+    MN2 n QB   Q    VSS
+    MPO p Q    N    VDD
+    MNO n Q    N    VSS
+}]
+# columns, left to right: {p device, n device, net of the m3 strap at this column}
+set stage_cols {
+    {MPI MNI CLR}
+    {MPS MNC CLRB}
+    {MPC MNS SET}
+    {MPK MNK N}
+    {MP2 MN2 QB}
+    {MPR MNR RB}
+    {MPF MNF F}
+    {MPO MNO Q}
+    {-   -   SLOW}
+}
+set stage_ports {F RB SET CLR SLOW Q QB VDD VSS}
+
+
+# ---------------------------------------------------------------------------------------------
+# ctrl: the preset decode of str_ring (rstp = RST, rstf = RST.RANGE, rsts = RST.!RANGE)
+# ---------------------------------------------------------------------------------------------
+set ctrl_devs [devtable {
+    IRBP p rstb   RST    VDD
+    IRBN n rstb   RST    VSS
+    IRPP p rstp   rstb   VDD
+    IRPN n rstp   rstb   VSS
+    IGBP p rangeb RANGE  VDD
+    IGBN n rangeb RANGE  VSS
+    GFPA p nf_    RST    VDD
+    GFNA n nf_    RST    gfx
+    GFPB p nf_    RANGE  VDD
+    GFNB n gfx    RANGE  VSS
+    IFP  p rstf   nf_    VDD
+    IFN  n rstf   nf_    VSS
+    GSPA p ns_    RST    VDD
+    GSNA n ns_    RST    gsx
+    GSPB p ns_    rangeb VDD
+    GSNB n gsx    rangeb VSS
+    ISP  p rsts   ns_    VDD
+    ISN  n rsts   ns_    VSS
+}]
+set ctrl_cols {
+    {IRBP IRBN RST}
+    {IRPP IRPN rstb}
+    {IGBP IGBN rstp}
+    {GFPA GFNA RANGE}
+    {GFPB GFNB rangeb}
+    {IFP  IFN  nf_}
+    {GSPA GSNA rstf}
+    {GSPB GSNB ns_}
+    {ISP  ISN  rsts}
+}
+set ctrl_ports {RST RANGE rstp rstf rsts VDD VSS}
+
+# ---------------------------------------------------------------------------------------------
+# The ring's connections come from spice/str_ring.sp (stage lines XS0..XS12).
+# ---------------------------------------------------------------------------------------------
+proc read_ring {path} {
+    set f [open $path]
+    set txt [read $f]
+    close $f
+    set out [dict create]
+    foreach line [split $txt \n] {
+        if {[regexp -nocase {^XS(\d+)\s+(.*)$} $line -> i rest]} {
+            set nets [lrange [regexp -all -inline {\S+} $rest] 0 9]
+            if {[lindex $nets 9] ne "c_stage"} {error "str_ring.sp: stage $i is not a c_stage"}
+            dict set out $i [lrange $nets 0 8]
+        }
+    }
+    if {[dict size $out] != 13} {error "str_ring.sp: [dict size $out] stages, 13 expected"}
+    return $out
+}
+set ring [read_ring spice/str_ring.sp]
+# F = Q(i-1), RB = QB(i+1), P(i) = Q(i): the wiring below draws exactly that; check the file agrees.
+for {set i 0} {$i < 13} {incr i} {
+    lassign [dict get $ring $i] f rb set clr slow q qb
+    set im [expr {($i + 12) % 13}]; set ip [expr {($i + 1) % 13}]
+    if {$f ne "P$im" || $rb ne "QB$ip" || $q ne "P$i" || $qb ne "QB$i"} {
+        error "str_ring.sp: stage $i is not wired F = P$im, RB = QB$ip, Q = P$i, QB = QB$i"
+    }
+}
+
+file delete -force build/layout
+file mkdir build/layout
+cd build/layout
+
+# The decode cell is as tall as the stage (same band tracks and device rows): plan both first.
+set sp [rc::build c_stage $stage_devs $stage_cols $stage_ports . {0 0 0} {0 0} 0 1]
+set cp [rc::build str_ctrl $ctrl_devs $ctrl_cols $ctrl_ports . {0 0 0} {0 0} 0 1]
+set nt {}
+foreach a [dict get $sp ntk] b [dict get $cp ntk] {lappend nt [expr {max($a, $b)}]}
+set mw {}
+foreach a [dict get $sp maxw] b [dict get $cp maxw] {lappend mw [expr {max($a, $b)}]}
+set stage [rc::build c_stage $stage_devs $stage_cols $stage_ports . $nt $mw]
+set ctrl  [rc::build str_ctrl $ctrl_devs $ctrl_cols $ctrl_ports . $nt $mw [dict get $stage width]]
+set p  [dict get $stage width]
+set Hc [dict get $stage height]
+if {[dict get $ctrl height] != $Hc} {error "str_ctrl is [dict get $ctrl height] tall, c_stage $Hc"}
+if {[dict get $ctrl width] > $p} {error "str_ctrl is wider than a stage"}
+puts "c_stage: $p x $Hc um; pins [dict get $stage pins]"
+
+source $here/ring_top.tcl
