@@ -40,7 +40,7 @@ for (ln, dt) in [(68, 5), (69, 5), (70, 5), (71, 5)]:
     props.frame_color = 0x000000
     view.insert_layer(view.end_layers(), props)
 
-view.zoom_fit()
-box = view.box()
-height = max(200, int(width * box.height() / box.width()))
+box = layout.top_cell().dbbox().enlarged(0.5, 0.5)
+height = max(100, int(width * box.height() / box.width()))
+view.zoom_box(box)
 view.save_image(png, width, height)

@@ -2,17 +2,42 @@
 # Sourced by layout/str_ring.tcl, which sets p, Hc, stage, ctrl, ring and the choices below.
 
 set T $TRACK
-set G0 1.10                                  ;# first global track, from a row's outer rail
-set L0 [expr {$Hc + $CHAN_GAP}]              ;# channel levels L0 (bottom row's wires), L1, L2
-set Y0 [rc::g [expr {$Hc + 2 * $CHAN_GAP + 2 * $T}]]   ;# the top row's origin
-set lev [list $L0 [expr {$L0 + $T}] [expr {$L0 + 2 * $T}]]
+set G0 0.40                                  ;# first global line (m4), over a row's outer rail
+set YC [rc::g [expr {$Hc + $CHAN_GAP}]]      ;# the channel's track (m2 and m4)
+set Y0 [rc::g [expr {$Hc + 2 * $CHAN_GAP}]]  ;# the top row's origin
+
+set spins [dict get $stage pins]
+set cpins [dict get $ctrl pins]
+# Q and QB run the whole height of the stage on m3: their wires leave them at the height of
+# the input they drive (F, RB), so that a wire's two ends are level
+foreach {o i} {Q F QB RB} {
+    lassign [dict get $spins $o] x y ya yb
+    set yi [lindex [dict get $spins $i] 1]
+    if {$yi >= $ya + 0.21 && $yi <= $yb - 0.21} {dict set spins $o [list $x $yi $ya $yb]}
+}
+
+# global lines: the nets on SET, CLR and SLOW other than the rails, one m4 line each over
+# each row's outer rail, joined at the left end
+set globals {}
+foreach i [lsort -integer [dict keys $ring]] {
+    lassign [dict get $ring $i] f rb set clr slow
+    foreach n [list $set $clr $slow] {
+        if {$n ne "VSS" && $n ne "VDD" && $n ni $globals} {lappend globals $n}
+    }
+}
+foreach g $globals {
+    if {![dict exists $cpins $g]} {error "global line $g is not a pin of str_ctrl"}
+}
+proc gy {k row} {
+    global G0 T Y0 Hc
+    if {$row eq "bot"} {return [expr {$G0 + $k * $T}]}
+    return [expr {$Y0 + $Hc - $G0 - $k * $T}]
+}
 
 proc pin {cellpins name ox oy} {
     lassign [dict get $cellpins $name] x y
     return [list [expr {$ox + $x}] [expr {$oy + $y}]]
 }
-set spins [dict get $stage pins]
-set cpins [dict get $ctrl pins]
 
 # stage origins: bottom row 0..6 left to right, top row 7..12 right to left, shifted by s
 proc origin {i s} {
@@ -21,29 +46,18 @@ proc origin {i s} {
     return [list [expr {(13 - $i) * $p + $s}] $Y0]
 }
 
-# A wire: pin A, channel track (layer, y), optional jog to xJ and a second track, pin B.
-# Returns its length (um) and draws it when draw is 1.
-proc wire {a b tA {tB ""} {xJ ""} {draw 0}} {
+# A wire: from pin A on m3 to a track (layer, y), along it, and on m3 to pin B. Returns its
+# length (um) and draws it when draw is 1.
+proc wire {a b tA {draw 0}} {
     lassign $a xa ya
     lassign $b xb yb
     lassign $tA layA yA
-    if {$tB eq ""} {
-        set len [expr {abs($yA - $ya) + abs($xb - $xa) + abs($yb - $yA)}]
-        if {$draw} {
-            stub $xa $ya $yA; stub $xb $yb $yA
-            hseg $layA $yA $xa $xb
-            tvia $layA $xa $yA; tvia $layA $xb $yA
-        }
-        return $len
-    }
-    lassign $tB layB yB
-    set len [expr {abs($yA - $ya) + abs($xJ - $xa) + abs($yB - $yA) + abs($xb - $xJ) + abs($yb - $yB)}]
     if {$draw} {
-        stub $xa $ya $yA; stub $xJ $yA $yB; stub $xb $yb $yB
-        hseg $layA $yA $xa $xJ; hseg $layB $yB $xJ $xb
-        tvia $layA $xa $yA; tvia $layA $xJ $yA; tvia $layB $xJ $yB; tvia $layB $xb $yB
+        stub $xa $ya $yA; stub $xb $yb $yA
+        hseg $layA $yA $xa $xb
+        tvia $layA $xa $yA; tvia $layA $xb $yA
     }
-    return $len
+    return [expr {abs($yA - $ya) + abs($xb - $xa) + abs($yb - $yA)}]
 }
 proc stub {x y1 y2} {rc::rect m3 [expr {$x - 0.21}] [expr {min($y1, $y2) - 0.21}] [expr {$x + 0.21}] [expr {max($y1, $y2) + 0.21}]}
 proc hseg {lay y x1 x2} {
@@ -52,9 +66,10 @@ proc hseg {lay y x1 x2} {
 }
 proc tvia {lay x y} {if {$lay eq "m2"} {rc::via2 $x $y} else {rc::via3 $x $y}}
 
-# All 26 stage-to-stage wires for a choice of tracks, shift s and jogs; returns name -> length.
-# tr: dict group -> {layer y}; groups bF bR (bottom row), tFa tFb tRa tRb (top row).
-proc ring_wires {tr s xJF xJR {draw 0}} {
+# All 26 stage-to-stage wires; returns name -> length. tr: dict group -> {layer y}: bF bR over
+# the bottom row, tFa tFb tRa tRb over the top row (m4), cF cR in the channel (the two wires
+# that cross between the rows at each end).
+proc ring_wires {tr s {draw 0}} {
     global spins
     set out [dict create]
     for {set i 0} {$i < 13} {incr i} {
@@ -62,30 +77,24 @@ proc ring_wires {tr s xJF xJR {draw 0}} {
         set a [pin $spins Q {*}[origin $im $s]]
         set b [pin $spins F {*}[origin $i $s]]
         if {$i >= 1 && $i <= 6} {
-            set len [wire $a $b [dict get $tr bF] "" "" $draw]
+            set g bF
         } elseif {$i >= 8} {
             set g [expr {$i % 2 == 0 ? "tFa" : "tFb"}]
-            set len [wire $a $b [dict get $tr $g] "" "" $draw]
-        } elseif {$i == 7} {
-            set len [wire $a $b [dict get $tr bF] [dict get $tr tFb] $xJF $draw]
         } else {
-            set len [wire $a $b [dict get $tr tFb] "" "" $draw]
+            set g cF
         }
-        dict set out F$i $len
+        dict set out F$i [wire $a $b [dict get $tr $g] $draw]
         set ip [expr {($i + 1) % 13}]
         set a [pin $spins QB {*}[origin $ip $s]]
         set b [pin $spins RB {*}[origin $i $s]]
         if {$i <= 5} {
-            set len [wire $a $b [dict get $tr bR] "" "" $draw]
+            set g bR
         } elseif {$i >= 7 && $i <= 11} {
             set g [expr {$i % 2 == 1 ? "tRa" : "tRb"}]
-            set len [wire $a $b [dict get $tr $g] "" "" $draw]
-        } elseif {$i == 6} {
-            set len [wire $a $b [dict get $tr tRb] [dict get $tr bR] $xJR $draw]
         } else {
-            set len [wire $a $b [dict get $tr tRb] "" "" $draw]
+            set g cR
         }
-        dict set out RB$i $len
+        dict set out RB$i [wire $a $b [dict get $tr $g] $draw]
     }
     return $out
 }
@@ -96,53 +105,116 @@ proc spread {lens} {
     return [expr {$mx / $mn - 1}]
 }
 
-# --- choose tracks: the bottom row's two groups on L0, the top row's four on L1 and L2 ---
-# Every order is tried; the shift s makes the wrap-around as long as the mean in-row wire,
-# and each jog makes the wire at the far end as long as that mean too.
-set slots {}
-foreach l {1 2} {foreach m {m2 m4} {lappend slots [list $m [lindex $lev $l]]}}
-proc perms {l} {
-    if {[llength $l] <= 1} {return [list $l]}
-    set out {}
-    foreach e $l {
-        set rest [lsearch -all -inline -not -exact $l $e]
-        foreach r [perms $rest] {lappend out [concat [list $e] $r]}
+# Tracks over the rows for a shift s. Each in-row group's wires are as long as the mean of the
+# four that cross the channel when its track sits at one of two heights, below or above its
+# pins; every choice is tried, and a track that meets another m4 line moves to the nearest
+# free height.
+proc place_tracks {s} {
+    global spins p Hc Y0 YC T globals
+    set tr [dict create cF [list m2 $YC] cR [list m4 $YC]]
+    foreach g {bF bR tFa tFb tRa tRb} {dict set tr $g [list m4 0.0]}
+    set lens [ring_wires $tr $s]
+    set target [expr {([dict get $lens F0] + [dict get $lens F7] + [dict get $lens RB6] + [dict get $lens RB12]) / 4.0}]
+    set yq [lindex [dict get $spins Q] 1];  set yf [lindex [dict get $spins F] 1]
+    set yqb [lindex [dict get $spins QB] 1]; set yr [lindex [dict get $spins RB] 1]
+    # per group: the two heights (relative to the row) that give the target length
+    set cand [dict create]
+    foreach {g wname ya yb row} [list bF F2 $yq $yf bot bR RB2 $yqb $yr bot \
+            tFa F10 $yq $yf top tFb F9 $yq $yf top tRa RB9 $yqb $yr top tRb RB8 $yqb $yr top] {
+        set oy [expr {$row eq "bot" ? 0.0 : $Y0}]
+        set h [expr {[dict get $lens $wname] - 2 * $oy - $ya - $yb}]
+        set v [expr {max($target - $h, abs($ya - $yb))}]
+        dict set cand $g [list [expr {($ya + $yb - $v) / 2.0}] [expr {($ya + $yb + $v) / 2.0}]]
     }
-    return $out
-}
-set xend [expr {7 * $p}]
-set best ""
-foreach bo {{m2 m4} {m4 m2}} {
-    foreach perm [perms {0 1 2 3}] {
-        set tr [dict create bF [list [lindex $bo 0] $L0] bR [list [lindex $bo 1] $L0]]
-        foreach g {tFa tFb tRa tRb} k $perm {dict set tr $g [lindex $slots $k]}
-        # in-row mean with no shift and no jog (those wires do not depend on s or jogs)
-        set lens [ring_wires $tr 0.0 $xend [expr {$xend + $T}]]
-        set inrow {}
-        dict for {n v} $lens {if {$n ni {F0 F7 RB6 RB12}} {lappend inrow $v}}
-        set mean [expr {[tcl::mathop::+ {*}$inrow] / [llength $inrow]}]
-        # shift: wraps F0 and RB12 to the mean (their length falls by 1 um for each um of -s)
-        set w0 [expr {([dict get $lens F0] + [dict get $lens RB12]) / 2.0}]
-        set s [rc::g [expr {-($w0 - $mean)}]]
-        if {$s > 0} {set s 0.0}
-        # jogs: F7 and RB6 to the mean (2 um of length for each um of xJ)
-        set l0 [ring_wires $tr $s $xend [expr {$xend + $T}]]
-        set xJF [rc::g [expr {$xend + ($mean - [dict get $l0 F7]) / 2.0}]]
-        set xJR [rc::g [expr {$xend + $T + ($mean - [dict get $l0 RB6]) / 2.0}]]
-        set xmin [expr {7 * $p - $p + [tcl::mathfunc::max {*}[lmap n {F Q RB QB} {lindex [dict get $spins $n] 0}]] + 0.8}]
-        if {$xJF < $xmin} {set xJF [rc::g $xmin]}
-        if {$xJR < $xmin} {set xJR [rc::g $xmin]}
-        # the two jog verticals one track apart at least
-        if {abs($xJR - $xJF) < $T} {
-            if {$xJR >= $xJF} {set xJR [rc::g [expr {$xJF + $T}]]} else {set xJF [rc::g [expr {$xJR + $T}]]}
+    set fixed {}
+    for {set k 0} {$k < [llength $globals]} {incr k} {lappend fixed [expr {$::G0 + $k * $T}]}
+    set best ""
+    foreach row {bot top} groups {{bF bR} {tFa tFb tRa tRb}} {
+        set n [llength $groups]
+        set rbest ""
+        for {set c 0} {$c < (1 << $n)} {incr c} {
+            # globals sit over the outer rail: the bottom row's near y = 0, the top row's near Hc
+            set occ {}
+            foreach f $fixed {lappend occ [expr {$row eq "bot" ? $f : $Hc - $f}]}
+            set pl [dict create]
+            set err 0.0
+            set order {}
+            for {set k 0} {$k < $n} {incr k} {
+                set g [lindex $groups $k]
+                lappend order [list $g [lindex [dict get $cand $g] [expr {($c >> $k) & 1}]]]
+            }
+            # relax: tracks closer than a pitch push each other apart (a global line does not move)
+            set ys [lmap e $order {lindex $e 1}]
+            set y0s $ys
+            for {set it 0} {$it < 300} {incr it} {
+                set moved 0
+                for {set a 0} {$a < $n} {incr a} {
+                    set ya [lindex $ys $a]
+                    foreach o $occ {
+                        set dd [expr {$ya - $o}]
+                        if {abs($dd) < $T} {
+                            set ya [expr {$o + ($dd >= 0 ? $T : -$T)}]
+                            set moved 1
+                        }
+                    }
+                    for {set b 0} {$b < $n} {incr b} {
+                        if {$b == $a} continue
+                        set dd [expr {$ya - [lindex $ys $b]}]
+                        if {abs($dd) < $T - 1e-9} {
+                            set push [expr {($T - abs($dd)) / 2.0 + 1e-4}]
+                            set ya [expr {$ya + ($dd >= 0 ? $push : -$push)}]
+                            lset ys $b [expr {[lindex $ys $b] + ($dd >= 0 ? -$push : $push)}]
+                            set moved 1
+                        }
+                    }
+                    set ya [expr {min(max($ya, 0.7), $Hc - 0.7)}]
+                    lset ys $a $ya
+                }
+                if {!$moved} break
+            }
+            # legal only if every pair is a pitch apart
+            set all [concat $occ $ys]
+            set ok 1
+            for {set a 0} {$a < [llength $all]} {incr a} {
+                for {set b [expr {$a + 1}]} {$b < [llength $all]} {incr b} {
+                    if {abs([lindex $all $a] - [lindex $all $b]) < $T - 1e-3} {set ok 0}
+                }
+            }
+            set err 0.0
+            if {!$ok} {set err 1e9}
+            foreach e $order y $ys y0 $y0s {
+                dict set pl [lindex $e 0] $y
+                set err [expr {max($err, abs($y - $y0))}]
+            }
+            if {$rbest eq "" || $err < [lindex $rbest 0]} {set rbest [list $err $pl]}
         }
-        set lens [ring_wires $tr $s $xJF $xJR]
-        set sp [spread $lens]
-        if {$best eq "" || $sp < [lindex $best 0]} {set best [list $sp $tr $s $xJF $xJR]}
+        if {[lindex $rbest 0] >= 1e9} {error "ring wires: no room over the $row row"}
+        dict for {g y} [lindex $rbest 1] {
+            set oy [expr {$row eq "bot" ? 0.0 : $Y0}]
+            dict set tr $g [list m4 [rc::g [expr {$oy + $y}]]]
+        }
     }
+    return $tr
 }
-lassign $best sp tr s xJF xJR
-puts [format "ring wires: spread %.1f%%, shift %.3f, jogs at %.3f and %.3f" [expr {100 * $sp}] $s $xJF $xJR]
+
+# --- choose the shift of the top row: every wire about as long as those that cross ---
+set best ""
+for {set k 0} {$k <= 200} {incr k} {
+    set s [rc::g [expr {-$p * $k / 200.0}]]
+    if {[catch {place_tracks $s} tr]} continue
+    set lens [ring_wires $tr $s]
+    set sp [spread $lens]
+    if {$best eq "" || $sp < [lindex $best 0] - 1e-9} {set best [list $sp $tr $s]}
+}
+if {$best eq ""} {error "ring wires: no shift of the top row leaves room for the tracks"}
+lassign $best sp tr s
+# the four channel stubs at each end must not meet
+set cx {}
+foreach {n i} {Q 6 RB 6 F 7 QB 7 F 0 QB 0 Q 12 RB 12} {lappend cx [lindex [pin $spins $n {*}[origin $i $s]] 0]}
+foreach {a b} [list 0 2 0 3 1 2 1 3 4 6 4 7 5 6 5 7] {
+    if {abs([lindex $cx $a] - [lindex $cx $b]) < $T} {error "ring wires: channel stubs meet at shift $s"}
+}
+puts [format "ring wires: spread %.1f%%, top row shifted by %.3f um" [expr {100 * $sp}] $s]
 
 # ---------------------------------------------------------------------------------------------
 load str_ring -silent
@@ -154,7 +226,7 @@ for {set i 0} {$i < 13} {incr i} {
 }
 getcell str_ctrl child 0 0 parent [rc::g $s]um [rc::g $Y0]um
 
-set lens [ring_wires $tr $s $xJF $xJR 1]
+set lens [ring_wires $tr $s 1]
 
 # --- phases: each Q leaves on m3 across the row's outer rail, labelled P(i) at the edge ---
 set ytop [expr {$Y0 + $Hc}]
@@ -168,22 +240,7 @@ for {set i 0} {$i < 13} {incr i} {
 }
 
 # --- SET, CLR, SLOW of each stage: to VSS at the stage's own rail, or to a global line ---
-set globals {}
-foreach i [lsort -integer [dict keys $ring]] {
-    lassign [dict get $ring $i] f rb set clr slow
-    foreach n [list $set $clr $slow] {
-        if {$n ne "VSS" && $n ne "VDD" && $n ni $globals} {lappend globals $n}
-    }
-}
-foreach g $globals {
-    if {![dict exists $cpins $g]} {error "global line $g is not a pin of str_ctrl"}
-}
 set xleft [expr {min(0.0, $s) - 0.6}]
-proc gy {k row} {
-    global G0 T Y0 Hc
-    if {$row eq "bot"} {return [expr {$G0 + $k * $T}]}
-    return [expr {$Y0 + $Hc - $G0 - $k * $T}]
-}
 set gx [dict create]
 foreach i [lsort -integer [dict keys $ring]] {
     lassign [dict get $ring $i] f rb set clr slow
@@ -216,7 +273,7 @@ foreach n $globals {
     stub $x $y $yg
     rc::via3 $x $yg
     dict lappend gx top,$n $x
-    set xl [expr {$xleft - $k * $T}]
+    set xl [expr {$xleft - $k * 0.76}]   ;# m3 verticals: 0.42 wide, 0.3 apart at least
     foreach row {top bot} {
         set xs [concat [list $xl] [dict get $gx $row,$n]]
         hseg m4 [gy $k $row] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]

@@ -96,19 +96,21 @@ proc rc::bbox {boxes} {
 }
 
 # Draw one device with the kit's generator into its own cell (once per size) and record its
-# geometry: diffusion box, left and right contact strips (m1), gate pad (m1), extent in x.
-# type n: gate contact on top (towards the middle band); type p: gate contact below.
-proc rc::device {type w l dir} {
+# geometry: diffusion box, contact strips (m1, left to right: drain, source, drain, ...), gate
+# pads (m1), extent in x. Type n: gate contacts on top (towards the middle band); p: below.
+proc rc::device {type w l nf dir} {
     variable devgeo
-    set name [string map {. p} "dev_${type}_w${w}_l${l}"]
+    set name [string map {. p} "dev_${type}_w${w}_l${l}_nf${nf}"]
     if {[info exists devgeo($name)]} {return $name}
     if {$type eq "n"} {
         set gen sky130_fd_pr__nfet_01v8
-        set pars [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0]
+        set pars [list w $w l $l nf $nf m 1 guard 0 topc 1 botc 0]
     } else {
         set gen sky130_fd_pr__pfet_01v8
-        set pars [list w $w l $l nf 1 m 1 guard 0 topc 0 botc 1]
+        set pars [list w $w l $l nf $nf m 1 guard 0 topc 0 botc 1]
     }
+    # fingers: every gate contact on the middle band's side, the finger pitch stretched to fit them
+    if {$nf > 1} {lappend pars min_allc 0 min_effl 0.30}
     load $name -silent
     box values 0 0 0 0
     sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] $pars]
@@ -118,24 +120,33 @@ proc rc::device {type w l dir} {
     set mt [expr {$type eq "n" ? "nmos" : "pmos"}]
     set diff [bbox [concat [dict get $geo $dt] [dict get $geo $mt]]]
     lassign $diff dx1 dy1 dx2 dy2
-    set left {}; set right {}; set pad {}
-    foreach b [dict get $geo metal1] {
+    set pad {}
+    set groups {}
+    foreach b [lsort -real -index 0 [dict get $geo metal1]] {
         lassign $b a c d e
         set yc [expr {($c + $e) / 2.0}]
         if {$yc > $dy2 || $yc < $dy1} {
             lappend pad $b
-        } elseif {($a + $d) / 2.0 < 0} {
-            lappend left $b
-        } else {
-            lappend right $b
+            continue
         }
+        # strips: m1 pieces grouped by overlapping x
+        set hit -1
+        for {set k 0} {$k < [llength $groups]} {incr k} {
+            lassign [bbox [lindex $groups $k]] g1 - g2 -
+            if {$a < $g2 && $d > $g1} {set hit $k; break}
+        }
+        if {$hit < 0} {lappend groups [list $b]} else {lset groups $hit [concat [lindex $groups $hit] [list $b]]}
     }
+    set strips {}
+    foreach grp $groups {lappend strips [bbox $grp]}
+    set strips [lsort -real -index 0 $strips]
+    if {[llength $strips] != $nf + 1} {error "$name: [llength $strips] contact strips for nf = $nf"}
     set all {}
     foreach lay {ndiff pdiff nmos pmos poly locali metal1 polycont} {
         if {[dict exists $geo $lay]} {set all [concat $all [dict get $geo $lay]]}
     }
-    set devgeo($name) [dict create diff $diff left [bbox $left] right [bbox $right] \
-        pad [bbox $pad] ext [bbox $all] w $w l $l type $type]
+    set devgeo($name) [dict create diff $diff strips $strips \
+        pad [bbox $pad] ext [bbox $all] w $w l $l nf $nf type $type]
     return $name
 }
 
@@ -173,19 +184,38 @@ proc rc::build {name devs columns ports dir {minh {0 0 0}} {minw {0 0}} {minwidt
         lassign $col pd nd strap
         set hw 0.0
         set cell [dict create strap $strap]
-        foreach which {p n} dn [list $pd $nd] {
+        # a p and an n device on different gates sit apart, each with its own gate strip
+        set split 0
+        if {$pd ne "-" && $nd ne "-" && [lindex [dict get $devs $pd] 4] ne [lindex [dict get $devs $nd] 4]} {
+            set split 1
+        }
+        foreach which {p n} dn [list $pd $nd] off {-0.35 0.35} {
             if {$dn eq "-"} continue
-            lassign [dict get $devs $dn] type w l ln gn rn
+            lassign [dict get $devs $dn] type w l ln gn rn nf
             if {$type ne $which} {error "$name: device $dn is type $type, listed as $which"}
-            set dc [device $type $w $l $dir]
-            dict set cell $which [list $dn $dc $ln $gn $rn]
+            set dc [device $type [g [expr {$w / $nf}]] $l $nf $dir]
+            set off [expr {$split ? $off : 0.0}]
+            dict set cell $which [list $dn $dc $ln $gn $rn $off]
             lassign [dict get $devgeo($dc) ext] e1 - e2 -
-            set h [expr {max(-$e1, $e2)}]
+            set h [expr {max(-$e1, $e2) + abs($off)}]
             if {$h > $hw} {set hw $h}
         }
         if {$hw == 0.0} {set hw [expr {$G(m3w) / 2.0 + 0.15}]}
         set xc [g [expr {$x + $hw}]]
         dict set cell x $xc
+        # gate strips: {net x which-devices}
+        set gates {}
+        if {$split} {
+            lappend gates [list [lindex [dict get $devs $pd] 4] [g [expr {$xc - 0.35}]] p]
+            lappend gates [list [lindex [dict get $devs $nd] 4] [g [expr {$xc + 0.35}]] n]
+        } elseif {$pd ne "-" || $nd ne "-"} {
+            set d [expr {$pd ne "-" ? $pd : $nd}]
+            set ws {}
+            if {$pd ne "-"} {lappend ws p}
+            if {$nd ne "-"} {lappend ws n}
+            lappend gates [list [lindex [dict get $devs $d] 4] $xc $ws]
+        }
+        dict set cell gates $gates
         set x [expr {$xc + $hw + $G(colgap)}]
         lappend cols $cell
     }
@@ -197,26 +227,27 @@ proc rc::build {name devs columns ports dir {minh {0 0 0}} {minw {0 0}} {minwidt
     set ci 0
     foreach cell $cols {
         set xc [dict get $cell x]
-        set gnet ""
         foreach which {p n} band {top bot} rail {VDD VSS} {
             if {![dict exists $cell $which]} continue
-            lassign [dict get $cell $which] dn dc ln gn rn
-            lassign [dict get $devgeo($dc) left] l1 - l2 -
-            lassign [dict get $devgeo($dc) right] r1 - r2 -
-            foreach net [list $ln $rn] sx [list [expr {$xc + ($l1 + $l2) / 2}] [expr {$xc + ($r1 + $r2) / 2}]] {
+            lassign [dict get $cell $which] dn dc ln gn rn off
+            set xd [expr {$xc + $off}]
+            set k 0
+            foreach st [dict get $devgeo($dc) strips] {
+                lassign $st s1 - s2 -
+                set net [expr {$k % 2 == 0 ? $ln : $rn}]
+                set sx [expr {$xd + ($s1 + $s2) / 2}]
+                incr k
                 if {$net eq $rail} continue
                 if {$net eq "VDD" || $net eq "VSS"} {error "$name: $dn reaches the far rail"}
                 dict lappend pts $band [list $net $sx]
                 dict set pres $net $band 1
             }
-            if {$gnet ne "" && $gn ne $gnet} {error "$name: column $ci gates $gnet and $gn"}
-            set gnet $gn
         }
-        if {$gnet ne ""} {
-            dict lappend pts mid [list $gnet $xc]
+        foreach gt [dict get $cell gates] {
+            lassign $gt gnet gx
+            dict lappend pts mid [list $gnet $gx]
             dict set pres $gnet mid 1
         }
-        dict set cols_gate $ci $gnet
         incr ci
     }
     # straps: nets in two bands or more, and ports (other than the rails)
@@ -313,18 +344,22 @@ proc rc::build {name devs columns ports dir {minh {0 0 0}} {minw {0 0}} {minwidt
     # devices and their strips
     set ci 0
     foreach cell $cols {
-        set xc [dict get $cell x]
-        set gy {}
+        set xc0 [dict get $cell x]
+        set gy [dict create]
         foreach which {p n} band {top bot} {
             if {![dict exists $cell $which]} continue
-            lassign [dict get $cell $which] dn dc ln gn rn
+            lassign [dict get $cell $which] dn dc ln gn rn off
+            set xc [expr {$xc0 + $off}]
             set geo $devgeo($dc)
             lassign [dict get $geo diff] - dy1 - dy2
             if {$which eq "n"} {set oy [expr {$yntop - $dy2}]} else {set oy [expr {$ypbot - $dy1}]}
             box values 0 0 0 0
             getcell $dc child 0 0 parent [g $xc]um [g $oy]um
-            foreach side {left right} net [list $ln $rn] {
-                lassign [dict get $geo $side] a b c d
+            set k 0
+            foreach st [dict get $geo strips] {
+                set net [expr {$k % 2 == 0 ? $ln : $rn}]
+                incr k
+                lassign $st a b c d
                 set sx [expr {$xc + ($a + $c) / 2}]
                 set y1 [expr {$oy + $b}]; set y2 [expr {$oy + $d}]
                 set hw [expr {($c - $a) / 2}]
@@ -339,18 +374,20 @@ proc rc::build {name devs columns ports dir {minh {0 0 0}} {minw {0 0}} {minwidt
                 }
             }
             lassign [dict get $geo pad] a b c d
-            lappend gy [expr {$oy + $b}] [expr {$oy + $d}]
+            dict set gy $which [list [expr {$oy + $b}] [expr {$oy + $d}]]
+            # one m1 bar over the gate pads of all fingers
+            rect m1 [expr {$xc + $a}] [expr {$oy + $b}] [expr {$xc + $c}] [expr {$oy + $d}]
         }
-        # gate strip through the middle band
-        set gnet [dict get $cols_gate $ci]
-        if {$gnet ne ""} {
-            set ylo [lindex [lsort -real $gy] 0]
-            set yhi [lindex [lsort -real $gy] end]
+        # gate strips through the middle band, from the gate pads to the net's track
+        foreach gt [dict get $cell gates] {
+            lassign $gt gnet gx ws
+            set ys {}
+            foreach w $ws {set ys [concat $ys [dict get $gy $w]]}
             set ym [dict get $ty mid,$gnet]
-            set ylo [expr {min($ylo, $ym - 0.18)}]
-            set yhi [expr {max($yhi, $ym + 0.18)}]
-            rect m1 [- $xc 0.13] $ylo [+ $xc 0.13] $yhi
-            via1 $xc $ym v
+            lappend ys [expr {$ym - 0.18}] [expr {$ym + 0.18}]
+            set ys [lsort -real $ys]
+            rect m1 [- $gx 0.13] [lindex $ys 0] [+ $gx 0.13] [lindex $ys end]
+            via1 $gx $ym v
         }
         incr ci
     }
@@ -378,9 +415,9 @@ proc rc::build {name devs columns ports dir {minh {0 0 0}} {minw {0 0}} {minwidt
         set yb [expr {max([lindex $ys end] + 0.19, [lindex $ys 0] + 0.3)}]
         rect m3 [- $sx 0.21] $ya [+ $sx 0.21] $yb
         if {[dict exists $ty mid,$net]} {
-            dict set pins $net [list $sx [dict get $ty mid,$net]]
+            dict set pins $net [list $sx [dict get $ty mid,$net] $ya $yb]
         } else {
-            dict set pins $net [list $sx [lindex $ys 0]]
+            dict set pins $net [list $sx [lindex $ys 0] $ya $yb]
         }
     }
     # port labels: straps on m3 at the middle band, rails on m1

@@ -37,8 +37,8 @@ foreach d {IRBP IRBN IRPP IRPN IGBP IGBN GFPA GFPB GFNA GFNB IFP IFN GSPA GSPB G
 # ---------------------------------------------------------------------------------------------
 # Placement and wiring choices (um)
 # ---------------------------------------------------------------------------------------------
-set CHAN_GAP   0.50   ;# from a row's channel-side edge to the first channel track
-set TRACK      0.76   ;# pitch of channel levels, global lines and m3 verticals
+set CHAN_GAP   0.50   ;# from a row's channel-side edge to the channel's track
+set TRACK      0.66   ;# pitch of m4 tracks and global lines over the rows
 set NSTAGE     13
 set NBOT       7      ;# stages 0..6 in the bottom row, 7..12 in the top row
 
@@ -47,10 +47,11 @@ source $here/rowcell.tcl
 
 # Devices of a cell from the size table: name {type W L left gate right}.
 proc devtable {rows} {
-    global W L
+    global W L NF
     set out [dict create]
     foreach {name type left gate right} $rows {
-        dict set out $name [list $type $W($name) $L($name) $left $gate $right]
+        set nf [expr {[info exists NF($name)] ? $NF($name) : 1}]
+        dict set out $name [list $type $W($name) $L($name) $left $gate $right $nf]
     }
     return $out
 }
@@ -58,34 +59,37 @@ proc devtable {rows} {
 # ---------------------------------------------------------------------------------------------
 # c_stage: N = not C(F, RB) with SET/CLR cuts at the rails, keeper, Q = not N, QB = not Q
 # ---------------------------------------------------------------------------------------------
+set NF(MPF) 2   ;# folded: the p row is as tall as 1.5 um, and N sits on the shared middle drain
+set NF(MPC) 2
 set stage_devs [devtable {
     MPI p CLRB CLR  VDD
     MNI n CLRB CLR  VSS
-    MPS p N    CLRB VDD
+    MPC p VDD  SET  pu1
     MNC n pd1  CLRB VSS
-    MPC p pu1  SET  VDD
-    MNS n N    SET  VSS
-    MPK p N    Q    VDD
-    MNK n N    Q    VSS
-    MPR p pu1  RB   pu2
-    MNR n pd1  RB   pd2
-    MPF p N    F    pu2
-    MNF n N    F    pd2
     MP2 p QB   Q    VDD
     MN2 n QB   Q    VSS
+    MPR p pu1  RB   pu2
+    MNR n pd1  RB   pd2
+    MPF p pu2  F    N
+    MNF n N    F    pd2
+    MPS p N    CLRB VDD
+    MNS n N    SET  VSS
     MPO p Q    N    VDD
     MNO n Q    N    VSS
+    MPK p N    Q    VDD
+    MNK n N    Q    VSS
 }]
-# columns, left to right: {p device, n device, net of the m3 strap at this column}
+# columns, left to right: {p device, n device, net of the m3 strap at this column}; a p and an
+# n device on different gates share a column side by side
 set stage_cols {
-    {MPI MNI CLR}
-    {MPS MNC CLRB}
-    {MPC MNS SET}
-    {MPK MNK N}
+    {MPI MNI CLRB}
+    {MPC MNC CLR}
     {MP2 MN2 QB}
     {MPR MNR RB}
     {MPF MNF F}
-    {MPO MNO Q}
+    {MPS MNS Q}
+    {MPO MNO N}
+    {MPK MNK SET}
     {-   -   SLOW}
 }
 set stage_ports {F RB SET CLR SLOW Q QB VDD VSS}
