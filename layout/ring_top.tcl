@@ -3,8 +3,8 @@
 
 set T $TRACK
 set G0 0.40                                  ;# first global line (m4), over a row's outer rail
-set YC [rc::g [expr {$Hc + $CHAN_GAP}]]      ;# the channel's track (m2 and m4)
-set Y0 [rc::g [expr {$Hc + 2 * $CHAN_GAP}]]  ;# the top row's origin
+set YC [rc::g [expr {$Hc + $CHAN_GAP}]]      ;# the channel's track (m2 and m4), set below
+set Y0 [rc::g [expr {$Hc + 2 * $CHAN_GAP}]]  ;# the top row's origin, set below
 
 set spins [dict get $stage pins]
 set cpins [dict get $ctrl pins]
@@ -198,15 +198,34 @@ proc place_tracks {s} {
 }
 
 # --- choose the shift of the top row: every wire about as long as those that cross ---
-set best ""
-for {set k 0} {$k <= 200} {incr k} {
-    set s [rc::g [expr {-$p * $k / 200.0}]]
-    if {[catch {place_tracks $s} tr]} continue
-    set lens [ring_wires $tr $s]
-    set sp [spread $lens]
-    if {$best eq "" || $sp < [lindex $best 0] - 1e-9} {set best [list $sp $tr $s]}
+# A wider channel lengthens the four crossing wires: it widens only until every wire is within
+# SPREAD_AIM of the others (a wide stage's in-row wires can be longer than the crossing ones).
+set gap $CHAN_GAP
+for {set tries 0} {$tries < 40} {incr tries} {
+    set YC [rc::g [expr {$Hc + $gap}]]
+    set Y0 [rc::g [expr {$Hc + 2 * $gap}]]
+    set best ""
+    for {set k 0} {$k <= 200} {incr k} {
+        set s [rc::g [expr {-$p * $k / 200.0}]]
+        if {[catch {place_tracks $s} tr]} continue
+        set lens [ring_wires $tr $s]
+        set sp [spread $lens]
+        if {$best eq "" || $sp < [lindex $best 0] - 1e-9} {set best [list $sp $tr $s]}
+    }
+    if {$best eq ""} {error "ring wires: no shift of the top row leaves room for the tracks"}
+    if {![info exists overall] || [lindex $best 0] < [lindex $overall 0] - 1e-4} {
+        set overall [concat $best [list $gap]]
+    }
+    if {[lindex $best 0] <= $SPREAD_AIM} break
+    set gap [expr {$gap + 0.1}]
 }
-if {$best eq ""} {error "ring wires: no shift of the top row leaves room for the tracks"}
+# no gap met the aim: the best one found
+if {[lindex $best 0] > $SPREAD_AIM} {
+    set best [lrange $overall 0 2]
+    set gap [lindex $overall 3]
+    set YC [rc::g [expr {$Hc + $gap}]]
+    set Y0 [rc::g [expr {$Hc + 2 * $gap}]]
+}
 lassign $best sp tr s
 # the four channel stubs at each end must not meet
 set cx {}

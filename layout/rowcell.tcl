@@ -10,11 +10,11 @@ namespace eval rc {
         colgap  0.34
         edge    0.20
         m2w     0.28
-        m2pitch 0.46
+        m2pitch 0.44
         m3w     0.42
         m4w     0.34
-        bandgap 0.30
-        vdevgap 0.60
+        bandgap 0.20
+        vdevgap 0.36
     }
     variable devgeo
     array set devgeo {}
@@ -309,10 +309,10 @@ proc rc::build {name devs columns ports dir {minh {0 0 0}} {minw {0 0}} {minwidt
     # n devices: diffusion tops aligned at yntop
     set yntop [g [expr {$ytopbot + $G(vdevgap) + $maxn}]]
     # middle band: above the n gate pads
-    set ymid0 [expr {$yntop + 0.275 + 0.115 + 0.45}]
+    set ymid0 [expr {$yntop + 0.275 + 0.115 + 0.32}]
     set nm [expr {max([dict get $ntk mid], 1)}]
     set ymidtop [expr {$ymid0 + ($nm - 1) * $P}]
-    set ypbot [g [expr {$ymidtop + 0.45 + 0.115 + 0.32}]]
+    set ypbot [g [expr {$ymidtop + 0.32 + 0.115 + 0.32}]]
     set ytop0 [expr {$ypbot + $maxp + $G(vdevgap)}]
     set nt [expr {max([dict get $ntk top], 1)}]
     set ytoptop [expr {$ytop0 + ($nt - 1) * $P}]

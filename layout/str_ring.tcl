@@ -5,9 +5,10 @@
 # Device sizes (um), as in cells/c_stage.sch and spice/str_ring.sp. Each device:
 #   name {type W L left-contact gate right-contact}; type n or p; the left contact is the drain.
 # ---------------------------------------------------------------------------------------------
-set W(MPC) 2.5 ; set L(MPC) 0.15
+# c_stage: the C-element core, keeper, Q inverter
+set W(MPC) 2.5 ; set L(MPC) 0.15; set NF(MPC) 2   ;# fingers: the p row is 1.5 um tall
 set W(MPR) 1.5 ; set L(MPR) 0.15
-set W(MPF) 3.0 ; set L(MPF) 0.15
+set W(MPF) 3.0 ; set L(MPF) 0.15; set NF(MPF) 2   ;# N on the shared middle drain
 set W(MNF) 1.0 ; set L(MNF) 0.15
 set W(MNR) 0.5 ; set L(MNR) 0.15
 set W(MNC) 0.8 ; set L(MNC) 0.15
@@ -17,27 +18,46 @@ set W(MPS) 0.42; set L(MPS) 0.15
 set W(MNS) 0.42; set L(MNS) 0.15
 set W(MPK) 0.42; set L(MPK) 0.7
 set W(MNK) 0.42; set L(MNK) 3
-set W(MPO) 1.8 ; set L(MPO) 0.15
+set W(MPO) 1.8 ; set L(MPO) 0.15; set NF(MPO) 2   ;# Q on the shared middle drain
 set W(MNO) 0.95; set L(MNO) 0.15
-set W(MP2) 0.55; set L(MP2) 0.15
-set W(MN2) 0.42; set L(MN2) 0.15
+# c_stage: the reverse path N -> X -> QB, its SLOW-switched MOS capacitors and SLOW inverter
+set W(MP3) 1.0 ; set L(MP3) 0.2
+set W(MN3) 0.42; set L(MN3) 0.2
+set W(MP2) 1.0 ; set L(MP2) 0.2
+set W(MN2) 0.42; set L(MN2) 0.2
+set W(MPSL) 0.42; set L(MPSL) 0.15
+set W(MNSL) 0.42; set L(MNSL) 0.15
+set W(MTP1) 0.42; set L(MTP1) 0.15
+set W(MTN1) 0.42; set L(MTN1) 0.15
+set W(MCP1) 1.4 ; set L(MCP1) 1.4
+set W(MCN1) 1.4 ; set L(MCN1) 1.4
+set W(MTP2) 0.42; set L(MTP2) 0.15
+set W(MTN2) 0.42; set L(MTN2) 0.15
+set W(MCP2) 1.4 ; set L(MCP2) 1.4
+set W(MCN2) 1.4 ; set L(MCN2) 1.4
 
-# preset decode of str_ring
+# str_ring: RANGE latch (transparent while RST is high), SLOW buffer, preset decode
+set W(ILBP) 0.42; set W(ILBN) 0.42
+set W(LIP1) 0.42; set W(LIP2) 0.42; set W(LIN2) 0.42; set W(LIN1) 0.42
+set W(LRP)  0.42; set W(LRN)  0.42
+set W(LFP1) 0.42; set W(LFP2) 0.42; set W(LFN2) 0.42; set W(LFN1) 0.42
+set W(SBP)  0.84; set W(SBN)  0.42
 set W(IRBP) 0.84; set W(IRBN) 0.42
 set W(IRPP) 1.68; set W(IRPN) 0.84
-set W(IGBP) 0.42; set W(IGBN) 0.42
 set W(GFPA) 0.84; set W(GFPB) 0.84; set W(GFNA) 0.84; set W(GFNB) 0.84
-set W(IFP) 1.68 ; set W(IFN) 0.84
+set W(IFP)  1.68; set W(IFN)  0.84
 set W(GSPA) 0.84; set W(GSPB) 0.84; set W(GSNA) 0.84; set W(GSNB) 0.84
-set W(ISP) 1.68 ; set W(ISN) 0.84
-foreach d {IRBP IRBN IRPP IRPN IGBP IGBN GFPA GFPB GFNA GFNB IFP IFN GSPA GSPB GSNA GSNB ISP ISN} {
+set W(ISP)  1.68; set W(ISN)  0.84
+foreach d {ILBP ILBN LIP1 LIP2 LIN2 LIN1 LRP LRN LFP1 LFP2 LFN2 LFN1 SBP SBN
+           IRBP IRBN IRPP IRPN GFPA GFPB GFNA GFNB IFP IFN GSPA GSPB GSNA GSNB ISP ISN} {
     set L($d) 0.15
 }
 
 # ---------------------------------------------------------------------------------------------
 # Placement and wiring choices (um)
 # ---------------------------------------------------------------------------------------------
-set CHAN_GAP   0.50   ;# from a row's channel-side edge to the channel's track
+set CHAN_GAP   0.50   ;# least distance from a row's channel-side edge to the channel's track
+set SPREAD_AIM 0.05   ;# stage-to-stage wires within 5% of each other (the limit is 10%)
 set TRACK      0.66   ;# pitch of m4 tracks and global lines over the rows
 set NSTAGE     13
 set NBOT       7      ;# stages 0..6 in the bottom row, 7..12 in the top row
@@ -59,77 +79,112 @@ proc devtable {rows} {
 # ---------------------------------------------------------------------------------------------
 # c_stage: N = not C(F, RB) with SET/CLR cuts at the rails, keeper, Q = not N, QB = not Q
 # ---------------------------------------------------------------------------------------------
-set NF(MPF) 2   ;# folded: the p row is as tall as 1.5 um, and N sits on the shared middle drain
-set NF(MPC) 2
 set stage_devs [devtable {
-    MPI p CLRB CLR  VDD
-    MNI n CLRB CLR  VSS
-    MPC p VDD  SET  pu1
-    MNC n pd1  CLRB VSS
-    MP2 p QB   Q    VDD
-    MN2 n QB   Q    VSS
-    MPR p pu1  RB   pu2
-    MNR n pd1  RB   pd2
-    MPF p pu2  F    N
-    MNF n N    F    pd2
-    MPS p N    CLRB VDD
-    MNS n N    SET  VSS
-    MPO p Q    N    VDD
-    MNO n Q    N    VSS
-    MPK p N    Q    VDD
-    MNK n N    Q    VSS
+    MPC  p VDD   SET   pu1
+    MPR  p pu1   RB    pu2
+    MPF  p pu2   F     N
+    MNF  n N     F     pd2
+    MNR  n pd2   RB    pd1
+    MNC  n pd1   CLRB  VSS
+    MPI  p CLRB  CLR   VDD
+    MNI  n CLRB  CLR   VSS
+    MPS  p N     CLRB  VDD
+    MNS  n N     SET   VSS
+    MPK  p N     Q     VDD
+    MNK  n N     Q     VSS
+    MPO  p VDD   N     Q
+    MNO  n Q     N     VSS
+    MP3  p X     N     VDD
+    MN3  n X     N     VSS
+    MP2  p QB    X     VDD
+    MN2  n QB    X     VSS
+    MPSL p SLOWB SLOW  VDD
+    MNSL n SLOWB SLOW  VSS
+    MTP1 p C1    SLOWB X
+    MTN1 n X     SLOW  C1
+    MCP1 p VDD   C1    VDD
+    MCN1 n VSS   C1    VSS
+    MTP2 p C2    SLOWB QB
+    MTN2 n QB    SLOW  C2
+    MCP2 p VDD   C2    VDD
+    MCN2 n VSS   C2    VSS
 }]
 # columns, left to right: {p device, n device, net of the m3 strap at this column}; a p and an
-# n device on different gates share a column side by side
+# n device on different gates share a column side by side. QB's strap sits just left of RB and
+# Q's just right of F, so that a stage's wires to its neighbours start and end close together.
 set stage_cols {
-    {MPI MNI CLRB}
-    {MPC MNC CLR}
-    {MP2 MN2 QB}
-    {MPR MNR RB}
-    {MPF MNF F}
-    {MPS MNS Q}
-    {MPO MNO N}
-    {MPK MNK SET}
-    {-   -   SLOW}
+    {MCP2 MCN2 C2}
+    {MTP2 MTN2 SLOWB}
+    {MP2  MN2  X}
+    {MPC  MNC  QB}
+    {MPR  MNR  RB}
+    {MPF  MNF  F}
+    {MPO  MNO  Q}
+    {MPK  MNK  N}
+    {MPS  MNS  SET}
+    {MP3  MN3  CLRB}
+    {MTP1 MTN1 -}
+    {MCP1 MCN1 C1}
+    {MPI  MNI  CLR}
+    {MPSL MNSL SLOW}
 }
 set stage_ports {F RB SET CLR SLOW Q QB VDD VSS}
 
 
 # ---------------------------------------------------------------------------------------------
-# ctrl: the preset decode of str_ring (rstp = RST, rstf = RST.RANGE, rsts = RST.!RANGE)
+# str_ctrl: RANGE latch, SLOW buffer and preset decode of str_ring (rstp = RST, rstf = RST.rl,
+# rsts = RST.!rl, slow = !rl, with rl the latched RANGE)
 # ---------------------------------------------------------------------------------------------
 set ctrl_devs [devtable {
+    ILBP p rstlb  RST    VDD
+    ILBN n rstlb  RST    VSS
+    LIP1 p li1    RANGE  VDD
+    LIN1 n li2    RANGE  VSS
+    LIP2 p rngn   rstlb  li1
+    LIN2 n rngn   RST    li2
+    LFP2 p rngn   RST    lf1
+    LFN2 n rngn   rstlb  lf2
+    LFP1 p lf1    rl     VDD
+    LFN1 n lf2    rl     VSS
+    LRP  p rl     rngn   VDD
+    LRN  n rl     rngn   VSS
+    SBP  p slow   rl     VDD
+    SBN  n slow   rl     VSS
     IRBP p rstb   RST    VDD
     IRBN n rstb   RST    VSS
     IRPP p rstp   rstb   VDD
     IRPN n rstp   rstb   VSS
-    IGBP p rangeb RANGE  VDD
-    IGBN n rangeb RANGE  VSS
     GFPA p nf_    RST    VDD
     GFNA n nf_    RST    gfx
-    GFPB p nf_    RANGE  VDD
-    GFNB n gfx    RANGE  VSS
+    GFPB p nf_    rl     VDD
+    GFNB n gfx    rl     VSS
     IFP  p rstf   nf_    VDD
     IFN  n rstf   nf_    VSS
     GSPA p ns_    RST    VDD
     GSNA n ns_    RST    gsx
-    GSPB p ns_    rangeb VDD
-    GSNB n gsx    rangeb VSS
+    GSPB p ns_    rngn   VDD
+    GSNB n gsx    rngn   VSS
     ISP  p rsts   ns_    VDD
     ISN  n rsts   ns_    VSS
 }]
 set ctrl_cols {
-    {IRBP IRBN RST}
-    {IRPP IRPN rstb}
-    {IGBP IGBN rstp}
-    {GFPA GFNA RANGE}
-    {GFPB GFNB rangeb}
-    {IFP  IFN  nf_}
-    {GSPA GSNA rstf}
-    {GSPB GSNB ns_}
+    {ILBP ILBN RST}
+    {LIP1 LIN1 RANGE}
+    {LIP2 LIN2 rstlb}
+    {LFP2 LFN2 rngn}
+    {LFP1 LFN1 -}
+    {LRP  LRN  rl}
+    {SBP  SBN  slow}
+    {IRBP IRBN rstb}
+    {IRPP IRPN rstp}
+    {GFPA GFNA nf_}
+    {GFPB GFNB -}
+    {IFP  IFN  rstf}
+    {GSPA GSNA ns_}
+    {GSPB GSNB -}
     {ISP  ISN  rsts}
 }
-set ctrl_ports {RST RANGE rstp rstf rsts VDD VSS}
+set ctrl_ports {RST RANGE rstp rstf rsts slow VDD VSS}
 
 # ---------------------------------------------------------------------------------------------
 # The ring's connections come from spice/str_ring.sp (stage lines XS0..XS12).
@@ -176,6 +231,6 @@ set p  [dict get $stage width]
 set Hc [dict get $stage height]
 if {[dict get $ctrl height] != $Hc} {error "str_ctrl is [dict get $ctrl height] tall, c_stage $Hc"}
 if {[dict get $ctrl width] > $p} {error "str_ctrl is wider than a stage"}
-puts "c_stage: $p x $Hc um; pins [dict get $stage pins]"
+puts "c_stage: $p x $Hc um; band tracks (bottom middle top) [dict get $stage ntk]; pins [dict get $stage pins]"
 
 source $here/ring_top.tcl
