@@ -27,7 +27,7 @@ clean:
 	rm -rf build
 
 # The ring's layout (Magic, the kit's device generators): build/layout/c_stage.gds, str_ctrl.gds
-# (the preset decode) and str_ring.gds, with the stage-to-stage wire lengths in wires.txt.
+# (RANGE latch, SLOW buffer, preset decode) and str_ring.gds; wire lengths in wires.txt.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/str_ring.tcl </dev/null

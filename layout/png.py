@@ -3,7 +3,7 @@ import pya
 
 gds = globals().get("gds", "build/layout/str_ring.gds")
 png = globals().get("png", "doc/layout.png")
-width = int(globals().get("width", "900"))
+width = int(globals().get("width", "1400"))
 
 view = pya.LayoutView()
 view.set_config("background-color", "#ffffff")

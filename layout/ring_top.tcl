@@ -233,7 +233,7 @@ foreach {n i} {Q 6 RB 6 F 7 QB 7 F 0 QB 0 Q 12 RB 12} {lappend cx [lindex [pin $
 foreach {a b} [list 0 2 0 3 1 2 1 3 4 6 4 7 5 6 5 7] {
     if {abs([lindex $cx $a] - [lindex $cx $b]) < $T} {error "ring wires: channel stubs meet at shift $s"}
 }
-puts [format "ring wires: spread %.1f%%, top row shifted by %.3f um" [expr {100 * $sp}] $s]
+puts [format "ring wires: spread %.1f%%, top row shifted by %.3f um, channel %.2f um (rows %.3f um apart)" [expr {100 * $sp}] $s [expr {2 * $gap}] [expr {$Y0 - $Hc}]]
 
 # ---------------------------------------------------------------------------------------------
 load str_ring -silent

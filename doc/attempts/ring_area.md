@@ -1,0 +1,21 @@
+# ring_area (stretch): attempts
+
+Row: str_ring.area_um2 <= 2,500 (printed only). Figures from `make layout` and `signoff run
+signoff/str_ring.toml --only drc,lvs,pex` (extracted layout) on branch `layout`.
+
+## Attempt 1: first-cut stage, wires in a channel (594046f)
+16-device stage of 12.53 x 11.53 um (148 um2); stage-to-stage wires through a channel of three
+track levels. str_ring 2,448 um2 (94.2 x 26.0 um): met, with that stage.
+
+## Attempt 2: in-row wires over the rows, folded p devices, split columns (811d977)
+Stage 15.41 x 10.33 um; channel of one track level. str_ring 2,622 um2 (118.8 x 22.1 um): the
+split columns and the half-stage shift of the top row widen the ring more than the channel saves.
+
+## Attempt 3: revision-2 stage (9d7ea12)
+28 devices in 14 columns: 25.51 x 11.75 um (306 um2); four 1.4 x 1.4 um MOS capacitors and the
+3 um keeper take about 8 um of the width. str_ring 5,021.5 um2 (195.3 x 25.7 um). Not met.
+
+## Still to try
+Shared diffusion along the series stacks and between the transmission gates and their capacitors,
+MOS capacitors drawn as wide multi-finger devices under the tracks of the middle band, and the
+decode cell below the ring's half-stage overhang instead of in the top row.

@@ -1,0 +1,79 @@
+# Layout of the ring: design failures met
+
+Figures name their commit on branch `layout`, the command and the corner. "Extracted" is the
+layout's capacitance-only netlist from `signoff run signoff/str_ring.toml` (or `signoff sim
+signoff/str_ring.toml ring`); "schematic" is the same command with `--schematic`. The ring bench
+is `benches/ring.sp` as on this branch (RANGE held static).
+
+## 1. The extracted ring runs at half its schematic's speed or less (open)
+
+**Failure.** First drawn ring (594046f, first-cut c_stage): freq_fast_mhz 466.8 at tt extracted,
+against 962 MHz on the schematic (first cut, README). At ss_cold and ss_hot the ring bench gave no
+figure at all: `measure/ring.tcl` found 15 and 17 intervals of P12 after release + 30 ns in the
+slow ring, fewer than the 20 it needs, so spread_fast (the locked row) had no value at those two
+corners; it was 2.83% at tt and 0.59% at ff_cold. With the revision-2 stage (9d7ea12):
+freq_fast_mhz 370.8 at tt extracted against 982.7 schematic (`signoff sim signoff/str_ring.toml
+ring --corner tt --schematic`), 528.7 MHz at ff_cold; at ss_cold and ss_hot the fast ring gave 17
+and 19 intervals, again too few for a figure.
+
+**Cause.** Wiring capacitance on every switching node. In the row-cell style each drain runs on
+m1 to a band track (m2) above or below its device row, and a net on both p and n drains crosses
+the whole cell height on an m3 strap. Extracted wiring of 9d7ea12 (sum of the capacitors on the
+net): N 11.5-11.8 fF, X 11.1-11.4 fF, QB 9.1-11.6 fF, P 10.4-12.9 fF in the ring; the schematic
+carried 3 fF on each P and 1.5 fF on each QB. N is about 9 fF of device load on the schematic, so
+its load roughly doubles; QB's (about 5 fF) doubles or more. The stage-to-stage wires are 28-29
+um long: two facing rows of 25.5 um stages with equal wires cannot be shorter than the rows'
+distance plus half a stage.
+
+**What was done.** Folded wide p devices (MPC, MPF, MPO as two fingers, N and Q on the middle
+drain), p and n devices on different gates side by side in one column, QB's and Q's straps next
+to RB and F, in-row wires over the rows instead of in a channel (first cut: 25-26 um down to
+20.1-20.8 um), tighter bands. First cut, extracted, in the ring: N 10.9-11.3 to 7.2-7.4 fF; tt: freq_fast 466.8 to
+513.7 MHz (811d977, `signoff sim signoff/str_ring.toml ring --corner tt`).
+
+**Still open.** The revision-2 stage has 28 devices (four 1.4 x 1.4 um MOS capacitors and a 3 um
+keeper) in 14 columns. A denser stage (shared diffusion along the series stacks, short drain
+straps between p and n on m1 instead of bands) would cut N, X and QB; the stage and ring sizes
+need re-centring on the extracted netlists either way (the model bench fits the extracted stage).
+The fast range's spread (13.5% at tt and ff_cold, extracted) is the circuit's: its schematic
+gives 19.9% at tt with the sizes of 9d7ea12.
+
+## 2. LVS: gate shorted to source and drain in folded devices
+
+**Failure.** `signoff extract signoff/str_ring.toml c_stage`: "the ports SET and VDD are
+shorted"; str_ring: "VDD and VSS are shorted". The extracted two-finger devices had gate, source
+and drain on one net.
+
+**Cause.** Below L = 0.26 um (`min_allc`) the kit's generator puts the gate contacts of
+neighbouring fingers on opposite sides of the diffusion. The script's m1 bar that joins the
+fingers' gate contacts then covered the whole device, source and drain contacts included.
+
+**Fix.** Fingered devices are drawn with `min_allc 0` and `min_effl 0.30`: every gate contact on
+the middle band's side, the finger pitch stretched so that the contacts keep their poly and li
+spacing (Magic DRC clean).
+
+## 3. DRC: m3 area and spacing
+
+**Failure.** Magic's rules: met3.6 (m3 area < 0.24 um2) on the bare pin pads of c_stage (0.42 x
+0.38 um); later met3.2 (m3 spacing 0.24 um < 0.3) between the m3 verticals that join the global
+lines at the ring's left end, once the m4 track pitch had gone down to 0.66 um.
+
+**Fix.** Every m3 pad is at least 0.6 um tall; the left-end verticals keep their own 0.76 um pitch.
+
+## 4. Stage-to-stage wires of unequal length
+
+**Failure.** `build/layout/wires.txt` spreads (longest over shortest, less 1) of 21.4% (a fixed
+jog on the far-end wires), 20.1% (after the stage grew: Q 1.79 um right of F), 23.2% and 10.7%
+(in-row tracks over the rows packed a pitch apart), 7.4% (revision-2 stage, 25.5 um wide, with a
+1.0 um channel). Moving a track by a pitch changes two stubs, so 0.66 um of pitch is 1.3 um of
+wire.
+
+**Cause.** The four wires that cross the channel are as long as the rows' distance plus the
+horizontal offset, while in-row wires are one stage long plus their stubs; in the top row, which
+runs right to left, consecutive wires overlap and need two alternating tracks.
+
+**Fix.** The top row is shifted by half a stage, so that the four crossing wires are equal; Q
+and QB leave their full-height straps at the height of F and RB, so that each wire's ends are
+level; each in-row track may sit below or above its pins (the two heights that give the crossing
+wires' length), and every combination is tried; the channel widens until all 26 wires are within
+5%. Result (9d7ea12): 27.98-29.28 um, 4.6%.
