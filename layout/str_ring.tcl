@@ -19,22 +19,22 @@ set W(MNS) 0.42; set L(MNS) 0.15
 set W(MPK) 0.42; set L(MPK) 0.7
 set W(MNK) 0.42; set L(MNK) 3
 set W(MPO) 1.8 ; set L(MPO) 0.15; set NF(MPO) 2   ;# Q on the shared middle drain
-set W(MNO) 0.95; set L(MNO) 0.15
+set W(MNO) 1.25; set L(MNO) 0.15
 # c_stage: the reverse path N -> X -> QB, its SLOW-switched MOS capacitors and SLOW inverter
-set W(MP3) 1.0 ; set L(MP3) 0.2
-set W(MN3) 0.42; set L(MN3) 0.2
-set W(MP2) 1.0 ; set L(MP2) 0.2
-set W(MN2) 0.42; set L(MN2) 0.2
+set W(MP3) 0.85; set L(MP3) 0.21
+set W(MN3) 0.42; set L(MN3) 0.3
+set W(MP2) 0.85; set L(MP2) 0.21
+set W(MN2) 0.42; set L(MN2) 0.3
 set W(MPSL) 0.42; set L(MPSL) 0.15
 set W(MNSL) 0.42; set L(MNSL) 0.15
 set W(MTP1) 0.42; set L(MTP1) 0.15
 set W(MTN1) 0.42; set L(MTN1) 0.15
-set W(MCP1) 1.4 ; set L(MCP1) 1.4
-set W(MCN1) 1.4 ; set L(MCN1) 1.4
+set W(MCP1) 1.6 ; set L(MCP1) 1.6
+set W(MCN1) 1.6 ; set L(MCN1) 1.6
 set W(MTP2) 0.42; set L(MTP2) 0.15
 set W(MTN2) 0.42; set L(MTN2) 0.15
-set W(MCP2) 1.4 ; set L(MCP2) 1.4
-set W(MCN2) 1.4 ; set L(MCN2) 1.4
+set W(MCP2) 0.9 ; set L(MCP2) 0.9
+set W(MCN2) 0.9 ; set L(MCN2) 0.9
 
 # str_ring: RANGE latch (transparent while RST is high), SLOW buffer, preset decode
 set W(ILBP) 0.42; set W(ILBN) 0.42
