@@ -29,9 +29,16 @@ clean:
 # The ring's layout (Magic, the kit's device generators): build/layout/c_stage.gds, str_ctrl.gds
 # (RANGE latch, SLOW buffer, preset decode) and str_ring.gds; wire lengths in wires.txt.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout:
+layout: build/lvs/str_ring.sp
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/str_ring.tcl </dev/null
 	@test -s build/layout/str_ring.gds || { echo "magic wrote no build/layout/str_ring.gds" >&2; exit 1; }
+
+# The schematic that LVS matches against the drawn ring: spice/str_ring.sp without its estimated
+# wire loads (the CW... capacitors, which the drawn wires replace; the schematic simulations of
+# signoff/entropy.toml keep them).
+build/lvs/str_ring.sp: spice/str_ring.sp
+	@mkdir -p build/lvs
+	grep -v '^CW' $< > $@
 
 # A picture of the drawn ring for doc/ (KLayout, from the GDS).
 layout-png: layout
@@ -70,4 +77,4 @@ signoff: netlists
 	  test $$rc -eq 0 || exit $$rc; \
 	done
 
-test: netlists measure-test signoff
+test: netlists layout measure-test signoff
