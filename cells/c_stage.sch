@@ -157,15 +157,16 @@ C {lab_pin.sym} 2780 100 0 0 {name=l85 lab=SLOW}
 C {lab_pin.sym} 2820 70 0 0 {name=l86 lab=X}
 C {lab_pin.sym} 2820 130 0 0 {name=l87 lab=C1}
 C {lab_pin.sym} 2820 100 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 -100 0 0 {name=MCP1 L=1.6 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -100 0 0 {name=MCP1 L=1.72 W=1.72 nf=1 mult=1 ad=0.4988 as=0.4988 pd=4.02 ps=4.02 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3180 -100 0 0 {name=l89 lab=C1}
 C {lab_pin.sym} 3220 -130 0 0 {name=l90 lab=VDD}
 C {lab_pin.sym} 3220 -70 0 0 {name=l91 lab=VDD}
 C {lab_pin.sym} 3220 -100 0 0 {name=l92 lab=VDD}
 T {MOS capacitors on X, a pfet and an nfet so that C(V) is about flat across
-the swing; 1.6 x 1.6 each with 0.9 x 0.9 on QB gives Drr/Dff 2.5-2.9 in the
-slow range (slope 0.22-0.45); with SLOW = 0 the switch leaves them floating} 3260 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 100 0 0 {name=MCN1 L=1.6 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+the swing; 1.72 x 1.72 each with 0.97 x 0.97 on QB gives Drr/Dff about 2.7-3.1
+in the slow range (slope 0.13-0.35: low, so that a rise/fall difference is
+amplified less, 2/(1 - S)); with SLOW = 0 the switch leaves them floating} 3260 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 100 0 0 {name=MCN1 L=1.72 W=1.72 nf=1 mult=1 ad=0.4988 as=0.4988 pd=4.02 ps=4.02 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3180 100 0 0 {name=l93 lab=C1}
 C {lab_pin.sym} 3220 70 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} 3220 130 0 0 {name=l95 lab=VSS}
@@ -181,15 +182,15 @@ C {lab_pin.sym} 3580 100 0 0 {name=l101 lab=SLOW}
 C {lab_pin.sym} 3620 70 0 0 {name=l102 lab=QB}
 C {lab_pin.sym} 3620 130 0 0 {name=l103 lab=C2}
 C {lab_pin.sym} 3620 100 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -100 0 0 {name=MCP2 L=0.9 W=0.9 nf=1 mult=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -100 0 0 {name=MCP2 L=0.97 W=0.97 nf=1 mult=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 -100 0 0 {name=l105 lab=C2}
 C {lab_pin.sym} 4020 -130 0 0 {name=l106 lab=VDD}
 C {lab_pin.sym} 4020 -70 0 0 {name=l107 lab=VDD}
 C {lab_pin.sym} 4020 -100 0 0 {name=l108 lab=VDD}
 T {capacitors on QB, smaller than on X: a slow RB edge widens the
-Charlie region (Dch 27-63 ps in the slow range), and 0.9 x 0.9 balances the
+Charlie region of the slow range, and 0.97 x 0.97 against 1.72 x 1.72 balances the
 reverse rise/fall (the P device of the inverter after a slow edge turns on late)} 4060 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 100 0 0 {name=MCN2 L=0.9 W=0.9 nf=1 mult=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 100 0 0 {name=MCN2 L=0.97 W=0.97 nf=1 mult=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 100 0 0 {name=l109 lab=C2}
 C {lab_pin.sym} 4020 70 0 0 {name=l110 lab=VSS}
 C {lab_pin.sym} 4020 130 0 0 {name=l111 lab=VSS}

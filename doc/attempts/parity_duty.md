@@ -10,10 +10,11 @@ the RANGE pins flipped 10 ns after release. hi - lo in ps; duty in %.
 | 1 | equal capacitors 1.3 x 1.3 on X and QB, inverters 0.85/0.42 at L 0.25, MNO 1.05 | +20/61.7, +103/86.3, -21/42.2, +37/80.7 | +6/51.8, +168/85.8, -202/5.3, +20/59.4 |
 | 2 | capacitors 1.6 x 1.6 on X and 0.9 x 0.9 on QB, inverter L 0.22 (P) / 0.3 (N), MNO 1.25 | -20/38.6, +43/65.6, -86/18.2, +2/52.1 | +45/65.5, +194/94.7, -163/12.2, +54/76.4 |
 | 3 | as 2 with MNO 1.15 and inverter pfets at L 0.21 | -8/45.2, +86/81.2, -78/20.9, +18/65.5 | +62/72.1, +229/96.4, -150/14.7, +66/82.8 |
-| 4 (kept) | as 2 with inverter pfets at L 0.21 | -23/36.5, +52/69.0, -101/12.7, +4/53.2 | +43/65.3, +202/97.4, -187/6.2, +55/77.3 |
+| 4 | as 2 with inverter pfets at L 0.21 | -23/36.5, +52/69.0, -101/12.7, +4/53.2 | +43/65.3, +202/97.4, -187/6.2, +55/77.3 |
+| 5 (kept) | as 4 with capacitors 1.72 x 1.72 on X and 0.97 x 0.97 on QB (slow slope 0.20-0.40, less gain 2/(1 - S)) | as 4 | +62/71.1, +220/99.9, -163/12.4, +66/81.5 |
 
-Best figures (attempt 4, the design as committed): fast 12.7% (ss_hot) to 69.0% (ss_cold);
-slow 6.2% (ss_hot) to 97.4% (ss_cold). Both rows stay open.
+Best figures (attempt 5, the design as committed): fast 12.7% (ss_hot) to 69.0% (ss_cold);
+slow 12.4% (ss_hot) to 99.9% (ss_cold). Both rows stay open.
 
 What the attempts show: MNO moves every corner together (about 40 ps of hi - lo for 0.2 um),
 and the split of the capacitors between X and QB moves the slow range's reverse rise/fall; neither
