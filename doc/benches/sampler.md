@@ -78,7 +78,8 @@ crossings/crossings.toml sampler --corner C` for the crossings. ps unless named.
 | ff_cold_rchigh | -3.08 | 21.1 (21.1 / 20.3) | 2.6e-21 | 6.7e-26 | 231 (231 / 216) | 2.7 |
 
 The res/cap crossings equal their base corners to every digit: the bench holds no kit resistor
-or capacitor, only estimated wire capacitors. At ff_lowv_hot the rising fit's last two points
-(0.001 and 0.0001 ps) sit on the bisection's numerical floor (clock-to-Q grows 45 and 17 ps a
-decade there against 73 ps before), so tau_rise (22.2 ps) reads low and the rms is 16 ps; the
-falling fit (39.9 ps, about 95 ps a decade throughout) gives tau_ps.
+or capacitor, only estimated wire capacitors. At ff_lowv_hot clock-to-Q of the rising edge stops growing
+near the balance point (73, 65, 45 and 17 ps a decade from 1 ps down to 0.0001 ps), so tau_rise
+(22.2 ps) reads low and the rms is 16 ps; the falling fit (39.9 ps, about 95 ps a decade
+throughout) gives tau_ps. The same deck with reltol 1e-5 (run outside the project) gave the same
+figures, so it is not the solver's tolerance; the cause was not found.
