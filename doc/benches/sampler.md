@@ -57,9 +57,9 @@ clock-to-Q does not grow toward the balance point.
 
 One flop, noiseless, nominal devices (no mismatch); the phase driver is a single c_stage with
 static neighbours, not a running ring. The window is extrapolated from the fit to 1.45 ns; runs
-do not reach that clock-to-Q. Points closer than 0.1 fs to the balance point are not used: at
-ff_cold the bisection's boundary lies about 1e-16 s from the true balance point (numerical),
-and clock-to-Q stops growing there.
+do not reach that clock-to-Q. Points closer than 0.1 fs to the balance point are not swept: in an
+early flop candidate at ff_cold, clock-to-Q stopped growing below about 0.1 fs from the bisected
+boundary.
 
 ## Runs (schematic, committed tg_dff)
 
