@@ -31,8 +31,9 @@ QB through transmission gates; doc/notes/c_stage_slow.md), so that each range si
 its Charlie curve: Drr/Dff about 1.25-1.29 in the fast range and 2.5-2.9 in the slow range, and the
 slow RB edge widens the slow range's Charlie parameter to 27-75 ps. RANGE is held in a latch
 (doc/notes/str_ring.md) and the ring bench flips each RANGE pin 10 ns after release.
-Ring bench (`signoff sim signoff/entropy.toml ring --corner C --samples 0`, schematic), with
-MNO 1.25 um, reverse inverters L 0.22/0.3, capacitors 1.6 x 1.6 on X and 0.9 x 0.9 on QB:
-spread_slow 2.41% (tt), 7.17% (ss_cold), 6.03% (ss_hot), 4.14% (ff_cold); lock_slow 0, 6.07,
-0, 0 ns. The row is met at the nominal corners; what remains of the spread is the alternation of
-high and low times (doc/attempts/parity_duty.md).
+Ring bench (`signoff sim signoff/entropy.toml ring --corner C --samples 0`, schematic), c_stage as
+committed (MNO 1.25 um, reverse inverters L 0.21/0.3, capacitors 1.72 x 1.72 on X and
+0.97 x 0.97 on QB): spread_slow 3.36% (tt), 7.98% (ss_cold), 5.82% (ss_hot), 4.86% (ff_cold);
+lock_slow 0, 6.14, 0, 0 ns. The row is met at the nominal corners; what remains of the spread is
+the alternation of high and low times (doc/attempts/parity_duty.md), which mismatch can push past
+10% (lock_slow under mismatch: see the record of the 20-sample run below).

@@ -31,10 +31,10 @@ the pfet then drives a large capacitor with little overdrive: X -> QB took 418 p
 135 ps when it fell, against 289 ps and 115 ps for N -> X (tt). The inverter's trip point barely
 moves with its widths (0.80-0.85 V for pfet widths 0.85-2.5 um).
 
-**Fix.** A smaller capacitor on QB than on X (0.9 x 0.9 against 1.6 x 1.6 um): the slowing sits
+**Fix.** A smaller capacitor on QB than on X (0.97 x 0.97 against 1.72 x 1.72 um): the slowing sits
 mostly on X, whose next gate's threshold asymmetry then pairs with X's own drive (a P-driven X
 edge feeds an nfet that turns on early, an N-driven one feeds a pfet that turns on late). The
-slow RB edge that remains keeps the slow range's Charlie parameter at 27-63 ps (14-24 ps in the
+slow RB edge that remains keeps the slow range's Charlie parameter at 31-80 ps (11-24 ps in the
 fast range), which widens the slow range's window of Drr. With X alone slowed (0.42 x 0.42 on QB)
 the reverse rise/fall took the other sign (-53 ps at tt) and the slow slope rose to 0.87 at ss_hot.
 
@@ -44,12 +44,12 @@ shorter than before (QB no longer waits for Q): Drr/Dff 0.9-1.03, fast slope 0.8
 side, clustering in the ring bench at tt: fast spread 11%, parity duty 99.6%).
 
 **Fix.** Longer inverters: L = 0.25 gave Drr/Dff 1.25-1.34 and L = 0.4 gave 1.8 (gate area and
-drive both scale with L). The pfets are at L = 0.22 and the nfets at L = 0.3, for a fast slope of
-0.16-0.41 over the four corners.
+drive both scale with L). The pfets are at L = 0.21 and the nfets at L = 0.3, for a fast slope of
+0.16-0.39 over the four corners (stage bench).
 
 ## 4. The stage's rise/fall drifts with temperature (open)
-**Failure.** The stage's own rise/fall difference (`risefall_ps`) is -15 ps at tt, -85 ps at
-ss_cold, +23 ps at ss_hot and -24 ps at ff_cold, and the ring's high and low times follow it
+**Failure.** The stage's own rise/fall difference (`risefall_ps`, stage bench) is +6 ps at tt, -56 ps
+at ss_cold, +59 ps at ss_hot and -11 ps at ff_cold, and the ring's high and low times follow it
 (doc/attempts/parity_duty.md).
 
 **Cause.** The 3-high stacks drift unlike the single-device output inverter: from tt to ss_cold the
