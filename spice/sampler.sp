@@ -1,13 +1,4 @@
-* sampler: clock buffer and 13 tg_dff sampling the ring phases P0..P12 at the CLK rising edge.
-* Flop i: D = Pi, Q = Qi, QB = QBi (Qi = Pi as sampled at the last CLK rising edge, QBi its complement).
-* Clock: CLK pin -> XB1 -> CLKN -> XB2 -> CKD, and CKD is one net driving the CK input of all 13 flops.
-* Each flop's CK input is its own local inverter (N 0.42 / P 0.84, about 1.6 fF), so CKD sees 13 equal
-* gate loads and no transmission gate, and every flop makes its own CKB and CKP behind the same net.
-* Skew across the 13 flops is then the RC of the CKD spine alone: about 1 ps estimated for 100 um of
-* metal 1 (about 0.9 ohm/um, 0.15 fF/um), against the 5 ps limit. The spine is lumped here (one
-* estimated wire capacitor); a distributed wire was not simulated.
-* L = 0.15 um throughout; junction geometry for nf=1: ad=as=0.29 W, pd=ps=2 (W + 0.29).
-* Uses: tg_dff (cells/tg_dff.sch).
+* sampler: clock buffer and 13 tg_dff sampling the ring phases at the CLK rising edge; doc/blocks.md
 .subckt sampler CLK P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12
 + QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8 QB9 QB10 QB11 QB12 VDD VSS

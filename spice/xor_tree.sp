@@ -1,17 +1,4 @@
-* xor_tree: parity of the 13 sampled phases, X = Q0 xor Q1 xor ... xor Q12 (true rail).
-* 12 dual-rail tg_xor in 4 levels (13 = 8 + 4 + 1):
-*   level 1: six cells pair Q0..Q11;
-*   level 2: three cells pair the level-1 outputs;
-*   level 3: one cell closes the 8-input tree (Q0..Q7), one joins Q8..Q11 with Q12;
-*   level 4: one cell makes X.
-* Each tg_xor restores both rails with its own inverters, so every net below is a full-swing
-* complementary pair; each output pair drives exactly one input pair of the next level. In
-* tg_xor, B selects for Y and A for YB, so all four inputs carry equal loads: the flop on an A
-* pair and the flop on a B pair see the same load. The complement rail of level 4 (XB) drives a
-* dummy inverter equal to out_buffer's input stage, so the last level is balanced as well.
-* Wire loads are estimates for a tree placed beside the 13-flop row (0.1 fF/um on met1/met2),
-* one capacitor per rail, equal on both rails of a pair.
-* Runs: doc/notes/xor_tree.md.
+* xor_tree: parity X of the 13 sampled phases, 12 dual-rail tg_xor in 4 levels; doc/blocks.md
 
 .subckt xor_tree Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 QB8 QB9 QB10 QB11 QB12 X VDD VSS
 * level 1: A/AB from the even flop, B/BB from the odd flop
