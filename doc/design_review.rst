@@ -20,9 +20,10 @@ signoff/pending. Figures are from the schematic (estimated wire loads) unless st
      - blocks spread_slow, lock_slow
      - The plan's operating point (Dch/Dmean 0.45-0.55) is out of reach for this C-element
        (0.05-0.19 measured, doc/notes/charlie_parameter.md). Output inverter rise/fall balanced
-       on the ring (parity duty 51% at tt). Slow range still clusters: open
-     - ring bench prints high and low times; stage bench prints risefall_ps; rows spread_slow,
-       lock_slow at every corner and under mismatch (pending)
+       on the ring (parity duty 51% at tt). Slow range centred by revision 2 (DR13): evenly
+       spaced at every corner on the schematic
+     - ring bench prints high and low times; stage bench prints risefall_ps; rows spread_slow
+       (met at every corner, schematic) and lock_slow (19 of 20 samples at ss_hot: pending)
    * - DR2
      - A transmission-gate flip-flop input adds load to a ring node only while CLK is low: the
        period steps every 5 ns and a model fitted at either level is off
@@ -96,10 +97,63 @@ signoff/pending. Figures are from the schematic (estimated wire loads) unless st
        of the time. Spread and function rows can pass while the raw bit is biased or stuck and
        the start-up test fails a healthy part
      - biases OUT, breaks the health test
-     - Rise/fall balance of c_stage set on the ring (tt: high 520.5 ps, low 518.7 ps, parity
-       duty 51.2%). Over corners the ring's duty is 36.3-72.2% in the fast range: open. The
-       sampled parity is worse, 11-30% over the corners, from the flip-flops' capture offset
-       between rising and falling phases: open, not yet budgeted. The model, the entropy claim
-       and the cutoffs must carry the measured offset (model not built yet)
-     - project rows parity_duty_fast and parity_duty_slow (ring bench, 40-60%); top bench
-       prints out_duty_pct, the sampled duty over 200 cycles
+     - Budgeted in revision 2 (DR15): the sampler's capture offset is now within 3.2 ps at tt
+       (sampler bench, schematic; it was about 31 ps). The ring's own parity duty drifts with
+       temperature (12.7-69.0% fast, 12.4-99.9% slow over the corners): open,
+       doc/attempts/parity_duty.md. The model, the entropy claim and the cutoffs must carry the
+       measured offsets (model not built yet)
+     - project rows parity_duty_fast and parity_duty_slow (ring bench, 40-60%); rows
+       out_duty_fast and out_duty_slow on the sampled duty over 200 cycles (top and top_slow
+       benches)
+   * - DR13
+     - Revision 2. Dch measured at 11 ps (0.045 Dmean); the slow range is token-limited
+       (Dff/NT = 55 ps against Drr/NB = 30 ps at tt), Charlie slope S = 0.998: tokens pair up,
+       40-46% spread, never locked
+     - blocks spread_slow, lock_slow
+     - c_stage gains SLOW: the reverse path (core node N to X to QB, two inverters) takes
+       MOS capacitors through transmission gates in the slow range, so that each range sits
+       near the top of its Charlie curve (Drr/Dff near 9/4 slow, 7/6 fast), aimed above
+       centre. MOS capacitors track the stage's delay over corners
+       (doc/notes/c_stage_slow.md)
+     - stage bench prints dff_ps, drr_fast_ps, drr_slow_ps, charlie_ps and the slopes of both
+       ranges at every corner, own rows slope_fast and slope_slow (0.1-0.6); spread_slow and
+       lock_slow at every corner and in 20 samples at each slow corner
+   * - DR14
+     - Revision 2. SLOW taken straight from RANGE: a host that drops RANGE while the fast ring
+       runs gives 6 tokens with the slow reverse path (15-17% spread), and the opposite change
+       the first cut's clustering
+     - breaks the RANGE pin in use
+     - str_ring holds RANGE in a static latch, transparent while RST is high; the preset decode
+       and SLOW (buffered to the 13 stages) come from the latch
+     - ring bench flips each RANGE pin 10 ns after release, so spread, period and lock rows
+       cover the latch at every corner and in every mismatch sample
+   * - DR15
+     - Revision 2. The bias budget gave all its points to the sampler; the ring's own
+       alternation moves the sampled duty by 6.5 (hi - lo)/T, and no figure bounded the slowed
+       reverse path's rise/fall
+     - breaks the raw bit's bias and the entropy claim
+     - duty = 0.5 + (13 delta - 6.5 (hi - lo))/T, split between ring and sampler; N-driven
+       and P-driven transitions paired in each edge of the forward path (core against output
+       inverter) and of the slowed reverse path (N to X against X to QB); the reverse path's
+       rise/fall is a stage bench figure; both ranges run through the whole circuit
+     - top and top_slow benches print out_duty_fast_pct and out_duty_slow_pct at every corner
+       (own rows 35-65%, 40-60% at tt); sampler bench prints delta_ps; stage bench prints the
+       stage's and the reverse path's rise/fall
+   * - DR16
+     - Revision 2. At tau = 330-350 ps (ss_cold) the calibrated late window gives about 1.5e-3
+       late samples a sample; a parity register would help OUT only, while settle also judges
+       Q and X
+     - settle at ss_cold rests on a noiseless phase walk
+     - tg_dff's master loop in the kit's 1.8 V low-Vt devices; window and tau fitted from a
+       sampler sweep
+     - sampler bench prints tau_ps and window_fs at every corner (own row on tau, at most
+       100 ps); top and top_slow benches print d_clk_min_ps beside settle_worst_pct
+   * - DR17
+     - Revision 2. 2.07 pJ a ring period plus 0.45 mW gives 2.50 mW with the fast range
+       re-centred and 2.73 mW at 1.1 GHz; a slowing branch with a gate on Q adds 5.6 fF a
+       stage
+     - power_fast at the top of the window
+     - budget 2.7 mW at tt, fast range at or below 1.0 GHz at tt; the slowing capacitors hang
+       behind switches that are off in the fast range, and the reverse path takes its input
+       from N, so Q carries no more gate than in the first cut
+     - power_fast at tt; top bench prints power_mw beside ring_freq_mhz
