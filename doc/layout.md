@@ -36,7 +36,7 @@ A net in more than one band, and every port, has one m3 strap at its column, wit
 of its tracks. MPC, MPF and MPO are drawn as two fingers, so that the p row is 1.5 um tall and N
 and Q sit on the shared middle drains. The cells abut in a row: rails, taps and n-well run on.
 
-`c_stage` is 25.51 x 11.75 um (306 um2), 14 columns. From the left: C2's capacitors, the TG to
+`c_stage` is 25.41 x 11.95 um (310 um2), 14 columns. From the left: C2's capacitors, the TG to
 QB, MP2/MN2, MPC|MNC (QB's strap), MPR/MNR (RB), MPF/MNF (F), MPO/MNO (Q's strap), the keeper
 (N's strap), MPS|MNS, MP3/MN3, the TG to X, C1's capacitors, MPI/MNI, the SLOW inverter. QB's
 pin sits one column left of RB and Q's one column right of F, so that a stage's wires to its two
@@ -47,10 +47,10 @@ one stage (15 columns).
 
 Two facing rows, all cells in the same orientation (VSS below, VDD above):
 
-- bottom row: stages 0 to 6, left to right, at x = i p (p = 25.51 um, the stage's width);
+- bottom row: stages 0 to 6, left to right, at x = i p (p = 25.41 um, the stage's width);
 - top row: `str_ctrl` at its left end, then stages 12 down to 7, left to right, shifted left by
-  half a stage (12.755 um) against the bottom row;
-- a channel between the rows (1.80 um here) with one m2 and one m4 track at its middle.
+  half a stage (12.705 um) against the bottom row;
+- a channel between the rows (1.40 um here) with one m2 and one m4 track at its middle.
 
 Every stage-to-stage wire leaves its pin on m3, runs on one horizontal track and lands on m3:
 F(i) from Q(i-1), RB(i) from QB(i+1). In-row wires run on m4 over their row: one track for the
@@ -74,17 +74,23 @@ the top row's VDD rail.
 Ports in the top cell: RST, RANGE, P0 to P12 on m3 at the edges; VDD and VSS on the m1 rails.
 `c_stage`'s ports: F, RB, SET, CLR, SLOW, Q, QB on m3 in its middle band; VDD, VSS on m1.
 
-## Measured (make layout; signoff run signoff/str_ring.toml at 9d7ea12, extracted layout)
+## Measured (make layout; signoff run -j 2 signoff/str_ring.toml at 7b97a7d, extracted layout)
 
-- Stage-to-stage wires (pin to pin along the route, `wires.txt`): 27.98 to 29.28 um, all 26
-  within 4.6% (the bottom row's 12 and the four crossing wires 28.09-28.11 um, the top row's F
-  wires 27.98 um and RB wires 29.28 um).
-- Area: `str_ring.area_um2` = 5,021.5 um2 (195.3 x 25.7 um), against the target of 2,500 um2:
-  not met. `c_stage.area_um2` = 306.1 um2.
+Sizes of `cells/c_stage.sch` at 2d244cd on branch `stage`.
+
+- Stage-to-stage wires (pin to pin along the route, `wires.txt`): 27.84 to 29.19 um, all 26
+  within 4.8%.
+- Area: `str_ring.area_um2` = 5,002.3 um2 (194.6 x 25.7 um), against the target of 2,500 um2:
+  not met (doc/attempts/ring_area.md). `c_stage.area_um2` = 310 um2.
 - DRC (KLayout deck and Magic's full rules), LVS and capacitance-only extraction pass for both
-  cells.
-- Wiring capacitance of the extracted ring (sum of the extracted capacitors on each net, every
-  stage): P(i) 10.4-12.9 fF, QB 9.1-11.6 fF, N 11.5-11.8 fF, X 11.1-11.4 fF; within one
-  c_stage alone N 11.2, X 10.7, Q 5.5, QB 5.0 fF.
+  cells; the planted fault `tests/faults/rb_wrong_neighbour.patch` fails LVS (faults check).
+- Wiring capacitance (sum of the extracted capacitors on each net, 9d7ea12, same floorplan):
+  P(i) 10.4-12.9 fF, QB 9.1-11.6 fF, N 11.5-11.8 fF, X 11.1-11.4 fF in the ring; within one
+  c_stage N 11.2, X 10.7, Q 5.5, QB 5.0 fF.
+- Ring bench on the extracted ring: fast range 332.4 MHz and spread 47.9% at tt, 470.3 MHz and
+  48.4% at ff_cold; no figure at ss_cold and ss_hot (the fast ring gives 15 and 17 intervals
+  after release + 30 ns, fewer than measure/ring.tcl needs). Its schematic at tt: 963.3 MHz,
+  spread 0.91% (`signoff sim -j 2 signoff/str_ring.toml ring --corner tt --schematic`).
 
-The extracted ring runs far slower than its schematic: see `doc/notes/layout.md`.
+The extracted ring runs far slower than its schematic and leaves the fast range's operating
+point: see `doc/notes/layout.md`.

@@ -11,9 +11,10 @@ track levels. str_ring 2,448 um2 (94.2 x 26.0 um): met, with that stage.
 Stage 15.41 x 10.33 um; channel of one track level. str_ring 2,622 um2 (118.8 x 22.1 um): the
 split columns and the half-stage shift of the top row widen the ring more than the channel saves.
 
-## Attempt 3: revision-2 stage (9d7ea12)
-28 devices in 14 columns: 25.51 x 11.75 um (306 um2); four 1.4 x 1.4 um MOS capacitors and the
-3 um keeper take about 8 um of the width. str_ring 5,021.5 um2 (195.3 x 25.7 um). Not met.
+## Attempt 3: revision-2 stage (9d7ea12, 7b97a7d)
+28 devices in 14 columns: 25.51 x 11.75 um (306 um2) at 9d7ea12; four MOS capacitors and the
+3 um keeper take about 8 um of the width. str_ring 5,021.5 um2 (195.3 x 25.7 um); with the sizes
+of 2d244cd on branch `stage` (7b97a7d) 5,002.3 um2 (194.6 x 25.7 um). Not met.
 
 ## Still to try
 Shared diffusion along the series stacks and between the transmission gates and their capacitors,

@@ -31,12 +31,18 @@ to RB and F, in-row wires over the rows instead of in a channel (first cut: 25-2
 20.1-20.8 um), tighter bands. First cut, extracted, in the ring: N 10.9-11.3 to 7.2-7.4 fF; tt: freq_fast 466.8 to
 513.7 MHz (811d977, `signoff sim signoff/str_ring.toml ring --corner tt`).
 
+**With the sizes of 2d244cd on branch `stage` (7b97a7d here).** Extracted: freq_fast_mhz 332.4
+and spread_fast_pct 47.9 at tt, 470.3 MHz and 48.4% at ff_cold, no figure at ss_cold and ss_hot
+(15 and 17 intervals); the slow range 1.7% at tt. The same circuit's schematic at tt: 963.3 MHz,
+spread_fast 0.91% (`signoff sim -j 2 signoff/str_ring.toml ring --corner tt --schematic`). So the
+fast range's failure is the layout's: the wiring moves Drr against Dff (QB and X carry about as
+much wiring as N) and the ring leaves the top of its curve.
+
 **Still open.** The revision-2 stage has 28 devices (four 1.4 x 1.4 um MOS capacitors and a 3 um
 keeper) in 14 columns. A denser stage (shared diffusion along the series stacks, short drain
 straps between p and n on m1 instead of bands) would cut N, X and QB; the stage and ring sizes
 need re-centring on the extracted netlists either way (the model bench fits the extracted stage).
-The fast range's spread (13.5% at tt and ff_cold, extracted) is the circuit's: its schematic
-gives 19.9% at tt with the sizes of 9d7ea12.
+With the rough sizes of 9d7ea12 the fast range failed on the schematic too (19.9% at tt).
 
 ## 2. LVS: gate shorted to source and drain in folded devices
 
