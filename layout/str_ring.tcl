@@ -29,12 +29,12 @@ set W(MPSL) 0.42; set L(MPSL) 0.15
 set W(MNSL) 0.42; set L(MNSL) 0.15
 set W(MTP1) 0.42; set L(MTP1) 0.15
 set W(MTN1) 0.42; set L(MTN1) 0.15
-set W(MCP1) 1.6 ; set L(MCP1) 1.6
-set W(MCN1) 1.6 ; set L(MCN1) 1.6
+set W(MCP1) 1.72; set L(MCP1) 1.72
+set W(MCN1) 1.72; set L(MCN1) 1.72
 set W(MTP2) 0.42; set L(MTP2) 0.15
 set W(MTN2) 0.42; set L(MTN2) 0.15
-set W(MCP2) 0.9 ; set L(MCP2) 0.9
-set W(MCN2) 0.9 ; set L(MCN2) 0.9
+set W(MCP2) 0.97; set L(MCP2) 0.97
+set W(MCN2) 0.97; set L(MCN2) 0.97
 
 # str_ring: RANGE latch (transparent while RST is high), SLOW buffer, preset decode
 set W(ILBP) 0.42; set W(ILBN) 0.42
@@ -115,18 +115,19 @@ set stage_devs [devtable {
 set stage_cols {
     {MCP2 MCN2 C2}
     {MTP2 MTN2 SLOWB}
-    {MP2  MN2  X}
+    {MPSL MNSL SLOW}
+    {MCP1 MCN1 C1}
+    {MTP1 MTN1 -}
+    {MP3  MN3  X}
+    {MP2  MN2  -}
     {MPC  MNC  QB}
     {MPR  MNR  RB}
     {MPF  MNF  F}
     {MPO  MNO  Q}
     {MPK  MNK  N}
     {MPS  MNS  SET}
-    {MP3  MN3  CLRB}
-    {MTP1 MTN1 -}
-    {MCP1 MCN1 C1}
-    {MPI  MNI  CLR}
-    {MPSL MNSL SLOW}
+    {MPI  MNI  CLRB}
+    {-    -    CLR}
 }
 set stage_ports {F RB SET CLR SLOW Q QB VDD VSS}
 
