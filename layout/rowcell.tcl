@@ -7,7 +7,7 @@ namespace eval rc {
     array set G {
         grid    0.005
         rail    0.48
-        colgap  0.34
+        colgap  0.27
         edge    0.20
         m2w     0.28
         m2pitch 0.44

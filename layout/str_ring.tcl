@@ -113,21 +113,20 @@ set stage_devs [devtable {
 # n device on different gates share a column side by side. QB's strap sits just left of RB and
 # Q's just right of F, so that a stage's wires to its neighbours start and end close together.
 set stage_cols {
-    {MCP2 MCN2 C2}
-    {MTP2 MTN2 SLOWB}
     {MPSL MNSL SLOW}
     {MCP1 MCN1 C1}
     {MTP1 MTN1 -}
     {MP3  MN3  X}
-    {MP2  MN2  -}
+    {MP2  MN2  SET}
+    {MTP2 MTN2 SLOWB}
+    {MCP2 MCN2 C2}
     {MPC  MNC  QB}
     {MPR  MNR  RB}
     {MPF  MNF  F}
     {MPO  MNO  Q}
     {MPK  MNK  N}
-    {MPS  MNS  SET}
-    {MPI  MNI  CLRB}
-    {-    -    CLR}
+    {MPS  MNS  CLRB}
+    {MPI  MNI  CLR}
 }
 set stage_ports {F RB SET CLR SLOW Q QB VDD VSS}
 
