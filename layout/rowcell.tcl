@@ -174,7 +174,7 @@ proc rc::tracks {intervals gap} {
 #   ports:   ordered port names (gate or strap nets, and VDD VSS)
 #   minh:    a list {bottom middle top} of least band track counts (to match another cell's height)
 # Returns a dict with the cell's geometry (height, width, pin x and y, rails).
-proc rc::build {name devs columns ports dir {minh {0 0 0}} {minw {0 0}} {minwidth 0} {plan 0}} {
+proc rc::build {name devs columns ports dir {minh {0 0 0}} {minw {0 0}} {minwidth 0} {plan 0} {midclasses {}}} {
     variable G
     variable devgeo
     # --- device cells and column placement ---
@@ -288,7 +288,27 @@ proc rc::build {name devs columns ports dir {minh {0 0 0}} {minw {0 0}} {minwidt
         }
         set list {}
         dict for {net ab} $ivs {lappend list [list $net {*}$ab]}
-        lassign [tracks $list 0.6] asg n
+        if {$band eq "mid" && [llength $midclasses]} {
+            # middle band in classes, each on tracks of its own, the first next to the n row:
+            # the cell's switching nets apart from its static ones
+            set asg [dict create]
+            set n 0
+            set rest $list
+            foreach cls [concat $midclasses [list *]] {
+                set part {}
+                set left {}
+                foreach iv $rest {
+                    if {$cls eq "*" || [lindex $iv 0] in $cls} {lappend part $iv} else {lappend left $iv}
+                }
+                set rest $left
+                if {![llength $part]} continue
+                lassign [tracks $part 0.6] a k
+                dict for {net t} $a {dict set asg $net [expr {$t + $n}]}
+                incr n $k
+            }
+        } else {
+            lassign [tracks $list 0.6] asg n
+        }
         dict set tk $band $asg
         dict set tk ${band}iv $ivs
         dict set ntk $band $n

@@ -101,34 +101,41 @@ set stage_devs [devtable {
     MPSL p SLOWB SLOW  VDD
     MNSL n SLOWB SLOW  VSS
     MTP1 p C1    SLOWB X
-    MTN1 n X     SLOW  C1
+    MTN1 n C1    SLOW  X
     MCP1 p VDD   C1    VDD
     MCN1 n VSS   C1    VSS
     MTP2 p C2    SLOWB QB
-    MTN2 n QB    SLOW  C2
+    MTN2 n C2    SLOW  QB
     MCP2 p VDD   C2    VDD
     MCN2 n VSS   C2    VSS
 }]
 # columns, left to right: {p device, n device, net of the m3 strap at this column}; a p and an
-# n device on different gates share a column side by side. QB's strap sits just left of RB and
-# Q's just right of F, so that a stage's wires to its neighbours start and end close together.
+# n device on different gates share a column side by side. The reverse path runs left of the
+# C-element with its devices side by side (X's TG, MP3/MN3, MP2/MN2, C2, QB's TG), the SLOW
+# inverter beside the TGs; QB's strap sits just left of RB and Q's just right of F, so that a
+# stage's wires to its neighbours start and end close together; N's strap on MPS|MNS, next to
+# the keeper, MPO/MNO and MPF/MNF.
 set stage_cols {
     {MPSL MNSL SLOW}
     {MCP1 MCN1 C1}
-    {MTP1 MTN1 -}
+    {MTP1 MTN1 SLOWB}
     {MP3  MN3  X}
     {MP2  MN2  SET}
-    {MTP2 MTN2 SLOWB}
     {MCP2 MCN2 C2}
+    {MTP2 MTN2 -}
     {MPC  MNC  QB}
     {MPR  MNR  RB}
     {MPF  MNF  F}
     {MPO  MNO  Q}
-    {MPK  MNK  N}
-    {MPS  MNS  CLRB}
+    {MPS  MNS  N}
+    {MPK  MNK  CLRB}
     {MPI  MNI  CLR}
 }
 set stage_ports {F RB SET CLR SLOW Q QB VDD VSS}
+# middle band: N on the track next to the n row, the short switching stubs on the next one, the
+# static control nets (SLOW, SLOWB, SET, CLR, CLRB) and Q (beside N it adds to N) beyond. Both
+# TGs have their capacitor node on the left in p and n, towards the capacitor's column.
+set stage_mid {{N} {X QB F RB C1 C2}}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -219,13 +226,13 @@ file mkdir build/layout
 cd build/layout
 
 # The decode cell is as tall as the stage (same band tracks and device rows): plan both first.
-set sp [rc::build c_stage $stage_devs $stage_cols $stage_ports . {0 0 0} {0 0} 0 1]
+set sp [rc::build c_stage $stage_devs $stage_cols $stage_ports . {0 0 0} {0 0} 0 1 $stage_mid]
 set cp [rc::build str_ctrl $ctrl_devs $ctrl_cols $ctrl_ports . {0 0 0} {0 0} 0 1]
 set nt {}
 foreach a [dict get $sp ntk] b [dict get $cp ntk] {lappend nt [expr {max($a, $b)}]}
 set mw {}
 foreach a [dict get $sp maxw] b [dict get $cp maxw] {lappend mw [expr {max($a, $b)}]}
-set stage [rc::build c_stage $stage_devs $stage_cols $stage_ports . $nt $mw]
+set stage [rc::build c_stage $stage_devs $stage_cols $stage_ports . $nt $mw 0 0 $stage_mid]
 set ctrl  [rc::build str_ctrl $ctrl_devs $ctrl_cols $ctrl_ports . $nt $mw [dict get $stage width]]
 set p  [dict get $stage width]
 set Hc [dict get $stage height]
