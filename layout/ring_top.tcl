@@ -2,7 +2,7 @@
 # Sourced by layout/str_ring.tcl, which sets p, Hc, stage, ctrl, ring and the choices below.
 
 set T $TRACK
-set G0 0.40                                  ;# first global line (m4), over a row's outer rail
+set G0 0.40                                  ;# first global line (m4), over a row's VDD rail
 set YC [rc::g [expr {$Hc + $CHAN_GAP}]]      ;# the channel's track (m2 and m4), set below
 set Y0 [rc::g [expr {$Hc + 2 * $CHAN_GAP}]]  ;# the top row's origin, set below
 
@@ -17,7 +17,8 @@ foreach {o i} {Q F QB RB} {
 }
 
 # global lines: the nets on SET, CLR and SLOW other than the rails, one m4 line each over
-# each row's outer rail, joined at the left end
+# each row's VDD rail (the top row's outer side, the bottom row's channel side), joined at the
+# left end
 set globals {}
 foreach i [lsort -integer [dict keys $ring]] {
     lassign [dict get $ring $i] f rb set clr slow
@@ -30,7 +31,7 @@ foreach g $globals {
 }
 proc gy {k row} {
     global G0 T Y0 Hc
-    if {$row eq "bot"} {return [expr {$G0 + $k * $T}]}
+    if {$row eq "bot"} {return [expr {$Hc - $G0 - $k * $T}]}
     return [expr {$Y0 + $Hc - $G0 - $k * $T}]
 }
 
@@ -133,9 +134,10 @@ proc place_tracks {s} {
         set n [llength $groups]
         set rbest ""
         for {set c 0} {$c < (1 << $n)} {incr c} {
-            # globals sit over the outer rail: the bottom row's near y = 0, the top row's near Hc
+            # globals sit over each row's VDD rail (near Hc; the bottom row's channel side), which
+            # leaves the bottom row's forward and reverse tracks free to sit far apart
             set occ {}
-            foreach f $fixed {lappend occ [expr {$row eq "bot" ? $f : $Hc - $f}]}
+            foreach f $fixed {lappend occ [expr {$Hc - $f}]}
             set pl [dict create]
             set err 0.0
             set order {}
