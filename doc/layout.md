@@ -36,21 +36,29 @@ A net in more than one band, and every port, has one m3 strap at its column, wit
 of its tracks. MPC, MPF and MPO are drawn as two fingers, so that the p row is 1.5 um tall and N
 and Q sit on the shared middle drains. The cells abut in a row: rails, taps and n-well run on.
 
-`c_stage` is 25.41 x 11.95 um (310 um2), 14 columns. From the left: C2's capacitors, the TG to
-QB, MP2/MN2, MPC|MNC (QB's strap), MPR/MNR (RB), MPF/MNF (F), MPO/MNO (Q's strap), the keeper
-(N's strap), MPS|MNS, MP3/MN3, the TG to X, C1's capacitors, MPI/MNI, the SLOW inverter. QB's
-pin sits one column left of RB and Q's one column right of F, so that a stage's wires to its two
-neighbours start and end close together. `str_ctrl` has the height of `c_stage` and the width of
-one stage (15 columns).
+Devices that share a node stand next to each other, so that its band tracks stay short. Both
+transmission gates have their capacitor node on the left in p and n (towards the capacitor's
+column). The middle band's tracks are assigned in classes: N on the track next to the n row,
+the short switching stubs (X, QB, F, RB, C1, C2) on the next one, the static control nets (SLOW,
+SLOWB, SET, CLR, CLRB) and Q's track to the keeper beyond, so that no static net runs beside N.
+
+`c_stage` is 24.69 x 10.79 um (273 um2), 14 columns, 0.27 um apart (the diffusion spacing). From
+the left (strap net in brackets): the SLOW inverter (SLOW), C1's capacitors (C1), X's TG
+(SLOWB), MP3/MN3 (X), MP2/MN2 (SET), C2's capacitors (C2), QB's TG, MPC|MNC (QB), MPR/MNR (RB),
+MPF/MNF (F), MPO/MNO (Q), MPS|MNS (N), the keeper (CLRB), MPI/MNI (CLR). The reverse path N to X
+to QB and its SLOW-switched capacitors lie side by side left of the C-element; QB's pin sits one
+column left of RB and Q's one column right of F, so that a stage's wires to its two neighbours
+start and end close together. `str_ctrl` has the height of `c_stage` and the width of one stage
+(15 columns).
 
 ## The ring (str_ring)
 
 Two facing rows, all cells in the same orientation (VSS below, VDD above):
 
-- bottom row: stages 0 to 6, left to right, at x = i p (p = 25.41 um, the stage's width);
+- bottom row: stages 0 to 6, left to right, at x = i p (p = 24.69 um, the stage's width);
 - top row: `str_ctrl` at its left end, then stages 12 down to 7, left to right, shifted left by
-  half a stage (12.705 um) against the bottom row;
-- a channel between the rows (1.40 um here) with one m2 and one m4 track at its middle.
+  by about half a stage (12.345 um) against the bottom row;
+- a channel between the rows (2.20 um here) with one m2 and one m4 track at its middle.
 
 Every stage-to-stage wire leaves its pin on m3, runs on one horizontal track and lands on m3:
 F(i) from Q(i-1), RB(i) from QB(i+1). In-row wires run on m4 over their row: one track for the
@@ -60,13 +68,16 @@ between the rows (F7 from Q6 and RB6 from QB7 at the right end, F0 from Q12 and 
 the left end) run in the channel. The half-stage shift makes those four equally long, and each
 over-row track sits at the height (below or above the pins) that makes its wires as long as
 them; the script widens the channel until every wire lies within 5% of the others, and prints
-the lengths to `build/layout/wires.txt`.
+the lengths to `build/layout/wires.txt`. In the bottom row the forward and the reverse track
+take the two heights (below and above the pins) far apart (2.89 and 6.99 um, 4.1 um apart): the
+in-row F and RB wires of neighbouring stages run a whole stage side by side, and a pitch apart
+(0.66 um) they coupled 2.4 fF from each P(i) to QB(i+1).
 
 Each phase P(i) = Q(i) leaves on m3 across its row's outer rail (bottom row downwards, top row
 upwards), labelled P(i) at the edge: every phase leaves on the same metal, with the same stub
 length, toward its flip-flop. The preset lines rstp, rstf, rsts and slow leave `str_ctrl` and
-run on m4 over the outer rail of each row (one line each), joined on m3 verticals at the left
-end; each stage's SET, CLR and SLOW reach their line on m3, or go down to the stage's own VSS
+run on m4 over the VDD rail of each row (one line each: the top row's outer side, the bottom
+row's channel side), joined on m3 verticals at the left end; each stage's SET, CLR and SLOW reach their line on m3, or go down to the stage's own VSS
 rail (m3, via2, via1) where `spice/str_ring.sp` ties them to VSS. VSS of the two rows is joined
 on m1 at the left end, VDD on m1 at the right end. RST and RANGE leave `str_ctrl` on m3 across
 the top row's VDD rail.
@@ -74,23 +85,26 @@ the top row's VDD rail.
 Ports in the top cell: RST, RANGE, P0 to P12 on m3 at the edges; VDD and VSS on the m1 rails.
 `c_stage`'s ports: F, RB, SET, CLR, SLOW, Q, QB on m3 in its middle band; VDD, VSS on m1.
 
-## Measured (make layout; signoff run -j 2 signoff/str_ring.toml at 7b97a7d, extracted layout)
+## Measured (make layout; signoff run -j 2 signoff/str_ring.toml, extracted layout)
 
-Sizes of `cells/c_stage.sch` at 2d244cd on branch `stage`.
+Sizes of `cells/c_stage.sch` at 071d8cc on branch `stage` (capacitors 1.72 and 0.97); layout as
+committed after 1a2d06d (doc/attempts/spread_fast_extracted.md, attempt 6).
 
-- Stage-to-stage wires (pin to pin along the route, `wires.txt`): 27.84 to 29.19 um, all 26
-  within 4.8%.
-- Area: `str_ring.area_um2` = 5,002.3 um2 (194.6 x 25.7 um), against the target of 2,500 um2:
-  not met (doc/attempts/ring_area.md). `c_stage.area_um2` = 310 um2.
+- Stage-to-stage wires (pin to pin along the route, `wires.txt`): 27.05 to 28.40 um, all 26
+  within 5.0%.
+- Area: `str_ring.area_um2` = 4,575.9 um2, against the target of 2,500 um2: not met
+  (doc/attempts/ring_area.md). `c_stage.area_um2` = 272.6 um2 (24.69 x 10.79 um).
 - DRC (KLayout deck and Magic's full rules), LVS and capacitance-only extraction pass for both
   cells; the planted fault `tests/faults/rb_wrong_neighbour.patch` fails LVS (faults check).
-- Wiring capacitance (sum of the extracted capacitors on each net, 9d7ea12, same floorplan):
-  P(i) 10.4-12.9 fF, QB 9.1-11.6 fF, N 11.5-11.8 fF, X 11.1-11.4 fF in the ring; within one
-  c_stage N 11.2, X 10.7, Q 5.5, QB 5.0 fF.
-- Ring bench on the extracted ring: fast range 332.4 MHz and spread 47.9% at tt, 470.3 MHz and
-  48.4% at ff_cold; no figure at ss_cold and ss_hot (the fast ring gives 15 and 17 intervals
-  after release + 30 ns, fewer than measure/ring.tcl needs). Its schematic at tt: 963.3 MHz,
-  spread 0.91% (`signoff sim -j 2 signoff/str_ring.toml ring --corner tt --schematic`).
+- Wiring capacitance (sum of the extracted capacitors on each net): within one c_stage N 9.86,
+  X 4.52, QB 5.38, Q 5.63 fF (`signoff extract signoff/str_ring.toml c_stage`); in the ring P(i)
+  9.9-11.9 fF, QB 9.5-11.4 fF, N 10.1-10.5 fF, X 4.8-5.1 fF (`signoff extract
+  signoff/str_ring.toml str_ring`).
+- Ring bench on the extracted ring: fast range 389.3 MHz and spread_fast 15.6% at tt, 554.9 MHz
+  and 4.5% at ff_cold; no figure at ss_cold (the fast ring gives 19 intervals of P12 after
+  release + 30 ns, fewer than the 20 that measure/ring.tcl needs) and at ss_hot (the slow ring
+  gives 15). Its schematic at tt: 963.3 MHz, spread 0.91% (sizes of 2d244cd, `signoff sim -j 2
+  signoff/str_ring.toml ring --corner tt --schematic`).
 
-The extracted ring runs far slower than its schematic and leaves the fast range's operating
-point: see `doc/notes/layout.md`.
+The extracted ring runs at about 40% of its schematic's speed and misses the spread_fast row at
+tt: see `doc/notes/layout.md`.

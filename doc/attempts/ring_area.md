@@ -16,6 +16,11 @@ split columns and the half-stage shift of the top row widen the ring more than t
 3 um keeper take about 8 um of the width. str_ring 5,021.5 um2 (195.3 x 25.7 um); with the sizes
 of 2d244cd on branch `stage` (7b97a7d) 5,002.3 um2 (194.6 x 25.7 um). Not met.
 
+## Attempt 4: denser column order, columns at diffusion spacing (1a2d06d and later)
+Columns 0.27 um apart instead of 0.34, no bare pin column: c_stage 24.69 x 10.79 um (273 um2);
+str_ring 4,711.9 um2 (1a2d06d), then 4,575.9 um2 with the bottom row's global lines moved to
+its channel side (the channel 3.0 to 2.2 um). Not met.
+
 ## Still to try
 Shared diffusion along the series stacks and between the transmission gates and their capacitors,
 MOS capacitors drawn as wide multi-finger devices under the tracks of the middle band, and the

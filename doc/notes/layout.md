@@ -38,11 +38,31 @@ spread_fast 0.91% (`signoff sim -j 2 signoff/str_ring.toml ring --corner tt --sc
 fast range's failure is the layout's: the wiring moves Drr against Dff (QB and X carry about as
 much wiring as N) and the ring leaves the top of its curve.
 
-**Still open.** The revision-2 stage has 28 devices (four 1.4 x 1.4 um MOS capacitors and a 3 um
-keeper) in 14 columns. A denser stage (shared diffusion along the series stacks, short drain
-straps between p and n on m1 instead of bands) would cut N, X and QB; the stage and ring sizes
-need re-centring on the extracted netlists either way (the model bench fits the extracted stage).
-With the rough sizes of 9d7ea12 the fast range failed on the schematic too (19.9% at tt).
+**With the sizes of 071d8cc on branch `stage` (capacitors 1.72 and 0.97).** The same layout
+(8a7f755): 329.9 MHz and spread_fast 45.8% at tt, extracted (`signoff sim -j 2
+signoff/str_ring.toml ring --corner tt`). In one c_stage, N 11.35 fF, X 10.85 fF (3.06 of it to
+SLOWB, whose track spans the cell from the SLOW inverter to both TGs), QB 5.08 fF, Q 5.57 fF.
+
+**What was done next (doc/attempts/spread_fast_extracted.md).** The reverse path's devices side
+by side (X's TG, MP3/MN3, MP2/MN2, then C2 and QB's TG beside MP2 and QB's strap), the SLOW
+inverter next to the two TGs, columns at diffusion spacing (0.27 um), both TGs drawn with their
+capacitor node towards the capacitor in p and n, N's strap beside its devices, the middle band's
+tracks in classes (N next to the n row, the short switching stubs next, the static nets beyond),
+and the bottom row's global lines over its channel side so that its forward and reverse tracks
+sit 4.1 um apart. One c_stage: N 11.35 to 9.86 fF, X 10.85 to 4.52 fF, QB 5.08 to 5.38 fF (its
+TG and capacitors now beside MP2), Q 5.57 to 5.63 fF; in the ring P 9.9-11.9 fF and QB 9.5-11.4
+fF. At tt, extracted: 329.9 to 389.3 MHz; spread_fast 45.8% to 12.2-12.9% (attempts 3 and 4),
+then 15.5-15.6% as N, P and QB lost another 1-1.6 fF (attempts 5 and 6): past attempt 3 the
+spread no longer falls with the wiring.
+
+**Still open.** The row-cell style itself: every drain runs on m1 to an m2 band at the rails and
+every net on both rows crosses the cell on an m3 strap, so N keeps about 10 fF (2.6 to VSS and
+1.9 to VDD from its drain strips, beside source strips, and its three band tracks) and each of
+P and QB gains about 5-6 fF from the 27-28 um stage-to-stage wires (in the top row P(i) still
+couples to QB(i+1), their tracks a pitch apart). The schematic's loads (3 fF on P, 1.5 on QB)
+need a stage without bands (shared diffusion along the stacks, p and n drains joined in their
+column) at about half the width; and, since the spread has stopped following the wiring, the
+stage's sizes re-centred on its extracted netlist.
 
 ## 2. LVS: gate shorted to source and drain in folded devices
 
@@ -83,3 +103,15 @@ and QB leave their full-height straps at the height of F and RB, so that each wi
 level; each in-row track may sit below or above its pins (the two heights that give the crossing
 wires' length), and every combination is tried; the channel widens until all 26 wires are within
 5%. Result (9d7ea12): 27.98-29.28 um, 4.6%.
+
+## 5. LVS: a folded capacitor one grid step wide
+
+**Failure.** `signoff extract signoff/str_ring.toml c_stage` with the MOS capacitors drawn as two
+fingers: "XMCP2 is pfet_01v8 W=0.97 L=0.97 in the schematic and W=0.98 L=0.97 in the layout"
+(and XMCN2).
+
+**Cause.** Each finger is W/nf on the 5 nm grid, 0.485 um, which the kit's generator drew as
+0.49 um, so two fingers made 0.98 um.
+
+**Fix.** The capacitors stay single devices (folding them widened the cell by 3.3 um anyway); a
+folded device needs a W/nf that the generator draws exactly (0.485 became 0.49).
