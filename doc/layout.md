@@ -103,8 +103,8 @@ committed after 1a2d06d (doc/attempts/spread_fast_extracted.md, attempt 6).
 - Ring bench on the extracted ring: fast range 389.3 MHz and spread_fast 15.6% at tt, 554.9 MHz
   and 4.5% at ff_cold; no figure at ss_cold (the fast ring gives 19 intervals of P12 after
   release + 30 ns, fewer than the 20 that measure/ring.tcl needs) and at ss_hot (the slow ring
-  gives 15). Its schematic at tt: 963.3 MHz, spread 0.91% (sizes of 2d244cd, `signoff sim -j 2
-  signoff/str_ring.toml ring --corner tt --schematic`).
+  gives 15). Its schematic at tt: 963.3 MHz, spread_fast 0.91% (`signoff sim -j 2
+  signoff/str_ring.toml ring --corner tt --schematic`, same sizes).
 
 The extracted ring runs at about 40% of its schematic's speed and misses the spread_fast row at
 tt: see `doc/notes/layout.md`.

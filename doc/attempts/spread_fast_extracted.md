@@ -7,26 +7,27 @@ on the drawn ring. Sizes: `cells/c_stage.sch` and `spice/str_ring.sp` at 071d8cc
 Columns of the figures:
 - caps: sum of the extracted capacitors on the net (fF), from `signoff extract
   signoff/str_ring.toml c_stage` (one stage alone) and, where given, from the extracted str_ring
-  that `signoff sim` simulated (range over the 13 stages);
+  (`signoff extract signoff/str_ring.toml str_ring`, or the netlist that `signoff sim`
+  simulated; range over the 13 stages);
 - freq and spread: `signoff sim -j 2 signoff/str_ring.toml ring --corner tt` on the extracted
   ring (freq_fast_mhz, spread_fast_pct; spread_slow_pct beside them).
 
-The same ring's schematic at tt: 963.3 MHz and spread_fast 0.91% (sizes of 2d244cd, `signoff sim
--j 2 signoff/str_ring.toml ring --corner tt --schematic`); its estimated wire loads were 3 fF on
-each P and 1.5 fF on each QB.
+The same ring's schematic at tt: 963.3 MHz and spread_fast 0.91% (spread_slow 4.9%; `signoff sim
+-j 2 signoff/str_ring.toml ring --corner tt --schematic`, sizes of 071d8cc); its estimated wire
+loads were 3 fF on each P and 1.5 fF on each QB.
 
 | attempt | c_stage (um) | N | X | QB | Q | in the ring: P / QB | freq (MHz) | spread_fast | spread_slow |
 |---|---|---|---|---|---|---|---|---|---|
-| 0: 8a7f755 layout, sizes of 071d8cc | 25.41 x 11.95 | 11.35 | 10.85 | 5.08 | 5.57 | - | 329.9 | 45.8% | 10.0% |
+| 0: 8a7f755 layout, sizes of 071d8cc | 316.4 um2 | 11.35 | 10.85 | 5.08 | 5.57 | - | 329.9 | 45.8% | 10.0% |
 | 1: reverse path side by side (387a9f7) | 26.66 x 10.79 | 10.03 | 5.02 | 6.85 | 5.34 | - | 357.1 | 21.4% | 2.8% |
 | 2: no bare pin column | 25.60 x 10.79 | 10.02 | 5.14 | 6.88 | 5.33 | 9.5-12.5 / 10.9-13.8 | 355.3 | 22.3% | 3.0% |
 | 3: QB's TG and capacitors beside MP2 | 25.60 x 10.79 | 11.37 | 4.83 | 5.86 | 5.04 | - | 367.1 | 12.2% | 2.1% |
 | 4: columns 0.27 um apart (1a2d06d) | 24.69 x 10.79 | 11.28 | 4.85 | 5.86 | 5.04 | 9.1-12.0 / 9.6-12.4 | 368.2 | 12.9% | 2.0% |
 | 5: TGs turned, N's strap moved, middle band in classes (ed66c72) | 24.69 x 10.79 | 9.86 | 4.52 | 5.38 | 5.63 | 9.8-12.7 / 9.3-12.0 | 385.3 | 15.5% | 2.0% |
-| 6: bottom row's forward and reverse tracks 4.1 um apart | 24.69 x 10.79 | 9.86 | 4.52 | 5.38 | 5.63 | 9.9-11.9 / 9.5-11.4 | 389.3 | 15.6% | 1.8% |
+| 6: bottom row's forward and reverse tracks 4.1 um apart (878ad60) | 24.69 x 10.79 | 9.86 | 4.52 | 5.38 | 5.63 | 9.9-11.9 / 9.5-11.4 | 389.3 | 15.6% | 1.8% |
 
 In the ring N carries 11.6-12.1 fF and X 5.2-5.4 fF (attempt 4), 10.1-10.5 and 4.8-5.1 fF
-(attempts 5 and 6). Less wiring made the ring faster at every step (329.9 to 389.3 MHz), but
+(attempts 5 and 6). Less wiring made the ring faster (329.9 to 389.3 MHz over the six attempts), but
 spread_fast did not follow it after attempt 3: attempts 5 and 6 take 1.4 fF off N and up to
 1.6 fF off P and QB, add 0.6 fF to Q, and give 15.5-15.6% against 12.2-12.9%.
 
@@ -76,7 +77,7 @@ track to the keeper beyond: N to CLRB 1.40 to 0.87 fF, to SET 0.98 to 0.31 fF. O
 9.86, X 4.52, QB 5.38, Q 5.63 fF (Q gains 0.6 fF from CLRB's strap and N's band tracks). tt:
 385.3 MHz, 15.5%.
 
-## Attempt 6: the bottom row's forward and reverse tracks apart
+## Attempt 6: the bottom row's forward and reverse tracks apart (878ad60)
 The global lines (rstp, rstf, rsts, slow) of the bottom row move from over its outer rail to over
 its VDD rail (its channel side), which frees the lower of its tracks' two heights: F wires at
 6.99 um, RB wires at 2.89 um (were 7.27 and 6.61, a pitch apart). The channel narrows from 3.0 to
