@@ -42,3 +42,15 @@ Pairing the loop's trip drift with a device of the same kind elsewhere in the ed
 the second input inverter in low-Vt devices, whose N/P drift with process would then oppose the
 loop's), which would leave MPT1 free to shrink back toward the minimum. A run of the ring with
 this flop, so that ss_hot's period and budget are known, and mismatch samples of the offset.
+
+## The committed flop behind the stage of revision 2
+
+The sampler bench's driver is a `c_stage`; with the stage of revision 2 (reverse path through X,
+MNO 1.25 um) the same flop (R) gives, in the whole CI run at 3396b97 (schematic): tt +0.18 ps,
+ss_cold +6.62 ps, ss_hot +13.96 ps, ff_cold -1.29 ps. The ring's period at ss_hot is 1,755 ps
+(ring bench, same run), so its budget 0.07 T/13 is 9.4 ps (the row holds 9): ss_hot misses by
+about 5 ps, and the row stays open with that figure. The shift from the first cut's driver
+(+7.37 to +13.96 ps at ss_hot, +2.27 to +6.62 ps at ss_cold) says that the capture offset depends
+on the phase's edge rate at the slow corners, where the new stage's output edge is slower; the
+pairing above did not cancel that dependence. Not yet tried: sizing the flop's first inverter
+against the stage's output edge at ss_hot (the ring's own load, so only the input inverter pair).
