@@ -29,9 +29,9 @@ valid 3 ns after it, into 2 pF).
 ## Results
 
 Figures from one whole CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a clean clone at
-3396b97, whose devices, benches and layout-independent rows are those of the commits that
-follow (later commits change the layout script, documents and the pending list; the drawn
-ring's figures come from `signoff run signoff/str_ring.toml` at a102a13). `signoff/entropy.toml`
+a102a13, the run whose verdicts were SIGNOFF OPEN for both configurations (an earlier whole
+run at 3396b97 gave the same figures for every row of `entropy.toml`). Later commits change
+documents only. `signoff/entropy.toml`
 judges every row on the **schematic** (kit devices, junction areas, estimated wire loads);
 `signoff/str_ring.toml` judges the **extracted layout** (capacitance only). "worst" is the
 worst of the four corners tt, ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C) and
