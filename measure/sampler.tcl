@@ -89,8 +89,9 @@ proc ::sampler::polarity {dir pol} {
     set cap [lmap r $runs { if {![dict get $r cap]} continue; set r }]
     if {[llength $cap] == 0} { error "$dir: no captured $pol run" }
     # balance point from the captured run nearest it; clock-to-Q from the earliest one
-    set near [lindex [lsort -real -index 1 -decreasing [lmap r $cap { list $r [dict get $r off] }]] 0 0]
-    set early [lindex [lsort -real -index 1 [lmap r $cap { list $r [dict get $r off] }]] 0 0]
+    set byoff [lsort -real -index 1 [lmap r $cap { list $r [dict get $r off] }]]
+    set early [lindex $byoff 0 0]
+    set near [lindex $byoff end 0]
     set balance [expr {[dict get $near p] - [dict get $near off] - [dict get $near clk]}]
     if {[dict get $early q] eq ""} { error "$dir: the earliest $pol run has no Q crossing" }
     set tcq [expr {[dict get $early q] - [dict get $early clk]}]
