@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists run test measure-test signoff clean crossings layout layout-png
+.PHONY: all netlists run test measure-test signoff clean crossings layout layout-png plots
 
 all: netlists
 
@@ -43,6 +43,17 @@ build/lvs/str_ring.sp: spice/str_ring.sp
 # A picture of the drawn ring for doc/ (KLayout, from the GDS).
 layout-png: layout
 	klayout -zz -r layout/png.py -rd gds=build/layout/str_ring.gds -rd png=doc/layout.png
+
+# The datasheet's plots (gnuplot, Debian's gnuplot-nox) from a whole run of signoff/entropy.toml:
+# period and spread over the corners (its spec/values.csv) and the phases after release (its ring
+# bench at tt). RUN names the run's folder; the PNGs go to doc/.
+RUN ?= build/signoff/entropy
+plots:
+	@command -v gnuplot >/dev/null || { echo "plots: gnuplot is not installed (Debian: gnuplot-nox)" >&2; exit 1; }
+	@mkdir -p build/plots
+	tclsh plots/corners.tcl $(RUN)/spec/values.csv > build/plots/corners.txt
+	gnuplot -e "table='build/plots/corners.txt'; out='doc/corners.png'" plots/corners.gp
+	gnuplot -e "fast='$(RUN)/spec/ring/tt/ring_fast.dat'; slow='$(RUN)/spec/ring/tt/ring_slow.dat'; out='doc/phases.png'" plots/phases.gp
 
 # The main job: the whole circuit at typical (top bench), with its figures.
 run: netlists
