@@ -24,11 +24,12 @@ export FAST_LIB_FILES = $(HT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# A small die: about 40 flip-flops and their counters' logic at 40% of the core.
-export CORE_UTILIZATION = 40
+# A small die: 40-50 flip-flops and their counters' logic at 60% of the core (routes clean up to
+# K = 2000 and cutoffs of 1024).
+export CORE_UTILIZATION  = 60
 export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN      = 2
-export PLACE_DENSITY    = 0.65
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.75
 
 # The stock LVS target fails as installed; the flow stops at its final report and GDS.
 export EQUIVALENCE_CHECK = 0

@@ -28,8 +28,8 @@ with the platform's OpenRCX rules and times it with propagated clocks.
 | FAST_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95.lib | the ff Liberty nearest the specification's 1.98 V; it gave 7 ps less hold slack than ff_100C_1v95 on the same layout |
 | derate | 5%, in the SDC | `set_timing_derate -late 1.05` and `-early 0.95` on cells and nets, clock and data; sky130hd has no platform derate.tcl, and the flow's write_sdc carries both lines into every stage's SDC, `6_1_fill.sdc` included |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns each | repair aims 100 ps past zero at both corners, so that the routed layout keeps a positive slack |
-| CORE_UTILIZATION, CORE_ASPECT_RATIO, CORE_MARGIN | 40%, 1, 2 um | a small square die (75.5 um a side for the committed parameters) that routes clean |
-| PLACE_DENSITY | 0.65 | above the 0.44 that the placer gives as the least feasible |
+| CORE_UTILIZATION, CORE_ASPECT_RATIO, CORE_MARGIN | 60%, 1, 2 um | a small square die (62.4 um a side for the committed parameters) that routes clean with the largest parameters too; 40% gave 5,702 um2 |
+| PLACE_DENSITY | 0.75 | room for the clock tree and repair buffers above the 60% of the floorplan |
 | NUM_CORES | 2 (FLOW_NUM_CORES overrides it) | the machine is shared by four workers; CI keeps 2 too, as the run takes about 1.5 minutes |
 
 ## Constraints (flow/constraint.sdc)
@@ -67,17 +67,19 @@ of its log.
 | figure | value |
 |---|---|
 | route_violations | 0 |
-| slack_slow_ns | 0.3016 (hold: removal of rst at div[6]; setup 2.761, raw to rct_run[0]) |
-| slack_fast_ns | 0.1485 (hold: removal of rst at div[6]; setup 5.666) |
-| cell_area_um2 | 2368.5 (41 flip-flops, 268 cells with 70 taps) |
-| die_area_um2 | 5702.5 |
-| runtime_s | 88 and 101 in two runs (flow stages 53 s of it: detailed routing 21 s, global routing 13 s) |
+| slack_slow_ns | 0.3008 (hold: removal of rst at rct_seen; setup 2.783, raw to rct_run[0]) |
+| slack_fast_ns | 0.1340 (hold: removal of rst at rct_seen; setup 5.681) |
+| cell_area_um2 | 2304.7 (41 flip-flops; 244 cells with 46 taps) |
+| die_area_um2 | 3892.5 |
+| runtime_s | 98 (flow stages 64 s of it: detailed routing 24 s, global routing 16 s) |
 
-The flow's own final report with both corners loaded gave a worst hold slack of 0.1461 ns, 2.4 ps
-below the fast corner's alone; its worst setup slack, 2.761 ns, is the slow corner's.
+The flow's own final report with both corners loaded gave a worst hold slack of 0.1296 ns, 4.3 ps
+below the fast corner's alone; its worst setup slack, 2.783 ns, is the slow corner's. The merged
+GDS of this run (`6_final.gds`) gave no marker in the platform's KLayout deck (sky130hd.lydrc,
+run once outside the bench on one thread); that check is not part of the bench.
 
-The largest parameters the health test takes (K = 2000, RCT cutoff 1024, APT cutoff 1024 of 1024,
-in a copy of rtl/ outside the project, the flow run by hand with VERILOG_FILES and
-VERILOG_INCLUDE_DIRS pointed at the copy) built with 49 flip-flops, 308 cells, 2822.7 um2 of
-cells, no routing violations, and a worst slack over both corners of 2.352 ns setup and 0.124 ns
-hold (the flow's final report with both corners loaded), in 101 s.
+The largest parameters the health test takes (K = 2000, RCT cutoff 1024, APT cutoff 1024 of 1024),
+built from a copy of rtl/ outside the project with the same configuration (the flow and its
+per-corner final reports run by hand as flow/run.sh runs them, VERILOG_FILES and
+VERILOG_INCLUDE_DIRS pointed at the copy), gave route_violations 0, slack_slow_ns 0.2890,
+slack_fast_ns 0.1312, 49 flip-flops, 282 cells, 2752.6 um2 of cells on a 4616.5 um2 die.
