@@ -20,7 +20,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(HT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(HT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Hold repaired to 0.1 ns beyond zero (on top of the SDC's 5% derate and hold uncertainty).
+# Hold and setup repaired to 0.1 ns beyond zero, on top of the SDC's 5% derate and uncertainty.
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
@@ -31,5 +31,5 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.75
 
-# The stock LVS target fails as installed; the flow stops at its final report and GDS.
+# No equivalence check (eqy) in the bench; the stock LVS target fails as installed and is not run.
 export EQUIVALENCE_CHECK = 0
