@@ -1,4 +1,4 @@
-# Runs every measure/tests/*.test, each in its own tclsh, from any working directory.
+# Runs every measure/tests/*.test and flow/tests/*.test, each in its own tclsh, from any working directory.
 #   tclsh measure/tests/all.tcl ?tcltest options?
 # A test file that exits non-zero or prints no totals counts as one failure. Exits non-zero when
 # anything failed; the last line is "N passed, N failed".
@@ -6,7 +6,8 @@
 set here [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0
-foreach file [lsort [glob -directory $here *.test]] {
+set flowtests [file join $here .. .. flow tests]
+foreach file [concat [lsort [glob -directory $here *.test]] [lsort [glob -directory $flowtests *.test]]] {
     set code [catch {exec [info nameofexecutable] $file {*}$argv 2>@1} out]
     puts $out
     if {[regexp -line {^\S+:\tTotal\t\d+\tPassed\t(\d+)\tSkipped\t\d+\tFailed\t(\d+)$} $out -> p f]} {
