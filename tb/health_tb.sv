@@ -118,11 +118,7 @@ module health_tb;
     end
     return 1 + k;
   endfunction
-  integer RCT_C, APT_C;
-  initial begin
-    RCT_C = rct_of(H);
-    APT_C = apt_of(H, W);
-  end
+  integer RCT_C, APT_C;  // set first thing in the bench's sequence below
 
   logic clk = 0, rst = 1;
   always #5 clk = ~clk;   // 100 MHz
@@ -195,9 +191,11 @@ module health_tb;
 
   int total;
   initial begin
+    RCT_C = rct_of(H);
+    APT_C = apt_of(H, W);
     total = 0;
-    $display("health_tb: K %0d, claim %.6f bits, RCT cutoff %0d (bench %0d), APT cutoff %0d of %0d (bench %0d)",
-             K, H, `HT_RCT_CUTOFF, RCT_C, `HT_APT_CUTOFF, W, APT_C);
+    $display("health_tb: K %0d, claim %.6f bits, RCT cutoff %0d (bench %0d), APT cutoff %0d of %0d (bench %0d); typical corner %s, slowest %s",
+             K, H, `HT_RCT_CUTOFF, RCT_C, `HT_APT_CUTOFF, W, APT_C, `HC_TYP_CORNER, `HC_SLOWEST_CORNER);
     // The generated cutoffs must be the claim's.
     if (`HT_RCT_CUTOFF != RCT_C) begin total++; $display("check FAILED: RCT cutoff %0d, the claim gives %0d", `HT_RCT_CUTOFF, RCT_C); end
     if (`HT_APT_CUTOFF != APT_C) begin total++; $display("check FAILED: APT cutoff %0d, the claim gives %0d", `HT_APT_CUTOFF, APT_C); end
