@@ -71,7 +71,7 @@ proc ::entropy::p1 {mu s P a} {
 
 # Integral over mu in [lo, hi] of min(p1, 1 - p1), lo and hi being slot edges. Each half, from
 # its edge inwards, by Simpson's rule in t on x = c (exp(lambda t) - 1), c = min(s, half) / 4:
-# steps of about s / 30 at the edge, where min(p1, 1 - p1) falls off, growing geometrically inwards.
+# steps of s / 50 or less at the edge, where min(p1, 1 - p1) falls off, growing geometrically inwards.
 proc ::entropy::piece {lo hi s P a} {
     variable points
     set w [expr {$hi - $lo}]

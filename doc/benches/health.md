@@ -47,7 +47,7 @@ corner's, and always the corner's duty. A corner that has any of these rows must
   parity 1 and 0, the 1-slots stretched to fill `duty` of the period;
   H = -log2 E_mean[max(p1, 1 - p1)], p1 the Gaussian mass on the 1-slots. The pattern repeats every
   T/13, so the mean is taken over one 1-slot and one 0-slot: 256 points a slot, 128 from each edge
-  inwards on a grid that starts at sigma/30 and grows geometrically (Simpson's rule). p1 sums the
+  inwards on a grid that starts at sigma/50 or finer and grows geometrically (Simpson's rule). p1 sums the
   slots within 9 sigma, or, for sigma above T/52, the Fourier series of the pattern. Limits: 0 bits
   at sigma = 0; -log2 max(duty, 1 - duty) for sigma >> T; -log2(1 - sqrt(2/pi) sigma/(T/26)) for
   sigma << T/26 at any duty (each of the 26 edges a period loses the integral of a Gaussian tail).
