@@ -9,10 +9,10 @@ namespace eval claim {
     # Rows of signoff/entropy.toml read here, with their units: per range, the model's sigma_acc a
     # clock and period, and the sampled OUT duty of the whole-circuit benches.
     variable rows {
-        sigma_fast {sigma_acc_fast fs}
-        sigma_slow {sigma_acc_slow fs}
-        period_fast {period_fast ps}
-        period_slow {period_slow ps}
+        sigma_fast {model_sigma_acc_fast fs}
+        sigma_slow {model_sigma_acc_slow fs}
+        period_fast {model_period_fast ps}
+        period_slow {model_period_slow ps}
         duty_fast {out_duty_fast %}
         duty_slow {out_duty_slow %}
     }

@@ -22,8 +22,8 @@ proc csv {name lines {header row,where,value,unit,netlist}} {
 
 # The rows of one corner (sigma_acc in fs, periods in ps, duties in %).
 proc corner {where sf ss pf ps df ds} {
-    return [list [list sigma_acc_fast $where $sf fs] [list sigma_acc_slow $where $ss fs] \
-                [list period_fast $where $pf ps] [list period_slow $where $ps ps] \
+    return [list [list model_sigma_acc_fast $where $sf fs] [list model_sigma_acc_slow $where $ss fs] \
+                [list model_period_fast $where $pf ps] [list model_period_slow $where $ps ps] \
                 [list out_duty_fast $where $df %] [list out_duty_slow $where $ds %]]
 }
 
@@ -113,7 +113,7 @@ test ranges-same-k {swapping the ranges' figures leaves K as it is} -body {
 } -result 1
 
 # Mismatch samples: a sample below its corner decides, before or after it in the file.
-set sample [list [list sigma_acc_slow "tt sample 3" 480 fs]]
+set sample [list [list model_sigma_acc_slow "tt sample 3" 480 fs]]
 test sample-after {a mismatch sample with less sigma_acc decides (listed after its corner)} -body {
     lassign [run [csv s1 [concat $rowsA $sample]]] code out
     list $code [string match "*worst: slow range at tt sample 3*" $out] [expr {[figure $out k] > 1769}]
@@ -123,7 +123,7 @@ test sample-before {a mismatch sample with less sigma_acc decides (listed before
     list $code [string match "*worst: slow range at tt sample 3*" $out] [expr {[figure $out k] > 1769}]
 } -result {0 1 1}
 test sample-period {a sample's own period is used where the csv has it} -body {
-    set own [concat $sample [list [list period_slow "tt sample 3" 1200 ps]]]
+    set own [concat $sample [list [list model_period_slow "tt sample 3" 1200 ps]]]
     lassign [run [csv s3 [concat $rowsA $own]]] code out
     list $code [string match "*worst: slow range at tt\n*" $out]
 } -result {0 1}
@@ -166,13 +166,13 @@ test garbled-header {a file that is not a values.csv fails} -body {
     fails [csv g1 $rowsA row,corner,value]
 } -result {1 1}
 test garbled-value {a value that is not a number fails} -body {
-    fails [csv g2 [lreplace $rowsA 0 0 {sigma_acc_fast tt 4o0 fs}]]
+    fails [csv g2 [lreplace $rowsA 0 0 {model_sigma_acc_fast tt 4o0 fs}]]
 } -result {1 1}
 test garbled-fields {a line of four fields fails} -body {
-    fails [csv g3 [lreplace $rowsA 0 0 {sigma_acc_fast tt 400}]]
+    fails [csv g3 [lreplace $rowsA 0 0 {model_sigma_acc_fast tt 400}]]
 } -result {1 1}
 test garbled-unit {sigma_acc in ps, not fs, fails} -body {
-    fails [csv g4 [lreplace $rowsA 0 0 {sigma_acc_fast tt 0.4 ps}]]
+    fails [csv g4 [lreplace $rowsA 0 0 {model_sigma_acc_fast tt 0.4 ps}]]
 } -result {1 1}
 test garbled-twice {a row given twice fails} -body {
     fails [csv g5 $rowsA] [csv g6 [lrange $rowsA 0 0]]

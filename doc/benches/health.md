@@ -35,8 +35,8 @@ Rows read, at each corner (`where` is a corner, or a corner and a mismatch sampl
 
 | row | unit | from |
 |---|---|---|
-| `sigma_acc_fast`, `sigma_acc_slow` | fs | model bench: the common phase's rms walk over one clock, each range |
-| `period_fast`, `period_slow` | ps | model bench: the ring's period, each range |
+| `model_sigma_acc_fast`, `model_sigma_acc_slow` | fs | model bench: the common phase's rms walk over one clock, each range |
+| `model_period_fast`, `model_period_slow` | ps | model bench: the ring's period, each range |
 | `out_duty_fast`, `out_duty_slow` | % | top and top_slow benches: share of the 200 sampled OUT bits that are 1 |
 
 A mismatch sample's sigma_acc row takes the sample's own period where the csv has one, else the
