@@ -126,15 +126,16 @@ value other than 0.
 | `health.failures` | failed checks of the self-checking bench (row health_bench, 0) |
 | `health.reset_unknowns` | x or z (or non-reset values during reset) at FAIL and DONE (row health_reset, 0) |
 
-Run time: 40-45 s for both benches at K = 1536 (`signoff sim signoff/entropy.toml health --corner
+Run time: 35 s for both benches at K = 1536 (`signoff sim signoff/entropy.toml health --corner
 tt`, about 30 s of it the self-checking bench), against the architecture's 2 minutes; it grows with
-K (K x 1024 clocks). That run, failures = 0 and reset_unknowns = 0, used an uncommitted stand-in of
-`str_phase_model` written to the interface above (the equations of architecture.md, "Model and
-logic"), since `model/str_model.sv` was not yet on this branch; without that file the bench fails.
+K (K x 1024 clocks). That run gave failures = 0 and reset_unknowns = 0 with `model/str_model.sv` of
+commit 239df3e (the model bench's first commit) in a copy of this tree; a tree without
+`model/str_model.sv` fails the bench (missing file).
 
 ## Planted fault
 
 `tests/faults/rct_cutoff_compare.patch` (a `[[fault]]` on spec:health_bench): the RCT compares its
 stored run, which does not count the new sample yet, with `>` in place of `run + 1 >=`, so a run
 fails two samples late. Caught by the exact-sample checks of stuck_0, stuck_1, stopped_ring and
-biased_99 (failures = 6).
+biased_99 (failures = 6); `signoff run` of a configuration holding only this bench and fault, in
+the same copy with the model of 239df3e, passed its faults check (71 s).

@@ -23,6 +23,6 @@ T/26 slot. The cutoffs follow the lower claim: RCT_CUTOFF 251, APT_CUTOFF 1001 o
 test then needs 251 equal samples (251 x 1536 clocks, 3.9 ms) to catch a stuck bit and catches
 with the APT only a bias beyond about 98% (1001 of 1024 alike in a window); the health bench's 99% stream is
 caught by the RCT at sample 656, and a 63-in-64 stream by the APT at sample 1016 (health bench,
-`signoff sim signoff/entropy.toml health --corner tt`, with a stand-in of `str_phase_model`).
+`signoff sim signoff/entropy.toml health --corner tt`, with the model of 239df3e).
 `rtl/health_params.svh` is to be written again from a whole run once the model bench prints its
 rows and the duty rows move.
