@@ -151,7 +151,8 @@ proc claim::make {values} {
         if {$cap eq {} || $c < $cap} { set cap $c }
     }
     # K: the least that gives the claim 0.2 bits; failing that (the bias keeps the estimate below
-    # 0.2), the least that brings the jitter part up to min(0.2, cap).
+    # 0.2), the least that brings the jitter part up to min(0.2, cap); failing both (too little
+    # jitter), K = kmax and the lower claim it gives, with the aim printed as unmet.
     set rule estimate
     set K [smallest_k $entries 0 $target]
     if {$K eq {}} {
@@ -159,8 +160,8 @@ proc claim::make {values} {
         set goal [expr {$cap < $target ? $cap : $target}]
         set K [smallest_k $entries 1 $goal]
         if {$K eq {}} {
-            error [format "no K up to %d brings the jitter part to %.4f bits (%.4f at K = %d)" \
-                       $kmax $goal [least $entries $kmax 1] $kmax]
+            set rule limit
+            set K $kmax
         }
     }
     set est [estimates $entries $K]
@@ -171,8 +172,13 @@ proc claim::make {values} {
     }
     if {$cap < $H} { set H $cap }
     if {$H <= 0} { error "the claim is 0 bits" }
+    set apt [entropy::apt_cutoff $H $window]
+    # Below about 0.0195 bits the APT cutoff passes its window: a test that can never fire.
+    if {$apt > $window} {
+        error [format "claim %.5f bits at K = %d: the APT cutoff %d passes its window of %d" $H $K $apt $window]
+    }
     return [dict create K $K H $H cap $cap rule $rule worst $worst entries $entries est $est \
-                rct [entropy::rct_cutoff $H] apt [entropy::apt_cutoff $H $window] window $window]
+                rct [entropy::rct_cutoff $H] apt $apt window $window]
 }
 
 # The entry of CORNER's nominal run in RANGE.
@@ -260,6 +266,8 @@ proc claim::corners_text {claim source files} {
 
 proc claim::main {argv} {
     variable typical
+    variable target
+    variable kmax
     set source {}
     set params [file join $::root rtl health_params.svh]
     set corners [file join $::root tb health_corners.svh]
@@ -291,6 +299,10 @@ proc claim::main {argv} {
     lassign [dict get $claim worst] corner where range
     puts "worst: $range range at $where"
     puts "rule: [dict get $claim rule]"
+    if {[dict get $claim rule] eq "limit"} {
+        puts [format "aim unmet: no K up to %d brings the jitter part to %.4f bits (%.4f at K = %d)" \
+                  $kmax [expr {min($target, [dict get $claim cap])}] [least [dict get $claim entries] $kmax 1] $kmax]
+    }
     puts [format "claim_bits = %.6f" [dict get $claim H]]
     puts [format "bias_cap_bits = %.6f" [dict get $claim cap]]
     puts "k = $K"

@@ -144,16 +144,21 @@ module health_tb;
   str_phase_model #(.T_PS(TCLK_PS), .DUTY(`HC_TYP_FAST_DUTY), .SIGMA_CLK_FS(0.0),
                     .TCLK_PS(TCLK_PS), .K(K), .SEED(15))
     m_stopped (.clk(clk), .rst(rst), .raw(raw[4]));
-  // A biased ring: the typical fast ring with its parity 1 for 99% of the period.
-  str_phase_model #(.T_PS(`HC_TYP_FAST_T_PS), .DUTY(0.99),
+  // A biased ring: the typical fast ring with its parity 1 for half the share of a window that the
+  // APT allows to differ, (W - APT cutoff) / 2W of the period (1.1% at a cutoff of 1001 of 1024).
+  // Biased towards 0, the model's value in reset: the health test's first sample is that value, and
+  // it opens the APT's first window, which a ring biased towards 1 would open with its rare value.
+  localparam real BIASED_DUTY = (W - `HT_APT_CUTOFF) / (2.0 * W);
+  str_phase_model #(.T_PS(`HC_TYP_FAST_T_PS), .DUTY(BIASED_DUTY),
                     .SIGMA_CLK_FS(`HC_TYP_FAST_SIGMA_CLK_FS), .TCLK_PS(TCLK_PS), .K(K), .SEED(16))
     m_biased (.clk(clk), .rst(rst), .raw(raw[5]));
   // Stuck raw bit, at 0 and at 1.
   assign raw[6] = 1'b0;
   assign raw[7] = 1'b1;
-  // A biased stream that only the APT can catch: 1 but for every 64th test sample (1008 of a
-  // window of 1024 alike, runs of 63).
-  int apt_clocks = 0;
+  // A biased stream that only the APT can catch: 1 but for every APT_EVERY-th test sample, so that
+  // the window holds more than APT cutoff samples alike in runs shorter than the RCT cutoff (every
+  // 47th at a cutoff of 1001: 1003 of 1024 alike, runs of 46).
+  int apt_clocks = 0, APT_EVERY;
   logic raw_apt;
   always @(posedge clk or posedge rst)
     if (rst) begin
@@ -161,7 +166,7 @@ module health_tb;
       raw_apt <= 1'b1;
     end else begin
       apt_clocks++;
-      if (apt_clocks % K == 0) raw_apt <= ((apt_clocks / K + 1) % 64 != 0);  // the next sample's bit
+      if (apt_clocks % K == 0) raw_apt <= ((apt_clocks / K + 1) % APT_EVERY != 0);  // the next sample's bit
     end
   assign raw[8] = raw_apt;
 
@@ -180,22 +185,24 @@ module health_tb;
     c3 (RCT_C, APT_C, clk, rst, raw[3], fail[3], done[3], failures[3], finished[3]);
   health_check #(.NAME("stopped_ring"), .K(K), .W(W), .MUST_FAIL(1))
     c4 (RCT_C, APT_C, clk, rst, raw[4], fail[4], done[4], failures[4], finished[4]);
-  health_check #(.NAME("biased_99"), .K(K), .W(W), .MUST_FAIL(1))
+  health_check #(.NAME("biased"), .K(K), .W(W), .MUST_FAIL(1))
     c5 (RCT_C, APT_C, clk, rst, raw[5], fail[5], done[5], failures[5], finished[5]);
   health_check #(.NAME("stuck_0"), .K(K), .W(W), .MUST_FAIL(1), .STUCK(1))
     c6 (RCT_C, APT_C, clk, rst, raw[6], fail[6], done[6], failures[6], finished[6]);
   health_check #(.NAME("stuck_1"), .K(K), .W(W), .MUST_FAIL(1), .STUCK(1))
     c7 (RCT_C, APT_C, clk, rst, raw[7], fail[7], done[7], failures[7], finished[7]);
-  health_check #(.NAME("biased_63_64"), .K(K), .W(W), .MUST_FAIL(1), .BY_APT(1))
+  health_check #(.NAME("biased_apt"), .K(K), .W(W), .MUST_FAIL(1), .BY_APT(1))
     c8 (RCT_C, APT_C, clk, rst, raw[8], fail[8], done[8], failures[8], finished[8]);
 
   int total;
   initial begin
     RCT_C = rct_of(H);
     APT_C = apt_of(H, W);
+    APT_EVERY = (W - APT_C - 1 > 0) ? (W + W - APT_C - 2) / (W - APT_C - 1) : W + 1;  // ceil(W / (W - APT_C - 1))
     total = 0;
     $display("health_tb: K %0d, claim %.6f bits, RCT cutoff %0d (bench %0d), APT cutoff %0d of %0d (bench %0d); typical corner %s, slowest %s",
              K, H, `HT_RCT_CUTOFF, RCT_C, `HT_APT_CUTOFF, W, APT_C, `HC_TYP_CORNER, `HC_SLOWEST_CORNER);
+    $display("health_tb: biased ring's duty %.4f; biased_apt stream 0 every %0d samples", BIASED_DUTY, APT_EVERY);
     // The generated cutoffs must be the claim's.
     if (`HT_RCT_CUTOFF != RCT_C) begin total++; $display("check FAILED: RCT cutoff %0d, the claim gives %0d", `HT_RCT_CUTOFF, RCT_C); end
     if (`HT_APT_CUTOFF != APT_C) begin total++; $display("check FAILED: APT cutoff %0d, the claim gives %0d", `HT_APT_CUTOFF, APT_C); end

@@ -180,7 +180,14 @@ test garbled-twice {a row given twice fails} -body {
 test garbled-duty {a duty above 100% fails} -body {
     fails [csv g7 [lreplace $rowsA 4 4 {out_duty_fast tt 150 %}]]
 } -result {1 1}
-test no-k {no K up to 2000 reaches the goal: fails} -body {
+# Too little jitter for the aim: K = 2000 and the claim it gives (computed apart: 0.0580426 bits,
+# RCT 346, APT 1011), printed as unmet; with still less, the APT cutoff passes its window: fails.
+test limit-k {no K up to 2000 reaches the aim: K 2000, its claim and cutoffs, the aim printed as unmet} -body {
+    lassign [run [csv k0 [corner tt 200 150 1100 1800 50 50]]] code out pt
+    list $code [figure $out k] [near [figure $out claim_bits] 0.0580426 1e-4] [figure $out rct_cutoff] \
+        [figure $out apt_cutoff] [string match "*rule: limit*aim unmet*" $out] [define $pt HT_K]
+} -result {0 2000 1 346 1011 1 2000}
+test apt-dead {a claim of 0.0188 bits at K = 2000 (the APT could never fire) fails} -body {
     fails [csv k1 [corner tt 40 50 1100 1800 50 50]]
 } -result {1 1}
 test no-file {a file that is not there fails} -body {

@@ -47,8 +47,8 @@ corner's, and always the corner's duty. A corner that has any of these rows must
   parity 1 and 0, the 1-slots stretched to fill `duty` of the period;
   H = -log2 E_mean[max(p1, 1 - p1)], p1 the Gaussian mass on the 1-slots. The pattern repeats every
   T/13, so the mean is taken over one 1-slot and one 0-slot: 256 points a slot, 128 from each edge
-  inwards on a grid that starts at sigma/50 or finer and grows geometrically (Simpson's rule). p1 sums the
-  slots within 9 sigma, or, for sigma above T/52, the Fourier series of the pattern. Limits: 0 bits
+  inwards on a grid that starts at sigma/50 or finer and grows geometrically (Simpson's rule).
+  p1 sums the slots within 9 sigma, or, for sigma above T/52, the Fourier series of the pattern. Limits: 0 bits
   at sigma = 0; -log2 max(duty, 1 - duty) for sigma >> T; -log2(1 - sqrt(2/pi) sigma/(T/26)) for
   sigma << T/26 at any duty (each of the 26 edges a period loses the integral of a Gaussian tail).
 - **Estimate a test sample**, at each corner, sample and range: E(K) = hmin(sigma_acc sqrt(K), T,
@@ -60,8 +60,11 @@ corner's, and always the corner's duty. A corner that has any of these rows must
 - **K**: the least K in 20..2000 with H_K >= 0.2 bits. Where none reaches 0.2 (a biased duty
   keeps E below half its cap), the least K whose J(K) reaches min(0.2, bias cap): enough jitter
   that the bit would carry the cap's entropy were it unbiased, so that the bias, not the jitter,
-  limits the claim. E and J grow with K (a wider Gaussian only averages max(p1, 1 - p1) further),
-  so K is found by bisection. No K up to 2000: the script fails and writes nothing.
+  limits the claim. Where even that is out of reach (too little jitter), K = 2000 and the lower
+  claim it gives, with `aim unmet` printed; the cutoffs still hold the false-alarm rate for that
+  claim. E and J grow with K (a wider Gaussian only averages max(p1, 1 - p1) further), so K is
+  found by bisection. A claim whose APT cutoff passes the window (below about 0.0195 bits, an APT
+  that can never fire), a missing row or a garbled csv: the script fails and writes nothing.
 - **Cutoffs** from H_K at alpha = 2^-20: RCT_CUTOFF = 1 + ceil(20 / H_K); APT_CUTOFF =
   1 + CRITBINOM(1024, 2^-H_K, 1 - 2^-20), the exact binomial in logs (the least c with
   P(X > c) <= 2^-20). Known answers: H = 0.5 gives 41 and, with a window of 512, 410; H = 0.2
@@ -74,7 +77,9 @@ The committed `rtl/health_params.svh` and `tb/health_corners.svh` come from made
 and period ratio of the whole run at a102a13; the model bench has not run yet) and the sampled duty
 rows of that whole run (schematic): claim 0.0800 bits a test sample (slow range at ss_cold: 700 fs,
 2859.5 ps, duty 89.5%; bias cap 0.1600), K = 1536 by the jitter rule, RCT_CUTOFF 251, APT_CUTOFF
-1001 of 1024. They are to be written again from a whole run once the model bench prints its rows.
+1001 of 1024. They are to be written again from a whole run once the model bench prints its rows;
+with the model bench's first figures the aim is out of reach at K <= 2000 (doc/notes/health_claim.md,
+section 2: K 2000, claim 0.0495 bits, RCT 406, APT 1014).
 
 ## Self-checking bench (`tb/health_tb.sv`)
 
@@ -88,9 +93,9 @@ generated K, and its own fixed seed.
 | typical_fast, typical_slow | model at tt's period, duty and sigma_acc of each range (seeds 11, 12) | no FAIL |
 | slowest_fast, slowest_slow | model at the slowest corner's (seeds 13, 14) | no FAIL |
 | stopped_ring | model with period = the clock period and no walk: the phase does not move against the clock, the bit is constant after the first step | FAIL |
-| biased_99 | model at tt fast with duty 0.99 | FAIL |
+| biased | model at tt fast with duty (1024 - APT_CUTOFF) / 2048, half the share of a window that the APT lets differ (1.1% at a cutoff of 1001) | FAIL |
 | stuck_0, stuck_1 | raw tied to 0, to 1 | FAIL exactly at sample RCT_CUTOFF |
-| biased_63_64 | 1 but for every 64th sample (1008 of 1024 alike, runs of 63): only the APT can catch it | FAIL exactly where the APT fires, the RCT silent |
+| biased_apt | 1 but for every n-th sample, n = ceil(1024 / (1023 - APT_CUTOFF)), so that a window holds more than APT_CUTOFF alike in runs of n - 1 (every 47th at 1001: 1003 alike, runs of 46): only the APT can catch it | FAIL exactly where the APT fires, the RCT silent |
 
 Checks, each counted once a stream (the sum is `failures`):
 - after every sample, FAIL equals a plain reference of the two tests (SP 800-90B 4.4.1, 4.4.2) run
@@ -105,8 +110,12 @@ computes from the generated claim HT_H_CLAIM (RCT 1 + ceil(20/H); APT by the bin
 in logs); the window is 1024; K is within 20..2000.
 
 The model's first sample is its reset value (raw 0 while RST is high): the health test's first
-sample at clock K sees it, and the model steps at the same edge. So the stopped ring's samples are
-0 then 1, 1, ..., and its RCT fires at RCT_CUTOFF + 1; the reference follows the samples as taken.
+sample at clock K sees it, and the model steps at the same edge (in the circuit that sample would
+be the ring sampled at clock K - 1, already running). So the stopped ring's samples are 0 then 1,
+1, ..., and its RCT fires at RCT_CUTOFF + 1; the reference follows the samples as taken. For the
+same reason the biased ring is biased towards 0: the first sample opens the APT's first window as
+its reference, and a ring biased towards 1 would open it with its rare value (with the figures of
+doc/notes/health_claim.md, section 2, such a ring at duty 99.5% passed the start-up window).
 
 ## Reset test (`tb/health_reset_tb.sv`)
 
@@ -136,6 +145,6 @@ commit 239df3e (the model bench's first commit) in a copy of this tree; a tree w
 
 `tests/faults/rct_cutoff_compare.patch` (a `[[fault]]` on spec:health_bench): the RCT compares its
 stored run, which does not count the new sample yet, with `>` in place of `run + 1 >=`, so a run
-fails two samples late. Caught by the exact-sample checks of stuck_0, stuck_1, stopped_ring and
-biased_99 (failures = 6); `signoff run` of a configuration holding only this bench and fault, in
+fails two samples late. Caught by the exact-sample checks of stuck_0, stuck_1 and stopped_ring
+(failures = 5); `signoff run` of a configuration holding only this bench and fault, in
 the same copy with the model of 239df3e, passed its faults check (71 s).

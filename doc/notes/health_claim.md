@@ -1,4 +1,6 @@
-# Health test: the claim cannot reach 0.2 bits a test sample with the measured bias
+# Health test: the claim falls short of 0.2 bits a test sample
+
+## 1. The measured bias bounds the claim
 
 Figures from `tclsh measure/claim.tcl` on the sampled OUT duty rows of the whole run of
 `signoff/entropy.toml` at a102a13 (top and top_slow benches, schematic) and the made-up model rows
@@ -18,11 +20,37 @@ at 0.31 bits, and 0.2 would be in reach.
 
 **Fix (in the claim, not the circuit).** Where the bias keeps the claim below 0.2, K is the least
 that brings the jitter part (hmin at duty 0.5, halved) up to min(0.2, bias cap): K = 1536 for the
-figures above, where the slow range at ss_cold needs sigma_acc sqrt(K) of about a quarter of a
-T/26 slot. The cutoffs follow the lower claim: RCT_CUTOFF 251, APT_CUTOFF 1001 of 1024. The health
-test then needs 251 equal samples (251 x 1536 clocks, 3.9 ms) to catch a stuck bit and catches
-with the APT only a bias beyond about 98% (1001 of 1024 alike in a window); the health bench's 99% stream is
-caught by the RCT at sample 656, and a 63-in-64 stream by the APT at sample 1016 (health bench,
-`signoff sim signoff/entropy.toml health --corner tt`, with the model of 239df3e).
-`rtl/health_params.svh` is to be written again from a whole run once the model bench prints its
-rows and the duty rows move.
+figures above, where the slow range at ss_cold needs sigma_acc sqrt(K) of about a quarter of a T/26
+slot. The cutoffs follow the lower claim: RCT_CUTOFF 251, APT_CUTOFF 1001 of 1024. The health test
+then needs 251 equal samples (251 x 1536 clocks, 3.9 ms) to catch a stuck bit and catches with the
+APT only a bias beyond about 98% (1001 of 1024 alike in a window); the health bench's biased ring
+(duty 1.1%) is caught by the APT at sample 1011, and its APT-only stream (every 47th sample differs)
+at sample 1022 (`signoff sim signoff/entropy.toml health --corner tt` in a copy of this tree with
+the model of 239df3e). `rtl/health_params.svh` is to be written again from a whole run once the
+model bench prints its rows and the duty rows move.
+
+## 2. The model's jitter needs K of 10^4 or more
+
+Figures from the model bench's own rows printed by `signoff sim signoff/entropy.toml model
+--corner C` in the model bench's tree near e26d4c3 (schematic; not a whole run): sigma_acc 199 and
+135 fs at tt (fast, slow; periods 1110.5 and 1892.8 ps), 259 and 226 fs at ss_cold, 317 and 263 fs
+at ss_hot, 154 and 104 fs at ff_cold, with the duty rows of the whole run at a102a13.
+
+**Failure.** No K up to 2000 brings the jitter part to min(0.2, cap) = 0.160 bits: at K = 2000 it
+is 0.0495 bits in the slow range at tt (sigma_acc sqrt(K) = 6.0 ps against a T/26 slot of 72.8 ps).
+The slow range needs K of about 18,600 (tt), 15,300 (ss_cold), 11,500 (ss_hot) and 16,900
+(ff_cold) to reach 0.16 bits, and about 27,000 at tt to reach 0.2 with an unbiased bit; the fast
+range about 3,000-4,400.
+
+**Cause.** sigma_acc of 100-320 fs a clock is at the low end of the architecture's estimate
+(sigma_acc / Dphi of 0.004-0.04; here 0.0019 in the slow range at tt), and the slow range's longer
+slots need the most decimation.
+
+**What the script does.** K = 2000 and the claim it gives, printed as `aim unmet`: 0.0495 bits,
+RCT_CUTOFF 406, APT_CUTOFF 1014 of 1024. The cutoffs still hold the 2^-20 false-alarm rate for
+that claim; the test is slower (406 samples x 2000 clocks, 8.1 ms, to catch a stuck bit) and its
+APT catches only a bias beyond about 99%. With these figures generated into a scratch copy, the
+health bench gave failures = 0 and reset_unknowns = 0 in 48 s (K = 2000). The committed
+`rtl/health_params.svh` still holds the made-up rows of section 1. A K above 2000 would meet the
+aim at the cost of a start-up window of 1024 K clocks (0.19 s at K = 18,600) and a health bench
+that grows in proportion (about 7 minutes in Icarus).
