@@ -1,4 +1,4 @@
-// Self-checking bench of the health test on the decimated ring model: eight streams through the start-up window.
+// Self-checking bench of the health test on the decimated ring model: nine streams through the start-up window.
 // Streams, checks and figures: doc/benches/health.md. Prints one line a stream and "failures = N".
 `timescale 1ns/1ps
 `include "health_params.svh"
