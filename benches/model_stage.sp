@@ -1,0 +1,72 @@
+* model bench, stage deck: c_stage in two three-stage chains loaded as in the ring, driven at the ring's own cadence
+* Chains as in benches/stage.sp; cadence and the vernier sweep of the separation: doc/benches/model.md.
+* hf, hs: half-periods of the fast and slow chain's forward source (the range's T/2); the reverse
+* source runs 2 dvf (2 dvs) longer a cycle, so the half-separation u falls by dvf (dvs) a cycle
+* from uf0 (us0). measure/model.tcl sets the six from the static fit of the stage.
+.param hf=555p uf0=90p dvf=5p hs=1000p us0=400p dvs=14p
+vdd vdd 0 {vdd}
+* SLOW of the slow chain, static, through 50 ohm; the fast chain's SLOW is tied to ground
+vsl sl_s 0 {vdd}
+rsl sl_s sl 50
+
+* --- fast chain (SLOW = 0): 30 cycles; xa's inputs rise at 2 ns + k 2 hf, xb's inputs fall 2 u earlier ---
+vfs fs_s 0 pulse(0 {vdd} 2n 80p 80p {hf-80p} {2*hf})
+rfs fs_s fs 50
+vrs rs_s 0 pulse({vdd} 0 {2n-2*uf0} 80p 80p {hf+dvf-80p} {2*hf+2*dvf})
+rrs rs_s rs 50
+xa fs fs 0 0 0 f fab vdd 0 c_stage
+xb rs rs 0 0 0 r rb vdd 0 c_stage
+xd f rb 0 0 0 q qb vdd 0 c_stage
+xlq q fs 0 0 0 lq lqb vdd 0 c_stage
+xlqb rs qb 0 0 0 lb lbb vdd 0 c_stage
+xlr r fs 0 0 0 lr lrb vdd 0 c_stage
+xffq q 0 ffq ffqb vdd 0 tg_dff
+xfff f 0 fff fffb vdd 0 tg_dff
+xffr r 0 ffr ffrb vdd 0 tg_dff
+cwq q 0 3f
+cwqb qb 0 1.5f
+cwf f 0 3f
+cwrb rb 0 1.5f
+cwr r 0 3f
+
+* --- slow chain (SLOW = 1): the same at hs, us0, dvs ---
+vfs2 fs2_s 0 pulse(0 {vdd} 2n 80p 80p {hs-80p} {2*hs})
+rfs2 fs2_s fs2 50
+vrs2 rs2_s 0 pulse({vdd} 0 {2n-2*us0} 80p 80p {hs+dvs-80p} {2*hs+2*dvs})
+rrs2 rs2_s rs2 50
+xa2 fs2 fs2 0 0 sl f2 fab2 vdd 0 c_stage
+xb2 rs2 rs2 0 0 sl r2 rb2 vdd 0 c_stage
+xd2 f2 rb2 0 0 sl q2 qb2 vdd 0 c_stage
+xlq2 q2 fs2 0 0 sl lq2 lqb2 vdd 0 c_stage
+xlqb2 rs2 qb2 0 0 sl lb2 lbb2 vdd 0 c_stage
+xlr2 r2 fs2 0 0 sl lr2 lrb2 vdd 0 c_stage
+xffq2 q2 0 ffq2 ffqb2 vdd 0 tg_dff
+xfff2 f2 0 fff2 fffb2 vdd 0 tg_dff
+xffr2 r2 0 ffr2 ffrb2 vdd 0 tg_dff
+cwq2 q2 0 3f
+cwqb2 qb2 0 1.5f
+cwf2 f2 0 3f
+cwrb2 rb2 0 1.5f
+cwr2 r2 0 3f
+
+.option klu
+.tran 2p {2n + 30*2*hs} 0 5p
+.control
+set num_threads=1
+save v(vdd) v(f) v(r) v(q) v(f2) v(r2) v(q2)
+run
+linearize
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+let vdd = v(vdd)
+let f = v(f)
+let r = v(r)
+let q = v(q)
+wrdata model_stage_fast.dat vdd f r q
+let f = v(f2)
+let r = v(r2)
+let q = v(q2)
+wrdata model_stage_slow.dat vdd f r q
+.endc
+.end

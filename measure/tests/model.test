@@ -1,0 +1,332 @@
+# Tests of measure/model.tcl: period, error, duty, walk, noise and netlist procs on synthetic inputs.
+
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set script [file join $here .. model.tcl]
+source $script
+set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure-model-[pid]]
+file delete -force $tmp
+file mkdir $tmp
+
+proc near {a b tol} { expr {abs($a - $b) <= $tol} }
+
+# Gaussian from Tcl's seeded generator (Box-Muller).
+proc gauss {} {
+    set u [expr {max(rand(), 1e-300)}]
+    expr {sqrt(-2.0 * log($u)) * cos(6.283185307179586 * rand())}
+}
+
+# Events of a ring with period T whose high and low intervals are HI and LO (HI + LO = T), the
+# first event at T0 with level FIRST, N events.
+proc ring_events {t0 hi lo first n} {
+    set times {}
+    set levels {}
+    set t $t0
+    set lv $first
+    for {set k 0} {$k < $n} {incr k} {
+        lappend times $t
+        lappend levels $lv
+        set t [expr {$t + ($lv ? $hi : $lo)}]
+        set lv [expr {!$lv}]
+    }
+    return [list $times $levels]
+}
+
+# Events of one stage: period T, the common phase walking by S (rms per clock TCLK), each event
+# with its own jitter J (rms), N events; seed SEED.
+proc walk_events {period tclk s j n seed} {
+    expr {srand($seed)}
+    set h [expr {$period / 2.0}]
+    set step [expr {$s * sqrt($h / $tclk)}]
+    set w 0.0
+    set out {}
+    for {set k 0} {$k < $n} {incr k} {
+        set w [expr {$w + $step * [gauss]}]
+        lappend out [expr {$k * $h + $w + $j * [gauss]}]
+    }
+    return $out
+}
+
+# --- period
+
+test period-1 {period and high/low of alternating intervals, first event rising} -body {
+    lassign [ring_events 5000 600 500 1 80] t l
+    set p [model::period $t $l 35000]
+    list [format %.3f [dict get $p period]] [format %.3f [dict get $p high]] [format %.3f [dict get $p low]]
+} -result {1100.000 600.000 500.000}
+
+test period-2 {first event falling: the high interval still follows a rising event} -body {
+    lassign [ring_events 5000 600 500 0 80] t l
+    set p [model::period $t $l 35000]
+    list [format %.3f [dict get $p high]] [format %.3f [dict get $p low]]
+} -result {600.000 500.000}
+
+test period-3 {high shorter than low, both orders} -body {
+    lassign [ring_events 5000 450 650 1 80] t l
+    set p [model::period $t $l 35000]
+    list [format %.3f [dict get $p high]] [format %.3f [dict get $p low]]
+} -result {450.000 650.000}
+
+test period-4 {only intervals starting at or after FROM count} -body {
+    # slow intervals before 35 ns, then 1000 ps
+    lassign [ring_events 5000 1500 1500 1 21] t1 l1
+    set tlast [lindex $t1 end]
+    lassign [ring_events [expr {$tlast + 1500}] 500 500 [expr {![lindex $l1 end]}] 40] t2 l2
+    set p [model::period [concat $t1 $t2] [concat $l1 $l2] [expr {$tlast + 1}]]
+    format %.3f [dict get $p period]
+} -result {1000.000}
+
+test period-5 {fewer than 20 intervals in the window is an error} -body {
+    lassign [ring_events 5000 600 500 1 50] t l
+    model::period $t $l 35000
+} -returnCodes error -match glob -result {* intervals from 35000 ps, need at least 20}
+
+test period-6 {two events of one level in a row is an error} -body {
+    model::period {1 2 3} {1 1 0} 0
+} -returnCodes error -match glob -result {two events of the same level*}
+
+test period-7 {times that do not increase are an error} -body {
+    model::period {1 3 2} {1 0 1} 0
+} -returnCodes error -match glob -result {event times do not increase*}
+
+# --- error, duty, sigma_eq
+
+test error-1 {model above the ring} -body {
+    format %.4f [model::error_pct 1050 1000]
+} -result {5.0000}
+
+test error-2 {model below the ring: the same size} -body {
+    format %.4f [model::error_pct 950 1000]
+} -result {5.0000}
+
+test error-3 {a ring period of zero is an error} -body {
+    model::error_pct 1000 0
+} -returnCodes error -match glob -result {ring period*}
+
+test duty-1 {capture offset: a later-seen rising edge lowers the duty by 13 delta / T} -body {
+    format %.5f [model::duty_eq 1.0 550 550 1300]
+} -result {0.49000}
+
+test duty-2 {a longer high time raises the duty by 6.5 (hi - lo) / T} -body {
+    format %.5f [model::duty_eq 0 660 640 1300]
+} -result {0.60000}
+
+test duty-3 {a longer low time lowers it} -body {
+    format %.5f [model::duty_eq 0 640 660 1300]
+} -result {0.40000}
+
+test duty-4 {the ring bench's figures at tt: hi - lo = -23.0 ps at 1110.5 ps, parity duty 36.5%} -body {
+    format %.1f [expr {100 * [model::duty_eq 0 543.75 566.74 1110.49]}]
+} -result {36.5}
+
+test sigma_eq-1 {sigma_s sqrt(Tclk / (NT Dff))} -body {
+    format %.3f [model::sigma_eq 100 10000 4 250]
+} -result {316.228}
+
+# --- walk of the phase
+
+test diffusion-1 {the walk of a synthetic ring, own event jitter cancelled} -body {
+    set t [walk_events 1100 10000 0.3 1.0 200000 7]
+    set s [model::diffusion $t 1100 10000]
+    expr {$s > 0.27 && $s < 0.33}
+} -result 1
+
+test diffusion-2 {twice the walk gives twice the figure} -body {
+    set t [walk_events 1100 10000 0.6 1.0 200000 7]
+    set s [model::diffusion $t 1100 10000]
+    expr {$s > 0.54 && $s < 0.66}
+} -result 1
+
+test diffusion-3 {no walk is an error} -body {
+    set t {}
+    for {set k 0} {$k < 20000} {incr k} { lappend t [expr {$k * 550.0}] }
+    model::diffusion $t 1100 10000
+} -returnCodes error -match glob -result {*no walk*}
+
+test diffusion-4 {too few events is an error} -body {
+    model::diffusion {0 550 1100 1650} 1100 10000
+} -returnCodes error -match glob -result {*events, need at least*}
+
+test steps-1 {steps of a decimated phase, wrapped at the period} -body {
+    expr {srand(3)}
+    set ph 0.0
+    set list {}
+    for {set k 0} {$k < 10000} {incr k} {
+        set ph [expr {$ph + 10000 + 0.25 * [gauss]}]
+        set ph [expr {$ph - 1100 * floor($ph / 1100)}]
+        lappend list $ph
+    }
+    set s [model::steps $list 1100 10000]
+    expr {$s > 0.24 && $s < 0.26}
+} -result 1
+
+test ones-1 {share of ones} -body {
+    model::ones {0 1 1 1}
+} -result 0.75
+
+test ones-2 {a bit that is neither 0 nor 1 is an error} -body {
+    model::ones {0 1 x}
+} -returnCodes error -match glob -result {bit 'x'*}
+
+# --- slope, noise
+
+test slews-1 {slope at rising and falling crossings} -body {
+    set t {0 1 2 3 4 5 6}
+    set v {0 0.5 1.5 1.8 1.2 0.4 0}
+    set s [model::slews $t $v {1.8 1.8 1.8 1.8 1.8 1.8 1.8}]
+    lmap x $s { format %.2f $x }
+} -result {1.00 0.80}
+
+test slews-2 {no crossing is an error} -body {
+    model::slews {0 1 2} {0 0.1 0.2} {1.8 1.8 1.8}
+} -returnCodes error -match glob -result {no 50% crossing*}
+
+# A one-pole spectrum: gain G0 / sqrt(1 + (f/FP)^2), flat input noise, flicker share FLS of the total.
+proc pole {g0 fp fls} {
+    set f {}; set tot {}; set fl {}; set in {}
+    for {set k 0} {$k <= 180} {incr k} {
+        set fi [expr {1e3 * 10 ** ($k / 20.0)}]
+        set g [expr {$g0 / sqrt(1.0 + ($fi / $fp) ** 2)}]
+        lappend f $fi
+        lappend in 1e-8
+        lappend tot [expr {$g * 1e-8}]
+        lappend fl [expr {$fls * $g * 1e-8}]
+    }
+    list $f $tot $fl $in
+}
+
+test noise-1 {one pole: bandwidth at the pole, the thermal integral fp pi/4 (G0 1e-8)^2} -body {
+    lassign [pole 100 1e7 0] f tot fl in
+    set n [model::noise $f $tot $fl $in 1e3]
+    list [expr {abs([dict get $n bw] / 1e7 - 1) < 0.01}] \
+        [expr {abs([dict get $n vrms] / sqrt(1e-12 * 1e7 * atan(1.0)) - 1) < 0.01}] \
+        [format %.1f [dict get $n gain]]
+} -result {1 1 100.0}
+
+test noise-2 {flicker half of the total density: the thermal part is sqrt(3)/2 of it} -body {
+    lassign [pole 100 1e7 0.5] f tot fl in
+    set n [model::noise $f $tot $fl $in 1e3]
+    expr {abs([dict get $n vrms] / (sqrt(0.75) * sqrt(1e-12 * 1e7 * atan(1.0))) - 1) < 0.01}
+} -result 1
+
+test noise-3 {twice the gain: twice the noise} -body {
+    lassign [pole 200 1e7 0] f tot fl in
+    set n [model::noise $f $tot $fl $in 1e3]
+    expr {abs([dict get $n vrms] / (2 * sqrt(1e-12 * 1e7 * atan(1.0))) - 1) < 0.01}
+} -result 1
+
+test noise-4 {a gain that never falls is an error} -body {
+    lassign [pole 100 1e15 0] f tot fl in
+    model::noise $f $tot $fl $in 1e3
+} -returnCodes error -match glob -result {the gain never falls*}
+
+test noise-5 {flicker above the total is an error} -body {
+    lassign [pole 100 1e7 1.5] f tot fl in
+    model::noise $f $tot $fl $in 1e3
+} -returnCodes error -match glob -result {flicker density above*}
+
+# An ascii rawfile of a noise run with 2 points.
+proc rawfile {path {values ""}} {
+    set f [open $path w]
+    puts $f "Title: test\nPlotname: Noise Spectral Density Curves\nFlags: real\nNo. Variables: 5\nNo. Points: 2\nVariables:"
+    puts $f "\t0\tfrequency\tfrequency grid=3\n\t1\tinoise_spectrum\tvoltage-density\n\t2\tonoise_spectrum\tvoltage-density"
+    puts $f "\t3\tonoise.m.xd.xm1.1overf\tvoltage-density\n\t4\tonoise.m.xd.xm2.1overf\tvoltage-density\nValues:"
+    if {$values eq ""} { set values {0 1e3 1e-8 5e-6 3e-6 4e-6 1 1e4 1e-8 2e-6 0 0} }
+    foreach {i a b c d e} $values { puts $f " $i\t$a\n\t$b\n\t$c\n\t$d\n\t$e\n" }
+    close $f
+}
+
+test rawnoise-1 {flicker as the root sum of squares of the 1overf generators} -body {
+    rawfile [file join $tmp n.raw]
+    set r [model::rawnoise [file join $tmp n.raw]]
+    list [dict get $r f] [dict get $r total] [lmap x [dict get $r flicker] { format %.3g $x }]
+} -result {{1e3 1e4} {5e-6 2e-6} {5e-06 0}}
+
+test rawnoise-2 {a missing file is an error} -body {
+    model::rawnoise [file join $tmp none.raw]
+} -returnCodes error -match glob -result {missing file*}
+
+test rawnoise-3 {a garbled value is an error} -body {
+    rawfile [file join $tmp g.raw] {0 1e3 1e-8 5e-6 3e-6 4e-6 1 1e4 abc 2e-6 0 0}
+    model::rawnoise [file join $tmp g.raw]
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test rawnoise-4 {a rawfile cut short is an error} -body {
+    rawfile [file join $tmp s.raw] {0 1e3 1e-8 5e-6 3e-6 4e-6}
+    model::rawnoise [file join $tmp s.raw]
+} -returnCodes error -match glob -result {*numbers, expected*}
+
+# --- netlist
+
+proc netlist {path body} {
+    set f [open $path w]
+    puts $f "* cells\n.subckt other A Y\nXM1 Y Q VSS VSS sky130_fd_pr__nfet_01v8 w=1\n.ends\n$body"
+    close $f
+}
+
+test keeper-1 {the keeper's gates move to KG, nothing else} -body {
+    netlist [file join $tmp k.sp] ".subckt c_stage F RB SET CLR SLOW Q QB VDD VSS\nXMPK N Q VDD VDD sky130_fd_pr__pfet_01v8 l=0.7\n+ w=0.42\nXMNK N Q VSS VSS sky130_fd_pr__nfet_01v8 l=3 w=0.42\nXMPO Q N VDD VDD sky130_fd_pr__pfet_01v8 w=1.8\n.ends c_stage"
+    model::keeper_split [file join $tmp k.sp]
+} -result ".subckt c_stage_nk F RB SET CLR SLOW Q QB VDD VSS KG\nXMPK N KG VDD VDD sky130_fd_pr__pfet_01v8 l=0.7 w=0.42\nXMNK N KG VSS VSS sky130_fd_pr__nfet_01v8 l=3 w=0.42\nXMPO Q N VDD VDD sky130_fd_pr__pfet_01v8 w=1.8\n.ends c_stage_nk"
+
+test keeper-2 {no keeper pair on Q is an error} -body {
+    netlist [file join $tmp k2.sp] ".subckt c_stage F RB SET CLR SLOW Q QB VDD VSS\nXMPK N Q VDD VDD sky130_fd_pr__pfet_01v8 l=0.7\n.ends"
+    model::keeper_split [file join $tmp k2.sp]
+} -returnCodes error -match glob -result {*no keeper pair on Q (1 pfet, 0 nfet)}
+
+test keeper-3 {no c_stage is an error} -body {
+    netlist [file join $tmp k3.sp] ""
+    model::keeper_split [file join $tmp k3.sp]
+} -returnCodes error -match glob -result {*no complete .subckt c_stage}
+
+# --- tables, sweep, the command itself
+
+test table-1 {columns by name} -body {
+    set f [open [file join $tmp t.txt] w]
+    puts $f "t_ps level\n1.5 1\n2.5 0"
+    close $f
+    model::table [file join $tmp t.txt] {level t_ps}
+} -result {level {1 0} t_ps {1.5 2.5}}
+
+test table-2 {a missing column is an error} -body {
+    model::table [file join $tmp t.txt] {raw}
+} -returnCodes error -match glob -result {*no column 'raw'}
+
+test table-3 {a garbled row is an error} -body {
+    set f [open [file join $tmp t3.txt] w]
+    puts $f "t_ps level\n1.5 1\nnan 0"
+    close $f
+    model::table [file join $tmp t3.txt] {t_ps level}
+} -returnCodes error -match glob -result {*line 3: non-numeric field 'nan'}
+
+test table-4 {too few rows is an error} -body {
+    model::table [file join $tmp t.txt] {t_ps} 5
+} -returnCodes error -match glob -result {*2 rows, need at least 5}
+
+test sweep-1 {the cadence sweep: smean -/+ 4 Dch, its top cut 60 ps inside the half-period} -body {
+    # h 500, Dmean 250, smean 50, Dch 20: the top solves u + 250 + sqrt(400 + (u - 50)^2) = 440
+    set s [model::sweep {dff 200 drr 300 dch 20} 1000 60000]
+    set u0 [dict get $s u0]
+    list [dict get $s h] [format %.2f $u0] [format %.4f [expr {$u0 + 250 + sqrt(400 + ($u0 - 50) ** 2)}]] \
+        [format %.4f [expr {[dict get $s dv] * 60 - ($u0 + 30)}]]
+} -result {500.0 118.57 440.0000 0.0000}
+
+test sweep-2 {a small Dch still sweeps -/+ 60 ps; a half-period with room leaves the top at smean + 60} -body {
+    set s [model::sweep {dff 200 drr 300 dch 5} 2000 60000]
+    list [dict get $s u0] [format %.3f [dict get $s dv]]
+} -result {110.0 4.000}
+
+test sweep-3 {a half-period too short for any sweep is an error} -body {
+    model::sweep {dff 200 drr 300 dch 5} 300 60000
+} -returnCodes error -match glob -result {no sweep fits*}
+
+test command-1 {the command outside a signoff run exits non-zero} -body {
+    catch {exec env -u SIGNOFF_DIR [info nameofexecutable] $script 2>@1} msg opts
+    list [dict get $opts -code] [string match {*SIGNOFF_DIR is not set*} $msg]
+} -result {1 1}
+
+file delete -force $tmp
+cleanupTests

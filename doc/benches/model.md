@@ -1,0 +1,114 @@
+# Model bench (`measure/model.tcl`, command; `model/str_model.sv`)
+
+Run: `signoff sim signoff/entropy.toml model --corner C --samples 0` (rows `model_fast`,
+`model_slow`, `jitter_stage`, `min_entropy` and the bench's own rows in `signoff/entropy.toml`).
+The command lists `c_stage`, `tg_dff` and `tg_xor` as its cells and simulates them through
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (schematic or extracted, as the configuration says);
+`spice/str_ring.sp` and `spice/sampler.sp` are included from the project's root. Every deck runs
+in `$SIGNOFF_DIR` with `num_threads=1`, one after the other.
+
+## Steps
+
+| step | deck | what is taken |
+|---|---|---|
+| a1. static stage fit | `benches/stage.sp` (the stage bench's deck, unchanged) | `measure/stage.tcl`'s fits of both chains: Dff, Drr, Dch, rise/fall with each input edge 2-4 ns after the stage's last event |
+| a2. stage fit at the ring's cadence | `benches/model_stage.sp` | the same two chains, but every source toggles each T/2, T from the period equation of the static fit (a1); the half-separation u walks down by a few ps a cycle (a vernier: the reverse source's period is longer than the forward one's) over smean -/+ max(4 Dch, 60 ps), its top cut where an input edge would come before the stage's previous event; the first 3 events of each polarity (start-up) are left out; fit and figures by `measure/stage.tcl`'s procs. **The model takes these parameters.** |
+| b. capture offset | `benches/sampler.sp` (the sampler bench's deck, unchanged) | delta = balance(fall) - balance(rise) from `measure/sampler.tcl` |
+| c. the ring | `benches/model_ring.sp` | two `str_ring`, RANGE 1 and 0 held static, each loaded by its `sampler` bank (5 fF on each flop output), CLK 100 MHz; RST falls at 5 ns; run to 110 ns, so that a ring of 150 MHz still gives 20 intervals of P12 from release + 30 ns; `measure/ring.tcl`'s measurement: period = 2 x mean interval, high and low times, parity duty |
+| d. the model's period | `model/model_tb.sv` in Icarus, event form, no jitter | P12's events from release + 30 ns (release at 5 ns, as in c), 200 ring periods; T_model = 2 x mean interval; error = \|T_model - T_ring\| / T_ring |
+| e. the two forms (DR9) | the same bench, 10^4 clocks each | event form with a per-firing jitter sigma_s (step f), then the decimated form (`str_phase_model`, K = 1) with SIGMA_CLK_FS = the event form's own walk and DUTY from the bias budget; duty and walk compared |
+| f. jitter estimate (DR10) | `benches/model_noise.sp` | one stage at its switching threshold, keeper loop opened, output noise at Q; slew from a1's data |
+
+### Why a2
+
+The stage bench's sweep (a1) leaves 2 to 4 ns between a stage's events; in the ring each node
+switches every T/2 (about 0.55 ns fast, 0.95 ns slow at tt), and the stage is then faster, most of
+all on the slowed reverse path, whose MOS capacitors behind their transmission gates have not
+settled from the previous edge. Measured inside the ring (`benches/model_ring.sp`, tt, schematic):
+the slow range's rising events sit at u = 167 ps with y = 457.8 ps, where the static fit gives
+549.7 ps; one stage driven at the ring's cadence (T/2 = 946 ps) gives 457.7 ps at u = 159 ps. With
+the static fit the model's slow period is 2063 ps against the ring's 1893 ps (9.0%); with a2's fit
+it is within 2% (doc/notes/model_static_fit.md). The cadence comes from the static fit's own
+period equation, not from the ring, so the model's parameters still come from the stage alone.
+
+## The model (`model/str_model.sv`, `timescale 1ps/1fs`)
+
+Event form, `str_ring_model`: stage i fires when F != Q(i) and Q(i+1) == Q(i), at
+t = (tF + tR)/2 + Dmean + sqrt(Dch^2 + ((tF - tR)/2 - smean)^2), tF and tR the last changes of
+Q(i-1) and Q(i+1), plus RISEFALL/2 for a rising Q and less RISEFALL/2 for a falling one (the stage
+bench's rise/fall: Dmean(rising Q) - Dmean(falling Q)), plus a seeded Gaussian of SIGMA_S_FS.
+Presets by RANGE as `spice/str_ring.sp` (fast 1100110011000, slow 1110001110000, Q of stages
+0..12). Each phase reaches its flop DELTA_PS later when rising than when falling; at each rising
+clk edge `raw` takes the parity of the 13 phases as the flops see them. `t_p12` and `n_p12` give
+the last event of P12 and the count since release.
+
+Decimated form, `str_phase_model` (interface fixed for the health bench): after release, every
+K-th rising clk edge the common phase steps by K Tclk plus a Gaussian of SIGMA_CLK_FS sqrt(K)
+(fs), wrapped to one period; raw is 1 in the first DUTY of each T/13 pair of slots.
+
+`model/model_tb.sv` runs either form (`-D` macros; `-DPHASE` for the decimated one) and writes
+`events.txt` (`t_ps level`, each event of P12) and `event_bits.txt` (`raw`), or
+`phase_bits.txt` (`raw phase_ps`), one line a clock after release.
+
+## Jitter estimate (step f)
+
+`c_stage_nk` is the netlist's own `c_stage` with its keeper's gates moved to a port KG (every
+MOSFET in the cell whose gate is Q: the keeper is all that Q drives inside the cell; an error if no
+pfet and nfet are found), written by `measure/model.tcl` from `$SIGNOFF_NETLIST`. Bench parts
+that are not the IP: KG is held at vdd/2 by an ideal source (the level Q has at the bias point), so
+the keeper loop is open at DC and at every frequency while the keeper's two devices make their
+noise; F and RB are tied together to one DC source through 50 ohm, whose level the control block
+bisects (30 operating points) until Q sits at vdd/2. Loads as in the ring: the next stage's F and a
+tg_dff's D on Q, the previous stage's RB on QB, 3 fF and 1.5 fF of wire. `.option sparse`.
+
+The .noise run (1 kHz to 1 THz, 20 points a decade, one summary point a frequency so that each
+device's generators are kept apart) gives the output density at Q, the input-referred density and
+each 1/f generator. The gain is their ratio; the stage's bandwidth is where it falls 3 dB below
+its value at 1 kHz. The thermal density (total^2 less the sum of the 1/f generators' squares) is
+integrated from 1 kHz to that bandwidth; sigma_stage = that rms over the mean |dV/dt| of Q at its
+50% crossings in a1's fast chain. Flicker is reported (`noise_flicker_uv`) but not credited.
+
+This is an estimate: ngspice's devices are silent in transient, the stage is biased where it is
+open loop with its full gain (`noise_gain`, about 400 at tt), so the bandwidth is narrow and the
+integral counts the noise of the whole gain, more than a real transition of about 50 ps builds
+up. It is therefore not conservative for the entropy claim; see the figures' table.
+
+min_entropy: `::entropy::hmin sigma period duty` (measure/entropy.tcl) with sigma = sigma_acc of the
+range (the event form's walk per clock, step e), the ring's period, and the duty
+0.5 + (13 delta - 6.5 (hi - lo))/T with the ring's own high and low times (c) and delta (b);
+`min_entropy_bits` is the smaller of the two ranges. Until measure/entropy.tcl is in the project,
+a copy of the formula under build/entropy/ serves (never committed).
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| `error_fast_pct`, `error_slow_pct` | \|T_model - T_ring\| / T_ring x 100 (rows model_fast, model_slow) |
+| `dff_ps`, `drr_fast_ps`, `drr_slow_ps`, `dff_slow_ps`, `charlie_ps`, `charlie_slow_ps`, `risefall_ps`, `risefall_slow_ps` | the model's parameters: a2's fits (fast chain: dff, drr_fast, charlie, risefall; slow chain: the rest) |
+| `dff_static_R_ps`, `drr_static_R_ps`, `charlie_static_R_ps`, `period_static_R_ps`, `error_static_R_pct` | a1's fits, their period equation and its error against the ring (R = fast, slow) |
+| `cadence_R_ps` | the period at which a2 drives each chain |
+| `fit_rms_R_ps` | the larger rms residual of a2's two fits |
+| `delta_ps` | capture offset (b) |
+| `period_R_ps`, `period_model_R_ps` | the ring's period (c) and the model's (d) |
+| `hilo_R_ps`, `hilo_model_R_ps` | high less low interval of P12, ring and model |
+| `sigma_acc_R_fs` | the walk of the event form's common phase per clock (e), from P12's event spans over about 1 and 10 clocks (their variance difference, which cancels the events' own jitter) |
+| `sigma_acc_eq_R_fs` | sigma_s sqrt(Tclk / (NT Dff)), architecture "Entropy", for comparison |
+| `duty_event_R_pct`, `duty_phase_R_pct`, `forms_duty_R_pct` | the sampled duty of each form over 10^4 clocks, and the size of their difference |
+| `forms_sigma_R` | the decimated form's rms step (less Tclk, wrapped) over the event form's walk |
+| `duty_eq_R_pct` | 0.5 + (13 delta - 6.5 (hi - lo))/T of the ring, used for min_entropy |
+| `min_entropy_R_bits`, `min_entropy_bits` | H per raw bit in each range, and the smaller (an estimate) |
+| `sigma_stage_fs` | per-stage jitter (an estimate) |
+| `noise_vin_v`, `noise_q_v`, `noise_qb_v` | the bias point: F = RB, Q, QB |
+| `noise_vrms_uv`, `noise_flicker_uv`, `noise_gain`, `noise_bw_mhz`, `slew_v_per_ns` | thermal and 1/f rms at Q over the band, low-frequency gain, bandwidth, slew of Q |
+
+Estimates: `sigma_stage_fs`, `sigma_acc_*`, `sigma_acc_eq_*`, `min_entropy_*` (ngspice devices are
+silent in transient; see step f). Everything else is simulated: the stage, sampler and ring figures
+on the netlists the configuration gives (schematic while `entropy.toml` has no layout keys for
+c_stage and str_ring), the model's figures in Icarus.
+
+Errors (exit 1): any ngspice or Icarus failure or error line, a missing or garbled data file, fewer
+than 20 intervals, a stage fit undecided or with too few events, a noise spectrum whose gain never
+falls 3 dB, no keeper pair in the netlist's c_stage, no walk of the phase, a missing
+`::entropy::hmin`.
+
+Tests: `measure/tests/model.test`.
