@@ -244,43 +244,59 @@ proc ::model::rawnoise {path} {
     return $out
 }
 
-# Thermal output noise of a .noise spectrum: F (Hz), TOTAL and FLICKER output densities, INPUT
-# the input-referred density (V/rtHz). The gain is total/input; the bandwidth is where it falls to
-# 1/sqrt(2) of its value at FLO; the thermal density (total^2 - flicker^2) is integrated from FLO
-# to the bandwidth (trapezoids in V^2/Hz). Dict vrms (V) gain bw (Hz) flicker (V, same band).
+# Thermal noise of a .noise spectrum: F (Hz), TOTAL and FLICKER output densities, INPUT the
+# input-referred density (V/rtHz); the gain is total/input, the thermal output density
+# total^2 - flicker^2 (V^2/Hz). Two bands from FLO, integrated in trapezoids:
+#   out: the thermal output density to the bandwidth bw, where the gain falls 3 dB below its value
+#        at FLO (the architecture's form: output noise to the stage's bandwidth);
+#   in:  the thermal density referred to the input (over the gain squared) to fu, where the gain
+#        falls to 1 (the stage's unity-gain frequency).
+# Dict vout vin (V rms), gain (at FLO), bw fu (Hz), flicker (V rms at the output over the first band).
 proc ::model::noise {f total flicker input flo} {
-    set g0 ""
-    set bw ""
     set pts {}
     foreach fi $f on $total fl $flicker in $input {
         if {$fi < $flo} continue
         if {!($in > 0)} { error "input noise not positive at $fi Hz" }
         if {$fl > $on} { error "flicker density above the total at $fi Hz" }
         set g [expr {$on / $in}]
-        set th [expr {$on * $on - $fl * $fl}]
-        set fl [expr {$fl * $fl}]
-        if {$g0 eq ""} { set g0 $g }
-        if {$g < $g0 / sqrt(2.0)} {
-            # the crossing, log-linear between the two points
-            lassign [lindex $pts end] fp thp flp gp
-            set x [expr {log($gp / ($g0 / sqrt(2.0))) / log($gp / $g)}]
-            set bw [expr {$fp * ($fi / $fp) ** $x}]
-            lappend pts [list $bw [expr {$thp + ($th - $thp) * $x}] [expr {$flp + ($fl - $flp) * $x}] [expr {$g0 / sqrt(2.0)}]]
+        lappend pts [list $fi [expr {$on * $on - $fl * $fl}] [expr {$fl * $fl}] $g]
+    }
+    if {[llength $pts] == 0} { error "no spectrum point at or above $flo Hz" }
+    set g0 [lindex $pts 0 3]
+    lassign [band $pts [expr {$g0 / sqrt(2.0)}]] bw out
+    if {$bw eq ""} { error "the gain never falls 3 dB below its value at $flo Hz" }
+    lassign [band [lmap p $pts { lassign $p fi th fl g; list $fi [expr {$th / ($g * $g)}] 0 $g }] 1.0] fu in
+    if {$fu eq ""} { error "the gain never falls to 1" }
+    return [dict create vout [expr {sqrt([lindex $out 0])}] vin [expr {sqrt([lindex $in 0])}] \
+        gain $g0 bw $bw fu $fu flicker [expr {sqrt([lindex $out 1])}]]
+}
+
+# Integrals of the two densities of PTS ({f d1 d2 gain}, f rising) up to where the gain first
+# falls below G (log-linear between points): {fend {int1 int2}}, fend "" if it never does.
+proc ::model::band {pts g} {
+    set end ""
+    set band {}
+    foreach p $pts {
+        lassign $p fi d1 d2 gi
+        if {$gi < $g && [llength $band]} {
+            lassign [lindex $band end] fp p1 p2 gp
+            set x [expr {log($gp / $g) / log($gp / $gi)}]
+            set end [expr {$fp * ($fi / $fp) ** $x}]
+            lappend band [list $end [expr {$p1 + ($d1 - $p1) * $x}] [expr {$p2 + ($d2 - $p2) * $x}] $g]
             break
         }
-        lappend pts [list $fi $th $fl $g]
+        lappend band $p
     }
-    if {$g0 eq ""} { error "no spectrum point at or above $flo Hz" }
-    if {$bw eq ""} { error "the gain never falls 3 dB below its value at $flo Hz" }
-    if {[llength $pts] < 3} { error "the band from $flo Hz to $bw Hz holds fewer than 3 points" }
-    set v2 0.0
-    set f2 0.0
-    foreach a [lrange $pts 0 end-1] b [lrange $pts 1 end] {
+    if {$end eq ""} { return {"" {0 0}} }
+    if {[llength $band] < 3} { error "the band up to [format %.3g $end] Hz holds fewer than 3 points" }
+    set s1 0.0
+    set s2 0.0
+    foreach a [lrange $band 0 end-1] b [lrange $band 1 end] {
         set df [expr {[lindex $b 0] - [lindex $a 0]}]
-        set v2 [expr {$v2 + 0.5 * ([lindex $a 1] + [lindex $b 1]) * $df}]
-        set f2 [expr {$f2 + 0.5 * ([lindex $a 2] + [lindex $b 2]) * $df}]
+        set s1 [expr {$s1 + 0.5 * ([lindex $a 1] + [lindex $b 1]) * $df}]
+        set s2 [expr {$s2 + 0.5 * ([lindex $a 2] + [lindex $b 2]) * $df}]
     }
-    return [dict create vrms [expr {sqrt($v2)}] gain $g0 bw $bw flicker [expr {sqrt($f2)}]]
+    return [list $end [list $s1 $s2]]
 }
 
 # The netlist's c_stage with its keeper's gates on a port of their own: subcircuit c_stage_nk,
@@ -343,24 +359,33 @@ proc ::model::from {d t0} {
 
 # Sweep of the cadence deck for one chain from its static fit FIT (stage::figures) and the period T
 # of the range's equation (ps): dict h (half-period), u0 (first half-separation), dv (its fall a
-# cycle), all ps. The run lasts TEND ps in each chain. The sweep covers smean +- max(4 Dch, 60 ps),
-# its top cut where an input edge would come before the stage's previous event (u + y(u) must stay
-# 60 ps inside h, y of the static fit, which the stage beats at the ring's cadence).
+# cycle), all ps. The run lasts TEND ps in each chain. The sweep covers smean +- (max(4 Dch, 60 ps)
+# + 80 ps): the measured u of rising and falling events sits off the sources' by half the
+# difference of the driving stages' rise and fall delays (about 50 ps at ss_cold), in opposite
+# directions. Both ends are cut where an input edge would come before the stage's previous event
+# (u + y(u) and y(u) - u must stay 60 ps inside h, y of the static fit, which the stage beats at
+# the ring's cadence).
 proc ::model::sweep {fit period tend} {
     set h [expr {$period / 2.0}]
     set dmean [expr {0.5 * ([dict get $fit drr] + [dict get $fit dff])}]
     set smean [expr {0.5 * ([dict get $fit drr] - [dict get $fit dff])}]
     set dch [dict get $fit dch]
-    set w [expr {max(4.0 * $dch, 60.0)}]
-    # u + Dmean + sqrt(Dch^2 + (u - smean)^2) rises with u: bisect for h - 60 ps
-    set lo [expr {$smean - 10.0 * $h}]
-    set hi [expr {$smean + $h}]
-    for {set k 0} {$k < 60} {incr k} {
-        set u [expr {0.5 * ($lo + $hi)}]
-        if {$u + $dmean + sqrt($dch * $dch + ($u - $smean) ** 2) > $h - 60.0} { set hi $u } else { set lo $u }
+    set w [expr {max(4.0 * $dch, 60.0) + 80.0}]
+    # u + y(u) rises with u, y(u) - u falls: bisect each for h - 60 ps
+    set ends {}
+    foreach sign {1 -1} {
+        set lo [expr {$smean - 10.0 * $h}]
+        set hi [expr {$smean + 10.0 * $h}]
+        for {set k 0} {$k < 80} {incr k} {
+            set u [expr {0.5 * ($lo + $hi)}]
+            set g [expr {$sign * $u + $dmean + sqrt($dch * $dch + ($u - $smean) ** 2) - ($h - 60.0)}]
+            if {($g > 0) == ($sign > 0)} { set hi $u } else { set lo $u }
+        }
+        lappend ends $u
     }
-    set top [expr {min($smean + $w, $lo)}]
-    set bottom [expr {$smean - $w}]
+    lassign $ends utop ubottom
+    set top [expr {min($smean + $w, $utop)}]
+    set bottom [expr {max($smean - $w, $ubottom)}]
     if {!($top > $bottom)} { error [format "no sweep fits a half-period of %.1f ps" $h] }
     return [dict create h $h u0 $top dv [expr {($top - $bottom) * 2.0 * $h / $tend}]]
 }
@@ -535,7 +560,10 @@ proc ::model::main {} {
     set nz [noise [dict get $sp f] [dict get $sp total] [dict get $sp flicker] [dict get $sp input] $noise_flo]
     set sd [wave::read [file join $dir stage_fast.dat] {vdd q}]
     set slew [wave::mean [slews [dict get $sd time] [dict get $sd q] [dict get $sd vdd]]]
-    set sigma_s [expr {1e15 * [dict get $nz vrms] / $slew}]
+    # the jitter a stage adds to the edge that it passes on: its input-referred noise over the
+    # slew of that edge (Q of the stage before, as Q here); the output form, for comparison
+    set sigma_s [expr {1e15 * [dict get $nz vin] / $slew}]
+    set sigma_out [expr {1e15 * [dict get $nz vout] / $slew}]
 
     # d, e. the model in each range
     foreach r {fast slow} nt {6 4} range {1 0} {
@@ -601,7 +629,10 @@ proc ::model::main {} {
     wave::figure noise_vin_v $op(inp)
     wave::figure noise_q_v $op(q)
     wave::figure noise_qb_v $op(qb)
-    wave::figure noise_vrms_uv [expr {1e6 * [dict get $nz vrms]}]
+    wave::figure sigma_stage_out_fs $sigma_out
+    wave::figure noise_vout_uv [expr {1e6 * [dict get $nz vout]}]
+    wave::figure noise_vin_uv [expr {1e6 * [dict get $nz vin]}]
+    wave::figure noise_fu_ghz [expr {1e-9 * [dict get $nz fu]}]
     wave::figure noise_gain [dict get $nz gain]
     wave::figure noise_bw_mhz [expr {1e-6 * [dict get $nz bw]}]
     wave::figure noise_flicker_uv [expr {1e6 * [dict get $nz flicker]}]

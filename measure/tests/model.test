@@ -198,35 +198,51 @@ proc pole {g0 fp fls} {
     list $f $tot $fl $in
 }
 
-test noise-1 {one pole: bandwidth at the pole, the thermal integral fp pi/4 (G0 1e-8)^2} -body {
+test noise-1 {one pole: bandwidth at the pole, the output integral fp pi/4 (G0 1e-8)^2} -body {
     lassign [pole 100 1e7 0] f tot fl in
     set n [model::noise $f $tot $fl $in 1e3]
     list [expr {abs([dict get $n bw] / 1e7 - 1) < 0.01}] \
-        [expr {abs([dict get $n vrms] / sqrt(1e-12 * 1e7 * atan(1.0)) - 1) < 0.01}] \
+        [expr {abs([dict get $n vout] / sqrt(1e-12 * 1e7 * atan(1.0)) - 1) < 0.01}] \
         [format %.1f [dict get $n gain]]
 } -result {1 1 100.0}
 
-test noise-2 {flicker half of the total density: the thermal part is sqrt(3)/2 of it} -body {
+test noise-2 {one pole: unity gain at G0 fp, the input-referred integral 1e-8 sqrt(fu)} -body {
+    lassign [pole 100 1e7 0] f tot fl in
+    set n [model::noise $f $tot $fl $in 1e3]
+    set fu [expr {1e7 * sqrt(100.0 * 100 - 1)}]
+    list [expr {abs([dict get $n fu] / $fu - 1) < 0.01}] \
+        [expr {abs([dict get $n vin] / (1e-8 * sqrt($fu - 1e3)) - 1) < 0.01}]
+} -result {1 1}
+
+test noise-3 {flicker half of the total density: the thermal part is sqrt(3)/2 of it, in both bands} -body {
     lassign [pole 100 1e7 0.5] f tot fl in
     set n [model::noise $f $tot $fl $in 1e3]
-    expr {abs([dict get $n vrms] / (sqrt(0.75) * sqrt(1e-12 * 1e7 * atan(1.0))) - 1) < 0.01}
-} -result 1
+    list [expr {abs([dict get $n vout] / (sqrt(0.75) * sqrt(1e-12 * 1e7 * atan(1.0))) - 1) < 0.01}] \
+        [expr {abs([dict get $n vin] / (sqrt(0.75) * 1e-8 * sqrt(1e9)) - 1) < 0.01}] \
+        [expr {abs([dict get $n flicker] / (0.5 * sqrt(1e-12 * 1e7 * atan(1.0))) - 1) < 0.01}]
+} -result {1 1 1}
 
-test noise-3 {twice the gain: twice the noise} -body {
+test noise-4 {twice the gain: twice the output noise, the same input noise over twice the band} -body {
     lassign [pole 200 1e7 0] f tot fl in
     set n [model::noise $f $tot $fl $in 1e3]
-    expr {abs([dict get $n vrms] / (2 * sqrt(1e-12 * 1e7 * atan(1.0))) - 1) < 0.01}
-} -result 1
+    list [expr {abs([dict get $n vout] / (2 * sqrt(1e-12 * 1e7 * atan(1.0))) - 1) < 0.01}] \
+        [expr {abs([dict get $n vin] / (1e-8 * sqrt(2e9)) - 1) < 0.01}]
+} -result {1 1}
 
-test noise-4 {a gain that never falls is an error} -body {
+test noise-5 {a gain that never falls is an error} -body {
     lassign [pole 100 1e15 0] f tot fl in
     model::noise $f $tot $fl $in 1e3
-} -returnCodes error -match glob -result {the gain never falls*}
+} -returnCodes error -match glob -result {the gain never falls 3 dB*}
 
-test noise-5 {flicker above the total is an error} -body {
+test noise-6 {flicker above the total is an error} -body {
     lassign [pole 100 1e7 1.5] f tot fl in
     model::noise $f $tot $fl $in 1e3
 } -returnCodes error -match glob -result {flicker density above*}
+
+test noise-7 {a gain that never reaches 1 is an error} -body {
+    lassign [pole 1e12 1e3 0] f tot fl in
+    model::noise $f $tot $fl $in 1e3
+} -returnCodes error -match glob -result {the gain never falls to 1}
 
 # An ascii rawfile of a noise run with 2 points.
 proc rawfile {path {values ""}} {
@@ -306,20 +322,27 @@ test table-4 {too few rows is an error} -body {
     model::table [file join $tmp t.txt] {t_ps} 5
 } -returnCodes error -match glob -result {*2 rows, need at least 5}
 
-test sweep-1 {the cadence sweep: smean -/+ 4 Dch, its top cut 60 ps inside the half-period} -body {
-    # h 500, Dmean 250, smean 50, Dch 20: the top solves u + 250 + sqrt(400 + (u - 50)^2) = 440
+test sweep-1 {the cadence sweep: its top cut 60 ps inside the half-period} -body {
+    # h 500, Dmean 250, smean 50, Dch 20: the top solves u + 250 + sqrt(400 + (u - 50)^2) = 440,
+    # the bottom u - 250 - sqrt(400 + (u - 50)^2) = -440
     set s [model::sweep {dff 200 drr 300 dch 20} 1000 60000]
     set u0 [dict get $s u0]
+    set ub [expr {$u0 - [dict get $s dv] * 60}]
     list [dict get $s h] [format %.2f $u0] [format %.4f [expr {$u0 + 250 + sqrt(400 + ($u0 - 50) ** 2)}]] \
-        [format %.4f [expr {[dict get $s dv] * 60 - ($u0 + 30)}]]
-} -result {500.0 118.57 440.0000 0.0000}
+        [format %.4f [expr {250 + sqrt(400 + ($ub - 50) ** 2) - $ub}]]
+} -result {500.0 118.57 440.0000 440.0000}
 
-test sweep-2 {a small Dch still sweeps -/+ 60 ps; a half-period with room leaves the top at smean + 60} -body {
-    set s [model::sweep {dff 200 drr 300 dch 5} 2000 60000]
-    list [dict get $s u0] [format %.3f [dict get $s dv]]
-} -result {110.0 4.000}
+test sweep-2 {a half-period with room: smean -/+ (max(4 Dch, 60) + 80) ps} -body {
+    set s [model::sweep {dff 200 drr 300 dch 5} 3000 60000]
+    list [format %.3f [dict get $s u0]] [format %.3f [dict get $s dv]]
+} -result {190.000 14.000}
 
-test sweep-3 {a half-period too short for any sweep is an error} -body {
+test sweep-3 {4 Dch above 60 ps sets the width} -body {
+    set s [model::sweep {dff 200 drr 300 dch 30} 3000 60000]
+    list [format %.3f [dict get $s u0]] [format %.3f [dict get $s dv]]
+} -result {250.000 20.000}
+
+test sweep-4 {a half-period too short for any sweep is an error} -body {
     model::sweep {dff 200 drr 300 dch 5} 300 60000
 } -returnCodes error -match glob -result {no sweep fits*}
 

@@ -12,7 +12,7 @@ in `$SIGNOFF_DIR` with `num_threads=1`, one after the other.
 | step | deck | what is taken |
 |---|---|---|
 | a1. static stage fit | `benches/stage.sp` (the stage bench's deck, unchanged) | `measure/stage.tcl`'s fits of both chains: Dff, Drr, Dch, rise/fall with each input edge 2-4 ns after the stage's last event |
-| a2. stage fit at the ring's cadence | `benches/model_stage.sp` | the same two chains, but every source toggles each T/2, T from the period equation of the static fit (a1); the half-separation u walks down by a few ps a cycle (a vernier: the reverse source's period is longer than the forward one's) over smean -/+ max(4 Dch, 60 ps), its top cut where an input edge would come before the stage's previous event; the first 3 events of each polarity (start-up) are left out; fit and figures by `measure/stage.tcl`'s procs. **The model takes these parameters.** |
+| a2. stage fit at the ring's cadence | `benches/model_stage.sp` | the same two chains, but every source toggles each T/2, T from the period equation of the static fit (a1); the half-separation u walks down by a few ps a cycle (a vernier: the reverse source's period is longer than the forward one's) over smean -/+ (max(4 Dch, 60 ps) + 80 ps), both ends cut where an input edge would come before the stage's previous event; the first 3 events of each polarity (start-up) are left out; fit and figures by `measure/stage.tcl`'s procs. **The model takes these parameters.** |
 | b. capture offset | `benches/sampler.sp` (the sampler bench's deck, unchanged) | delta = balance(fall) - balance(rise) from `measure/sampler.tcl` |
 | c. the ring | `benches/model_ring.sp` | two `str_ring`, RANGE 1 and 0 held static, each loaded by its `sampler` bank (5 fF on each flop output), CLK 100 MHz; RST falls at 5 ns; run to 110 ns, so that a ring of 150 MHz still gives 20 intervals of P12 from release + 30 ns; `measure/ring.tcl`'s measurement: period = 2 x mean interval, high and low times, parity duty |
 | d. the model's period | `model/model_tb.sv` in Icarus, event form, no jitter | P12's events from release + 30 ns (release at 5 ns, as in c), 200 ring periods; T_model = 2 x mean interval; error = \|T_model - T_ring\| / T_ring |
@@ -63,15 +63,24 @@ tg_dff's D on Q, the previous stage's RB on QB, 3 fF and 1.5 fF of wire. `.optio
 
 The .noise run (1 kHz to 1 THz, 20 points a decade, one summary point a frequency so that each
 device's generators are kept apart) gives the output density at Q, the input-referred density and
-each 1/f generator. The gain is their ratio; the stage's bandwidth is where it falls 3 dB below
-its value at 1 kHz. The thermal density (total^2 less the sum of the 1/f generators' squares) is
-integrated from 1 kHz to that bandwidth; sigma_stage = that rms over the mean |dV/dt| of Q at its
-50% crossings in a1's fast chain. Flicker is reported (`noise_flicker_uv`) but not credited.
+each 1/f generator; the gain is the ratio of the first two. Flicker is taken out (the total's
+square less the sum of the 1/f generators' squares), reported (`noise_flicker_uv`) and not
+credited. Two forms of "noise integrated to its bandwidth, divided by its slew rate":
 
-This is an estimate: ngspice's devices are silent in transient, the stage is biased where it is
-open loop with its full gain (`noise_gain`, about 400 at tt), so the bandwidth is narrow and the
-integral counts the noise of the whole gain, more than a real transition of about 50 ps builds
-up. It is therefore not conservative for the entropy claim; see the figures' table.
+- `sigma_stage_fs` (used by the model): the thermal density referred to the stage's input,
+  integrated from 1 kHz to the stage's unity-gain frequency fu (`noise_fu_ghz`), over the mean
+  |dV/dt| of Q at its 50% crossings in a1's fast chain (the slew of the edge that the stage
+  receives from the stage before it and passes on). This is the jitter a stage adds to the edge
+  it passes on, in small-signal terms: noise and slew are taken at the same node.
+- `sigma_stage_out_fs` (for comparison): the thermal output density at Q integrated to the
+  stage's -3 dB bandwidth (`noise_bw_mhz`), over the same slew. Biased at its threshold with the
+  keeper open, the stage has its full small-signal gain (`noise_gain`, about 400 at tt) and a
+  narrow bandwidth; the output noise counts that gain, while the slew of a real edge does not
+  grow with it. This form comes out about 30 times larger (2.5 ps at tt against 86 fs) and would
+  over-credit entropy, so the model does not use it.
+
+Both are estimates: ngspice's devices are silent in transient, and a real transition passes the
+threshold region in some tens of ps.
 
 min_entropy: `::entropy::hmin sigma period duty` (measure/entropy.tcl) with sigma = sigma_acc of the
 range (the event form's walk per clock, step e), the ring's period, and the duty
@@ -99,9 +108,12 @@ a copy of the formula under build/entropy/ serves (never committed).
 | `min_entropy_R_bits`, `min_entropy_bits` | H per raw bit in each range, and the smaller (an estimate) |
 | `sigma_stage_fs` | per-stage jitter (an estimate) |
 | `noise_vin_v`, `noise_q_v`, `noise_qb_v` | the bias point: F = RB, Q, QB |
-| `noise_vrms_uv`, `noise_flicker_uv`, `noise_gain`, `noise_bw_mhz`, `slew_v_per_ns` | thermal and 1/f rms at Q over the band, low-frequency gain, bandwidth, slew of Q |
+| `sigma_stage_out_fs` | the output form of the jitter estimate, for comparison (an estimate) |
+| `noise_vin_uv`, `noise_fu_ghz` | thermal rms referred to the input, 1 kHz to fu, and fu |
+| `noise_vout_uv`, `noise_flicker_uv`, `noise_bw_mhz` | thermal and 1/f rms at Q from 1 kHz to the -3 dB bandwidth, and that bandwidth |
+| `noise_gain`, `slew_v_per_ns` | low-frequency gain F to Q at the bias point, mean slew of Q at 50% |
 
-Estimates: `sigma_stage_fs`, `sigma_acc_*`, `sigma_acc_eq_*`, `min_entropy_*` (ngspice devices are
+Estimates: `sigma_stage_fs`, `sigma_stage_out_fs`, `sigma_acc_*`, `sigma_acc_eq_*`, `min_entropy_*` (ngspice devices are
 silent in transient; see step f). Everything else is simulated: the stage, sampler and ring figures
 on the netlists the configuration gives (schematic while `entropy.toml` has no layout keys for
 c_stage and str_ring), the model's figures in Icarus.
