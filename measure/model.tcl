@@ -123,6 +123,40 @@ proc ::model::duty_eq {delta high low period} {
     return [expr {0.5 - (13.0 * $delta - 6.5 * ($high - $low)) / $period}]
 }
 
+# Share of [FROM, last event] in which the parity of the 13 phases, as the flops see them, is 1:
+# STAGES, TIMES, LEVELS list every event (stage, time in ps, new level), in time order; a rising
+# edge is seen DELTA later than a falling one (the later of the two moves, as in str_model.sv).
+# Each phase's level before its first event is the opposite of that event's.
+proc ::model::parity_duty {stages times levels from delta} {
+    set rise [expr {max($delta, 0.0)}]
+    set fall [expr {max(-$delta, 0.0)}]
+    set seen {}
+    array set first {}
+    foreach k $stages t $times lv $levels {
+        if {$k < 0 || $k > 12 || $k != int($k)} { error "stage '$k' is not 0..12" }
+        if {$lv ne "0" && $lv ne "1"} { error "level '$lv' is neither 0 nor 1" }
+        if {![info exists first($k)]} { set first($k) $lv }
+        lappend seen [list [expr {$t + ($lv ? $rise : $fall)}] $k]
+    }
+    if {[array size first] != 13} { error "events of [array size first] phases, need all 13" }
+    set bit 0
+    foreach k [array names first] { set bit [expr {$bit ^ !$first($k)}] }
+    set seen [lsort -real -index 0 $seen]
+    set tend [lindex $seen end 0]
+    if {!($tend > $from)} { error "no event after [format %.0f $from] ps" }
+    set on 0.0
+    set now $from
+    foreach e $seen {
+        set t [lindex $e 0]
+        if {$t > $from} {
+            if {$bit} { set on [expr {$on + $t - max($now, $from)}] }
+            set now $t
+        }
+        set bit [expr {!$bit}]
+    }
+    return [expr {$on / ($tend - $from)}]
+}
+
 # sigma_acc = sigma_s sqrt(Tclk / (NT Dff)) (architecture, "Entropy"), same unit as SIGMA_S.
 proc ::model::sigma_eq {sigma_s tclk nt dff} {
     return [expr {$sigma_s * sqrt($tclk / ($nt * $dff))}]
@@ -477,10 +511,17 @@ proc ::model::event_run {dir sub par range sigma_s nclk} {
     set defs [list DFF=[dict get $par dff] DRR=[dict get $par drr] DCH=[dict get $par dch] \
         RF=[dict get $par rf] DELTA=[dict get $par delta] SIGMA_S=$sigma_s RANGE=$range \
         SEED=$seed NCLK=$nclk]
+    # every phase's events in the noiseless run only
+    if {$sigma_s == 0} { lappend defs PHASES=1 }
     set run [icarus $dir $sub $defs]
     set ev [table [file join $run events.txt] {t_ps level} 2]
     set bits [dict get [table [file join $run event_bits.txt] raw $nclk] raw]
-    return [dict create times [dict get $ev t_ps] levels [dict get $ev level] bits $bits]
+    set out [dict create times [dict get $ev t_ps] levels [dict get $ev level] bits $bits]
+    if {$sigma_s == 0} {
+        set ph [table [file join $run phases.txt] {t_ps stage level} 26]
+        dict set out phases $ph
+    }
+    return $out
 }
 
 # Decimated form in Icarus: bits and phases (ps).
@@ -581,13 +622,19 @@ proc ::model::main {} {
         set times [lmap t [dict get $evj times] { if {$t < $release_ps + $settle_ps} continue; set t }]
         set acc($r) [expr {1000.0 * [diffusion $times [dict get $m($r) period] $tclk_ps]}]
         set acceq($r) [sigma_eq $sigma_s $tclk_ps $nt [dict get $fit($r) dff]]
-        set duty($r) [duty_eq $delta [dict get $m($r) high] [dict get $m($r) low] [dict get $m($r) period]]
+        # the decimated form's DUTY: the noiseless event form's parity as the flops see it; the
+        # bias budget's first-order equation beside it
+        set ph [dict get $ev phases]
+        set duty($r) [parity_duty [dict get $ph stage] [dict get $ph t_ps] [dict get $ph level] \
+            [expr {$release_ps + $settle_ps}] $delta]
+        set dutyeq($r) [duty_eq $delta [dict get $m($r) high] [dict get $m($r) low] [dict get $m($r) period]]
         set ph [phase_run $dir phase_$r [dict get $m($r) period] $duty($r) $acc($r) $nforms]
         set dev($r) [ones [dict get $evj bits]]
         set dph($r) [ones [dict get $ph bits]]
         set sph($r) [expr {1000.0 * [steps [dict get $ph phases] [dict get $m($r) period] $tclk_ps]}]
-        set ring_duty($r) [duty_eq $delta [expr {1e12 * [dict get $ring($r) high]}] \
-            [expr {1e12 * [dict get $ring($r) low]}] $tring]
+        # the raw bit's duty for the entropy figure: the ring's own parity duty, less the capture
+        # offset's first-order share 13 delta / T, kept inside 1..99%
+        set ring_duty($r) [expr {min(0.99, max(0.01, [dict get $ring($r) parity] / 100.0 - 13.0 * $delta / $tring))}]
         set h($r) [::entropy::hmin [expr {$acc($r) / 1000.0}] $tring $ring_duty($r)]
     }
 
@@ -622,7 +669,10 @@ proc ::model::main {} {
         wave::figure duty_phase_${r}_pct [expr {100.0 * $dph($r)}]
         wave::figure forms_duty_${r}_pct [expr {100.0 * abs($dev($r) - $dph($r))}]
         wave::figure forms_sigma_${r} [expr {$sph($r) / $acc($r)}]
-        wave::figure duty_eq_${r}_pct [expr {100.0 * $ring_duty($r)}]
+        wave::figure duty_model_${r}_pct [expr {100.0 * $duty($r)}]
+        wave::figure duty_model_eq_${r}_pct [expr {100.0 * $dutyeq($r)}]
+        wave::figure parity_ring_${r}_pct [dict get $ring($r) parity]
+        wave::figure duty_ring_${r}_pct [expr {100.0 * $ring_duty($r)}]
         wave::figure min_entropy_${r}_bits $h($r)
     }
     wave::figure sigma_stage_fs $sigma_s

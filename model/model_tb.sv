@@ -99,6 +99,23 @@ module model_tb;
       $fdisplay(fe, "%.4f %0d", t12, p[12]);
     end
   end
+`ifdef PHASES
+  // every event of every phase after release (noiseless runs only: the file grows with the run)
+  integer      fp;
+  logic [12:0] pp;
+  initial begin
+    fp = $fopen("phases.txt", "w");
+    $fdisplay(fp, "t_ps stage level");
+    @(negedge rst);
+    pp = p;
+    forever begin
+      @(p);
+      for (int j = 0; j < 13; j++)
+        if (p[j] !== pp[j]) $fdisplay(fp, "%.4f %0d %0d", $realtime, j, p[j]);
+      pp = p;
+    end
+  end
+`endif
   initial begin
     fb = $fopen("event_bits.txt", "w");
     $fdisplay(fb, "raw");
@@ -112,6 +129,9 @@ module model_tb;
     end
     $fclose(fb);
     $fclose(fe);
+`ifdef PHASES
+    $fclose(fp);
+`endif
     $finish;
   end
 `endif

@@ -122,6 +122,71 @@ test duty-4 {the ring bench's figures at tt: hi - lo = -23.0 ps at 1110.5 ps, pa
     format %.1f [expr {100 * [model::duty_eq 0 543.75 566.74 1110.49]}]
 } -result {36.5}
 
+# Events of 13 square waves of period T, phase k high for HI(k) from its rising edge at R(k) + n T,
+# from 0 to N periods: lists stages, times, levels in time order.
+proc squares {period rises highs n} {
+    set ev {}
+    for {set c 0} {$c < $n} {incr c} {
+        foreach k {0 1 2 3 4 5 6 7 8 9 10 11 12} r $rises hi $highs {
+            lappend ev [list $k [expr {$r + $c * $period}] 1] [list $k [expr {$r + $hi + $c * $period}] 0]
+        }
+    }
+    set ev [lsort -real -index 1 $ev]
+    list [lmap e $ev { lindex $e 0 }] [lmap e $ev { lindex $e 1 }] [lmap e $ev { lindex $e 2 }]
+}
+
+# The same duty by sampling the XOR of the 13 waves every 0.05 ps over whole periods, rising
+# edges DR and falling edges DF late.
+proc brute {period rises highs dr df from n} {
+    set on 0
+    set cnt 0
+    for {set t $from} {$t < $from + $n * $period} {set t [expr {$t + 0.05}]} {
+        set b 0
+        foreach r $rises hi $highs {
+            set x [expr {fmod($t - $r - $dr + 10 * $period, $period)}]
+            set y [expr {fmod($t - $r - $hi - $df + 10 * $period, $period)}]
+            # high when past the seen rising edge and not yet past the seen falling edge
+            set b [expr {$b ^ ($x < $y)}]
+        }
+        incr on $b
+        incr cnt
+    }
+    expr {double($on) / $cnt}
+}
+
+set rises {0 100 200 300 400 500 600 700 800 900 1000 1100 1200}
+set highs {650 650 650 650 650 650 650 650 650 650 650 650 670}
+
+test parity-1 {parity of 13 waves, one of them high longer: the same as sampled} -body {
+    lassign [squares 1300 $rises $highs 40] k t l
+    set d [model::parity_duty $k $t $l 13000 0]
+    set b [brute 1300 $rises $highs 0 0 13000 4]
+    list [expr {abs($d - $b) < 0.002}] [expr {abs($d - 0.5) > 0.01}]
+} -result {1 1}
+
+test parity-2 {rising edges seen 5 ps late} -body {
+    lassign [squares 1300 $rises $highs 40] k t l
+    set d [model::parity_duty $k $t $l 13000 5]
+    expr {abs($d - [brute 1300 $rises $highs 5 0 13000 4]) < 0.002}
+} -result 1
+
+test parity-3 {falling edges seen 5 ps late (negative delta), a different duty} -body {
+    lassign [squares 1300 $rises $highs 40] k t l
+    set d [model::parity_duty $k $t $l 13000 -5]
+    list [expr {abs($d - [brute 1300 $rises $highs 0 5 13000 4]) < 0.002}] \
+        [expr {abs($d - [model::parity_duty $k $t $l 13000 5]) > 0.01}]
+} -result {1 1}
+
+test parity-4 {a phase without events is an error} -body {
+    lassign [squares 1300 $rises $highs 4] k t l
+    set keep [lsearch -all -not -exact $k 12]
+    model::parity_duty [lmap i $keep { lindex $k $i }] [lmap i $keep { lindex $t $i }] [lmap i $keep { lindex $l $i }] 0 0
+} -returnCodes error -match glob -result {events of 12 phases, need all 13}
+
+test parity-5 {a stage number out of range is an error} -body {
+    model::parity_duty {13} {1.0} {1} 0 0
+} -returnCodes error -match glob -result {stage '13' is not 0..12}
+
 test sigma_eq-1 {sigma_s sqrt(Tclk / (NT Dff))} -body {
     format %.3f [model::sigma_eq 100 10000 4 250]
 } -result {316.228}

@@ -16,7 +16,7 @@ in `$SIGNOFF_DIR` with `num_threads=1`, one after the other.
 | b. capture offset | `benches/sampler.sp` (the sampler bench's deck, unchanged) | delta = balance(fall) - balance(rise) from `measure/sampler.tcl` |
 | c. the ring | `benches/model_ring.sp` | two `str_ring`, RANGE 1 and 0 held static, each loaded by its `sampler` bank (5 fF on each flop output), CLK 100 MHz; RST falls at 5 ns; run to 110 ns, so that a ring of 150 MHz still gives 20 intervals of P12 from release + 30 ns; `measure/ring.tcl`'s measurement: period = 2 x mean interval, high and low times, parity duty |
 | d. the model's period | `model/model_tb.sv` in Icarus, event form, no jitter | P12's events from release + 30 ns (release at 5 ns, as in c), 200 ring periods; T_model = 2 x mean interval; error = \|T_model - T_ring\| / T_ring |
-| e. the two forms (DR9) | the same bench, 10^4 clocks each | event form with a per-firing jitter sigma_s (step f), then the decimated form (`str_phase_model`, K = 1) with SIGMA_CLK_FS = the event form's own walk and DUTY from the bias budget; duty and walk compared |
+| e. the two forms (DR9) | the same bench, 10^4 clocks each | event form with a per-firing jitter sigma_s (step f), then the decimated form (`str_phase_model`, K = 1) with SIGMA_CLK_FS = the event form's own walk and DUTY = the noiseless event form's parity duty as the flops see it (d, every phase's events); duty and walk compared |
 | f. jitter estimate (DR10) | `benches/model_noise.sp` | one stage at its switching threshold, keeper loop opened, output noise at Q; slew from a1's data |
 
 ### Why a2
@@ -48,7 +48,19 @@ K-th rising clk edge the common phase steps by K Tclk plus a Gaussian of SIGMA_C
 
 `model/model_tb.sv` runs either form (`-D` macros; `-DPHASE` for the decimated one) and writes
 `events.txt` (`t_ps level`, each event of P12) and `event_bits.txt` (`raw`), or
-`phase_bits.txt` (`raw phase_ps`), one line a clock after release.
+`phase_bits.txt` (`raw phase_ps`), one line a clock after release; with `-DPHASES` (the
+noiseless runs) also `phases.txt` (`t_ps stage level`, every event of every phase).
+
+### The duty given to the decimated form
+
+The bias budget's first-order form, 0.5 - (13 delta - 6.5 (hi - lo))/T (its sign:
+doc/notes/duty_sign.md), holds while the offsets are small against a slot (T/26). At ss_hot the
+fast range's offsets exceed a slot (hi - lo = -129 ps and delta = 14 ps on T = 1762 ps in the
+model), the equation gives -7.8% and the event form samples 7.7%. The decimated form therefore
+takes DUTY from the noiseless event form itself: the share of time from release + 30 ns to its
+last event in which the parity of the 13 phases, each rising edge delta later than a falling one,
+is 1 (`duty_model_R_pct`); the equation is printed beside it (`duty_model_eq_R_pct`). The health
+bench's DUTY needs the same care at that corner.
 
 ## Jitter estimate (step f)
 
@@ -83,8 +95,9 @@ Both are estimates: ngspice's devices are silent in transient, and a real transi
 threshold region in some tens of ps.
 
 min_entropy: `::entropy::hmin sigma period duty` (measure/entropy.tcl) with sigma = sigma_acc of the
-range (the event form's walk per clock, step e), the ring's period, and the duty
-0.5 + (13 delta - 6.5 (hi - lo))/T with the ring's own high and low times (c) and delta (b);
+range (the event form's walk per clock, step e), the ring's period, and the raw bit's duty taken as
+the ring's own parity duty (c, `parity_ring_R_pct`) less the capture offset's share 13 delta/T,
+kept within 1..99% (`duty_ring_R_pct`; the bench measures it, so 0.5 is not assumed);
 `min_entropy_bits` is the smaller of the two ranges. Until measure/entropy.tcl is in the project,
 a copy of the formula under build/entropy/ serves (never committed).
 
@@ -104,7 +117,8 @@ a copy of the formula under build/entropy/ serves (never committed).
 | `sigma_acc_eq_R_fs` | sigma_s sqrt(Tclk / (NT Dff)), architecture "Entropy", for comparison |
 | `duty_event_R_pct`, `duty_phase_R_pct`, `forms_duty_R_pct` | the sampled duty of each form over 10^4 clocks, and the size of their difference |
 | `forms_sigma_R` | the decimated form's rms step (less Tclk, wrapped) over the event form's walk |
-| `duty_eq_R_pct` | 0.5 + (13 delta - 6.5 (hi - lo))/T of the ring, used for min_entropy |
+| `duty_model_R_pct`, `duty_model_eq_R_pct` | the noiseless event form's parity duty as sampled (the decimated form's DUTY), and the bias budget's first-order form of it |
+| `parity_ring_R_pct`, `duty_ring_R_pct` | the ring's own parity duty (c), and less 13 delta/T (the duty used for min_entropy) |
 | `min_entropy_R_bits`, `min_entropy_bits` | H per raw bit in each range, and the smaller (an estimate) |
 | `sigma_stage_fs` | per-stage jitter (an estimate) |
 | `noise_vin_v`, `noise_q_v`, `noise_qb_v` | the bias point: F = RB, Q, QB |

@@ -15,7 +15,13 @@ the opposite sign. The ring confirms it: at tt its P12 is high 23.0 ps less than
 (hi - lo = -23.0 ps at T = 1110.5 ps) and its parity duty is 36.5% (`measure/ring.tcl`), which is
 0.5 + 6.5 (-23.0)/1110.5; the slow range's +61.7 ps gives 71.2% against 71.2% measured.
 
-**Fix.** `measure/model.tcl` (proc `duty_eq`) uses the sign above for the decimated form's DUTY
-and for the duty of the min-entropy figure; the two forms then agree within 0.3 points at tt. The
-architecture's written form, and any DUTY that another bench derives from it, needs the same
-sign.
+**Second failure.** Even with the sign mended, the equation is first-order: at ss_hot the fast
+range's offsets exceed a slot (model: hi - lo = -129 ps, delta = 14.0 ps, T = 1762 ps) and it gives
+-7.8%, while the event form samples 7.7% (the edges have changed order, and the 1-slots are as
+wide as the equation's negative width). The decimated form then sampled 0% against 7.7%.
+
+**Fix.** `measure/model.tcl` gives the decimated form the noiseless event form's own parity duty
+(every phase's events, each rising edge seen delta late: proc `parity_duty`) and prints the
+equation, with the sign above (proc `duty_eq`), beside it; the two forms then agree within 0.7
+points at every corner. The architecture's written form, and any DUTY that another bench derives
+from it, needs the same sign and the same limit.
