@@ -101,6 +101,65 @@ kept within 1..99% (`duty_ring_R_pct`; the bench measures it, so 0.5 is not assu
 `min_entropy_bits` is the smaller of the two ranges. Until measure/entropy.tcl is in the project,
 a copy of the formula under build/entropy/ serves (never committed).
 
+## Results (schematic)
+
+Each column from one run `signoff sim signoff/entropy.toml model --corner C --samples 0` at the
+commit that adds this table (cells c_stage, tg_dff, tg_xor on their schematics; str_ring and
+sampler as in `spice/`). The model's figures come from Icarus with the parameters of step a2;
+sigma and H are estimates.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| error, fast (%) | 1.414 | 0.1926 | 0.4678 | 0.4258 |
+| error, slow (%) | 1.69 | 0.8702 | 3.328 | 1.394 |
+| ring period, fast (ps) | 1110 | 1786 | 1754 | 766.4 |
+| model period, fast (ps) | 1126 | 1783 | 1762 | 769.7 |
+| ring period, slow (ps) | 1893 | 2851 | 2815 | 1360 |
+| model period, slow (ps) | 1925 | 2876 | 2721 | 1379 |
+| error with the static fit, slow (%) | 9.012 | 6.144 | 4.388 | 7.343 |
+| Dff (ps) | 228.6 | 369.2 | 342.6 | 160.5 |
+| Drr fast (ps) | 286.2 | 465.6 | 440.3 | 194.5 |
+| Drr slow (ps) | 634.5 | 930.7 | 849.3 | 457 |
+| Dch fast (ps) | 22.25 | 16.63 | 35.26 | 14.54 |
+| Dch slow (ps) | 43.08 | 55.87 | 65.32 | 29.75 |
+| rise/fall, fast (ps) | 16.43 | -62.68 | 83.94 | -6.139 |
+| delta (ps) | 0.1816 | 6.616 | 13.96 | -1.29 |
+| sigma_stage (fs, estimate) | 86.43 | 122.8 | 154.6 | 54.87 |
+| output form (fs, estimate) | 2538 | 5900 | 5329 | 1382 |
+| bias: F = RB (V) | 0.8707 | 0.6765 | 0.8583 | 0.9126 |
+| gain at the bias point | 412.1 | 765.6 | 515.9 | 337 |
+| sigma_acc fast (fs/clock, estimate) | 199.2 | 258.9 | 316.8 | 153.7 |
+| sigma_acc slow (fs/clock, estimate) | 135.2 | 225.6 | 262.6 | 103.8 |
+| sigma_s sqrt(Tclk/(NT Dff)), fast (fs) | 233.4 | 260.8 | 341 | 176.8 |
+| the same, slow (fs) | 280.9 | 316.7 | 401.2 | 214.4 |
+| model duty, fast (%) | 35.16 | 75.84 | 7.782 | 61.21 |
+| forms' duty difference, fast (points) | 0.01 | 0.65 | 0.04 | 0.58 |
+| forms' duty difference, slow (points) | 0.16 | 0.11 | 0.05 | 0.05 |
+| raw-bit duty for H, fast (%) | 36.33 | 64.17 | 2.343 | 55.48 |
+| raw-bit duty for H, slow (%) | 71.08 | 96.92 | 5.936 | 82.8 |
+| H fast (bits, estimate) | 0.005376 | 0.00434 | 0.005415 | 0.006012 |
+| H slow (bits, estimate) | 0.002136 | 0.002364 | 0.002795 | 0.002281 |
+
+Rows: model_fast and model_slow met at all four corners (worst 1.4% fast at tt, 3.3% slow at
+ss_hot); the bench's own forms rows met (duty within 0.65 points, step rms ratio 0.998: the
+same seed gives the same normalised steps in every run).
+
+Time a corner on one thread: 444 s (tt), 460 s (ss_cold), 402 s (ss_hot), 470 s (ff_cold), with
+another run beside it on the machine: the static stage deck 67-82 s, the cadence deck 47-79 s, the
+sampler deck 63-70 s, the ring deck 164-218 s, noise 1-2 s, Icarus 30-50 s. This is above the
+architecture's plan of 5 minutes a corner; the ring deck (two rings with their sampler banks to
+release + 105 ns) is half of it.
+
+The same bench with the extracted c_stage (capacitance only, `make layout`, a scratch
+configuration giving c_stage its layout key; tg_dff and tg_xor schematic) ran at tt in 546 s:
+error 0.50% fast and 1.23% slow, ring periods 2385 ps and 3275 ps, sigma_stage 98.7 fs, H 0.0010
+bits. The keeper split finds the extracted cell's keeper pair by its gates on Q, as on the
+schematic.
+
+The planted fault `tests/faults/slow_on_stage6.patch` (stage 6's SLOW tied to VDD), applied to a
+copy under build/ and run with the same command: model_fast 33.5% at tt (ring 1693.6 ps against
+the model's 1126.3 ps), model_slow 1.7% (SLOW is on in that range anyway).
+
 ## Figures
 
 | figure | meaning |
