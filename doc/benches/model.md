@@ -158,7 +158,8 @@ schematic.
 
 The planted fault `tests/faults/slow_on_stage6.patch` (stage 6's SLOW tied to VDD), applied to a
 copy under build/ and run with the same command: model_fast 33.5% at tt (ring 1693.6 ps against
-the model's 1126.3 ps), model_slow 1.7% (SLOW is on in that range anyway).
+the model's 1126.3 ps) and 30.8% at ss_cold (2577.3 ps against 1783.1 ps); model_slow 1.7% and
+0.9% (SLOW is on in that range anyway).
 
 ## Figures
 

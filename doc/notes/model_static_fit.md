@@ -19,5 +19,6 @@ the ring works.
 **Fix.** The model bench fits the stage a second time at the cadence of the static fit's own
 period equation (`benches/model_stage.sp`: every source toggles each T/2; a vernier sweep moves
 the half-separation a few ps a cycle) and gives those parameters to the model. At tt the slow
-error falls from 9.0% to 1.8% and the fast one from 1.4% to 0.7%. The cadence comes from the
+error falls from 9.0% to 1.7% and the fast one stays at 1.4%; over the four corners the static
+fit misses the slow ring by 4.4-9.0% and the cadence fit by 0.9-3.3% (doc/benches/model.md). The cadence comes from the
 stage alone (its static fit), not from the ring.
