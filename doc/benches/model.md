@@ -104,7 +104,7 @@ a copy of the formula under build/entropy/ serves (never committed).
 ## Results (schematic)
 
 Each column from one run `signoff sim signoff/entropy.toml model --corner C --samples 0` at the
-commit that adds this table (cells c_stage, tg_dff, tg_xor on their schematics; str_ring and
+commit ccc1337 (later commits change documents only; cells c_stage, tg_dff, tg_xor on their schematics; str_ring and
 sampler as in `spice/`). The model's figures come from Icarus with the parameters of step a2;
 sigma and H are estimates.
 
