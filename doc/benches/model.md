@@ -1,0 +1,200 @@
+# Model bench (`measure/model.tcl`, command; `model/str_model.sv`)
+
+Run: `signoff sim signoff/entropy.toml model --corner C --samples 0` (rows `model_fast`,
+`model_slow`, `jitter_stage`, `min_entropy` and the bench's own rows in `signoff/entropy.toml`).
+The command lists `c_stage`, `tg_dff` and `tg_xor` as its cells and simulates them through
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (schematic or extracted, as the configuration says);
+`spice/str_ring.sp` and `spice/sampler.sp` are included from the project's root. Every deck runs
+in `$SIGNOFF_DIR` with `num_threads=1`, one after the other.
+
+## Steps
+
+| step | deck | what is taken |
+|---|---|---|
+| a1. static stage fit | `benches/stage.sp` (the stage bench's deck, unchanged) | `measure/stage.tcl`'s fits of both chains: Dff, Drr, Dch, rise/fall with each input edge 2-4 ns after the stage's last event |
+| a2. stage fit at the ring's cadence | `benches/model_stage.sp` | the same two chains, but every source toggles each T/2, T from the period equation of the static fit (a1); the half-separation u walks down by a few ps a cycle (a vernier: the reverse source's period is longer than the forward one's) over smean -/+ (max(4 Dch, 60 ps) + 80 ps), both ends cut where an input edge would come before the stage's previous event; the first 3 events of each polarity (start-up) are left out; fit and figures by `measure/stage.tcl`'s procs. **The model takes these parameters.** |
+| b. capture offset | `benches/sampler.sp` (the sampler bench's deck, unchanged) | delta = balance(fall) - balance(rise) from `measure/sampler.tcl` |
+| c. the ring | `benches/model_ring.sp` | two `str_ring`, RANGE 1 and 0 held static, each loaded by its `sampler` bank (5 fF on each flop output), CLK 100 MHz; RST falls at 5 ns; run to 110 ns, so that a ring of 150 MHz still gives 20 intervals of P12 from release + 30 ns; `measure/ring.tcl`'s measurement: period = 2 x mean interval, high and low times, parity duty |
+| d. the model's period | `model/model_tb.sv` in Icarus, event form, no jitter | P12's events from release + 30 ns (release at 5 ns, as in c), 200 ring periods; T_model = 2 x mean interval; error = \|T_model - T_ring\| / T_ring |
+| e. the two forms (DR9) | the same bench, 10^4 clocks each | event form with a per-firing jitter sigma_s (step f), then the decimated form (`str_phase_model`, K = 1) with SIGMA_CLK_FS = the event form's own walk and DUTY = the noiseless event form's parity duty as the flops see it (d, every phase's events); duty and walk compared |
+| f. jitter estimate (DR10) | `benches/model_noise.sp` | one stage at its switching threshold, keeper loop opened, output noise at Q; slew from a1's data |
+
+### Why a2
+
+The stage bench's sweep (a1) leaves 2 to 4 ns between a stage's events; in the ring each node
+switches every T/2 (about 0.55 ns fast, 0.95 ns slow at tt), and the stage is then faster, most of
+all on the slowed reverse path, whose MOS capacitors behind their transmission gates have not
+settled from the previous edge. Measured inside the ring (`benches/model_ring.sp`, tt, schematic):
+the slow range's rising events sit at u = 167 ps with y = 457.8 ps, where the static fit gives
+549.7 ps; one stage driven at the ring's cadence (T/2 = 946 ps) gives 457.7 ps at u = 159 ps. With
+the static fit the model's slow period is 2063 ps against the ring's 1893 ps (9.0%); with a2's fit
+it is within 2% (doc/notes/model_static_fit.md). The cadence comes from the static fit's own
+period equation, not from the ring, so the model's parameters still come from the stage alone.
+
+## The model (`model/str_model.sv`, `timescale 1ps/1fs`)
+
+Event form, `str_ring_model`: stage i fires when F != Q(i) and Q(i+1) == Q(i), at
+t = (tF + tR)/2 + Dmean + sqrt(Dch^2 + ((tF - tR)/2 - smean)^2), tF and tR the last changes of
+Q(i-1) and Q(i+1), plus RISEFALL/2 for a rising Q and less RISEFALL/2 for a falling one (the stage
+bench's rise/fall: Dmean(rising Q) - Dmean(falling Q)), plus a seeded Gaussian of SIGMA_S_FS.
+Presets by RANGE as `spice/str_ring.sp` (fast 1100110011000, slow 1110001110000, Q of stages
+0..12). Each phase reaches its flop DELTA_PS later when rising than when falling; at each rising
+clk edge `raw` takes the parity of the 13 phases as the flops see them. `t_p12` and `n_p12` give
+the last event of P12 and the count since release.
+
+Decimated form, `str_phase_model` (interface fixed for the health bench): after release, every
+K-th rising clk edge the common phase steps by K Tclk plus a Gaussian of SIGMA_CLK_FS sqrt(K)
+(fs), wrapped to one period; raw is 1 in the first DUTY of each T/13 pair of slots.
+
+`model/model_tb.sv` runs either form (`-D` macros; `-DPHASE` for the decimated one) and writes
+`events.txt` (`t_ps level`, each event of P12) and `event_bits.txt` (`raw`), or
+`phase_bits.txt` (`raw phase_ps`), one line a clock after release; with `-DPHASES` (the
+noiseless runs) also `phases.txt` (`t_ps stage level`, every event of every phase).
+
+### The duty given to the decimated form
+
+The bias budget's first-order form, 0.5 - (13 delta - 6.5 (hi - lo))/T (its sign:
+doc/notes/duty_sign.md), holds while the offsets are small against a slot (T/26). At ss_hot the
+fast range's offsets exceed a slot (hi - lo = -129 ps and delta = 14 ps on T = 1762 ps in the
+model), the equation gives -7.8% and the event form samples 7.7%. The decimated form therefore
+takes DUTY from the noiseless event form itself: the share of time from release + 30 ns to its
+last event in which the parity of the 13 phases, each rising edge delta later than a falling one,
+is 1 (`duty_model_R_pct`); the equation is printed beside it (`duty_model_eq_R_pct`). The health
+bench's DUTY needs the same care at that corner.
+
+## Jitter estimate (step f)
+
+`c_stage_nk` is the netlist's own `c_stage` with its keeper's gates moved to a port KG (every
+MOSFET in the cell whose gate is Q: the keeper is all that Q drives inside the cell; an error if no
+pfet and nfet are found), written by `measure/model.tcl` from `$SIGNOFF_NETLIST`. Bench parts
+that are not the IP: KG is held at vdd/2 by an ideal source (the level Q has at the bias point), so
+the keeper loop is open at DC and at every frequency while the keeper's two devices make their
+noise; F and RB are tied together to one DC source through 50 ohm, whose level the control block
+bisects (30 operating points) until Q sits at vdd/2. Loads as in the ring: the next stage's F and a
+tg_dff's D on Q, the previous stage's RB on QB, 3 fF and 1.5 fF of wire. `.option sparse`.
+
+The .noise run (1 kHz to 1 THz, 20 points a decade, one summary point a frequency so that each
+device's generators are kept apart) gives the output density at Q, the input-referred density and
+each 1/f generator; the gain is the ratio of the first two. Flicker is taken out (the total's
+square less the sum of the 1/f generators' squares), reported (`noise_flicker_uv`) and not
+credited. Two forms of "noise integrated to its bandwidth, divided by its slew rate":
+
+- `sigma_stage_fs` (used by the model): the thermal density referred to the stage's input,
+  integrated from 1 kHz to the stage's unity-gain frequency fu (`noise_fu_ghz`), over the mean
+  |dV/dt| of Q at its 50% crossings in a1's fast chain (the slew of the edge that the stage
+  receives from the stage before it and passes on). This is the jitter a stage adds to the edge
+  it passes on, in small-signal terms: noise and slew are taken at the same node.
+- `sigma_stage_out_fs` (for comparison): the thermal output density at Q integrated to the
+  stage's -3 dB bandwidth (`noise_bw_mhz`), over the same slew. Biased at its threshold with the
+  keeper open, the stage has its full small-signal gain (`noise_gain`, about 400 at tt) and a
+  narrow bandwidth; the output noise counts that gain, while the slew of a real edge does not
+  grow with it. This form comes out about 30 times larger (2.5 ps at tt against 86 fs) and would
+  over-credit entropy, so the model does not use it.
+
+Both are estimates: ngspice's devices are silent in transient, and a real transition passes the
+threshold region in some tens of ps.
+
+min_entropy: `::entropy::hmin sigma period duty` (measure/entropy.tcl) with sigma = sigma_acc of the
+range (the event form's walk per clock, step e), the ring's period, and the raw bit's duty taken as
+the ring's own parity duty (c, `parity_ring_R_pct`) less the capture offset's share 13 delta/T,
+kept within 1..99% (`duty_ring_R_pct`; the bench measures it, so 0.5 is not assumed);
+`min_entropy_bits` is the smaller of the two ranges. Until measure/entropy.tcl is in the project,
+a copy of the formula under build/entropy/ serves (never committed).
+
+## Results (schematic)
+
+Each column from one run `signoff sim signoff/entropy.toml model --corner C --samples 0` at the
+commit ccc1337 (later commits change documents only; cells c_stage, tg_dff, tg_xor on their schematics; str_ring and
+sampler as in `spice/`). The model's figures come from Icarus with the parameters of step a2;
+sigma and H are estimates.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| error, fast (%) | 1.414 | 0.1926 | 0.4678 | 0.4258 |
+| error, slow (%) | 1.69 | 0.8702 | 3.328 | 1.394 |
+| ring period, fast (ps) | 1110 | 1786 | 1754 | 766.4 |
+| model period, fast (ps) | 1126 | 1783 | 1762 | 769.7 |
+| ring period, slow (ps) | 1893 | 2851 | 2815 | 1360 |
+| model period, slow (ps) | 1925 | 2876 | 2721 | 1379 |
+| error with the static fit, slow (%) | 9.012 | 6.144 | 4.388 | 7.343 |
+| Dff (ps) | 228.6 | 369.2 | 342.6 | 160.5 |
+| Drr fast (ps) | 286.2 | 465.6 | 440.3 | 194.5 |
+| Drr slow (ps) | 634.5 | 930.7 | 849.3 | 457 |
+| Dch fast (ps) | 22.25 | 16.63 | 35.26 | 14.54 |
+| Dch slow (ps) | 43.08 | 55.87 | 65.32 | 29.75 |
+| rise/fall, fast (ps) | 16.43 | -62.68 | 83.94 | -6.139 |
+| delta (ps) | 0.1816 | 6.616 | 13.96 | -1.29 |
+| sigma_stage (fs, estimate) | 86.43 | 122.8 | 154.6 | 54.87 |
+| output form (fs, estimate) | 2538 | 5900 | 5329 | 1382 |
+| bias: F = RB (V) | 0.8707 | 0.6765 | 0.8583 | 0.9126 |
+| gain at the bias point | 412.1 | 765.6 | 515.9 | 337 |
+| sigma_acc fast (fs/clock, estimate) | 199.2 | 258.9 | 316.8 | 153.7 |
+| sigma_acc slow (fs/clock, estimate) | 135.2 | 225.6 | 262.6 | 103.8 |
+| sigma_s sqrt(Tclk/(NT Dff)), fast (fs) | 233.4 | 260.8 | 341 | 176.8 |
+| the same, slow (fs) | 280.9 | 316.7 | 401.2 | 214.4 |
+| model duty, fast (%) | 35.16 | 75.84 | 7.782 | 61.21 |
+| forms' duty difference, fast (points) | 0.01 | 0.65 | 0.04 | 0.58 |
+| forms' duty difference, slow (points) | 0.16 | 0.11 | 0.05 | 0.05 |
+| raw-bit duty for H, fast (%) | 36.33 | 64.17 | 2.343 | 55.48 |
+| raw-bit duty for H, slow (%) | 71.08 | 96.92 | 5.936 | 82.8 |
+| H fast (bits, estimate) | 0.005376 | 0.00434 | 0.005415 | 0.006012 |
+| H slow (bits, estimate) | 0.002136 | 0.002364 | 0.002795 | 0.002281 |
+
+Rows: model_fast and model_slow met at all four corners (worst 1.4% fast at tt, 3.3% slow at
+ss_hot); the bench's own forms rows met (duty within 0.65 points, step rms ratio 0.998: the
+same seed gives the same normalised steps in every run).
+
+Time a corner on one thread: 444 s (tt), 460 s (ss_cold), 402 s (ss_hot), 470 s (ff_cold), with
+another run beside it on the machine: the static stage deck 67-82 s, the cadence deck 47-79 s, the
+sampler deck 63-70 s, the ring deck 164-218 s, noise 1-2 s, Icarus 30-50 s. This is above the
+architecture's plan of 5 minutes a corner; the ring deck (two rings with their sampler banks to
+release + 105 ns) is half of it.
+
+The same bench with the extracted c_stage (capacitance only, `make layout`, a scratch
+configuration giving c_stage its layout key; tg_dff and tg_xor schematic) ran at tt in 546 s:
+error 0.50% fast and 1.23% slow, ring periods 2385 ps and 3275 ps, sigma_stage 98.7 fs, H 0.0010
+bits. The keeper split finds the extracted cell's keeper pair by its gates on Q, as on the
+schematic.
+
+The planted fault `tests/faults/slow_on_stage6.patch` (stage 6's SLOW tied to VDD), applied to a
+copy under build/ and run with the same command: model_fast 33.5% at tt (ring 1693.6 ps against
+the model's 1126.3 ps) and 30.8% at ss_cold (2577.3 ps against 1783.1 ps); model_slow 1.7% and
+0.9% (SLOW is on in that range anyway).
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| `error_fast_pct`, `error_slow_pct` | \|T_model - T_ring\| / T_ring x 100 (rows model_fast, model_slow) |
+| `dff_ps`, `drr_fast_ps`, `drr_slow_ps`, `dff_slow_ps`, `charlie_ps`, `charlie_slow_ps`, `risefall_ps`, `risefall_slow_ps` | the model's parameters: a2's fits (fast chain: dff, drr_fast, charlie, risefall; slow chain: the rest) |
+| `dff_static_R_ps`, `drr_static_R_ps`, `charlie_static_R_ps`, `period_static_R_ps`, `error_static_R_pct` | a1's fits, their period equation and its error against the ring (R = fast, slow) |
+| `cadence_R_ps` | the period at which a2 drives each chain |
+| `fit_rms_R_ps` | the larger rms residual of a2's two fits |
+| `delta_ps` | capture offset (b) |
+| `period_R_ps`, `period_model_R_ps` | the ring's period (c) and the model's (d) |
+| `hilo_R_ps`, `hilo_model_R_ps` | high less low interval of P12, ring and model |
+| `sigma_acc_R_fs` | the walk of the event form's common phase per clock (e), from P12's event spans over about 1 and 10 clocks (their variance difference, which cancels the events' own jitter) |
+| `sigma_acc_eq_R_fs` | sigma_s sqrt(Tclk / (NT Dff)), architecture "Entropy", for comparison |
+| `duty_event_R_pct`, `duty_phase_R_pct`, `forms_duty_R_pct` | the sampled duty of each form over 10^4 clocks, and the size of their difference |
+| `forms_sigma_R` | the decimated form's rms step (less Tclk, wrapped) over the event form's walk |
+| `duty_model_R_pct`, `duty_model_eq_R_pct` | the noiseless event form's parity duty as sampled (the decimated form's DUTY), and the bias budget's first-order form of it |
+| `parity_ring_R_pct`, `duty_ring_R_pct` | the ring's own parity duty (c), and less 13 delta/T (the duty used for min_entropy) |
+| `min_entropy_R_bits`, `min_entropy_bits` | H per raw bit in each range, and the smaller (an estimate) |
+| `sigma_stage_fs` | per-stage jitter (an estimate) |
+| `noise_vin_v`, `noise_q_v`, `noise_qb_v` | the bias point: F = RB, Q, QB |
+| `sigma_stage_out_fs` | the output form of the jitter estimate, for comparison (an estimate) |
+| `noise_vin_uv`, `noise_fu_ghz` | thermal rms referred to the input, 1 kHz to fu, and fu |
+| `noise_vout_uv`, `noise_flicker_uv`, `noise_bw_mhz` | thermal and 1/f rms at Q from 1 kHz to the -3 dB bandwidth, and that bandwidth |
+| `noise_gain`, `slew_v_per_ns` | low-frequency gain F to Q at the bias point, mean slew of Q at 50% |
+
+Estimates: `sigma_stage_fs`, `sigma_stage_out_fs`, `sigma_acc_*`, `sigma_acc_eq_*`, `min_entropy_*` (ngspice devices are
+silent in transient; see step f). Everything else is simulated: the stage, sampler and ring figures
+on the netlists the configuration gives (schematic while `entropy.toml` has no layout keys for
+c_stage and str_ring), the model's figures in Icarus.
+
+Errors (exit 1): any ngspice or Icarus failure or error line, a missing or garbled data file, fewer
+than 20 intervals, a stage fit undecided or with too few events, a noise spectrum whose gain never
+falls 3 dB, no keeper pair in the netlist's c_stage, no walk of the phase, a missing
+`::entropy::hmin`.
+
+Tests: `measure/tests/model.test`.
