@@ -72,14 +72,16 @@ corner's, and always the corner's duty. A corner that has any of these rows must
 - **The bench's corners**: tt, and the slowest corner (the longest nominal fast period), both
   ranges: period, duty and sigma_acc of each.
 
-The committed `rtl/health_params.svh` and `tb/health_corners.svh` come from made-up model rows in
-`tests/cases/claim_model_rows.csv` (sigma_acc 330-780 fs, periods from the ring bench's frequency
-and period ratio of the whole run at a102a13; the model bench has not run yet) and the sampled duty
-rows of that whole run (schematic): claim 0.0800 bits a test sample (slow range at ss_cold: 700 fs,
-2859.5 ps, duty 89.5%; bias cap 0.1600), K = 1536 by the jitter rule, RCT_CUTOFF 251, APT_CUTOFF
-1001 of 1024. They are to be written again from a whole run once the model bench prints its rows;
-with the model bench's first figures the aim is out of reach at K <= 2000 (doc/notes/health_claim.md,
-section 2: K 2000, claim 0.0495 bits, RCT 406, APT 1014).
+The committed `rtl/health_params.svh` and `tb/health_corners.svh` come from the model bench's rows
+of `signoff sim signoff/entropy.toml model --corner C --samples 0` at 33d963a (tt, ss_cold, ss_hot,
+ff_cold; schematic; sigma_acc 104-317 fs a clock) and the sampled OUT duty rows of the whole run at
+a102a13 (schematic). No K up to 2000 reaches the aim (`aim unmet`): K = 2000, claim 0.0495 bits a
+test sample (slow range at tt: sigma_acc 135.2 fs, T 1892.8 ps, duty 77%), bias cap 0.160 bits
+(slow range at ss_cold, 89.5%), RCT_CUTOFF 406, APT_CUTOFF 1014 of 1024 (doc/notes/health_claim.md,
+section 2). The claim is taken over the four corners at their nominal devices only: the model
+bench does not run mismatch samples (on signoff/pending). With these files the bench gives
+failures = 0 and reset_unknowns = 0 (`signoff sim signoff/entropy.toml health --corner tt` at
+33d963a with them).
 
 ## Self-checking bench (`tb/health_tb.sv`)
 

@@ -51,6 +51,6 @@ RCT_CUTOFF 406, APT_CUTOFF 1014 of 1024. The cutoffs still hold the 2^-20 false-
 that claim; the test is slower (406 samples x 2000 clocks, 8.1 ms, to catch a stuck bit) and its
 APT catches only a bias beyond about 99%. With these figures generated into a scratch copy, the
 health bench gave failures = 0 and reset_unknowns = 0 in 48 s (K = 2000). The committed
-`rtl/health_params.svh` still holds the made-up rows of section 1. A K above 2000 would meet the
+`rtl/health_params.svh` now holds these figures, from the model bench at 33d963a. A K above 2000 would meet the
 aim at the cost of a start-up window of 1024 K clocks (0.19 s at K = 18,600) and a health bench
 that grows in proportion (about 7 minutes in Icarus).
