@@ -71,18 +71,26 @@ signoff/pending. Figures are from the schematic (estimated wire loads) unless st
      - Cutoffs set from the typical claim make a healthy part fail at ss_cold
      - breaks the false-alarm rate
      - Claim = minimum over corners and samples, halved; K and cutoffs from a committed script
-     - not built yet (model, health test)
+     - measure/claim.tcl writes rtl/health_params.svh from the model bench's rows at the four
+       corners and the sampled OUT duty of both ranges: the slow range at tt sets the claim
+       (0.0495 bits a test sample at K = 2000, RCT 406, APT 1014 of 1024); the health bench runs
+       streams at tt's and ss_cold's parameters in both ranges with no FAIL. Mismatch samples are
+       not in the claim (the model bench runs nominal devices only): on signoff/pending
    * - DR9
      - Start-up window of 1024 K clocks in an event model is too slow for CI; 1 ps precision
        rounds each firing by as much as the jitter
      - CI time, entropy claim
      - Decimated phase form of the model; 1 fs precision
-     - not built yet (model)
+     - model/str_model.sv (timescale 1ps/1fs, both forms); the model bench compares them over
+       10^4 clocks at every corner (own rows model_forms_sigma_* and model_forms_duty_*); the
+       health bench runs on the decimated form, 30-50 s in CI
    * - DR10
      - Noise bench at the switching threshold with the keeper closed is a regenerative point
      - jitter estimate
      - Keeper loop opened at DC in the noise bench
-     - not built yet (model bench)
+     - model bench, step f (benches/model_noise.sp): the keeper's gates on their own port held at
+       vdd/2 by a bench source, its devices' noise kept, F and RB bisected until Q sits at vdd/2;
+       prints sigma_stage_fs (an estimate) with the bias point at every corner
    * - DR11
      - RANGE changing as RST falls can leave a mixed preset (8 tokens)
      - mode change
@@ -100,8 +108,9 @@ signoff/pending. Figures are from the schematic (estimated wire loads) unless st
      - Budgeted in revision 2 (DR15): the sampler's capture offset is now within 3.2 ps at tt
        (sampler bench, schematic; it was about 31 ps). The ring's own parity duty drifts with
        temperature (12.7-69.0% fast, 12.4-99.9% slow over the corners): open,
-       doc/attempts/parity_duty.md. The model, the entropy claim and the cutoffs must carry the
-       measured offsets (model not built yet)
+       doc/attempts/parity_duty.md. The model carries the stage's rise/fall difference and the
+       capture offset delta; the claim is capped by the measured bias of OUT in both ranges
+       (0.160 bits at 89.5%, slow range at ss_cold)
      - project rows parity_duty_fast and parity_duty_slow (ring bench, 40-60%); rows
        out_duty_fast and out_duty_slow on the sampled duty over 200 cycles (top and top_slow
        benches)

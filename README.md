@@ -15,10 +15,15 @@ transmission-gate XOR tree folds them into one raw bit, and a tapered buffer dri
  +-v----v-------+  P[12:0]  +--v--------------+ Q,QB[12:0] +-----------+  X  +------------+
  | str_ring     |---------->| sampler         |----------->| xor_tree  |---->| out_buffer |--> OUT
  | RANGE latch  |           | clock buffer +  |            | 12 tg_xor |     | x4 taper   |   (2 pF)
- | preset decode|           | 13 x tg_dff     |            | 4 levels  |     +------------+
- | SLOW buffer  |           | (low-Vt master) |            +-----------+
- | 13 x c_stage |           +-----------------+
- +--------------+
+ | preset decode|           | 13 x tg_dff     |            | 4 levels  |     +------------+    |
+ | SLOW buffer  |           | (low-Vt master) |            +-----------+                       |
+ | 13 x c_stage |           +-----------------+                                      raw bit    v
+ +--------------+                                                     +--------------------------+
+                                                                      | health_test (RTL)        |
+ model/str_model.sv: event form (Dff, Drr, Dch, rise/fall, delta      | RCT + APT, one bit in K  |--> FAIL, DONE
+ from one stage at each corner) and decimated phase form ------------>| (its bench runs on the   |
+                                                                      |  decimated model)        |
+                                                                      +--------------------------+
 ```
 
 Pins of `trng_top`: VDD, VSS (1.62-1.98 V, -40 to 125 C); RST (active high, asynchronous, at
@@ -59,7 +64,12 @@ ff_cold (ff, 1.98 V, -40 C); lock rows are worst of 20 mismatch samples at each 
 | sampler_delta (sampler, own rows a corner) | +-4 ff_cold, +-5.4 tt, +-9 ss | +14.0 ps (ss_hot) | -1.3 (ff_cold), +0.2 (tt), +6.6 (ss_cold), +14.0 (ss_hot) | schematic | **open** at ss_hot |
 | spread_fast (str_ring.toml, drawn ring) | <= 10% | no figure at ss_cold, ss_hot | 15.6% at tt, 4.5% at ff_cold | extracted layout | **open** |
 | DRC, LVS, extraction (c_stage, str_ring) | zero errors, match | | | drawn layout | met |
-| model_fast, model_slow, health_bench, health_reset, flow_violations, slack_slow, slack_fast | | | | | **open**: not built |
+| model_fast (model) | <= 5% | 1.41% (tt) | 0.19% (ss_cold) to 1.41% | model against the schematic ring | met |
+| model_slow (model) | <= 5% | 3.33% (ss_hot) | 0.87% (ss_cold) to 3.33% | model against the schematic ring | met |
+| health_bench, health_reset (health) | 0 | 0 failed checks, 0 unknowns | | model, Icarus | met |
+| flow_violations, slack_slow, slack_fast (flow) | 0, >= 0 ns | 0; 0.301 ns slow, 0.134 ns fast | | flow's routed layout | met |
+| jitter_stage (stretch, estimate) | | 155 fs (ss_hot) | 55 to 155 fs | .noise, schematic | printed only |
+| min_entropy (stretch, estimate) | | 0.0021 bits (tt) | 0.0021 to 0.0028 bits per raw bit | model | printed only |
 | ripple (stretch) | <= 1 | 1.089 (ss_cold) | 0.896 to 1.089 | schematic | printed only |
 | ring_area (stretch) | <= 2,500 um2 | 4,576 um2 | | drawn layout | printed only |
 
@@ -85,7 +95,8 @@ Two commands do all the set-up and work, from the project's root:
                  # on each configuration in signoff/; fails on any failure
 
 The project needs `signoff`, its sign-off tool, and ngspice, xschem, Magic, Netgen, KLayout,
-tclsh and make (CI:
+Icarus Verilog, Yosys, OpenROAD with its flow scripts, tclsh and make, and gnuplot for the
+plots (CI:
 `.ci/run` installs what it uses). The last line of a `signoff run` is its verdict: only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list `signoff/pending`, which `make test` prints; no release is cut while a row stands there.
@@ -96,10 +107,15 @@ list `signoff/pending`, which `make test` prints; no release is cut while a row 
 |---|---|
 | `cells/*.sch`, `*.sym` | leaf cells in xschem: `c_stage`, `tg_dff`, `tg_xor`, `out_buffer`, `ref_iro5` (bench only); the Makefile netlists them into `build/xschem/` |
 | `spice/` | levels above: `str_ring`, `sampler`, `xor_tree`, `trng_top` |
-| `benches/` | ngspice decks: `ring`, `top` and `top_slow` (one body, `top_body.inc`), `stage`, `sampler`, `ripple`; definitions in `doc/benches/` |
+| `benches/` | ngspice decks: `ring`, `top` and `top_slow` (one body, `top_body.inc`), `stage`, `sampler`, `ripple`, and the model bench's `model_stage`, `model_ring`, `model_noise`; definitions in `doc/benches/` |
 | `layout/` | `str_ring.tcl` (Magic Tcl, the kit's device generators): `make layout` draws `c_stage` and `str_ring` into `build/layout/`; `make layout-png` draws `doc/layout.png` |
 | `crossings/` | the crossings of the ranges, run once outside CI by `make crossings` (doc/crossings.md) |
 | `measure/` | Tcl measurements (period, intervals, spread, lock, settle, parity, the stage fit) and their tcltest cases |
 | `signoff/` | `entropy.toml` (kind models, the whole IP), `str_ring.toml` (kind analog, the drawn ring), the locked limits, `pending` |
+| `model/` | `str_model.sv`: the ring's real-number model (event form and decimated phase form), and its Icarus bench `model_tb.sv` |
+| `rtl/`, `tb/` | `health_test.sv` (the start-up health test) and `health_params.svh` (K and cutoffs, written by `measure/claim.tcl`); its self-checking bench and reset test |
+| `flow/` | the kit's stock OpenROAD flow of the health test (`config.mk`, `constraint.sdc`, `run.sh`) |
+| `plots/` | gnuplot scripts of the datasheet's plots (`make plots` from a whole run) |
 | `tests/faults/` | planted faults, each a patch that signoff applies to a copy |
-| `doc/` | `design_review.rst`, `blocks.md` (levels and ports), `layout.md`, `crossings.md`, bench definitions (`benches/`), design notes (`notes/`), records of attempts (`attempts/`) |
+| `tests/cases/` | inputs written for the tests |
+| `doc/` | `datasheet.md`, `design_review.rst`, `blocks.md` (levels and ports), `layout.md`, `crossings.md`, bench definitions (`benches/`), design notes (`notes/`), records of attempts (`attempts/`) |
