@@ -67,9 +67,10 @@ proc hseg {lay y x1 x2} {
 }
 proc tvia {lay x y} {if {$lay eq "m2"} {rc::via2 $x $y} else {rc::via3 $x $y}}
 
-# All 26 stage-to-stage wires; returns name -> length. tr: dict group -> {layer y}: bF bR over
-# the bottom row, tFa tFb tRa tRb over the top row (m4), cF cR in the channel (the two wires
-# that cross between the rows at each end).
+# All 26 stage-to-stage wires; returns name -> length. tr: dict group -> {layer y}: bFa bFb bRa
+# bRb over the bottom row, tFa tFb tRa tRb over the top row (m4), cF cR in the channel (the two
+# wires that cross between the rows at each end). Consecutive wires of a row overlap (a stage's
+# Q and QB pins lie beyond its neighbours' F and RB), so each kind alternates between two tracks.
 proc ring_wires {tr s {draw 0}} {
     global spins
     set out [dict create]
@@ -78,7 +79,7 @@ proc ring_wires {tr s {draw 0}} {
         set a [pin $spins Q {*}[origin $im $s]]
         set b [pin $spins F {*}[origin $i $s]]
         if {$i >= 1 && $i <= 6} {
-            set g bF
+            set g [expr {$i % 2 == 0 ? "bFa" : "bFb"}]
         } elseif {$i >= 8} {
             set g [expr {$i % 2 == 0 ? "tFa" : "tFb"}]
         } else {
@@ -89,7 +90,7 @@ proc ring_wires {tr s {draw 0}} {
         set a [pin $spins QB {*}[origin $ip $s]]
         set b [pin $spins RB {*}[origin $i $s]]
         if {$i <= 5} {
-            set g bR
+            set g [expr {$i % 2 == 0 ? "bRa" : "bRb"}]
         } elseif {$i >= 7 && $i <= 11} {
             set g [expr {$i % 2 == 1 ? "tRa" : "tRb"}]
         } else {
@@ -113,14 +114,15 @@ proc spread {lens} {
 proc place_tracks {s} {
     global spins p Hc Y0 YC T globals
     set tr [dict create cF [list m2 $YC] cR [list m4 $YC]]
-    foreach g {bF bR tFa tFb tRa tRb} {dict set tr $g [list m4 0.0]}
+    foreach g {bFa bFb bRa bRb tFa tFb tRa tRb} {dict set tr $g [list m4 0.0]}
     set lens [ring_wires $tr $s]
     set target [expr {([dict get $lens F0] + [dict get $lens F7] + [dict get $lens RB6] + [dict get $lens RB12]) / 4.0}]
     set yq [lindex [dict get $spins Q] 1];  set yf [lindex [dict get $spins F] 1]
     set yqb [lindex [dict get $spins QB] 1]; set yr [lindex [dict get $spins RB] 1]
     # per group: the two heights (relative to the row) that give the target length
     set cand [dict create]
-    foreach {g wname ya yb row} [list bF F2 $yq $yf bot bR RB2 $yqb $yr bot \
+    foreach {g wname ya yb row} [list bFa F2 $yq $yf bot bFb F3 $yq $yf bot \
+            bRa RB2 $yqb $yr bot bRb RB3 $yqb $yr bot \
             tFa F10 $yq $yf top tFb F9 $yq $yf top tRa RB9 $yqb $yr top tRb RB8 $yqb $yr top] {
         set oy [expr {$row eq "bot" ? 0.0 : $Y0}]
         set h [expr {[dict get $lens $wname] - 2 * $oy - $ya - $yb}]
@@ -130,7 +132,7 @@ proc place_tracks {s} {
     set fixed {}
     for {set k 0} {$k < [llength $globals]} {incr k} {lappend fixed [expr {$::G0 + $k * $T}]}
     set best ""
-    foreach row {bot top} groups {{bF bR} {tFa tFb tRa tRb}} {
+    foreach row {bot top} groups {{bFa bFb bRa bRb} {tFa tFb tRa tRb}} {
         set n [llength $groups]
         set rbest ""
         for {set c 0} {$c < (1 << $n)} {incr c} {
@@ -214,7 +216,10 @@ for {set tries 0} {$tries < 40} {incr tries} {
         set sp [spread $lens]
         if {$best eq "" || $sp < [lindex $best 0] - 1e-9} {set best [list $sp $tr $s]}
     }
-    if {$best eq ""} {error "ring wires: no shift of the top row leaves room for the tracks"}
+    if {$best eq ""} {
+        if {[info exists overall]} break
+        error "ring wires: no shift of the top row leaves room for the tracks"
+    }
     if {![info exists overall] || [lindex $best 0] < [lindex $overall 0] - 1e-4} {
         set overall [concat $best [list $gap]]
     }
@@ -245,7 +250,11 @@ for {set i 0} {$i < 13} {incr i} {
     box values 0 0 0 0
     getcell c_stage child 0 0 parent [rc::g $ox]um [rc::g $oy]um
 }
-getcell str_ctrl child 0 0 parent [rc::g $s]um [rc::g $Y0]um
+# the decode cell ends where stage 12 begins (it may be wider than a stage); a taller one stands
+# 1.3 um apart (n-well spacing), its VDD rail joined to the row's on m1 in the gap
+set xg [expr {$Hx > $Hc + 0.003 ? 1.30 : 0.0}]
+set xc [rc::g [expr {$s + $p - $xg - [dict get $ctrl width]}]]
+getcell str_ctrl child 0 0 parent ${xc}um [rc::g $Y0]um
 
 set lens [ring_wires $tr $s 1]
 
@@ -261,7 +270,7 @@ for {set i 0} {$i < 13} {incr i} {
 }
 
 # --- SET, CLR, SLOW of each stage: to VSS at the stage's own rail, or to a global line ---
-set xleft [expr {min(0.0, $s) - 0.6}]
+set xleft [expr {min(0.0, $xc) - 0.6}]
 set gx [dict create]
 foreach i [lsort -integer [dict keys $ring]] {
     lassign [dict get $ring $i] f rb set clr slow
@@ -289,7 +298,7 @@ foreach i [lsort -integer [dict keys $ring]] {
 # decode outputs up to the top row's global lines; the lines of both rows meet at the left end
 foreach n $globals {
     set k [lsearch $globals $n]
-    lassign [pin $cpins $n $s $Y0] x y
+    lassign [pin $cpins $n $xc $Y0] x y
     set yg [gy $k top]
     stub $x $y $yg
     rc::via3 $x $yg
@@ -305,17 +314,25 @@ foreach n $globals {
 # RST and RANGE: from the decode cell up across the top row's outer rail
 set ilabels {}
 foreach n {RST RANGE} {
-    lassign [pin $cpins $n $s $Y0] x y
-    stub $x $y $ytop
-    lappend ilabels $n [list [expr {$x - 0.21}] [expr {$ytop - 0.42}] [expr {$x + 0.21}] $ytop]
+    lassign [pin $cpins $n $xc $Y0] x y
+    set yx [expr {$Y0 + $Hx}]
+    stub $x $y $yx
+    lappend ilabels $n [list [expr {$x - 0.21}] [expr {$yx - 0.42}] [expr {$x + 0.21}] $yx]
 }
 
 # --- rails: VSS of both rows joined at the left end, VDD at the right end (m1) ---
 set R 0.48
-set xv [expr {min(0.0, $s) - 0.9}]
+set xv [expr {min(0.0, $xc) - 0.9}]
 rc::rect m1 $xv 0 0 $R
-rc::rect m1 $xv $Y0 $s [expr {$Y0 + $R}]
+rc::rect m1 $xv $Y0 $xc [expr {$Y0 + $R}]
 rc::rect m1 $xv 0 [expr {$xv + 0.6}] [expr {$Y0 + $R}]
+if {$xg > 0} {
+    set xa [expr {$xc + [dict get $ctrl width]}]
+    rc::rect m1 $xa $Y0 [expr {$s + $p}] [expr {$Y0 + $R}]
+    rc::rect m1 $xa [expr {$Y0 + $Hx - $R}] [expr {$xa + 0.9}] [expr {$Y0 + $Hx}]
+    rc::rect m1 [expr {$xa + 0.3}] [expr {$Y0 + $Hc - $R}] [expr {$xa + 0.9}] [expr {$Y0 + $Hx}]
+    rc::rect m1 [expr {$xa + 0.3}] [expr {$Y0 + $Hc - $R}] [expr {$s + $p}] [expr {$Y0 + $Hc}]
+}
 set xr [expr {max(7 * $p, 7 * $p + $s) + 0.3}]
 rc::rect m1 [expr {7 * $p}] [expr {$Hc - $R}] [expr {$xr + 0.6}] $Hc
 rc::rect m1 [expr {7 * $p + $s}] [expr {$ytop - $R}] [expr {$xr + 0.6}] $ytop

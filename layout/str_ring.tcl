@@ -2,13 +2,13 @@
 # Run from the project's root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/str_ring.tcl
 
 # ---------------------------------------------------------------------------------------------
-# Device sizes (um), as in cells/c_stage.sch and spice/str_ring.sp. Each device:
-#   name {type W L left-contact gate right-contact}; type n or p; the left contact is the drain.
+# Device sizes (um), as in cells/c_stage.sch and spice/str_ring.sp (one finger each). c_stage's
+# strings are in layout/stagecell.tcl; str_ctrl's devices below: name {type left gate right}.
 # ---------------------------------------------------------------------------------------------
 # c_stage: the C-element core, keeper, Q inverter
-set W(MPC) 2.5 ; set L(MPC) 0.15; set NF(MPC) 2   ;# fingers: the p row is 1.5 um tall
+set W(MPC) 2.5 ; set L(MPC) 0.15
 set W(MPR) 1.5 ; set L(MPR) 0.15
-set W(MPF) 3.0 ; set L(MPF) 0.15; set NF(MPF) 2   ;# N on the shared middle drain
+set W(MPF) 3.0 ; set L(MPF) 0.15
 set W(MNF) 1.0 ; set L(MNF) 0.15
 set W(MNR) 0.5 ; set L(MNR) 0.15
 set W(MNC) 0.8 ; set L(MNC) 0.15
@@ -18,7 +18,7 @@ set W(MPS) 0.42; set L(MPS) 0.15
 set W(MNS) 0.42; set L(MNS) 0.15
 set W(MPK) 0.42; set L(MPK) 0.7
 set W(MNK) 0.42; set L(MNK) 3
-set W(MPO) 1.8 ; set L(MPO) 0.15; set NF(MPO) 2   ;# Q on the shared middle drain
+set W(MPO) 1.8 ; set L(MPO) 0.15
 set W(MNO) 1.25; set L(MNO) 0.15
 # c_stage: the reverse path N -> X -> QB, its SLOW-switched MOS capacitors and SLOW inverter
 set W(MP3) 0.85; set L(MP3) 0.21
@@ -57,13 +57,14 @@ foreach d {ILBP ILBN LIP1 LIP2 LIN2 LIN1 LRP LRN LFP1 LFP2 LFN2 LFN1 SBP SBN
 # Placement and wiring choices (um)
 # ---------------------------------------------------------------------------------------------
 set CHAN_GAP   0.50   ;# least distance from a row's channel-side edge to the channel's track
-set SPREAD_AIM 0.05   ;# stage-to-stage wires within 5% of each other (the limit is 10%)
+set SPREAD_AIM 0.08   ;# stage-to-stage wires within 8% of each other (the limit is 10%)
 set TRACK      0.66   ;# pitch of m4 tracks and global lines over the rows
 set NSTAGE     13
 set NBOT       7      ;# stages 0..6 in the bottom row, 7..12 in the top row
 
 set here [file dirname [file normalize [info script]]]
 source $here/rowcell.tcl
+source $here/stagecell.tcl
 
 # Devices of a cell from the size table: name {type W L left gate right}.
 proc devtable {rows} {
@@ -75,68 +76,6 @@ proc devtable {rows} {
     }
     return $out
 }
-
-# ---------------------------------------------------------------------------------------------
-# c_stage: N = not C(F, RB) with SET/CLR cuts at the rails, keeper, Q = not N, QB = not Q
-# ---------------------------------------------------------------------------------------------
-set stage_devs [devtable {
-    MPC  p VDD   SET   pu1
-    MPR  p pu1   RB    pu2
-    MPF  p pu2   F     N
-    MNF  n N     F     pd2
-    MNR  n pd2   RB    pd1
-    MNC  n pd1   CLRB  VSS
-    MPI  p CLRB  CLR   VDD
-    MNI  n CLRB  CLR   VSS
-    MPS  p N     CLRB  VDD
-    MNS  n N     SET   VSS
-    MPK  p N     Q     VDD
-    MNK  n N     Q     VSS
-    MPO  p VDD   N     Q
-    MNO  n Q     N     VSS
-    MP3  p X     N     VDD
-    MN3  n X     N     VSS
-    MP2  p QB    X     VDD
-    MN2  n QB    X     VSS
-    MPSL p SLOWB SLOW  VDD
-    MNSL n SLOWB SLOW  VSS
-    MTP1 p C1    SLOWB X
-    MTN1 n C1    SLOW  X
-    MCP1 p VDD   C1    VDD
-    MCN1 n VSS   C1    VSS
-    MTP2 p C2    SLOWB QB
-    MTN2 n C2    SLOW  QB
-    MCP2 p VDD   C2    VDD
-    MCN2 n VSS   C2    VSS
-}]
-# columns, left to right: {p device, n device, net of the m3 strap at this column}; a p and an
-# n device on different gates share a column side by side. The reverse path runs left of the
-# C-element with its devices side by side (X's TG, MP3/MN3, MP2/MN2, C2, QB's TG), the SLOW
-# inverter beside the TGs; QB's strap sits just left of RB and Q's just right of F, so that a
-# stage's wires to its neighbours start and end close together; N's strap on MPS|MNS, next to
-# the keeper, MPO/MNO and MPF/MNF.
-set stage_cols {
-    {MPSL MNSL SLOW}
-    {MCP1 MCN1 C1}
-    {MTP1 MTN1 SLOWB}
-    {MP3  MN3  X}
-    {MP2  MN2  SET}
-    {MCP2 MCN2 C2}
-    {MTP2 MTN2 -}
-    {MPC  MNC  QB}
-    {MPR  MNR  RB}
-    {MPF  MNF  F}
-    {MPO  MNO  Q}
-    {MPS  MNS  N}
-    {MPK  MNK  CLRB}
-    {MPI  MNI  CLR}
-}
-set stage_ports {F RB SET CLR SLOW Q QB VDD VSS}
-# middle band: N on the track next to the n row, the short switching stubs on the next one, the
-# static control nets (SLOW, SLOWB, SET, CLR, CLRB) and Q (beside N it adds to N) beyond. Both
-# TGs have their capacitor node on the left in p and n, towards the capacitor's column.
-set stage_mid {{N} {X QB F RB C1 C2}}
-
 
 # ---------------------------------------------------------------------------------------------
 # str_ctrl: RANGE latch, SLOW buffer and preset decode of str_ring (rstp = RST, rstf = RST.rl,
@@ -225,19 +164,18 @@ file delete -force build/layout
 file mkdir build/layout
 cd build/layout
 
-# The decode cell is as tall as the stage (same band tracks and device rows): plan both first.
-set sp [rc::build c_stage $stage_devs $stage_cols $stage_ports . {0 0 0} {0 0} 0 1 $stage_mid]
+# c_stage: two diffusion strings (layout/stagecell.tcl). The decode cell is a row cell; when it is
+# shorter than the stage its p row is stretched to the stage's height, when taller it keeps its
+# own height and stands apart at the top row's end (ring_top.tcl).
 set cp [rc::build str_ctrl $ctrl_devs $ctrl_cols $ctrl_ports . {0 0 0} {0 0} 0 1]
-set nt {}
-foreach a [dict get $sp ntk] b [dict get $cp ntk] {lappend nt [expr {max($a, $b)}]}
-set mw {}
-foreach a [dict get $sp maxw] b [dict get $cp maxw] {lappend mw [expr {max($a, $b)}]}
-set stage [rc::build c_stage $stage_devs $stage_cols $stage_ports . $nt $mw 0 0 $stage_mid]
-set ctrl  [rc::build str_ctrl $ctrl_devs $ctrl_cols $ctrl_ports . $nt $mw [dict get $stage width]]
+set stage [sc::c_stage c_stage]
 set p  [dict get $stage width]
 set Hc [dict get $stage height]
-if {[dict get $ctrl height] != $Hc} {error "str_ctrl is [dict get $ctrl height] tall, c_stage $Hc"}
-if {[dict get $ctrl width] > $p} {error "str_ctrl is wider than a stage"}
-puts "c_stage: $p x $Hc um; band tracks (bottom middle top) [dict get $stage ntk]; pins [dict get $stage pins]"
+lassign [dict get $cp maxw] mn mp
+set dh [expr {max(0.0, $Hc - [dict get $cp height])}]
+set ctrl [rc::build str_ctrl $ctrl_devs $ctrl_cols $ctrl_ports . [dict get $cp ntk] [list $mn [expr {$mp + $dh}]]]
+set Hx [dict get $ctrl height]
+puts "c_stage: $p x $Hc um; pins [dict get $stage pins]"
+puts "str_ctrl: [dict get $ctrl width] x $Hx um"
 
 source $here/ring_top.tcl
