@@ -342,11 +342,15 @@ proc sc::c_stage {name} {
     mcon $P(strap,n3) $Lp
     # QB: on m2 at the p pads' level from its strap to a pin beside F (the two-row ring needs QB's
     # pin about as far right of RB as Q's is left of F)
+    # (over the p row, away from N's m2 in the middle)
     set xqb [expr {$x(cd) + 0.76}]
-    rc::via1 $P(strap,n5) $Lp v
-    m2 [list $P(strap,n5) $Lp $xqb $Lp]
-    rc::via2 $xqb $Lp
-    rc::rect m3 [expr {$xqb - 0.21}] [expr {$M1 - 0.30}] [expr {$xqb + 0.21}] [expr {$Lp + 0.30}]
+    set yqb [expr {$yp + 1.20}]
+    lassign $P(node,p,n5) xq5 yq5
+    m1 [list $xq5 [expr {$yq5 + 0.085}] $xq5 $yqb]
+    rc::via1 $xq5 $yqb v
+    m2 [list $xq5 $yqb $xqb $yqb]
+    rc::via2 $xqb $yqb
+    rc::rect m3 [expr {$xqb - 0.21}] [expr {$M1 - 0.30}] [expr {$xqb + 0.21}] [expr {$yqb + 0.30}]
     # X: MP2/MN2's gate to its strap; C1: capacitor gate to its strap
     li [list $x(c4) $M2 $P(strap,n9) $M2]
     mcon $P(strap,n9) $M2
@@ -403,7 +407,7 @@ proc sc::c_stage {name} {
         CLR  [list $xclr $M1 [expr {$M1 - 0.30}] [expr {$M1 + 0.30}]] \
         SLOW [list $xslow $Ln [expr {$Ln - 0.30}] [expr {$Ln + 0.30}]] \
         Q    [list $xq $N1 [expr {$N1 - 0.30}] [expr {$M1 + 0.30}]] \
-        QB   [list $xqb $Lp [expr {$M1 - 0.30}] [expr {$Lp + 0.30}]]]
+        QB   [list $xqb $Lp [expr {$M1 - 0.30}] [expr {$yqb + 0.30}]]]
     set idx 1
     foreach p {F RB SET CLR SLOW Q QB VDD VSS} {
         if {$p eq "VDD"} {
