@@ -21,7 +21,17 @@ Columns 0.27 um apart instead of 0.34, no bare pin column: c_stage 24.69 x 10.79
 str_ring 4,711.9 um2 (1a2d06d), then 4,575.9 um2 with the bottom row's global lines moved to
 its channel side (the channel 3.0 to 2.2 um). Not met.
 
+## Attempt 5: dense stage without routing bands (de60529 and later)
+c_stage as two diffusion strings (`layout/stagecell.tcl`): 15.95 x 8.53 um (c_stage.area_um2 =
+140.1, was 272.6); stage-to-stage wires 16.9-18.2 um, channel 2.4 um; `str_ctrl` (16.53 x 9.87
+um, still a row cell) at the top row's left end, 1.3 um apart from stage 12. str_ring 124.9 x
+21.2 um, 2,649.9 um2 (`signoff run -j 2 signoff/str_ring.toml --only drc,lvs,pex`). Not met by
+150 um2.
+
 ## Still to try
-Shared diffusion along the series stacks and between the transmission gates and their capacitors,
-MOS capacitors drawn as wide multi-finger devices under the tracks of the middle band, and the
-decode cell below the ring's half-stage overhang instead of in the top row.
+- `str_ctrl` drawn as diffusion strings too, as tall as the stage: it would abut stage 12 (the
+  1.3 um gap and the 1.3 um it stands above the row go), and at about half its width it would no
+  longer overhang the bottom row's left end by about 8 um; both together are more than the
+  150 um2 missing.
+- MNK (L = 3 um) sits alone at the n string's end with an empty p string above it; a p device
+  over it (the CLR inverter's MPI, say) shortens the stage by about 0.6 um.

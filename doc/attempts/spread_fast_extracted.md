@@ -25,6 +25,9 @@ loads were 3 fF on each P and 1.5 fF on each QB.
 | 4: columns 0.27 um apart (1a2d06d) | 24.69 x 10.79 | 11.28 | 4.85 | 5.86 | 5.04 | 9.1-12.0 / 9.6-12.4 | 368.2 | 12.9% | 2.0% |
 | 5: TGs turned, N's strap moved, middle band in classes (ed66c72) | 24.69 x 10.79 | 9.86 | 4.52 | 5.38 | 5.63 | 9.8-12.7 / 9.3-12.0 | 385.3 | 15.5% | 2.0% |
 | 6: bottom row's forward and reverse tracks 4.1 um apart (878ad60) | 24.69 x 10.79 | 9.86 | 4.52 | 5.38 | 5.63 | 9.9-11.9 / 9.5-11.4 | 389.3 | 15.6% | 1.8% |
+| 7: two diffusion strings, no bands (layout/stagecell.tcl) | 15.95 x 8.53 | 3.76 | 1.99 | 2.33 | 3.77 | - | 566.4 | 3.09% | 0.02% |
+| 8: F and RB pins at different heights, wires within 8% (de60529) | 15.95 x 8.53 | 3.81 | 1.99 | 2.40 | 3.81 | 7.2-8.9 / 5.8-6.7 | 566.0 | 3.43% | 0.12% |
+| 9: QB's m2 over the p row (fe9fabd) | 15.95 x 8.53 | 3.54 | 1.94 | 2.19 | 3.79 | 7.2-8.9 / 5.7-6.3 | 571.4 | 3.48% | 0.10% |
 
 In the ring N carries 11.6-12.1 fF and X 5.2-5.4 fF (attempt 4), 10.1-10.5 and 4.8-5.1 fF
 (attempts 5 and 6). Less wiring made the ring faster (329.9 to 389.3 MHz over the six attempts), but
@@ -87,6 +90,52 @@ its VDD rail (its channel side), which frees the lower of its tracks' two height
 4.5% at ff_cold (554.9 MHz); no figure at ss_cold (19 intervals of P12 in the fast ring) and at
 ss_hot (15 in the slow ring; the post script stops on it).
 
+## Attempt 7: two diffusion strings without routing bands
+c_stage redrawn by `layout/stagecell.tcl`: one p string over one n string, the devices of a
+series stack on shared diffusion (no contact on its inner nodes pu1, pu2, pd1, pd2), each
+device one finger as in `cells/c_stage.sch`, every contact beside the wider of its two devices
+so that each device is contacted over its whole width. The p and n drains of a node are joined
+by an m1 strap in their column; gate nets run on li across the middle (under the straps), the
+static nets on m2 (CLRB over the n row), ports on m3. Left to right: the CLR inverter, C2's
+capacitors, the SLOW inverter | QB's TG, MP2/MN2, C1's capacitors | X's TG, MP3/MN3 and
+MPO/MNO (both gated by N through one poly bridge) | MPS, MPC|MNC, MPR/MNR, MPF/MNF, the keeper
+MPK beside the cut MNS, MNK (L = 3 um) at the end. 15.95 x 8.53 um (136 um2, was 273).
+
+Two facing rows need each stage's Q pin about as far left of its F pin as its QB pin is right
+of its RB pin (the four wires that cross between the rows are then as short as the in-row
+ones): QB runs on m2 from its strap to a pin 1.48 um right of RB, Q's pin stands on its m2
+line 1.48 um left of F. Consecutive in-row wires then overlap in both rows, so the bottom row's
+F and RB wires alternate between two tracks each, as the top row's already did (doc/notes/
+layout.md, 6). Stage-to-stage wires 17.42-19.41 um (11.4%), str_ring 2,744 um2.
+
+One stage: N 3.76 fF (1.08 to VSS, 0.63 to Q, 0.60 to QB, whose m2 runs 0.55 um below N's m2
+over 4 um), X 1.99, QB 2.33, Q 3.77 fF (1.81 to VSS: its m2 line to the keeper runs over the n
+row). tt: 566.4 MHz, spread_fast 3.09% (the schematic with estimated wire loads: 900 MHz, 2.1%).
+ss_cold (same layout, `signoff sim -j 2 signoff/str_ring.toml ring --corner ss_cold`): the post
+script stops on the slow ring (18 intervals of P12 after release + 30 ns, fewer than 20), so the
+run gives no row value; `ring::measure` of `measure/ring.tcl` applied to that run's fast file
+alone (build/signoff/str_ring.sim.ring/spec/ring/ss_cold/ring_fast.dat) gives 354.5 MHz,
+spread_fast 3.00%, parity duty 51.3%.
+
+## Attempt 8: F and RB pins at different heights (de60529)
+With four in-row track groups at one pin height, two of them sat two pitches away and their
+wires were 2 x 0.66 um longer than the others (11.4%). F's m3 pin now reaches 1.0 um below the
+pads and RB's 1.1 um above them (QB's and Q's pins span the same heights), so each kind's two
+tracks sit beside its own pins; the channel widens only until the wires are within 8% (was 5%,
+which no channel width reached). Wires 16.85-18.17 um (7.8%), channel 2.4 um, str_ring 2,650
+um2. One stage: N 3.81, X 1.99, QB 2.40, Q 3.81 fF (F and RB 1.05 and 1.04 with their longer
+pins). In the ring (`signoff extract signoff/str_ring.toml str_ring`): P 7.2-8.9 fF (3.1 of
+P0's to VSS, 0.7 to QB1, 0.7 to N of stage 0), QB 5.8-6.7, N 4.0-4.2, X 2.0 fF. tt: 566.0 MHz, spread_fast 3.43%.
+
+## Attempt 9: QB's line over the p row (fe9fabd)
+QB's m2 from its strap to its pin ran at the p pads' level, 0.55 um below N's m2 line for 4 um
+(0.60 fF from N to QB). It now runs over the p row (1.2 um above the p string's bottom edge),
+reached by an m1 riser on QB's p contact. One stage: N 3.54 fF, X 1.94, QB 2.19, Q 3.79; in the
+ring N 3.7-3.9, QB 5.7-6.3, P 7.2-8.9, X 2.0 fF. tt: 571.4 MHz, spread_fast 3.48% (spread_slow
+0.10%). ss_cold: the post script again stops on the slow ring (19 intervals of P12 after release
++ 30 ns); `ring::measure` on the run's fast file alone: 354.5 to 358.7 MHz, spread_fast 3.53%.
+ff_cold: 814.6 MHz, spread_fast 2.38% (spread_slow 1.78%).
+
 ## Tried and dropped (extracted c_stage only, no ring run)
 - The keeper and MPS|MNS beside MPC|MNC (SET and CLRB over three columns): N 12.44 fF, QB 7.10
   fF, both worse (QB crosses two more columns, N's bands widen).
@@ -100,21 +149,19 @@ ss_hot (15 in the slow ring; the post script stops on it).
   channel widens to 6.6 um and the wires grow to 30.15-32.77 um (8.7% apart), so the top row's
   QB gains; not run.
 
-## Where the rest of the wiring sits (attempt 6)
-In one c_stage: N 2.6 fF to VSS and 1.9 to VDD (its drain strips run to the bands beside source
-strips, and its three band tracks), 1.0 to Q, 0.9 to CLRB, 0.7 to pu2. X 1.0 to VDD, 0.9 to
-VSS, 0.7 to SLOWB (X's TG gate). QB 1.7 to VSS, 1.3 to C2 (which floats on its capacitors while
-SLOW = 0), 1.2 to VDD. In the ring each P and QB gain about 5-6 fF from the 27-28 um
-stage-to-stage wires; in the top row, which runs right to left, the F and RB wires alternate
-over four tracks a pitch apart and P(i) still couples to QB(i+1) there. The row-cell style
-(drains on m1 to m2 bands at the rails, nets on m3 straps) costs each inner net 4.5-10 fF
-whatever the column order; the schematic's 3 and 1.5 fF need a stage drawn without the bands
-(shared diffusion along the stacks, p and n drains joined in their column) and about half as
-wide.
+## Where the rest of the wiring sits (attempt 9)
+In one c_stage: N 1.1 fF to VSS, 0.6 to Q, 0.6 to VDD, the rest below 0.25 each (its m2 line
+from the MP3/MPO bridge to MNK's drain, about 7.7 um, and the strap). Q 1.8 fF to VSS: its m2
+line to the keeper runs over the n row, and its pin reaches down to it. In the ring each P
+carries 7.2-8.9 fF: its 17-18 um stage-to-stage wire (m4 and m3 stubs), the phase stub across
+the outer rail (3.1 fF of P0's to VSS), 0.7 to the neighbouring QB and 0.7 to its own stage's N.
+QB 5.7-6.3 fF, about 3.5 of it the wire to RB of the stage before. Attempts 0 to 6 (row cells
+with bands) carried 10-12 fF on P, N and QB.
 
 ## Still to try
-- Re-centring the stage's sizes on the extracted stage (the model bench on the extracted
-  netlist): the spread no longer falls with the wiring, so the balance of the forward and
-  reverse paths, not the total load, now sets it.
-- The dense stage above (no bands), which is the only way to the schematic's loads.
-- The top row's tracks: F and RB wires on separate halves of the row.
+- Q's line to the keeper in the middle instead of over the n row, and the phase stub shorter:
+  P is now the most loaded node (7-9 fF against the schematic's estimated 3 fF).
+- `str_ctrl` as diffusion strings of the stage's height (doc/attempts/ring_area.md).
+- ss_hot: not run on the dense stage. ss_cold gives no row value because the bench's slow ring
+  is too slow for its window (19 intervals of P12 after release + 30 ns, 20 needed), not because
+  of the fast range.

@@ -5,7 +5,7 @@ layout's capacitance-only netlist from `signoff run signoff/str_ring.toml` (or `
 signoff/str_ring.toml ring`); "schematic" is the same command with `--schematic`. The ring bench
 is `benches/ring.sp` as on this branch (RANGE held static).
 
-## 1. The extracted ring runs at half its schematic's speed or less (open)
+## 1. The extracted ring runs at half its schematic's speed or less (fixed by the dense stage)
 
 **Failure.** First drawn ring (594046f, first-cut c_stage): freq_fast_mhz 466.8 at tt extracted,
 against 962 MHz on the schematic (first cut, README). At ss_cold and ss_hot the ring bench gave no
@@ -64,6 +64,16 @@ need a stage without bands (shared diffusion along the stacks, p and n drains jo
 column) at about half the width; and, since the spread has stopped following the wiring, the
 stage's sizes re-centred on its extracted netlist.
 
+**Fix (doc/attempts/spread_fast_extracted.md, attempts 7 to 9).** c_stage redrawn without bands
+(`layout/stagecell.tcl`): two diffusion strings with shared diffusion along the stacks, p and n
+drains joined by an m1 strap in their column, gate nets on li across the middle, 15.95 x 8.53 um.
+One stage: N 9.86 to 3.54 fF, X 4.52 to 1.94, QB 5.38 to 2.19, Q 5.63 to 3.79 fF; in the ring
+P 7.2-8.9 fF, QB 5.7-6.3, N 3.7-3.9, X 2.0 fF; stage-to-stage wires 27-28 um to 16.9-18.2 um.
+tt, extracted: 389.3 to 571.4 MHz, spread_fast 15.6% to 3.5%; ff_cold 814.6 MHz, 2.4%; ss_cold
+358.7 MHz, 3.5% (fast range only: the bench's slow ring gives too few intervals there). Still about 60% of the schematic's 963 MHz: P carries 7-9 fF against the
+schematic's estimated 3 fF (its 17-18 um wire, Q's line to the keeper over the n row, and the
+phase stub across the rail).
+
 ## 2. LVS: gate shorted to source and drain in folded devices
 
 **Failure.** `signoff extract signoff/str_ring.toml c_stage`: "the ports SET and VDD are
@@ -115,3 +125,41 @@ fingers: "XMCP2 is pfet_01v8 W=0.97 L=0.97 in the schematic and W=0.98 L=0.97 in
 
 **Fix.** The capacitors stay single devices (folding them widened the cell by 3.3 um anyway); a
 folded device needs a W/nf that the generator draws exactly (0.485 became 0.49).
+
+## 6. LVS: all phases of the bottom row shorted
+
+**Failure.** First ring with the dense stage: `signoff run -j 2 signoff/str_ring.toml --only
+drc,lvs,pex`: "the ports P0 and P1 are shorted; the ports P0 and P2 are shorted; ...".
+
+**Cause.** The new stage puts Q's pin left of F's and QB's right of RB's (so that the wires which
+cross between the rows are as short as the in-row ones). Consecutive in-row wires then overlap
+by 1.5 um; the bottom row still drew all its F wires on one m4 track and all its RB wires on
+another, so every F wire touched the next.
+
+**Fix.** Each kind of in-row wire alternates between two tracks in both rows (`ring_top.tcl`,
+groups bFa bFb bRa bRb as in the top row).
+
+## 7. Area figure four times the cell
+
+**Failure.** `signoff run ... --only drc,lvs,pex`: c_stage.area_um2 = 545.8 for a 15.95 x 8.53 um
+cell; str_ring 4,051.6 against Magic's 2,744 um2.
+
+**Cause.** c_stage was drawn before any device of the kit's generator in the Magic session; the
+generator's first call changed Magic's internal grid, and the cell's FIXED_BBOX (written in
+internal units of 5 nm) was doubled with it.
+
+**Fix.** `str_ring.tcl` plans `str_ctrl` (which calls the generator) before it draws c_stage:
+c_stage.area_um2 = 140.1, str_ring 2,744.5 um2.
+
+## 8. Stage-to-stage wires 11.4% to 12.7% apart
+
+**Failure.** `build/layout/wires.txt`: 17.61-19.85 um (12.7%), then 17.42-19.41 um (11.4%) with
+alternating tracks, against equal within 10%.
+
+**Cause.** First the Q and QB pins stood at unequal distances from F and RB (2.6 and 1.5 um), so
+the crossing wires differed; then four in-row track groups shared one pin height, and two of
+them had to sit a pitch further out (2 x 0.66 um longer wires).
+
+**Fix.** Q's pin as far left of F as QB's is right of RB (1.48 um); F's and RB's pins 2.1 um
+apart in height so that each kind's tracks sit beside its own pins; the channel widens until the
+wires are within 8%: 16.85-18.17 um (7.8%).
