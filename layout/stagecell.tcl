@@ -47,8 +47,8 @@ proc sc::place {rows devs cols} {
     array unset P
     set edge 0.20
     set colx [dict create]
-    # per row: the previous gate and what lies between it and the next one
-    foreach r {p n} {set prev($r) ""; set between($r) {}}
+    # per row: the previous gate placed
+    foreach r {p n} {set prev($r) ""}
     set pos [dict create p 0 n 0]
     foreach c $cols {
         set need $edge
