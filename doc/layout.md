@@ -115,12 +115,12 @@ fe9fabd (doc/attempts/spread_fast_extracted.md, attempt 9).
   str_ring`). The row-cell stage of attempt 6 carried N 9.86, X 4.52, QB 5.38, Q 5.63 fF, and in
   the ring P 9.9-11.9, QB 9.5-11.4 fF.
 - Ring bench on the extracted ring (`signoff sim -j 2 signoff/str_ring.toml ring --corner C`):
-  tt 571.4 MHz, spread_fast 3.48% (spread_slow 0.10%); ff_cold 814.6 MHz, 2.38%;
-  ss_cold: no row value, the post
-  script stops on the slow ring (19 intervals of P12 after release + 30 ns, fewer than the 20
-  that measure/ring.tcl needs); `ring::measure` of measure/ring.tcl on that run's fast file
-  alone gives 358.7 MHz and spread_fast 3.53%. ss_hot not run. The schematic at tt: 963.3 MHz,
-  spread_fast 0.91% (`--schematic`, same sizes).
+  tt 571.4 MHz, spread_fast 3.48% (spread_slow 0.10%); ff_cold 814.6 MHz, 2.38%; ss_hot 384.8
+  MHz, 4.24% (spread_slow 6.80%); ss_cold: no row value, the post script stops on the slow ring
+  (19 intervals of P12 after release + 30 ns, fewer than the 20 that measure/ring.tcl needs);
+  `ring::measure` of measure/ring.tcl on that run's fast file alone gives 358.7 MHz and
+  spread_fast 3.53%. The schematic at tt: 963.3 MHz, spread_fast 0.91% (`--schematic`, same
+  sizes).
 
 The extracted ring now runs at about 60% of its schematic's speed (40% with the row-cell stage)
-and meets spread_fast at tt; see `doc/notes/layout.md`, 1.
+and meets spread_fast at tt, ff_cold and ss_hot; see `doc/notes/layout.md`, 1.

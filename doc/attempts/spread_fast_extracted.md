@@ -134,7 +134,8 @@ reached by an m1 riser on QB's p contact. One stage: N 3.54 fF, X 1.94, QB 2.19,
 ring N 3.7-3.9, QB 5.7-6.3, P 7.2-8.9, X 2.0 fF. tt: 571.4 MHz, spread_fast 3.48% (spread_slow
 0.10%). ss_cold: the post script again stops on the slow ring (19 intervals of P12 after release
 + 30 ns); `ring::measure` on the run's fast file alone: 354.5 to 358.7 MHz, spread_fast 3.53%.
-ff_cold: 814.6 MHz, spread_fast 2.38% (spread_slow 1.78%).
+ff_cold: 814.6 MHz, spread_fast 2.38% (spread_slow 1.78%). ss_hot: 384.8 MHz, spread_fast 4.24%
+(spread_slow 6.80%).
 
 ## Tried and dropped (extracted c_stage only, no ring run)
 - The keeper and MPS|MNS beside MPC|MNC (SET and CLRB over three columns): N 12.44 fF, QB 7.10
@@ -162,6 +163,7 @@ with bands) carried 10-12 fF on P, N and QB.
 - Q's line to the keeper in the middle instead of over the n row, and the phase stub shorter:
   P is now the most loaded node (7-9 fF against the schematic's estimated 3 fF).
 - `str_ctrl` as diffusion strings of the stage's height (doc/attempts/ring_area.md).
-- ss_hot: not run on the dense stage. ss_cold gives no row value because the bench's slow ring
-  is too slow for its window (19 intervals of P12 after release + 30 ns, 20 needed), not because
-  of the fast range.
+- ss_cold gives no row value because the bench's slow ring is too slow for its window (19
+  intervals of P12 after release + 30 ns, 20 needed), not because of the fast range (358.7 MHz,
+  3.53% from the same run's fast file); the row needs the bench's window or the slow ring's
+  speed at ss_cold to change.
