@@ -70,7 +70,8 @@ drains joined by an m1 strap in their column, gate nets on li across the middle,
 One stage: N 9.86 to 3.54 fF, X 4.52 to 1.94, QB 5.38 to 2.19, Q 5.63 to 3.79 fF; in the ring
 P 7.2-8.9 fF, QB 5.7-6.3, N 3.7-3.9, X 2.0 fF; stage-to-stage wires 27-28 um to 16.9-18.2 um.
 tt, extracted: 389.3 to 571.4 MHz, spread_fast 15.6% to 3.5%; ff_cold 814.6 MHz, 2.4%; ss_hot 384.8
-MHz, 4.2%; ss_cold 358.7 MHz, 3.5% (fast range only: the bench's slow ring gives too few intervals there). Still about 60% of the schematic's 963 MHz: P carries 7-9 fF against the
+MHz, 4.2%; ss_cold 358.7 MHz, 3.5% (fast range only: the bench's slow ring gives too few
+intervals there). Still about 60% of the schematic's 963 MHz: P carries 7-9 fF against the
 schematic's estimated 3 fF (its 17-18 um wire, Q's line to the keeper over the n row, and the
 phase stub across the rail).
 
