@@ -62,7 +62,7 @@ ff_cold (ff, 1.98 V, -40 C); lock rows are worst of 20 mismatch samples at each 
 | stage_slope_fast, stage_slope_slow (stage, own rows) | 0.1-0.6 | 0.157 fast (ss_cold), 0.401 slow (ss_hot) | fast 0.157-0.387, slow 0.198-0.401 | schematic | met |
 | sampler_tau (sampler, own row) | <= 100 ps | 61.6 ps (ss_hot) | 21.1 to 61.6 ps | schematic | met |
 | sampler_delta (sampler, own rows a corner) | +-4 ff_cold, +-5.4 tt, +-9 ss | +14.0 ps (ss_hot) | -1.3 (ff_cold), +0.2 (tt), +6.6 (ss_cold), +14.0 (ss_hot) | schematic | **open** at ss_hot |
-| spread_fast (str_ring.toml, drawn ring) | <= 10% | no figure at ss_cold, ss_hot | 15.6% at tt, 4.5% at ff_cold | extracted layout | **open** |
+| spread_fast (str_ring.toml, drawn ring) | <= 10% | no figure at ss_cold (18-19 slow-ring intervals) | 3.48% at tt, 4.24% ss_hot, 2.38% ff_cold | extracted layout | **open** |
 | DRC, LVS, extraction (c_stage, str_ring) | zero errors, match | | | drawn layout | met |
 | model_fast (model) | <= 5% | 1.41% (tt) | 0.19% (ss_cold) to 1.41% | model against the schematic ring | met |
 | model_slow (model) | <= 5% | 3.33% (ss_hot) | 0.87% (ss_cold) to 3.33% | model against the schematic ring | met |
@@ -71,7 +71,7 @@ ff_cold (ff, 1.98 V, -40 C); lock rows are worst of 20 mismatch samples at each 
 | jitter_stage (stretch, estimate) | | 155 fs (ss_hot) | 55 to 155 fs | .noise, schematic | printed only |
 | min_entropy (stretch, estimate) | | 0.0021 bits (tt) | 0.0021 to 0.0028 bits per raw bit | model | printed only |
 | ripple (stretch) | <= 1 | 1.089 (ss_cold) | 0.896 to 1.089 | schematic | printed only |
-| ring_area (stretch) | <= 2,500 um2 | 4,576 um2 | | drawn layout | printed only |
+| ring_area (stretch) | <= 2,500 um2 | 2,650 um2 | | drawn layout | printed only |
 
 Other figures of the same run (schematic): the whole-circuit benches print the ring frequency
 beside the power (fast: 899 MHz and 2.59 mW at tt, 1,299 MHz and 4.32 mW at ff_cold) and the
@@ -79,12 +79,14 @@ closest approach of a phase edge to the flops' clock over the 200 cycles (0.005 
 noiseless run passes settle on this walk, with tau at most 61.6 ps). Stage bench at tt: Dff
 235.5 ps, Drr 294.9 ps (fast) and 690.4 ps (slow), Dch 14.0 ps (fast) and 45.0 ps (slow). The
 sampled duty follows the ring's own parity duty, whose high/low alternation drifts with
-temperature (doc/attempts/parity_duty.md). The drawn ring is slower than its schematic (389 MHz at tt
-extracted, against 900 MHz on the schematic with its estimated wire loads): its row-cell wiring adds 5-10 fF to each stage's inner nodes
-(doc/attempts/spread_fast_extracted.md); until it meets spread_fast, `entropy.toml` judges the
-ring on its schematic. Crossings of the ranges (run once outside CI): doc/crossings.md. Planted
-faults: stage 7's decoded preset lines swapped (caught by spread_slow) and stage 3's reverse
-wire landed on the wrong neighbour in the layout (caught by LVS).
+temperature (doc/attempts/parity_duty.md). The drawn ring, with its stage drawn as two diffusion strings
+(layout/stagecell.tcl), runs at 571 MHz at tt extracted against 900 MHz on the schematic with its
+estimated wire loads (doc/attempts/spread_fast_extracted.md); until it meets spread_fast at every
+corner, `entropy.toml` judges the ring on its schematic. Crossings of the ranges (run once outside CI): doc/crossings.md. Planted
+faults: stage 7's decoded preset lines swapped (caught by spread_slow), stage 3's reverse
+wire landed on the wrong neighbour in the layout (caught by LVS), stage 6's SLOW tied on
+(caught by model_fast) and the health test's RCT compare off by two samples (caught by
+health_bench).
 
 ## Use
 

@@ -64,11 +64,14 @@ slow range 37 of 40 lock within 6.3 ns, and three (ss_cold samples 9 and 17, ss_
 never reach 10% of their mean within the run (68-69 ns): lock_slow is **not met**
 (doc/attempts/lock_slow.md).
 
-**The drawn ring** (run A, `signoff/str_ring.toml`, extracted): it is about 2.3 times slower than
-its schematic: 389 MHz fast with 15.6% spread at tt, 555 MHz with 4.55% at ff_cold, and fewer
-than 20 intervals in the run at ss_cold and ss_hot (below about 220 MHz). Slow range 1.76% spread
-at tt, 1.27% at ff_cold. spread_fast on the drawn ring is **not met**
-(doc/attempts/spread_fast_extracted.md), and the product figures above are the schematic's.
+**The drawn ring** (extracted, capacitance only; `signoff sim signoff/str_ring.toml ring --corner C`
+with the dense stage of layout/stagecell.tcl, one run a corner): fast range 571 MHz with 3.48%
+spread at tt, 815 MHz and 2.38% at ff_cold, 385 MHz and 4.24% at ss_hot, 359 MHz and 3.53% at
+ss_cold (the last from that run's fast-range data alone: the bench's slow ring gives only 18-19
+intervals by the end of its run, so the row has no figure there and stays open). The drawn ring
+runs at about 60% of its schematic's speed (P carries 7-9 fF of wiring against the 3 fF
+estimated), so the product figures above are still the schematic's
+(doc/attempts/spread_fast_extracted.md).
 
 ## Power (run A, top bench, fast range, schematic)
 
@@ -164,8 +167,8 @@ have 3 ns output delay (doc/benches/flow.md).
 
 | cell | drawn area | source |
 |---|---|---|
-| c_stage | 272.6 um2 | run A, str_ring.toml (drawn) |
-| str_ring (13 stages, RANGE latch, SLOW buffer, decode) | 4,576 um2 | run A, str_ring.toml (drawn); stretch row ring_area, goal 2,500 um2, not met |
+| c_stage | 140.1 um2 (15.95 x 8.53 um) | `make layout`, str_ring.toml (drawn) |
+| str_ring (13 stages, RANGE latch, SLOW buffer, decode) | 2,650 um2 (124.9 x 21.2 um) | `make layout`, str_ring.toml (drawn); stretch row ring_area, goal 2,500 um2, not met |
 
 ![Layout of str_ring](layout.png)
 
@@ -176,7 +179,7 @@ The sampler, XOR tree and buffer are not drawn yet.
 | row | figure | source |
 |---|---|---|
 | ripple | spread ratio against a five-stage inverter ring under 50 mVpp, 20 MHz ripple: 0.936 tt, 1.089 ss_cold, 1.015 ss_hot, 0.896 ff_cold (goal < 1) | run A, schematic |
-| ring_area | 4,576 um2 (goal 2,500) | run A, extracted |
+| ring_area | 2,650 um2 (goal 2,500) | drawn layout |
 | jitter_stage | 55-155 fs a stage (an estimate; table above) | run M, schematic |
 | min_entropy | 0.0021-0.0028 bits per raw bit, the lesser range at each corner (an estimate) | run M, model |
 
@@ -187,8 +190,8 @@ recorded in doc/attempts/:
 - lock_slow: 3 of 40 mismatch samples never lock in the slow range (schematic).
 - The raw bit's bias: OUT duty 15.5-80.5% (fast) and 15.5-89.5% (slow) over the corners, against
   35-65% (own rows out_duty_*, parity_duty_*); the capture offset at ss_hot, +14.0 ps against 9 ps.
-- The drawn ring: spread_fast on the extracted ring (15.6% at tt), so the ring rows and the model
-  rows are judged on the schematic.
+- The drawn ring: spread_fast on the extracted ring has no figure at ss_cold (met at the other three
+  corners), so the ring rows and the model rows are judged on the schematic.
 - The health test's claim: 0.0495 bits a test sample at K = 2,000, short of the aim of 0.2; no
   mismatch samples in it.
 - The sampler's capture offset at the crossing ff, 1.62 V, 125 C (+8.9 ps against 6.5 ps;
