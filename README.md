@@ -34,9 +34,9 @@ valid 3 ns after it, into 2 pF).
 ## Results
 
 Figures from one whole CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a clean clone at
-a102a13, the run whose verdicts were SIGNOFF OPEN for both configurations (an earlier whole
-run at 3396b97 gave the same figures for every row of `entropy.toml`). Later commits change
-documents only. `signoff/entropy.toml`
+db2ab5c: exit 0, CI wall time 4,697 s, SIGNOFF OPEN for both configurations. Every ring, top,
+stage, sampler and ripple figure equals that of the earlier whole run at a102a13. Later commits
+change documents only. `signoff/entropy.toml`
 judges every row on the **schematic** (kit devices, junction areas, estimated wire loads);
 `signoff/str_ring.toml` judges the **extracted layout** (capacitance only). "worst" is the
 worst of the four corners tt, ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C) and
@@ -67,7 +67,7 @@ ff_cold (ff, 1.98 V, -40 C); lock rows are worst of 20 mismatch samples at each 
 | model_fast (model) | <= 5% | 1.41% (tt) | 0.19% (ss_cold) to 1.41% | model against the schematic ring | met |
 | model_slow (model) | <= 5% | 3.33% (ss_hot) | 0.87% (ss_cold) to 3.33% | model against the schematic ring | met |
 | health_bench, health_reset (health) | 0 | 0 failed checks, 0 unknowns | | model, Icarus | met |
-| flow_violations, slack_slow, slack_fast (flow) | 0, >= 0 ns | 0; 0.301 ns slow, 0.134 ns fast | | flow's routed layout | met |
+| flow_violations, slack_slow, slack_fast (flow) | 0, >= 0 ns | 0; 0.288 ns slow, 0.129 ns fast | | flow's routed layout | met |
 | jitter_stage (stretch, estimate) | | 155 fs (ss_hot) | 55 to 155 fs | .noise, schematic | printed only |
 | min_entropy (stretch, estimate) | | 0.0021 bits (tt) | 0.0021 to 0.0028 bits per raw bit | model | printed only |
 | ripple (stretch) | <= 1 | 1.089 (ss_cold) | 0.896 to 1.089 | schematic | printed only |

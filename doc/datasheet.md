@@ -11,10 +11,11 @@ proportion, SP 800-90B sections 4.4.1 and 4.4.2) checks one raw bit every K cloc
 *extracted* (the drawn ring, capacitance-only extraction, `signoff/str_ring.toml`) or *model*
 (model/str_model.sv in Icarus, with parameters from a stage simulation at the same corner).
 "Run A" is the whole CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a clean clone at
-commit a102a13 (the ring, sampler, XOR tree and buffer are unchanged since); "run M" is
-`signoff sim signoff/entropy.toml model --corner C --samples 0` at commit 33d963a, one run a corner;
-"run F" is `signoff sim signoff/entropy.toml flow --corner tt` and "run H"
-`signoff sim signoff/entropy.toml health --corner tt`, both at 14f7771. Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C),
+commit a102a13, and "run C" the whole CI run at db2ab5c, which gave the same figure for every ring,
+top, stage, sampler and ripple row; "run M" is `signoff sim signoff/entropy.toml model --corner C
+--samples 0` at commit 33d963a, one run a corner, whose figures run C repeats; "run H" is
+`signoff sim signoff/entropy.toml health --corner tt` at 14f7771, whose figures run C repeats, and
+"run F" the flow bench in run C. Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C),
 ss_hot (ss, 1.62 V, 125 C), ff_cold (ff, 1.98 V, -40 C).
 
 ## Pins of trng_top
@@ -65,7 +66,8 @@ never reach 10% of their mean within the run (68-69 ns): lock_slow is **not met*
 (doc/attempts/lock_slow.md).
 
 **The drawn ring** (extracted, capacitance only; `signoff sim signoff/str_ring.toml ring --corner C`
-with the dense stage of layout/stagecell.tcl, one run a corner): fast range 571 MHz with 3.48%
+with the dense stage of layout/stagecell.tcl, one run a corner, and the same figures in run C):
+fast range 571 MHz with 3.48%
 spread at tt, 815 MHz and 2.38% at ff_cold, 385 MHz and 4.24% at ss_hot, 359 MHz and 3.53% at
 ss_cold (the last from that run's fast-range data alone: the bench's slow ring gives only 18-19
 intervals by the end of its run, so the row has no figure there and stays open). The drawn ring
@@ -157,9 +159,9 @@ The claim covers the four corners at nominal devices; mismatch samples are not i
 pending list).
 
 **Implementation** (run F: the kit's stock OpenROAD flow, sky130hd, 10 ns clock, CORNERS slow
-fast, 5% derate; figures of the flow's routed layout): 0 routing violations; worst slack 0.301 ns
-at the slow corner (ss, 1.60 V, -40 C) and 0.134 ns at the fast corner (ff, 1.95 V, -40 C), both
-hold on rst's removal; 244 cells (41 flip-flops), 2,305 um2 of cells on a 3,893 um2 die.
+fast, 5% derate; figures of the flow's routed layout, K = 2,000): 0 routing violations; worst slack
+0.288 ns at the slow corner (ss, 1.60 V, -40 C) and 0.129 ns at the fast corner (ff, 1.95 V, -40 C);
+272 cells, 2,681 um2 of cells on a 4,519 um2 die.
 Constraints: raw arrives 3 ns after CLK; rst is timed as a synchronous release; fail and done
 have 3 ns output delay (doc/benches/flow.md).
 

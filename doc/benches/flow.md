@@ -73,6 +73,10 @@ of its log.
 | die_area_um2 | 3892.5 |
 | runtime_s | 98 (flow stages 64 s of it: detailed routing 24 s, global routing 16 s) |
 
+With the committed health_params.svh written from the model bench (K = 2000, RCT cutoff 406, APT
+1014 of 1024), the whole CI run at db2ab5c gave route_violations 0, slack_slow_ns 0.2875,
+slack_fast_ns 0.1285, 272 cells, 2681.3 um2 of cells on a 4519.2 um2 die, in 101 s.
+
 The flow's own final report with both corners loaded gave a worst hold slack of 0.1296 ns, 4.3 ps
 below the fast corner's alone; its worst setup slack, 2.783 ns, is the slow corner's. The merged
 GDS of this run (`6_final.gds`) gave no marker in the platform's KLayout deck (sky130hd.lydrc,
