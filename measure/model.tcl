@@ -19,23 +19,10 @@ namespace eval ::model {
     variable noise_flo 1e3
 }
 
-# Load the procs of a post script (measure/NAME.tcl) without running its main body: each ends with
-# `wave::main [info script] {...}`, which is skipped while loading, and its `source` of wave.tcl,
-# already loaded, is skipped too.
+# Load the procs of a post script (measure/NAME.tcl): wave::main runs a script's body only when
+# that script was started itself, so sourcing it here defines its procs alone.
 proc ::model::load {path} {
-    rename ::wave::main ::model::wave_main
-    proc ::wave::main {script body} {}
-    rename ::source ::model::tcl_source
-    proc ::source {p} {
-        if {[file tail $p] eq "wave.tcl"} return
-        uplevel 1 [list ::model::tcl_source $p]
-    }
-    set code [catch {uplevel #0 [list ::model::tcl_source $path]} msg]
-    rename ::source {}
-    rename ::model::tcl_source ::source
-    rename ::wave::main {}
-    rename ::model::wave_main ::wave::main
-    if {$code} { error "loading $path: $msg" }
+    if {[catch {uplevel #0 [list source $path]} msg]} { error "loading $path: $msg" }
 }
 
 # ---------------------------------------------------------------- plain readers and figures
@@ -424,37 +411,25 @@ proc ::model::sweep {fit period tend} {
     return [dict create h $h u0 $top dv [expr {($top - $bottom) * 2.0 * $h / $tend}]]
 }
 
-# Fits of a cadence data file (columns time vdd f r q): the first SKIP events of each polarity are
-# start-up and left out; otherwise as stage::measure. Dict rise|fall -> fit.
-proc ::model::cadence_fit {path skip} {
-    set d [wave::read $path {vdd f r q}]
-    set ev [stage::events $path $d]
-    set out {}
-    foreach dir {rise fall} what {rising falling} {
-        set e [lrange [dict get $ev $dir] $skip end]
-        if {[llength $e] < $stage::minevents} {
-            error "$path: [llength $e] $what q events after start-up, need at least $stage::minevents"
-        }
-        if {[catch {stage::fit $e} f]} { error "$path: $what fit: $f" }
-        dict with f {
-            if {!($umin < $smean - 2.0 * $dch && $umax > $smean + 2.0 * $dch)} {
-                error [format "%s: %s fit undecided: u spans %.1f .. %.1f ps, not beyond smean %.1f ps -/+ 2 Dch (Dch %.1f ps)" \
-                    $path $what $umin $umax $smean $dch]
-            }
-        }
-        dict set out $dir $f
-    }
-    return $out
-}
-
 # ---------------------------------------------------------------- runs
 
 # Write the runnable deck DST (in the run folder) from the bench SRC: its title line, the corner's
-# header and netlist, then the rest with $ROOT replaced by the project's root.
+# header and netlist, then the rest with $ROOT replaced by the project's root. A level that the
+# netlist already defines (str_ring, listed with its layout) is not included again from spice/.
 proc ::model::deck {src dst {params {}}} {
     set f [open $src r]
     set lines [split [read $f] "\n"]
     close $f
+    set have [subckts $::env(SIGNOFF_NETLIST)]
+    set kept {}
+    foreach l $lines {
+        if {[regexp -nocase {^\.include\s+\$ROOT/spice/(\w+)\.sp\s*$} $l -> level]
+                && [string tolower $level] in $have} {
+            set l "* $level: the netlist's own (listed cell)"
+        }
+        lappend kept $l
+    }
+    set lines $kept
     # PARAMS (a .param line) replaces the deck's own first .param line
     if {$params ne ""} {
         set i [lsearch -regexp $lines {^\.param }]
@@ -468,6 +443,18 @@ proc ::model::deck {src dst {params {}}} {
     puts $f ".include $::env(SIGNOFF_NETLIST)"
     puts $f $body
     close $f
+}
+
+# The names (lower case) of the subcircuits that the netlist file PATH defines.
+proc ::model::subckts {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set out {}
+    foreach {- name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
+        lappend out [string tolower $name]
+    }
+    return $out
 }
 
 # Run ngspice on the deck NAME.sp in DIR, log to NAME.log; an exit code or an error in the log
@@ -570,7 +557,7 @@ proc ::model::main {} {
     deck benches/model_stage.sp [file join $dir model_cadence.sp] $p
     spice $dir model_cadence
     foreach r {fast slow} {
-        set fit($r) [stage::figures [cadence_fit [file join $dir model_stage_$r.dat] 3]]
+        set fit($r) [stage::figures [stage::measure [file join $dir model_stage_$r.dat] 3]]
     }
 
     # b. capture offset: the sampler bench's deck and measurement
@@ -704,8 +691,6 @@ proc ::model::entropy_lib {} {
     if {[info commands ::entropy::hmin] eq ""} { error "$lib defines no ::entropy::hmin" }
 }
 
-if {[file normalize $argv0] eq [file normalize [info script]]} {
-    wave::main [info script] {
-        model::main
-    }
+wave::main [info script] {
+    model::main
 }

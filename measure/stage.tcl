@@ -202,19 +202,21 @@ proc ::stage::slope {dff drr dch nt} {
     return [list [expr {0.5 + 0.5 * $x / $g}] [expr {4.0 * ($a + $dmean)}]]
 }
 
-# Rising and falling fits of a stage data file: dict rise|fall -> fit.
-proc ::stage::measure {path} {
+# Rising and falling fits of a stage data file, leaving out the first SKIP events of each polarity
+# (start-up): dict rise|fall -> fit.
+proc ::stage::measure {path {skip 0}} {
     variable minevents
     set d [wave::read $path {vdd f r q}]
     set ev [events $path $d]
     set out {}
     foreach dir {rise fall} {
-        set n [llength [dict get $ev $dir]]
+        set e [lrange [dict get $ev $dir] $skip end]
+        set n [llength $e]
         set what [expr {$dir eq "rise" ? "rising" : "falling"}]
         if {$n < $minevents} {
-            error "$path: $n $what q events, need at least $minevents"
+            error "$path: $n $what q events[expr {$skip ? " after the first $skip" : ""}], need at least $minevents"
         }
-        if {[catch {fit [dict get $ev $dir]} f]} {
+        if {[catch {fit $e} f]} {
             error "$path: $what fit: $f"
         }
         dict with f {

@@ -170,6 +170,8 @@ proc ::wave::figure {name value} {
 
 # Run BODY (the script's measurement); any error becomes one line on stderr and exit 1.
 proc ::wave::main {script body} {
+    # sourced by another script (measure/model.tcl loads the others' procs), the body does not run
+    if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize $script]} return
     if {[catch {uplevel 1 $body} msg]} {
         puts stderr "[file tail $script]: [string map {\n { }} $msg]"
         exit 1

@@ -363,6 +363,21 @@ test keeper-3 {no c_stage is an error} -body {
     model::keeper_split [file join $tmp k3.sp]
 } -returnCodes error -match glob -result {*no complete .subckt c_stage}
 
+test deck-1 {a level that the netlist defines is not included again; others are} -body {
+    netlist [file join $tmp d.sp] ".subckt STR_RING RST RANGE VDD VSS\n.ends"
+    set f [open [file join $tmp d_src.sp] w]
+    puts $f "* title\n.include \$ROOT/spice/str_ring.sp\n.include \$ROOT/spice/sampler.sp\nvdd vdd 0 1.8"
+    close $f
+    set env(SIGNOFF_HEADER) [file join $tmp h.sp]
+    set env(SIGNOFF_NETLIST) [file join $tmp d.sp]
+    model::deck [file join $tmp d_src.sp] [file join $tmp d_out.sp]
+    set f [open [file join $tmp d_out.sp] r]
+    set lines [split [string trim [read $f]] "\n"]
+    close $f
+    unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+    list [lindex $lines 0] [lindex $lines 3] [string match "*/spice/sampler.sp" [lindex $lines 4]]
+} -result {{* title} {* str_ring: the netlist's own (listed cell)} 1}
+
 # --- tables, sweep, the command itself
 
 test table-1 {columns by name} -body {

@@ -76,5 +76,14 @@ test wave-2.9 {a missing file and a missing column} -body {
          [catch {wave::read $good {vdd b}} m2] [string map [list $tmp/ ""] $m2]
 } -result {1 {missing data file none.dat} 1 {good.dat: no column 'b'}}
 
+test main-1 {a post script's body runs when it is started, not when another script sources it} -body {
+    set wavetcl [file join [file dirname [file normalize [info script]]] .. wave.tcl]
+    put post.tcl "source $wavetcl\nset ::ran 0\nwave::main \[info script\] { set ::ran 1; error {body failed} }\n"
+    set ::ran -1
+    source [file join $tmp post.tcl]
+    set code [catch {exec [info nameofexecutable] [file join $tmp post.tcl] 2>@1} msg]
+    list $::ran $code [lindex [split $msg \n] 0]
+} -result {0 1 {post.tcl: body failed}}
+
 file delete -force $tmp
 cleanupTests

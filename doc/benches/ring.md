@@ -15,7 +15,7 @@ whole circuit (top bench). RST, RANGE and CLK come through 50 ohm with 100 ps ed
 | 2 ns | first rising CLK edge (period 10 ns) |
 | 5 ns | RST falls: release (the latch closes) |
 | 15 ns | each RANGE pin flips (fast ring's to 0, slow ring's to 1): the latch must hold, so neither the tokens nor the reverse delay move |
-| 75 ns | end (release + 70 ns) |
+| 95 ns | end (release + 90 ns) |
 
 The deck writes `ring_fast.dat` and `ring_slow.dat`, each with the columns
 `time vdd rst clk p0 .. p12` (linearised, 10 ps).
