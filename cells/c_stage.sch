@@ -123,13 +123,13 @@ C {lab_pin.sym} 1620 130 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1620 100 0 0 {name=l64 lab=VSS}
 T {L = 0.21 (P) and 0.3 (N) set the fast reverse delay: Drr/Dff about 1.25
 (fast slope 0.1-0.6 at every corner); L = 0.15 gave 1.03, L = 0.4 gave 1.8} 1660 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -100 0 0 {name=MP2 L=0.21 W=0.85 nf=1 mult=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -100 0 0 {name=MP2 L=0.18 W=0.85 nf=1 mult=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 -100 0 0 {name=l65 lab=X}
 C {lab_pin.sym} 2020 -130 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 2020 -70 0 0 {name=l67 lab=QB}
 C {lab_pin.sym} 2020 -100 0 0 {name=l68 lab=VDD}
 T {reverse-path inverter 2 (X to QB), as inverter 1} 2060 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MN2 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MN2 L=0.25 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 100 0 0 {name=l69 lab=X}
 C {lab_pin.sym} 2020 70 0 0 {name=l70 lab=QB}
 C {lab_pin.sym} 2020 130 0 0 {name=l71 lab=VSS}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 2780 100 0 0 {name=l85 lab=SLOW}
 C {lab_pin.sym} 2820 70 0 0 {name=l86 lab=X}
 C {lab_pin.sym} 2820 130 0 0 {name=l87 lab=C1}
 C {lab_pin.sym} 2820 100 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 -100 0 0 {name=MCP1 L=1.72 W=1.72 nf=1 mult=1 ad=0.4988 as=0.4988 pd=4.02 ps=4.02 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -100 0 0 {name=MCP1 L=1.88 W=1.88 nf=1 mult=1 ad=0.5452 as=0.5452 pd=4.34 ps=4.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3180 -100 0 0 {name=l89 lab=C1}
 C {lab_pin.sym} 3220 -130 0 0 {name=l90 lab=VDD}
 C {lab_pin.sym} 3220 -70 0 0 {name=l91 lab=VDD}
@@ -166,7 +166,7 @@ T {MOS capacitors on X, a pfet and an nfet so that C(V) is about flat across
 the swing; 1.72 x 1.72 each with 0.97 x 0.97 on QB gives Drr/Dff about 2.7-3.1
 in the slow range (slope 0.13-0.35: low, so that a rise/fall difference is
 amplified less, 2/(1 - S)); with SLOW = 0 the switch leaves them floating} 3260 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 100 0 0 {name=MCN1 L=1.72 W=1.72 nf=1 mult=1 ad=0.4988 as=0.4988 pd=4.02 ps=4.02 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 100 0 0 {name=MCN1 L=1.88 W=1.88 nf=1 mult=1 ad=0.5452 as=0.5452 pd=4.34 ps=4.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3180 100 0 0 {name=l93 lab=C1}
 C {lab_pin.sym} 3220 70 0 0 {name=l94 lab=VSS}
 C {lab_pin.sym} 3220 130 0 0 {name=l95 lab=VSS}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 3580 100 0 0 {name=l101 lab=SLOW}
 C {lab_pin.sym} 3620 70 0 0 {name=l102 lab=QB}
 C {lab_pin.sym} 3620 130 0 0 {name=l103 lab=C2}
 C {lab_pin.sym} 3620 100 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 -100 0 0 {name=MCP2 L=0.97 W=0.97 nf=1 mult=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 -100 0 0 {name=MCP2 L=1.06 W=1.06 nf=1 mult=1 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 -100 0 0 {name=l105 lab=C2}
 C {lab_pin.sym} 4020 -130 0 0 {name=l106 lab=VDD}
 C {lab_pin.sym} 4020 -70 0 0 {name=l107 lab=VDD}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 4020 -100 0 0 {name=l108 lab=VDD}
 T {capacitors on QB, smaller than on X: a slow RB edge widens the
 Charlie region of the slow range, and 0.97 x 0.97 against 1.72 x 1.72 balances the
 reverse rise/fall (the P device of the inverter after a slow edge turns on late)} 4060 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 100 0 0 {name=MCN2 L=0.97 W=0.97 nf=1 mult=1 ad=0.2813 as=0.2813 pd=2.52 ps=2.52 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 100 0 0 {name=MCN2 L=1.06 W=1.06 nf=1 mult=1 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 100 0 0 {name=l109 lab=C2}
 C {lab_pin.sym} 4020 70 0 0 {name=l110 lab=VSS}
 C {lab_pin.sym} 4020 130 0 0 {name=l111 lab=VSS}

@@ -269,7 +269,7 @@ for {set i 0} {$i < 13} {incr i} {
     lappend plabels P$i [list [expr {$x - 0.21}] $yl [expr {$x + 0.21}] [expr {$yl + 0.42}]]
 }
 
-# --- SET, CLR, SLOW of each stage: to VSS at the stage's own rail, or to a global line ---
+# --- SET, CLR, SLOW of each stage: to VSS or VDD at the stage's own rail, or to a global line ---
 set xleft [expr {min(0.0, $xc) - 0.6}]
 set gx [dict create]
 foreach i [lsort -integer [dict keys $ring]] {
@@ -285,7 +285,11 @@ foreach i [lsort -integer [dict keys $ring]] {
             rc::via2 $x $yr
             rc::via1 $x $yr h
         } elseif {$n eq "VDD"} {
-            error "stage $i ties $pn to VDD: not drawn"
+            # up to the stage's VDD rail: m3 - via2 - m2 - via1 - m1
+            set yr [expr {$oy + $Hc - 0.24}]
+            stub $x $y $yr
+            rc::via2 $x $yr
+            rc::via1 $x $yr h
         } else {
             set k [lsearch $globals $n]
             set yg [gy $k $row]

@@ -23,18 +23,18 @@ set W(MNO) 1.25; set L(MNO) 0.15
 # c_stage: the reverse path N -> X -> QB, its SLOW-switched MOS capacitors and SLOW inverter
 set W(MP3) 0.85; set L(MP3) 0.21
 set W(MN3) 0.42; set L(MN3) 0.3
-set W(MP2) 0.85; set L(MP2) 0.21
-set W(MN2) 0.42; set L(MN2) 0.3
+set W(MP2) 0.85; set L(MP2) 0.18
+set W(MN2) 0.42; set L(MN2) 0.25
 set W(MPSL) 0.42; set L(MPSL) 0.15
 set W(MNSL) 0.42; set L(MNSL) 0.15
 set W(MTP1) 0.42; set L(MTP1) 0.15
 set W(MTN1) 0.42; set L(MTN1) 0.15
-set W(MCP1) 1.72; set L(MCP1) 1.72
-set W(MCN1) 1.72; set L(MCN1) 1.72
+set W(MCP1) 1.88; set L(MCP1) 1.88
+set W(MCN1) 1.88; set L(MCN1) 1.88
 set W(MTP2) 0.42; set L(MTP2) 0.15
 set W(MTN2) 0.42; set L(MTN2) 0.15
-set W(MCP2) 0.97; set L(MCP2) 0.97
-set W(MCN2) 0.97; set L(MCN2) 0.97
+set W(MCP2) 1.06; set L(MCP2) 1.06
+set W(MCN2) 1.06; set L(MCN2) 1.06
 
 # str_ring: RANGE latch (transparent while RST is high), SLOW buffer, preset decode
 set W(ILBP) 0.42; set W(ILBN) 0.42
