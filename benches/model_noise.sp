@@ -13,12 +13,12 @@ vin vin_s 0 dc {vdd/2} ac 1
 rin vin_s inp 50
 xd inp inp 0 0 0 q qb vdd 0 kg c_stage_nk
 * loads as in the ring: the next stage's F (about to follow a rising Q) and the flop's D on Q,
-* the previous stage's RB on QB (its F is this stage's F), estimated wires as in spice/str_ring.sp
+* the previous stage's RB on QB (its F is this stage's F), wires as drawn between stages (doc/benches/stage.md)
 xlq q vdd 0 0 0 lq lqb vdd 0 c_stage
 xff q 0 ffq ffqb vdd 0 tg_dff
 xlb inp qb 0 0 0 lb lbb vdd 0 c_stage
 cwq q 0 3f
-cwqb qb 0 1.5f
+cwqb qb 0 2.9f
 
 .option sparse
 .control

@@ -20,12 +20,12 @@ vph ph_s 0 pwl(0 0 0.3n 0 0.4n {sa} {ts} {sa} {ts+100p} {sb})
 rph ph_s ph 50
 
 * The phase p: Q of a c_stage driver, loaded as in the ring (next stage's F, the flop's D, 3 fF
-* wire on Q; previous stage's RB and 1.5 fF on QB), as in spice/str_ring.sp.
+* wire on Q; previous stage's RB and 2.9 fF on QB), the wires between stages as drawn.
 xdrv ph ph 0 rst 0 p pb vdd 0 c_stage
 xnext p ph 0 rst 0 nq nqb vdd 0 c_stage
 xprev ph pb 0 rst 0 rq rqb vdd 0 c_stage
 cwp p 0 3f
-cwpb pb 0 1.5f
+cwpb pb 0 2.9f
 
 * Clock: a copy of the sampler's buffer (spice/sampler.sp, XB1 and XB2) drives the flop's CK on
 * the net ckd, with the spine's 20 fF and 20 fF for the other 12 flops' CK inputs.

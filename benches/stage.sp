@@ -22,9 +22,9 @@ xffq q 0 ffq ffqb vdd 0 tg_dff
 xfff f 0 fff fffb vdd 0 tg_dff
 xffr r 0 ffr ffrb vdd 0 tg_dff
 cwq q 0 3f
-cwqb qb 0 1.5f
+cwqb qb 0 2.9f
 cwf f 0 3f
-cwrb rb 0 1.5f
+cwrb rb 0 2.9f
 cwr r 0 3f
 
 * --- slow chain (SLOW = 1): 13 cycles of 8 ns, reverse edge moved by -2400 -1800 -1400 -1100 -900 -750 -600 -450 -300 -150 0 200 500 ps ---
@@ -42,9 +42,9 @@ xffq2 q2 0 ffq2 ffqb2 vdd 0 tg_dff
 xfff2 f2 0 fff2 fffb2 vdd 0 tg_dff
 xffr2 r2 0 ffr2 ffrb2 vdd 0 tg_dff
 cwq2 q2 0 3f
-cwqb2 qb2 0 1.5f
+cwqb2 qb2 0 2.9f
 cwf2 f2 0 3f
-cwrb2 rb2 0 1.5f
+cwrb2 rb2 0 2.9f
 cwr2 r2 0 3f
 
 .option klu

@@ -22,3 +22,34 @@ Best figure: 19 of 20 samples at 0 ns, the worst 69.1 ns.
 
 The cure is the one for the parity duty rows: a stage whose rise/fall does not drift with
 temperature (doc/notes/c_stage_slow.md, section 4).
+
+## On the drawn ring (extracted, capacitance only)
+
+From here `signoff/entropy.toml` simulates the drawn c_stage and str_ring (their layout keys), and
+the ring bench runs to release + 90 ns. Runs: `signoff sim signoff/entropy.toml ring --corner C
+--samples 20`; "n of 20" counts samples whose lock figure exceeds 30 ns.
+
+| attempt | c_stage sizes | slope slow (stage bench) ss_cold / ss_hot | lock_slow ss_cold | lock_slow ss_hot | lock_fast ss_cold |
+|---|---|---|---|---|---|
+| 4: the dense stage as drawn at db2ab5c | QB inverter L 0.21 / 0.3, capacitors 1.72 / 0.97 um | 0.366 / - | 0 of 20 (worst 5.0 ns) | 0 of 20 (worst 7.0 ns) | **4 of 20** (40.9-87.0 ns) |
+| 5: bd94278 (the design as committed) | L 0.18 / 0.25, capacitors 1.88 / 1.06 | 0.449 / 0.553 | **5 of 20** (samples 2, 3, 5, 17, 18: 86.4-89.0 ns) | see the whole run | 0 of 20 (worst 9.0 ns) |
+| 6: larger capacitors | L 0.18 / 0.25, capacitors 2.0 / 1.13 | 0.380 / 0.509 | **3 of the first 15** (samples 3, 12, 13: 86.0-88.2 ns; run stopped there) | not run | 0 of 15 (worst 6.3 ns) |
+
+Attempt 4 is the failure of doc/notes/drawn_reverse_path.md: the fast range at the foot of its
+curve (slope_fast 0.080 at ss_cold). Attempt 5 centres the fast range (slope_fast 0.160-0.336)
+and every fast sample locks, but the slow range's high/low alternation at ss_cold doubles: high
+2,149 ps against low 1,809 ps (nominal spread_slow 8.60%, against 4.28% in attempt 4), since the
+stage's rise/fall at ss_cold grows from -55.6 to -72.4 ps and the slowed reverse path's from
++64.6 to -69.5 ps (stage bench). Attempt 6 lowers the slow slope to cut the alternation's gain
+2/(1 - S), but its larger QB capacitor moves the reverse path's rise/fall further (-98.0 ps at
+ss_cold) and the nominal spread_slow rises to 9.01%.
+
+Two further sizings, stage bench only (extracted c_stage, not run in the ring): the QB inverter at
+its old lengths and 1.17 times as wide with a capacitor 1.17 times the area (1.0 / 0.49 um wide,
+capacitors 1.72 / 1.05 um) gave slope_fast 0.103 at ss_cold (the junction on QB takes back the
+drive); lengths 0.21 / 0.21 with the old capacitors put the reverse path's rise/fall at +116 ps
+(ss_cold) and +196 ps (ss_hot), slope_fast 0.108 at ss_cold. Over attempts 4 to 6 the slow
+alternation follows about 3.9 (-rf_stage - 0.2 rf_reverse) at ss_cold, and a shift that shortens it
+at ss_cold lengthens it at ss_hot, where it has the other sign (-276 ps in attempt 5): the cure is
+still a stage whose forward rise/fall does not drift with temperature (doc/notes/c_stage_slow.md,
+section 4). Best figure on the drawn ring, with the fast range locked: attempt 5.

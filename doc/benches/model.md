@@ -71,7 +71,8 @@ that are not the IP: KG is held at vdd/2 by an ideal source (the level Q has at 
 the keeper loop is open at DC and at every frequency while the keeper's two devices make their
 noise; F and RB are tied together to one DC source through 50 ohm, whose level the control block
 bisects (30 operating points) until Q sits at vdd/2. Loads as in the ring: the next stage's F and a
-tg_dff's D on Q, the previous stage's RB on QB, 3 fF and 1.5 fF of wire. `.option sparse`.
+tg_dff's D on Q, the previous stage's RB on QB, 3 fF and 2.9 fF of wire between stages as drawn
+(doc/benches/stage.md). `.option sparse`.
 
 The .noise run (1 kHz to 1 THz, 20 points a decade, one summary point a frequency so that each
 device's generators are kept apart) gives the output density at Q, the input-referred density and

@@ -14,12 +14,13 @@ SLOW = 1 (slow chain; SLOW from a static source through 50 ohm). In each chain:
 | `xd` | the stage under test: Q is `q` |
 | `xlq`, `xlqb`, `xlr` | loads as in the ring: the next stage's F on `q`, the previous stage's RB on `qb`, the next stage's F on `r` |
 | `xffq`, `xfff`, `xffr` | a tg_dff on each Q node (its D input inverter), as the sampler loads the ring |
-| `cw*` | estimated stage-to-stage wires: 3 fF on each Q node, 1.5 fF on each QB node |
+| `cw*` | stage-to-stage wires as drawn: 3 fF on each Q node, 2.9 fF on each QB node |
 
 c_stage is the extracted layout in `signoff/entropy.toml` (its layout key), so each stage carries
-its own drawn wiring; the `cw*` capacitors stand for the wires between stages, which in the drawn
-ring are larger (P 3.4-5.1 fF, QB 3.5-4.1 fF beyond the stage's own wiring,
-doc/notes/drawn_reverse_path.md): the bench's slopes stand a little above the ring's.
+its own drawn wiring (Q 3.81, F 1.05, QB 2.19, RB 1.02 fF); the `cw*` capacitors stand for the
+wires between stages in the drawn ring: the extracted str_ring's P nets carry 7.2-9.0 fF and its
+QB nets 5.7-6.4 fF, which less the two stages' own wiring leaves 2.4-4.1 fF (mean 3.1) on P and
+2.5-3.2 fF (mean 2.9) on QB (sums of the extracted capacitors on each net, bd94278).
 
 Sources: 100 mV/ps edges (80 ps) through 50 ohm.
 

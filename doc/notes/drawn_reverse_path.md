@@ -29,7 +29,7 @@ The ring at tt (`signoff sim signoff/str_ring.toml ring --corner tt`, extracted)
 spread_fast 2.17%, spread_slow 3.46%. The drawn c_stage grows from 140.1 to 144.5 um2, the ring
 from 2,650 to 2,699 um2.
 
-The stage bench still loads the stage with the schematic's wire estimates (3 fF on P, 1.5 fF on
-QB) beside the extracted stage; the drawn ring's stage-to-stage wires are larger (P 3.4-5.1 fF,
-QB 3.5-4.1 fF beyond the stage's own wiring), so the bench's slopes stand a little above the
-ring's.
+The stage, model and sampler benches loaded the stage with the schematic's wire estimates (3 fF
+on P, 1.5 fF on QB) beside the extracted stage; the drawn ring's stage-to-stage wires, less the
+two stages' own wiring, are 2.4-4.1 fF (mean 3.1) on P and 2.5-3.2 fF (mean 2.9) on QB, so the
+benches now carry 3 fF and 2.9 fF (doc/benches/stage.md).

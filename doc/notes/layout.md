@@ -164,3 +164,17 @@ them had to sit a pitch further out (2 x 0.66 um longer wires).
 **Fix.** Q's pin as far left of F as QB's is right of RB (1.48 um); F's and RB's pins 2.1 um
 apart in height so that each kind's tracks sit beside its own pins; the channel widens until the
 wires are within 8%: 16.85-18.17 um (7.8%).
+
+## 9. A gate column with unequal lengths extracted open
+
+**Failure.** With QB's inverter at L 0.18 um (MP2) and 0.21 um (MN2) and the capacitors of 1.88
+and 1.06 um, the extracted c_stage held X at MP2/MN2's gates as a net of its own
+(net_3_87_3_895, apart from the X that MP3/MN3 drive): the stage bench stopped with a singular
+matrix at that node and no q events (`signoff sim signoff/entropy.toml stage --corner tt`).
+
+**Cause.** Not traced. Lengths 0.18 / 0.25, 0.21 / 0.3 and 0.21 / 0.21 in the same column extract
+whole; the drawn c_stage of bd94278 (0.18 / 0.25) passes LVS (`signoff run
+signoff/str_ring.toml --only drc,lvs`).
+
+**Fix.** None in the generator: that sizing was dropped. LVS in `signoff/str_ring.toml` refuses
+such a layout, so it cannot reach a run of `signoff/entropy.toml` unnoticed in CI.
