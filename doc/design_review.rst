@@ -3,7 +3,9 @@ Design review
 
 Findings from the review of the plan, with the fix taken and the test or run that covers each.
 "Not built yet" means the part that would carry the test does not exist; its row is on
-signoff/pending. Figures are from the schematic (estimated wire loads) unless stated.
+signoff/pending. Ring, top, stage, sampler and model figures are from the whole CI run at 958ce65
+on the drawn ring (extracted c_stage and str_ring, the other blocks' schematics) unless stated;
+figures of earlier runs say schematic.
 
 .. list-table::
    :header-rows: 1
@@ -21,9 +23,10 @@ signoff/pending. Figures are from the schematic (estimated wire loads) unless st
      - The plan's operating point (Dch/Dmean 0.45-0.55) is out of reach for this C-element
        (0.05-0.19 measured, doc/notes/charlie_parameter.md). Output inverter rise/fall balanced
        on the ring (parity duty 51% at tt). Slow range centred by revision 2 (DR13): evenly
-       spaced at every corner on the schematic
+       spaced at every corner, on the schematic and on the drawn ring
      - ring bench prints high and low times; stage bench prints risefall_ps; rows spread_slow
-       (met at every corner, schematic) and lock_slow (19 of 20 samples at ss_hot: pending)
+       (met at every corner on the drawn ring, 8.60% at ss_cold at worst) and lock_slow (34 of
+       40 samples lock: pending)
    * - DR2
      - A transmission-gate flip-flop input adds load to a ring node only while CLK is low: the
        period steps every 5 ns and a model fitted at either level is off
@@ -51,8 +54,9 @@ signoff/pending. Figures are from the schematic (estimated wire loads) unless st
    * - DR5
      - Top bench of 660 transistors over 2.03 us exceeds a 30-minute run
      - blocks by time-out
-     - top bench minutes = 60, time step limited to 20 ps (10 ps on the ring bench); faults
-       only on the ring bench (4 runs)
+     - top bench minutes = 90 (the drawn ring's extracted netlist is larger than its
+       schematic), time step limited to 20 ps (10 ps on the ring bench); faults on the ring,
+       model and health benches, none on the top benches
      - CI wall time and the top bench time per corner are recorded in each closing note; top
        rows at every corner
    * - DR6
@@ -65,8 +69,8 @@ signoff/pending. Figures are from the schematic (estimated wire loads) unless st
      - An inverter on R in every stage: 39 switching nodes, 3.2 mW at 1.3 GHz
      - blocks power_fast
      - The reverse-path inverter is back (DR3, revised), small (0.55/0.42 um); the fast range
-       runs at about 950 MHz at tt
-     - power_fast at tt (top bench)
+       runs at about 950 MHz at tt on the schematic, 604 MHz on the drawn ring
+     - power_fast at tt (top bench): 2.45 mW on the drawn ring
    * - DR8
      - Cutoffs set from the typical claim make a healthy part fail at ss_cold
      - breaks the false-alarm rate
@@ -75,7 +79,8 @@ signoff/pending. Figures are from the schematic (estimated wire loads) unless st
        corners and the sampled OUT duty of both ranges: the slow range at tt sets the claim
        (0.0495 bits a test sample at K = 2000, RCT 406, APT 1014 of 1024); the health bench runs
        streams at tt's and ss_cold's parameters in both ranges with no FAIL. Mismatch samples are
-       not in the claim (the model bench runs nominal devices only): on signoff/pending
+       not in the claim (the model bench runs nominal devices only), and the claim's figures are
+       still the schematic ring's (model bench at 33d963a): on signoff/pending
    * - DR9
      - Start-up window of 1024 K clocks in an event model is too slow for CI; 1 ps precision
        rounds each firing by as much as the jitter
@@ -107,10 +112,12 @@ signoff/pending. Figures are from the schematic (estimated wire loads) unless st
      - biases OUT, breaks the health test
      - Budgeted in revision 2 (DR15): the sampler's capture offset is now within 3.2 ps at tt
        (sampler bench, schematic; it was about 31 ps). The ring's own parity duty drifts with
-       temperature (12.7-69.0% fast, 12.4-99.9% slow over the corners): open,
+       temperature (17.8-60.6% fast, 3.7-94.6% slow over the corners on the drawn ring; 12.7-69.0%
+       and 12.4-99.9% on the schematic): open,
        doc/attempts/parity_duty.md. The model carries the stage's rise/fall difference and the
        capture offset delta; the claim is capped by the measured bias of OUT in both ranges
-       (0.160 bits at 89.5%, slow range at ss_cold)
+       (0.160 bits at 89.5%, slow range at ss_cold, on the schematic; the drawn ring's 95% at
+       ff_cold would cap it at 0.074 bits)
      - project rows parity_duty_fast and parity_duty_slow (ring bench, 40-60%); rows
        out_duty_fast and out_duty_slow on the sampled duty over 200 cycles (top and top_slow
        benches)

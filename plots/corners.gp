@@ -2,7 +2,7 @@
 # gnuplot -e "table='build/plots/corners.txt'; out='doc/corners.png'" plots/corners.gp
 set terminal pngcairo size 900,380 font ",9" noenhanced
 set output out
-set multiplot layout 1,2 title "Ring period and event spread over the corners (whole signoff run, schematic)"
+set multiplot layout 1,2 title "Ring period and event spread over the corners (whole signoff run, extracted ring)"
 set xrange [-0.5:3.5]
 set grid ytics
 set key top left

@@ -2,7 +2,7 @@
 # gnuplot -e "fast='.../ring_fast.dat'; slow='.../ring_slow.dat'; out='doc/phases.png'" plots/phases.gp
 set terminal pngcairo size 820,520 font ",9" noenhanced
 set output out
-set multiplot layout 1,2 title "Ring phases P0..P12 after reset release (ring bench, tt, schematic)"
+set multiplot layout 1,2 title "Ring phases P0..P12 after reset release (ring bench, tt, extracted ring)"
 set xrange [4:16]
 set yrange [-1:40]
 set xlabel "time (ns)"

@@ -34,59 +34,60 @@ valid 3 ns after it, into 2 pF).
 ## Results
 
 Figures from one whole CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a clean clone at
-db2ab5c: exit 0, CI wall time 4,697 s, SIGNOFF OPEN for both configurations. Every ring, top,
-stage, sampler and ripple figure equals that of the earlier whole run at a102a13. Later commits
-change documents only. `signoff/entropy.toml`
-judges every row on the **schematic** (kit devices, junction areas, estimated wire loads);
-`signoff/str_ring.toml` judges the **extracted layout** (capacitance only). "worst" is the
-worst of the four corners tt, ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C) and
-ff_cold (ff, 1.98 V, -40 C); lock rows are worst of 20 mismatch samples at each slow corner.
+958ce65 (run D; its verdicts and wall time are in doc/datasheet.md). `signoff/entropy.toml` judges
+every row on the **drawn ring**: c_stage and str_ring carry their layout keys, so every bench
+simulates their capacitance-only extraction, with the schematics of the blocks not drawn yet
+(tg_dff, tg_xor, out_buffer; signoff labels such mixed rows "schematic"). `signoff/str_ring.toml`
+judges the drawn ring alone. "worst" is the worst of the four corners tt, ss_cold (ss, 1.62 V,
+-40 C), ss_hot (ss, 1.62 V, 125 C) and ff_cold (ff, 1.98 V, -40 C); lock rows are worst of 20
+mismatch samples at each slow corner.
 
 | row | limit | worst (corner) | range over corners | source | status |
 |---|---|---|---|---|---|
-| spread_fast (ring) | <= 10% | 5.86% (ss_hot) | 0.53% (ff_cold) to 5.86%; 2.10% at tt | schematic | met |
-| spread_slow (ring) | <= 10% | 7.96% (ss_cold) | 3.35% (tt) to 7.96% | schematic | met |
-| freq_fast (ring) | >= 300 MHz | 560 MHz (ss_cold) | 560 to 1,305 MHz; 900 MHz at tt | schematic | met |
-| period_ratio (ring) | >= 1.2 | 1.601 (ss_cold) | 1.601 to 1.774; 1.703 at tt | schematic | met |
-| lock_fast (ring, 20 samples) | <= 30 ns | 5.86 ns (ss_cold sample 7) | 0 to 5.86 ns | schematic | met |
-| lock_slow (ring, 20 samples) | <= 30 ns | 69.1 ns (ss_hot sample 3) | 37 of 40 samples within 6.3 ns; ss_cold 9, 17 and ss_hot 3 never lock | schematic | **open** |
-| settle (top) | <= 10% | 0.0062% (ss_hot) | 0.0043% to 0.0062% | schematic | met |
-| power_fast (top) | <= 3 mW | 2.59 mW (tt, ring at 899 MHz) | | schematic | met |
-| function_tt, function_all (top) | 0 | 0 | 0 at every corner | schematic | met |
-| settle_slow (top_slow, own row) | <= 10% | 0.0092% (tt) | 0.0057% to 0.0092% | schematic | met |
-| function_slow (top_slow, own row) | 0 | 0 | 0 at every corner | schematic | met |
-| out_duty_fast (top, own rows) | 35-65%, 40-60% at tt | 15.5% (ss_hot) | 15.5% to 80.5%; 56% at tt | schematic | **open** (met at tt) |
-| out_duty_slow (top_slow, own rows) | 35-65%, 40-60% at tt | 89.5% (ss_cold) | 15.5% to 89.5%; 77% at tt | schematic | **open** |
-| parity_duty_fast (ring, own row) | 40-60% | 12.7% (ss_hot) | 12.7% to 69.0%; 36.6% at tt | schematic | **open** |
-| parity_duty_slow (ring, own row) | 40-60% | 99.9% (ss_cold) | 12.4% to 99.9%; 71.2% at tt | schematic | **open** |
-| stage_slope_fast, stage_slope_slow (stage, own rows) | 0.1-0.6 | 0.157 fast (ss_cold), 0.401 slow (ss_hot) | fast 0.157-0.387, slow 0.198-0.401 | schematic | met |
-| sampler_tau (sampler, own row) | <= 100 ps | 61.6 ps (ss_hot) | 21.1 to 61.6 ps | schematic | met |
-| sampler_delta (sampler, own rows a corner) | +-4 ff_cold, +-5.4 tt, +-9 ss | +14.0 ps (ss_hot) | -1.3 (ff_cold), +0.2 (tt), +6.6 (ss_cold), +14.0 (ss_hot) | schematic | **open** at ss_hot |
-| spread_fast (str_ring.toml, drawn ring) | <= 10% | no figure at ss_cold (18-19 slow-ring intervals) | 3.48% at tt, 4.24% ss_hot, 2.38% ff_cold | extracted layout | **open** |
-| DRC, LVS, extraction (c_stage, str_ring) | zero errors, match | | | drawn layout | met |
-| model_fast (model) | <= 5% | 1.41% (tt) | 0.19% (ss_cold) to 1.41% | model against the schematic ring | met |
-| model_slow (model) | <= 5% | 3.33% (ss_hot) | 0.87% (ss_cold) to 3.33% | model against the schematic ring | met |
+| spread_fast (ring) | <= 10% | 4.77% (ss_hot) | 0.90% (ff_cold) to 4.77%; 2.17% at tt | extracted ring | met |
+| spread_slow (ring) | <= 10% | 8.60% (ss_cold) | 3.46% (tt) to 8.60% | extracted ring | met |
+| freq_fast (ring) | >= 300 MHz | 378 MHz (ss_cold) | 378 to 861 MHz; 605 MHz at tt | extracted ring | met |
+| period_ratio (ring) | >= 1.2 | 1.497 (ss_cold) | 1.497 to 1.602; 1.551 at tt | extracted ring | met |
+| lock_fast (ring, 20 samples) | <= 30 ns | 9.02 ns (ss_cold sample 14) | 40 of 40 samples within 9.02 ns | extracted ring | met |
+| lock_slow (ring, 20 samples) | <= 30 ns | 89.7 ns (ss_hot sample 20) | 34 of 40 within 18.8 ns; ss_cold 2, 3, 5, 17, 18 and ss_hot 20 never lock | extracted ring | **open** |
+| settle (top) | <= 10% | 0.0084% (ff_cold) | 0.0035% to 0.0084% | extracted ring | met |
+| power_fast (top) | <= 3 mW | 2.45 mW (tt, ring at 604 MHz) | | extracted ring | met |
+| function_tt, function_all (top) | 0 | 0 | 0 at every corner | extracted ring | met |
+| settle_slow (top_slow, own row) | <= 10% | 0.0059% (ff_cold) | 0.0050% to 0.0059% | extracted ring | met |
+| function_slow (top_slow, own row) | 0 | 0 | 0 at every corner | extracted ring | met |
+| out_duty_fast (top, own rows) | 35-65%, 40-60% at tt | 14% (ss_hot) | 14% to 68%; 43.5% at tt | extracted ring | **open** (met at tt) |
+| out_duty_slow (top_slow, own rows) | 35-65%, 40-60% at tt | 6.5% (ss_hot), 95% (ff_cold) | 6.5% to 95%; 91.5% at tt | extracted ring | **open** |
+| parity_duty_fast (ring, own row) | 40-60% | 17.8% (ss_hot) | 17.8% to 60.6%; 36.6% at tt | extracted ring | **open** |
+| parity_duty_slow (ring, own row) | 40-60% | 3.7% (ss_hot) | 3.7% to 94.6%; 72.9% at tt | extracted ring | **open** |
+| stage_slope_fast, stage_slope_slow (stage, own rows) | 0.1-0.6 | 0.103 fast (ss_cold), 0.492 slow (ss_hot) | fast 0.103-0.226, slow 0.253-0.492 | extracted stage | met |
+| sampler_tau (sampler, own row) | <= 100 ps | 61.6 ps (ss_hot) | 21.1 to 61.6 ps | extracted stage, flop schematic | met |
+| sampler_delta (sampler, own rows a corner) | +-4 ff_cold, +-5.4 tt, +-9 ss | +19.0 ps (ss_hot) | -4.49 (ff_cold), -0.51 (tt), +8.25 (ss_cold), +19.0 (ss_hot) | extracted stage, flop schematic | **open** at ss_hot and ff_cold |
+| spread_fast (str_ring.toml, drawn ring alone) | <= 10% | see doc/datasheet.md | | extracted ring | see doc/datasheet.md |
+| DRC, LVS, extraction (c_stage, str_ring) | zero errors, match | | | drawn layout | see doc/datasheet.md |
+| model_fast (model) | <= 5% | 1.22% (ss_hot) | 0.30% (ff_cold) to 1.22% | model against the extracted ring | met |
+| model_slow (model) | <= 5% | 6.15% (ss_hot) | 0.35% (tt) to 6.15% | model against the extracted ring | **open** at ss_hot |
 | health_bench, health_reset (health) | 0 | 0 failed checks, 0 unknowns | | model, Icarus | met |
 | flow_violations, slack_slow, slack_fast (flow) | 0, >= 0 ns | 0; 0.288 ns slow, 0.129 ns fast | | flow's routed layout | met |
-| jitter_stage (stretch, estimate) | | 155 fs (ss_hot) | 55 to 155 fs | .noise, schematic | printed only |
-| min_entropy (stretch, estimate) | | 0.0021 bits (tt) | 0.0021 to 0.0028 bits per raw bit | model | printed only |
-| ripple (stretch) | <= 1 | 1.089 (ss_cold) | 0.896 to 1.089 | schematic | printed only |
-| ring_area (stretch) | <= 2,500 um2 | 2,650 um2 | | drawn layout | printed only |
+| jitter_stage (stretch, estimate) | | 163 fs (ss_hot) | 59 to 163 fs | .noise, extracted stage | printed only |
+| min_entropy (stretch, estimate) | | 0.0018 bits (tt) | 0.0018 to 0.0022 bits per raw bit | model | printed only |
+| ripple (stretch) | <= 1 | 1.018 (ss_hot) | 0.858 to 1.018 | extracted ring | printed only |
+| ring_area (stretch) | <= 2,500 um2 | 2,699 um2 | | drawn layout | printed only |
 
-Other figures of the same run (schematic): the whole-circuit benches print the ring frequency
-beside the power (fast: 899 MHz and 2.59 mW at tt, 1,299 MHz and 4.32 mW at ff_cold) and the
-closest approach of a phase edge to the flops' clock over the 200 cycles (0.005 to 0.41 ps: a
-noiseless run passes settle on this walk, with tau at most 61.6 ps). Stage bench at tt: Dff
-235.5 ps, Drr 294.9 ps (fast) and 690.4 ps (slow), Dch 14.0 ps (fast) and 45.0 ps (slow). The
-sampled duty follows the ring's own parity duty, whose high/low alternation drifts with
-temperature (doc/attempts/parity_duty.md). The drawn ring, with its stage drawn as two diffusion strings
-(layout/stagecell.tcl), runs at 571 MHz at tt extracted against 900 MHz on the schematic with its
-estimated wire loads (doc/attempts/spread_fast_extracted.md); until it meets spread_fast at every
-corner, `entropy.toml` judges the ring on its schematic. Crossings of the ranges (run once outside CI): doc/crossings.md. Planted
-faults: stage 7's decoded preset lines swapped (caught by spread_slow), stage 3's reverse
-wire landed on the wrong neighbour in the layout (caught by LVS), stage 6's SLOW tied on
-(caught by model_fast) and the health test's RCT compare off by two samples (caught by
-health_bench).
+Other figures of the same run: the whole-circuit benches print the ring frequency beside the power
+(fast: 604 MHz and 2.45 mW at tt) and the closest approach of a phase edge to the flops' clock over
+the 200 cycles (0.02 to 10.9 ps: a noiseless run passes settle on this walk, with tau at most
+61.6 ps). The stage bench with the drawn stage-to-stage wires: Dff 333.5 ps, Drr 436.0 ps (fast)
+and 909.8 ps (slow) at tt; its period equation lands within 0.1-2.1% of the drawn ring's period at
+every corner. The sampled duty follows the ring's own parity duty, whose high/low alternation
+drifts with temperature (doc/attempts/parity_duty.md). The drawn ring runs at 67% of its
+schematic's speed at tt (900 MHz on the schematic, run at a102a13), and c_stage's reverse path was
+resized for its drawn wires (doc/notes/drawn_reverse_path.md). The health test's K and cutoffs
+still come from the schematic's model rows (on the pending list). Crossings of the ranges (run
+once outside CI, on the schematic): doc/crossings.md. Planted faults: stage 7's decoded preset
+lines swapped (caught by spread_slow), stage 3's reverse wire landed on the wrong neighbour in
+the layout (caught by LVS), stage 6's SLOW tied to VDD (caught by model_fast) and the health
+test's RCT compare off by two samples (caught by health_bench); the two ring faults are patches
+of spice/str_ring.sp from which the layout is rebuilt.
 
 ## Use
 
