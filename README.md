@@ -34,7 +34,10 @@ valid 3 ns after it, into 2 pF).
 ## Results
 
 Figures from one whole CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a clean clone at
-958ce65 (run D; its verdicts and wall time are in doc/datasheet.md). `signoff/entropy.toml` judges
+958ce65: exit 0, CI wall time 6,268 s; `signoff/entropy.toml` SIGNOFF OPEN (spec 27 of 36, every
+miss on the pending list; faults 3 of 3), `signoff/str_ring.toml` SIGNOFF PASS (DRC, LVS,
+extraction, spread_fast at every corner, the layout fault); tcltest 222 passed. Later commits change
+documents and plots only. `signoff/entropy.toml` judges
 every row on the **drawn ring**: c_stage and str_ring carry their layout keys, so every bench
 simulates their capacitance-only extraction, with the schematics of the blocks not drawn yet
 (tg_dff, tg_xor, out_buffer; signoff labels such mixed rows "schematic"). `signoff/str_ring.toml`
@@ -62,8 +65,8 @@ mismatch samples at each slow corner.
 | stage_slope_fast, stage_slope_slow (stage, own rows) | 0.1-0.6 | 0.103 fast (ss_cold), 0.492 slow (ss_hot) | fast 0.103-0.226, slow 0.253-0.492 | extracted stage | met |
 | sampler_tau (sampler, own row) | <= 100 ps | 61.6 ps (ss_hot) | 21.1 to 61.6 ps | extracted stage, flop schematic | met |
 | sampler_delta (sampler, own rows a corner) | +-4 ff_cold, +-5.4 tt, +-9 ss | +19.0 ps (ss_hot) | -4.49 (ff_cold), -0.51 (tt), +8.25 (ss_cold), +19.0 (ss_hot) | extracted stage, flop schematic | **open** at ss_hot and ff_cold |
-| spread_fast (str_ring.toml, drawn ring alone) | <= 10% | see doc/datasheet.md | | extracted ring | see doc/datasheet.md |
-| DRC, LVS, extraction (c_stage, str_ring) | zero errors, match | | | drawn layout | see doc/datasheet.md |
+| spread_fast (str_ring.toml, drawn ring alone) | <= 10% | 4.77% (ss_hot) | 0.90% to 4.77%, as in entropy.toml | extracted ring | met |
+| DRC, LVS, extraction (c_stage, str_ring) | zero errors, match | 0 errors, match | c_stage 144.5 um2, str_ring 2,699 um2 | drawn layout | met |
 | model_fast (model) | <= 5% | 1.22% (ss_hot) | 0.30% (ff_cold) to 1.22% | model against the extracted ring | met |
 | model_slow (model) | <= 5% | 6.15% (ss_hot) | 0.35% (tt) to 6.15% | model against the extracted ring | **open** at ss_hot |
 | health_bench, health_reset (health) | 0 | 0 failed checks, 0 unknowns | | model, Icarus | met |

@@ -13,7 +13,7 @@ schematics: `signoff/entropy.toml`, where both cells carry their layout keys, an
 for the blocks not drawn and for figures of earlier runs, marked so) or *model*
 (model/str_model.sv in Icarus, with parameters from a stage simulation at the same corner).
 "Run D" is the whole CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a clean clone at
-commit 958ce65; "run A" the whole CI run at a102a13 (schematic ring); "run H" is `signoff sim
+commit 958ce65 (exit 0, 6,268 s; entropy.toml SIGNOFF OPEN, str_ring.toml SIGNOFF PASS); "run A" the whole CI run at a102a13 (schematic ring); "run H" is `signoff sim
 signoff/entropy.toml health --corner tt` at 14f7771, whose figures run D repeats, and "run F" the
 flow bench in run D. Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss,
 1.62 V, 125 C), ff_cold (ff, 1.98 V, -40 C).
@@ -164,7 +164,7 @@ have 3 ns output delay (doc/benches/flow.md).
 
 | cell | drawn area | source |
 |---|---|---|
-| c_stage | 144.5 um2 | `make layout`; `signoff run signoff/str_ring.toml --only drc,lvs` at bd94278 |
+| c_stage | 144.5 um2 | run D (str_ring.toml: DRC clean, LVS match) |
 | str_ring (13 stages, RANGE latch, SLOW buffer, decode) | 2,699 um2 | run D (ring_area, the bounding box of str_ring); stretch row, goal 2,500 um2, not met |
 
 ![Layout of str_ring](layout.png)

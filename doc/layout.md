@@ -124,3 +124,9 @@ fe9fabd (doc/attempts/spread_fast_extracted.md, attempt 9).
 
 The extracted ring now runs at about 60% of its schematic's speed (40% with the row-cell stage)
 and meets spread_fast at tt, ff_cold and ss_hot; see `doc/notes/layout.md`, 1.
+
+With the ring bench run to release + 90 ns and c_stage's QB inverter and capacitors resized for
+the drawn wires (bd94278; doc/notes/drawn_reverse_path.md), the whole CI run at 958ce65 gave, on
+the extracted ring (`signoff/str_ring.toml`, SIGNOFF PASS): spread_fast 2.17% at tt (604.7 MHz),
+1.21% at ss_cold (378.1 MHz), 4.77% at ss_hot (401.2 MHz), 0.90% at ff_cold (861.4 MHz); c_stage
+144.5 um2, str_ring 2,699 um2. `signoff/entropy.toml` now simulates the same extracted cells.
