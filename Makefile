@@ -74,18 +74,27 @@ crossings: netlists
 measure-test:
 	tclsh measure/tests/all.tcl
 
-# Every configuration in signoff/, whole. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
-# means that all that failed is on signoff/pending. Any other verdict fails here.
+# Every configuration in signoff/, whole, side by side (each writes only build/signoff/NAME and its
+# log; the shorter one runs while the longer one's fault runs leave cores idle). Only SIGNOFF PASS
+# is signed off; SIGNOFF OPEN means that all that failed is on signoff/pending. Any other verdict,
+# or a run that exits non-zero, fails here, after every run has ended and printed its log.
 signoff: netlists
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@echo "== signoff/pending (open items)"; cat signoff/pending
-	@for c in $(CONFIGS); do \
-	  echo "== signoff run $$c"; \
-	  signoff run $$c > build/signoff-$$(basename $$c .toml).log 2>&1; rc=$$?; \
+	@pids=""; \
+	for c in $(CONFIGS); do \
+	  echo "== signoff run $$c started $$(date -u +%H:%M:%S)"; \
+	  signoff run $$c > build/signoff-$$(basename $$c .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	fail=0; set -- $$pids; \
+	for c in $(CONFIGS); do \
+	  wait $$1; rc=$$?; shift; \
+	  echo "== signoff run $$c (ended with exit $$rc)"; \
 	  cat build/signoff-$$(basename $$c .toml).log; \
 	  last=$$(tail -n 1 build/signoff-$$(basename $$c .toml).log); \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$c: $$last" >&2; exit 1;; esac; \
-	  test $$rc -eq 0 || exit $$rc; \
-	done
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$c: $$last" >&2; fail=1;; esac; \
+	  test $$rc -eq 0 || fail=1; \
+	done; \
+	exit $$fail
 
 test: netlists layout measure-test signoff

@@ -1,6 +1,7 @@
 * model bench, noise deck: one c_stage at its switching threshold, keeper loop opened, output noise at Q
 * Bias, loads and the bench's ideal parts: doc/benches/model.md. c_stage_nk is c_stage with its keeper's
 * gates on a port of their own (KG), written by measure/model.tcl from the netlist under test.
+.include $ROOT/benches/wires.sp
 .include c_stage_nk.spice
 
 vdd vdd 0 {vdd}
@@ -13,12 +14,12 @@ vin vin_s 0 dc {vdd/2} ac 1
 rin vin_s inp 50
 xd inp inp 0 0 0 q qb vdd 0 kg c_stage_nk
 * loads as in the ring: the next stage's F (about to follow a rising Q) and the flop's D on Q,
-* the previous stage's RB on QB (its F is this stage's F), wires as drawn between stages (doc/benches/stage.md)
+* the previous stage's RB on QB (its F is this stage's F), the drawn wires between stages (benches/wires.sp)
 xlq q vdd 0 0 0 lq lqb vdd 0 c_stage
 xff q 0 ffq ffqb vdd 0 tg_dff
 xlb inp qb 0 0 0 lb lbb vdd 0 c_stage
-cwq q 0 3f
-cwqb qb 0 2.9f
+cwq q 0 {cwire_p}
+cwqb qb 0 {cwire_qb}
 
 .option sparse
 .control

@@ -3,6 +3,7 @@
 * hf, hs: half-periods of the fast and slow chain's forward source (the range's T/2); the reverse
 * source runs 2 dvf (2 dvs) longer a cycle, so the half-separation u falls by dvf (dvs) a cycle
 * from uf0 (us0). measure/model.tcl sets the six from the static fit of the stage.
+.include $ROOT/benches/wires.sp
 .param hf=555p uf0=90p dvf=5p hs=1000p us0=400p dvs=14p
 vdd vdd 0 {vdd}
 * SLOW of the slow chain, static, through 50 ohm; the fast chain's SLOW is tied to ground
@@ -23,11 +24,11 @@ xlr r fs 0 0 0 lr lrb vdd 0 c_stage
 xffq q 0 ffq ffqb vdd 0 tg_dff
 xfff f 0 fff fffb vdd 0 tg_dff
 xffr r 0 ffr ffrb vdd 0 tg_dff
-cwq q 0 3f
-cwqb qb 0 2.9f
-cwf f 0 3f
-cwrb rb 0 2.9f
-cwr r 0 3f
+cwq q 0 {cwire_p}
+cwqb qb 0 {cwire_qb}
+cwf f 0 {cwire_p}
+cwrb rb 0 {cwire_qb}
+cwr r 0 {cwire_p}
 
 * --- slow chain (SLOW = 1): the same at hs, us0, dvs ---
 vfs2 fs2_s 0 pulse(0 {vdd} 2n 80p 80p {hs-80p} {2*hs})
@@ -43,11 +44,11 @@ xlr2 r2 fs2 0 0 sl lr2 lrb2 vdd 0 c_stage
 xffq2 q2 0 ffq2 ffqb2 vdd 0 tg_dff
 xfff2 f2 0 fff2 fffb2 vdd 0 tg_dff
 xffr2 r2 0 ffr2 ffrb2 vdd 0 tg_dff
-cwq2 q2 0 3f
-cwqb2 qb2 0 2.9f
-cwf2 f2 0 3f
-cwrb2 rb2 0 2.9f
-cwr2 r2 0 3f
+cwq2 q2 0 {cwire_p}
+cwqb2 qb2 0 {cwire_qb}
+cwf2 f2 0 {cwire_p}
+cwrb2 rb2 0 {cwire_qb}
+cwr2 r2 0 {cwire_p}
 
 .option klu
 .tran 2p {2n + 30*2*hs} 0 5p

@@ -1,6 +1,7 @@
 * sampler bench: one tg_dff behind a ring-like phase, D edges bisected and swept across CLK.
 * Steps and figures: doc/benches/sampler.md. Writes sampler_rise_NN.dat and sampler_fall_NN.dat
 * (time vdd clk p q m mb off) for measure/sampler.tcl.
+.include $ROOT/benches/wires.sp
 
 * Phase source edge (100 ps, start ts): tb + k1 ps + k2 0.1 fs + k3 1e-19 s + doff. Integer steps
 * keep the bisection exact, since ngspice hands a vector to alterparam with 6 digits.
@@ -19,13 +20,13 @@ rclk clk_s clk 50
 vph ph_s 0 pwl(0 0 0.3n 0 0.4n {sa} {ts} {sa} {ts+100p} {sb})
 rph ph_s ph 50
 
-* The phase p: Q of a c_stage driver, loaded as in the ring (next stage's F, the flop's D, 3 fF
-* wire on Q; previous stage's RB and 2.9 fF on QB), the wires between stages as drawn.
+* The phase p: Q of a c_stage driver, loaded as in the ring (next stage's F, the flop's D and the
+* drawn wire on Q; previous stage's RB and the drawn wire on QB: benches/wires.sp).
 xdrv ph ph 0 rst 0 p pb vdd 0 c_stage
 xnext p ph 0 rst 0 nq nqb vdd 0 c_stage
 xprev ph pb 0 rst 0 rq rqb vdd 0 c_stage
-cwp p 0 3f
-cwpb pb 0 2.9f
+cwp p 0 {cwire_p}
+cwpb pb 0 {cwire_qb}
 
 * Clock: a copy of the sampler's buffer (spice/sampler.sp, XB1 and XB2) drives the flop's CK on
 * the net ckd, with the spine's 20 fF and 20 fF for the other 12 flops' CK inputs.

@@ -1,5 +1,6 @@
 * stage bench: c_stage in two three-stage chains loaded as in the ring, SLOW = 0 and SLOW = 1, delay against input separation
 * Chain, loads, sweeps and the data files: doc/benches/stage.md.
+.include $ROOT/benches/wires.sp
 vdd vdd 0 {vdd}
 * SLOW of the slow chain, static, through 50 ohm; the fast chain's SLOW is tied to ground
 vsl sl_s 0 {vdd}
@@ -21,11 +22,11 @@ xlr r fs 0 0 0 lr lrb vdd 0 c_stage
 xffq q 0 ffq ffqb vdd 0 tg_dff
 xfff f 0 fff fffb vdd 0 tg_dff
 xffr r 0 ffr ffrb vdd 0 tg_dff
-cwq q 0 3f
-cwqb qb 0 2.9f
-cwf f 0 3f
-cwrb rb 0 2.9f
-cwr r 0 3f
+cwq q 0 {cwire_p}
+cwqb qb 0 {cwire_qb}
+cwf f 0 {cwire_p}
+cwrb rb 0 {cwire_qb}
+cwr r 0 {cwire_p}
 
 * --- slow chain (SLOW = 1): 13 cycles of 8 ns, reverse edge moved by -2400 -1800 -1400 -1100 -900 -750 -600 -450 -300 -150 0 200 500 ps ---
 vfs2 fs2_s 0 pwl(0 0 3500p 0 3580p {vdd} 7500p {vdd} 7580p 0 11500p 0 11580p {vdd} 15500p {vdd} 15580p 0 19500p 0 19580p {vdd} 23500p {vdd} 23580p 0 27500p 0 27580p {vdd} 31500p {vdd} 31580p 0 35500p 0 35580p {vdd} 39500p {vdd} 39580p 0 43500p 0 43580p {vdd} 47500p {vdd} 47580p 0 51500p 0 51580p {vdd} 55500p {vdd} 55580p 0 59500p 0 59580p {vdd} 63500p {vdd} 63580p 0 67500p 0 67580p {vdd} 71500p {vdd} 71580p 0 75500p 0 75580p {vdd} 79500p {vdd} 79580p 0 83500p 0 83580p {vdd} 87500p {vdd} 87580p 0 91500p 0 91580p {vdd} 95500p {vdd} 95580p 0 99500p 0 99580p {vdd} 103500p {vdd} 103580p 0)
@@ -41,11 +42,11 @@ xlr2 r2 fs2 0 0 sl lr2 lrb2 vdd 0 c_stage
 xffq2 q2 0 ffq2 ffqb2 vdd 0 tg_dff
 xfff2 f2 0 fff2 fffb2 vdd 0 tg_dff
 xffr2 r2 0 ffr2 ffrb2 vdd 0 tg_dff
-cwq2 q2 0 3f
-cwqb2 qb2 0 2.9f
-cwf2 f2 0 3f
-cwrb2 rb2 0 2.9f
-cwr2 r2 0 3f
+cwq2 q2 0 {cwire_p}
+cwqb2 qb2 0 {cwire_qb}
+cwf2 f2 0 {cwire_p}
+cwrb2 rb2 0 {cwire_qb}
+cwr2 r2 0 {cwire_p}
 
 .option klu
 .tran 2p 105n 0 5p

@@ -278,15 +278,9 @@ foreach i [lsort -integer [dict keys $ring]] {
     lassign [origin $i $s] ox oy
     foreach pn {SET CLR SLOW} n [list $set $clr $slow] {
         lassign [pin $spins $pn $ox $oy] x y
-        if {$n eq "VSS"} {
-            # down to the stage's VSS rail: m3 - via2 - m2 - via1 - m1
-            set yr [expr {$oy + 0.24}]
-            stub $x $y $yr
-            rc::via2 $x $yr
-            rc::via1 $x $yr h
-        } elseif {$n eq "VDD"} {
-            # up to the stage's VDD rail: m3 - via2 - m2 - via1 - m1
-            set yr [expr {$oy + $Hc - 0.24}]
+        if {$n eq "VSS" || $n eq "VDD"} {
+            # to the stage's own rail (VSS at its foot, VDD at its head): m3 - via2 - m2 - via1 - m1
+            set yr [expr {$n eq "VSS" ? $oy + 0.24 : $oy + $Hc - 0.24}]
             stub $x $y $yr
             rc::via2 $x $yr
             rc::via1 $x $yr h

@@ -492,12 +492,12 @@ proc ::model::icarus {dir sub defines} {
     return $run
 }
 
-# Event form in Icarus: events and bits of one range. PAR: dict dff drr dch rf delta; SIGMA_S (fs).
+# Event form in Icarus: events and bits of one range. PAR: dict dff drr dch rf rfrev delta; SIGMA_S (fs).
 proc ::model::event_run {dir sub par range sigma_s nclk} {
     variable seed
     set defs [list DFF=[dict get $par dff] DRR=[dict get $par drr] DCH=[dict get $par dch] \
-        RF=[dict get $par rf] DELTA=[dict get $par delta] SIGMA_S=$sigma_s RANGE=$range \
-        SEED=$seed NCLK=$nclk]
+        RF=[dict get $par rf] RFREV=[dict get $par rfrev] DELTA=[dict get $par delta] \
+        SIGMA_S=$sigma_s RANGE=$range SEED=$seed NCLK=$nclk]
     # every phase's events in the noiseless run only
     if {$sigma_s == 0} { lappend defs PHASES=1 }
     set run [icarus $dir $sub $defs]
@@ -596,7 +596,8 @@ proc ::model::main {} {
     # d, e. the model in each range
     foreach r {fast slow} nt {6 4} range {1 0} {
         set par [dict create dff [dict get $fit($r) dff] drr [dict get $fit($r) drr] \
-            dch [dict get $fit($r) dch] rf [dict get $fit($r) rf] delta $delta]
+            dch [dict get $fit($r) dch] rf [dict get $fit($r) rf] rfrev [dict get $fit($r) rfrev] \
+            delta $delta]
         set nclk [expr {int(ceil(($settle_ps + 200.0 * [dict get $ring($r) period] * 1e12) / $tclk_ps))}]
         set ev [event_run $dir event_$r $par $range 0 $nclk]
         set m($r) [period [dict get $ev times] [dict get $ev levels] [expr {$release_ps + $settle_ps}]]
@@ -635,6 +636,8 @@ proc ::model::main {} {
     wave::figure charlie_slow_ps [dict get $fit(slow) dch]
     wave::figure risefall_ps [dict get $fit(fast) rf]
     wave::figure risefall_slow_ps [dict get $fit(slow) rf]
+    wave::figure risefall_rev_fast_ps [dict get $fit(fast) rfrev]
+    wave::figure risefall_rev_slow_ps [dict get $fit(slow) rfrev]
     wave::figure delta_ps $delta
     foreach r {fast slow} nt {6 4} {
         wave::figure dff_static_${r}_ps [dict get $static($r) dff]

@@ -14,6 +14,9 @@
 `ifndef RF
 `define RF 0.0
 `endif
+`ifndef RFREV
+`define RFREV 0.0
+`endif
 `ifndef DELTA
 `define DELTA 0.0
 `endif
@@ -87,7 +90,7 @@ module model_tb;
   logic [12:0] p;
   realtime     t12;
   integer      n12;
-  str_ring_model #(.DFF_PS(`DFF), .DRR_PS(`DRR), .DCH_PS(`DCH), .RISEFALL_PS(`RF),
+  str_ring_model #(.DFF_PS(`DFF), .DRR_PS(`DRR), .DCH_PS(`DCH), .RISEFALL_PS(`RF), .RISEFALL_REV_PS(`RFREV),
                    .DELTA_PS(`DELTA), .SIGMA_S_FS(`SIGMA_S), .RANGE(`RANGE), .SEED(`SEED))
     dut (.clk(clk), .rst(rst), .p(p), .raw(raw), .t_p12(t12), .n_p12(n12));
   initial begin

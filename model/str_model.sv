@@ -8,6 +8,7 @@ module str_ring_model #(
   parameter real    DRR_PS      = 294.9, // reverse static delay Drr of the range modelled (ps)
   parameter real    DCH_PS      = 14.0,  // Charlie parameter Dch (ps)
   parameter real    RISEFALL_PS = 0.0,   // Dmean(rising Q) - Dmean(falling Q), as the stage bench fits it (ps)
+  parameter real    RISEFALL_REV_PS = 0.0, // Drr(rising Q) - Drr(falling Q), as the stage bench fits it (ps)
   parameter real    DELTA_PS    = 0.0,   // capture offset: a rising phase is seen DELTA_PS later than a falling one (ps)
   parameter real    SIGMA_S_FS  = 0.0,   // rms jitter of each stage firing (fs)
   parameter integer RANGE       = 1,     // 1: fast preset (6 tokens), 0: slow preset (4 tokens)
@@ -22,6 +23,10 @@ module str_ring_model #(
 );
   localparam real DMEAN = (DFF_PS + DRR_PS) / 2.0;  // Dmean = (Dff + Drr) / 2
   localparam real SMEAN = (DRR_PS - DFF_PS) / 2.0;  // smean = (Drr - Dff) / 2
+  // each polarity's own smean: Drr = Dmean + smean of each edge, so that
+  // smean(rising) - smean(falling) = RISEFALL_REV_PS - RISEFALL_PS
+  localparam real SMEAN_RISE = SMEAN + (RISEFALL_REV_PS - RISEFALL_PS) / 2.0;
+  localparam real SMEAN_FALL = SMEAN - (RISEFALL_REV_PS - RISEFALL_PS) / 2.0;
   // Q of stages 0..12 at reset (spice/str_ring.sp): fast 1100110011000, slow 1110001110000
   localparam logic [0:12] FAST = 13'b1100110011000;
   localparam logic [0:12] SLOW = 13'b1110001110000;
@@ -74,6 +79,7 @@ module str_ring_model #(
     localparam integer IF = (i + 12) % 13;  // F = Q(i-1)
     localparam integer IR = (i + 1) % 13;   // RB = QB(i+1), so the reverse event is a change of Q(i+1)
     realtime tf, tr, tfire;
+    real     sm;
     integer  g;
     always begin
       // C-element rule: Q(i) follows F when F != Q(i) and Q(i+1) == Q(i)
@@ -81,8 +87,10 @@ module str_ring_model #(
       tf = tchg[IF];
       tr = tchg[IR];
       g = gen;
-      // Charlie equation: t = (tF + tR)/2 + Dmean + sqrt(Dch^2 + ((tF - tR)/2 - smean)^2)
-      tfire = (tf + tr) / 2.0 + DMEAN + $sqrt(DCH_PS * DCH_PS + ((tf - tr) / 2.0 - SMEAN) ** 2);
+      // Charlie equation: t = (tF + tR)/2 + Dmean + sqrt(Dch^2 + ((tF - tR)/2 - smean)^2),
+      // with the smean of the edge that fires (Q rises when it is 0)
+      sm = p[i] ? SMEAN_FALL : SMEAN_RISE;
+      tfire = (tf + tr) / 2.0 + DMEAN + $sqrt(DCH_PS * DCH_PS + ((tf - tr) / 2.0 - sm) ** 2);
       // rise/fall offset: a rising Q RISEFALL_PS/2 later, a falling one RISEFALL_PS/2 earlier
       tfire = tfire + (p[i] ? -RISEFALL_PS / 2.0 : RISEFALL_PS / 2.0);
       // the firing's own jitter, rms SIGMA_S_FS

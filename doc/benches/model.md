@@ -37,6 +37,11 @@ Event form, `str_ring_model`: stage i fires when F != Q(i) and Q(i+1) == Q(i), a
 t = (tF + tR)/2 + Dmean + sqrt(Dch^2 + ((tF - tR)/2 - smean)^2), tF and tR the last changes of
 Q(i-1) and Q(i+1), plus RISEFALL/2 for a rising Q and less RISEFALL/2 for a falling one (the stage
 bench's rise/fall: Dmean(rising Q) - Dmean(falling Q)), plus a seeded Gaussian of SIGMA_S_FS.
+Each polarity has its own smean: the reverse delay Drr = Dmean + smean of a rising Q exceeds a
+falling Q's by RISEFALL_REV (the stage bench's reverse rise/fall, `rfrev`), so smean is
+(Drr - Dff)/2 + (RISEFALL_REV - RISEFALL)/2 for a rising Q and less that half for a falling one.
+Without it the model missed the slow ring at ss_hot by 6.15%: there the slowed reverse path's
+rising and falling fits have their vertices 98 ps apart in u (doc/attempts/model_slow.md).
 Presets by RANGE as `spice/str_ring.sp` (fast 1100110011000, slow 1110001110000, Q of stages
 0..12). Each phase reaches its flop DELTA_PS later when rising than when falling; at each rising
 clk edge `raw` takes the parity of the 13 phases as the flops see them. `t_p12` and `n_p12` give
@@ -72,7 +77,7 @@ the keeper loop is open at DC and at every frequency while the keeper's two devi
 noise; F and RB are tied together to one DC source through 50 ohm, whose level the control block
 bisects (30 operating points) until Q sits at vdd/2. Loads as in the ring: the next stage's F and a
 tg_dff's D on Q, the previous stage's RB on QB, 3 fF and 2.9 fF of wire between stages as drawn
-(doc/benches/stage.md). `.option sparse`.
+(benches/wires.sp, doc/benches/stage.md). `.option sparse`.
 
 The .noise run (1 kHz to 1 THz, 20 points a decade, one summary point a frequency so that each
 device's generators are kept apart) gives the output density at Q, the input-referred density and
@@ -167,7 +172,7 @@ the model's 1126.3 ps) and 30.8% at ss_cold (2577.3 ps against 1783.1 ps); model
 | figure | meaning |
 |---|---|
 | `error_fast_pct`, `error_slow_pct` | \|T_model - T_ring\| / T_ring x 100 (rows model_fast, model_slow) |
-| `dff_ps`, `drr_fast_ps`, `drr_slow_ps`, `dff_slow_ps`, `charlie_ps`, `charlie_slow_ps`, `risefall_ps`, `risefall_slow_ps` | the model's parameters: a2's fits (fast chain: dff, drr_fast, charlie, risefall; slow chain: the rest) |
+| `dff_ps`, `drr_fast_ps`, `drr_slow_ps`, `dff_slow_ps`, `charlie_ps`, `charlie_slow_ps`, `risefall_ps`, `risefall_slow_ps`, `risefall_rev_fast_ps`, `risefall_rev_slow_ps` | the model's parameters: a2's fits (fast chain: dff, drr_fast, charlie, risefall, risefall_rev_fast; slow chain: the rest) |
 | `dff_static_R_ps`, `drr_static_R_ps`, `charlie_static_R_ps`, `period_static_R_ps`, `error_static_R_pct` | a1's fits, their period equation and its error against the ring (R = fast, slow) |
 | `cadence_R_ps` | the period at which a2 drives each chain |
 | `fit_rms_R_ps` | the larger rms residual of a2's two fits |

@@ -8,7 +8,7 @@ about 1 minute a corner at one thread (48-53 s a run at the crossing corners bel
 
 - **Phase.** A c_stage driver (F and RB both on the source, SLOW at 0) makes the phase `p`, which
   is loaded as in the ring: the next stage's F input, the flop's D, 3 fF of wire on Q; the previous
-  stage's RB input and 2.9 fF on QB (wires between stages as drawn, doc/benches/stage.md). The source is a PWL through 50 ohm with 100 ps edges. RST
+  stage's RB input and 2.9 fF on QB (wires between stages as drawn, benches/wires.sp). The source is a PWL through 50 ohm with 100 ps edges. RST
   (CLR of the three c_stage instances) is high for the first 0.25 ns.
 - **Clock.** CLK through 50 ohm, 100 ps edges, into a copy of the sampler's clock buffer (XB1 and
   XB2 of `spice/sampler.sp`, same sizes) whose output `ckd` carries the flop's CK, the spine's

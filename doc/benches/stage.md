@@ -14,7 +14,7 @@ SLOW = 1 (slow chain; SLOW from a static source through 50 ohm). In each chain:
 | `xd` | the stage under test: Q is `q` |
 | `xlq`, `xlqb`, `xlr` | loads as in the ring: the next stage's F on `q`, the previous stage's RB on `qb`, the next stage's F on `r` |
 | `xffq`, `xfff`, `xffr` | a tg_dff on each Q node (its D input inverter), as the sampler loads the ring |
-| `cw*` | stage-to-stage wires as drawn: 3 fF on each Q node, 2.9 fF on each QB node |
+| `cw*` | stage-to-stage wires as drawn: 3 fF on each Q node (`cwire_p`), 2.9 fF on each QB node (`cwire_qb`), from `benches/wires.sp`, which the stage, sampler and model benches include |
 
 c_stage is the extracted layout in `signoff/entropy.toml` (its layout key), so each stage carries
 its own drawn wiring (Q 3.81, F 1.05, QB 2.19, RB 1.02 fF); the `cw*` capacitors stand for the
