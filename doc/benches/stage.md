@@ -5,7 +5,9 @@ through the rows `stage_slope_fast` and `stage_slope_slow` in `signoff/entropy.t
 
 ## Circuit
 Two copies of the same three-stage chain side by side, one with SLOW = 0 (fast chain) and one with
-SLOW = 1 (slow chain; SLOW from a static source through 50 ohm). In each chain:
+SLOW = 1 (slow chain; SLOW from a static source through 50 ohm). The chain is the subcircuit
+`stage_chain` of `benches/stage_chain.sp`, which the model bench's stage deck
+(`benches/model_stage.sp`) instantiates too. In each chain:
 
 | instance | role |
 |---|---|
