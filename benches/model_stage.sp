@@ -1,9 +1,10 @@
 * model bench, stage deck: c_stage in two three-stage chains loaded as in the ring, driven at the ring's own cadence
-* Chains as in benches/stage.sp; cadence and the vernier sweep of the separation: doc/benches/model.md.
+* The stage bench's chain (benches/stage_chain.sp); cadence and the vernier sweep of the separation: doc/benches/model.md.
 * hf, hs: half-periods of the fast and slow chain's forward source (the range's T/2); the reverse
 * source runs 2 dvf (2 dvs) longer a cycle, so the half-separation u falls by dvf (dvs) a cycle
 * from uf0 (us0). measure/model.tcl sets the six from the static fit of the stage.
 .include $ROOT/benches/wires.sp
+.include $ROOT/benches/stage_chain.sp
 .param hf=555p uf0=90p dvf=5p hs=1000p us0=400p dvs=14p
 vdd vdd 0 {vdd}
 * SLOW of the slow chain, static, through 50 ohm; the fast chain's SLOW is tied to ground
@@ -15,40 +16,14 @@ vfs fs_s 0 pulse(0 {vdd} 2n 80p 80p {hf-80p} {2*hf})
 rfs fs_s fs 50
 vrs rs_s 0 pulse({vdd} 0 {2n-2*uf0} 80p 80p {hf+dvf-80p} {2*hf+2*dvf})
 rrs rs_s rs 50
-xa fs fs 0 0 0 f fab vdd 0 c_stage
-xb rs rs 0 0 0 r rb vdd 0 c_stage
-xd f rb 0 0 0 q qb vdd 0 c_stage
-xlq q fs 0 0 0 lq lqb vdd 0 c_stage
-xlqb rs qb 0 0 0 lb lbb vdd 0 c_stage
-xlr r fs 0 0 0 lr lrb vdd 0 c_stage
-xffq q 0 ffq ffqb vdd 0 tg_dff
-xfff f 0 fff fffb vdd 0 tg_dff
-xffr r 0 ffr ffrb vdd 0 tg_dff
-cwq q 0 {cwire_p}
-cwqb qb 0 {cwire_qb}
-cwf f 0 {cwire_p}
-cwrb rb 0 {cwire_qb}
-cwr r 0 {cwire_p}
+xfast fs rs 0 f r q vdd stage_chain
 
 * --- slow chain (SLOW = 1): the same at hs, us0, dvs ---
 vfs2 fs2_s 0 pulse(0 {vdd} 2n 80p 80p {hs-80p} {2*hs})
 rfs2 fs2_s fs2 50
 vrs2 rs2_s 0 pulse({vdd} 0 {2n-2*us0} 80p 80p {hs+dvs-80p} {2*hs+2*dvs})
 rrs2 rs2_s rs2 50
-xa2 fs2 fs2 0 0 sl f2 fab2 vdd 0 c_stage
-xb2 rs2 rs2 0 0 sl r2 rb2 vdd 0 c_stage
-xd2 f2 rb2 0 0 sl q2 qb2 vdd 0 c_stage
-xlq2 q2 fs2 0 0 sl lq2 lqb2 vdd 0 c_stage
-xlqb2 rs2 qb2 0 0 sl lb2 lbb2 vdd 0 c_stage
-xlr2 r2 fs2 0 0 sl lr2 lrb2 vdd 0 c_stage
-xffq2 q2 0 ffq2 ffqb2 vdd 0 tg_dff
-xfff2 f2 0 fff2 fffb2 vdd 0 tg_dff
-xffr2 r2 0 ffr2 ffrb2 vdd 0 tg_dff
-cwq2 q2 0 {cwire_p}
-cwqb2 qb2 0 {cwire_qb}
-cwf2 f2 0 {cwire_p}
-cwrb2 rb2 0 {cwire_qb}
-cwr2 r2 0 {cwire_p}
+xslow fs2 rs2 sl f2 r2 q2 vdd stage_chain
 
 .option klu
 .tran 2p {2n + 30*2*hs} 0 5p

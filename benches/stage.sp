@@ -1,6 +1,7 @@
 * stage bench: c_stage in two three-stage chains loaded as in the ring, SLOW = 0 and SLOW = 1, delay against input separation
 * Chain, loads, sweeps and the data files: doc/benches/stage.md.
 .include $ROOT/benches/wires.sp
+.include $ROOT/benches/stage_chain.sp
 vdd vdd 0 {vdd}
 * SLOW of the slow chain, static, through 50 ohm; the fast chain's SLOW is tied to ground
 vsl sl_s 0 {vdd}
@@ -13,40 +14,14 @@ rfs fs_s fs 50
 * reverse source, inverted: xb's Q falls as xa's Q rises
 vrs rs_s 0 pwl(0 {vdd} 500p {vdd} 580p 0 2500p 0 2580p {vdd} 4700p {vdd} 4780p 0 6700p 0 6780p {vdd} 8800p {vdd} 8880p 0 10800p 0 10880p {vdd} 12880p {vdd} 12960p 0 14880p 0 14960p {vdd} 16940p {vdd} 17020p 0 18940p 0 19020p {vdd} 20970p {vdd} 21050p 0 22970p 0 23050p {vdd} 25000p {vdd} 25080p 0 27000p 0 27080p {vdd} 29030p {vdd} 29110p 0 31030p 0 31110p {vdd} 33060p {vdd} 33140p 0 35060p 0 35140p {vdd} 37120p {vdd} 37200p 0 39120p 0 39200p {vdd} 41200p {vdd} 41280p 0 43200p 0 43280p {vdd} 45300p {vdd} 45380p 0 47300p 0 47380p {vdd} 49500p {vdd} 49580p 0 51500p 0 51580p {vdd})
 rrs rs_s rs 50
-xa fs fs 0 0 0 f fab vdd 0 c_stage
-xb rs rs 0 0 0 r rb vdd 0 c_stage
-xd f rb 0 0 0 q qb vdd 0 c_stage
-xlq q fs 0 0 0 lq lqb vdd 0 c_stage
-xlqb rs qb 0 0 0 lb lbb vdd 0 c_stage
-xlr r fs 0 0 0 lr lrb vdd 0 c_stage
-xffq q 0 ffq ffqb vdd 0 tg_dff
-xfff f 0 fff fffb vdd 0 tg_dff
-xffr r 0 ffr ffrb vdd 0 tg_dff
-cwq q 0 {cwire_p}
-cwqb qb 0 {cwire_qb}
-cwf f 0 {cwire_p}
-cwrb rb 0 {cwire_qb}
-cwr r 0 {cwire_p}
+xfast fs rs 0 f r q vdd stage_chain
 
 * --- slow chain (SLOW = 1): 13 cycles of 8 ns, reverse edge moved by -2400 -1800 -1400 -1100 -900 -750 -600 -450 -300 -150 0 200 500 ps ---
 vfs2 fs2_s 0 pwl(0 0 3500p 0 3580p {vdd} 7500p {vdd} 7580p 0 11500p 0 11580p {vdd} 15500p {vdd} 15580p 0 19500p 0 19580p {vdd} 23500p {vdd} 23580p 0 27500p 0 27580p {vdd} 31500p {vdd} 31580p 0 35500p 0 35580p {vdd} 39500p {vdd} 39580p 0 43500p 0 43580p {vdd} 47500p {vdd} 47580p 0 51500p 0 51580p {vdd} 55500p {vdd} 55580p 0 59500p 0 59580p {vdd} 63500p {vdd} 63580p 0 67500p 0 67580p {vdd} 71500p {vdd} 71580p 0 75500p 0 75580p {vdd} 79500p {vdd} 79580p 0 83500p 0 83580p {vdd} 87500p {vdd} 87580p 0 91500p 0 91580p {vdd} 95500p {vdd} 95580p 0 99500p 0 99580p {vdd} 103500p {vdd} 103580p 0)
 rfs2 fs2_s fs2 50
 vrs2 rs2_s 0 pwl(0 {vdd} 1100p {vdd} 1180p 0 5100p 0 5180p {vdd} 9700p {vdd} 9780p 0 13700p 0 13780p {vdd} 18100p {vdd} 18180p 0 22100p 0 22180p {vdd} 26400p {vdd} 26480p 0 30400p 0 30480p {vdd} 34600p {vdd} 34680p 0 38600p 0 38680p {vdd} 42750p {vdd} 42830p 0 46750p 0 46830p {vdd} 50900p {vdd} 50980p 0 54900p 0 54980p {vdd} 59050p {vdd} 59130p 0 63050p 0 63130p {vdd} 67200p {vdd} 67280p 0 71200p 0 71280p {vdd} 75350p {vdd} 75430p 0 79350p 0 79430p {vdd} 83500p {vdd} 83580p 0 87500p 0 87580p {vdd} 91700p {vdd} 91780p 0 95700p 0 95780p {vdd} 100000p {vdd} 100080p 0 104000p 0 104080p {vdd})
 rrs2 rs2_s rs2 50
-xa2 fs2 fs2 0 0 sl f2 fab2 vdd 0 c_stage
-xb2 rs2 rs2 0 0 sl r2 rb2 vdd 0 c_stage
-xd2 f2 rb2 0 0 sl q2 qb2 vdd 0 c_stage
-xlq2 q2 fs2 0 0 sl lq2 lqb2 vdd 0 c_stage
-xlqb2 rs2 qb2 0 0 sl lb2 lbb2 vdd 0 c_stage
-xlr2 r2 fs2 0 0 sl lr2 lrb2 vdd 0 c_stage
-xffq2 q2 0 ffq2 ffqb2 vdd 0 tg_dff
-xfff2 f2 0 fff2 fffb2 vdd 0 tg_dff
-xffr2 r2 0 ffr2 ffrb2 vdd 0 tg_dff
-cwq2 q2 0 {cwire_p}
-cwqb2 qb2 0 {cwire_qb}
-cwf2 f2 0 {cwire_p}
-cwrb2 rb2 0 {cwire_qb}
-cwr2 r2 0 {cwire_p}
+xslow fs2 rs2 sl f2 r2 q2 vdd stage_chain
 
 .option klu
 .tran 2p 105n 0 5p
