@@ -426,6 +426,34 @@ test sweep-4 {a half-period too short for any sweep is an error} -body {
     model::sweep {dff 200 drr 300 dch 5} 300 60000
 } -returnCodes error -match glob -result {no sweep fits*}
 
+# --- the event form in Icarus (model/str_model.sv through model::event_run), against the period
+# equation of measure/stage.tcl and the symmetry between the two polarities
+model::load [file join $here .. stage.tcl]
+proc event_period {sub par range} {
+    set ev [model::event_run $::tmp $sub [dict merge {rf 0 rfrev 0 delta 0} $par] $range 0 60]
+    set m [model::period [dict get $ev times] [dict get $ev levels] 35000.0]
+    list [dict get $m period] [expr {[dict get $m high] - [dict get $m low]}]
+}
+
+test event-1 {no rise/fall offsets: the fast range runs at the period equation's T, evenly} -body {
+    lassign [event_period ev1 {dff 300 drr 400 dch 20} 1] t hilo
+    lassign [stage::slope 300 400 20 6] - teq
+    list [near $t $teq 0.05] [near $hilo 0 0.01]
+} -result {1 1}
+
+test event-2 {no rise/fall offsets: the slow range (4 tokens) at its period equation's T} -body {
+    lassign [event_period ev2 {dff 300 drr 800 dch 50} 0] t hilo
+    lassign [stage::slope 300 800 50 4] - teq
+    list [near $t $teq 0.05] [near $hilo 0 0.01]
+} -result {1 1}
+
+test event-3 {a reverse rise/fall of either sign: the same period, opposite high - low, slower than even} -body {
+    lassign [event_period ev3a {dff 300 drr 800 dch 50 rfrev 40} 0] t1 h1
+    lassign [event_period ev3b {dff 300 drr 800 dch 50 rfrev -40} 0] t2 h2
+    lassign [stage::slope 300 800 50 4] - teq
+    list [near $t1 $t2 0.1] [near $h1 [expr {-$h2}] 0.01] [expr {abs($h1) > 10.0}] [expr {$t1 > $teq}]
+} -result {1 1 1 1}
+
 test command-1 {the command outside a signoff run exits non-zero} -body {
     catch {exec env -u SIGNOFF_DIR [info nameofexecutable] $script 2>@1} msg opts
     list [dict get $opts -code] [string match {*SIGNOFF_DIR is not set*} $msg]
