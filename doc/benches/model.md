@@ -107,63 +107,67 @@ kept within 1..99% (`duty_ring_R_pct`; the bench measures it, so 0.5 is not assu
 `min_entropy_bits` is the smaller of the two ranges. Until measure/entropy.tcl is in the project,
 a copy of the formula under build/entropy/ serves (never committed).
 
-## Results (schematic)
+## Results (extracted c_stage and str_ring)
 
-Each column from one run `signoff sim signoff/entropy.toml model --corner C --samples 0` at the
-commit ccc1337 (later commits change documents only; cells c_stage, tg_dff, tg_xor on their schematics; str_ring and
-sampler as in `spice/`). The model's figures come from Icarus with the parameters of step a2;
+Each column from one run `signoff sim signoff/entropy.toml model --corner C --samples 0` on the
+tree of 62f6a2c before its wire loads moved into benches/wires.sp (the same values): c_stage and
+str_ring extracted (capacitance only, their layout keys), tg_dff and tg_xor on their schematics;
+the four runs side by side. The model's figures come from Icarus with the parameters of step a2;
 sigma and H are estimates.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| error, fast (%) | 1.414 | 0.1926 | 0.4678 | 0.4258 |
-| error, slow (%) | 1.69 | 0.8702 | 3.328 | 1.394 |
-| ring period, fast (ps) | 1110 | 1786 | 1754 | 766.4 |
-| model period, fast (ps) | 1126 | 1783 | 1762 | 769.7 |
-| ring period, slow (ps) | 1893 | 2851 | 2815 | 1360 |
-| model period, slow (ps) | 1925 | 2876 | 2721 | 1379 |
-| error with the static fit, slow (%) | 9.012 | 6.144 | 4.388 | 7.343 |
-| Dff (ps) | 228.6 | 369.2 | 342.6 | 160.5 |
-| Drr fast (ps) | 286.2 | 465.6 | 440.3 | 194.5 |
-| Drr slow (ps) | 634.5 | 930.7 | 849.3 | 457 |
-| Dch fast (ps) | 22.25 | 16.63 | 35.26 | 14.54 |
-| Dch slow (ps) | 43.08 | 55.87 | 65.32 | 29.75 |
-| rise/fall, fast (ps) | 16.43 | -62.68 | 83.94 | -6.139 |
-| delta (ps) | 0.1816 | 6.616 | 13.96 | -1.29 |
-| sigma_stage (fs, estimate) | 86.43 | 122.8 | 154.6 | 54.87 |
-| output form (fs, estimate) | 2538 | 5900 | 5329 | 1382 |
-| bias: F = RB (V) | 0.8707 | 0.6765 | 0.8583 | 0.9126 |
-| gain at the bias point | 412.1 | 765.6 | 515.9 | 337 |
-| sigma_acc fast (fs/clock, estimate) | 199.2 | 258.9 | 316.8 | 153.7 |
-| sigma_acc slow (fs/clock, estimate) | 135.2 | 225.6 | 262.6 | 103.8 |
-| sigma_s sqrt(Tclk/(NT Dff)), fast (fs) | 233.4 | 260.8 | 341 | 176.8 |
-| the same, slow (fs) | 280.9 | 316.7 | 401.2 | 214.4 |
-| model duty, fast (%) | 35.16 | 75.84 | 7.782 | 61.21 |
-| forms' duty difference, fast (points) | 0.01 | 0.65 | 0.04 | 0.58 |
-| forms' duty difference, slow (points) | 0.16 | 0.11 | 0.05 | 0.05 |
-| raw-bit duty for H, fast (%) | 36.33 | 64.17 | 2.343 | 55.48 |
-| raw-bit duty for H, slow (%) | 71.08 | 96.92 | 5.936 | 82.8 |
-| H fast (bits, estimate) | 0.005376 | 0.00434 | 0.005415 | 0.006012 |
-| H slow (bits, estimate) | 0.002136 | 0.002364 | 0.002795 | 0.002281 |
+| error, fast (%) | 0.2494 | 0.6694 | 0.03633 | 0.2607 |
+| error, slow (%) | 0.03481 | 1.482 | 1.991 | 0.00351 |
+| ring period, fast (ps) | 1653.8 | 2645.1 | 2491.8 | 1160.9 |
+| model period, fast (ps) | 1649.7 | 2627.4 | 2490.8 | 1157.9 |
+| ring period, slow (ps) | 2564.9 | 3967.1 | 3826.5 | 1859.4 |
+| model period, slow (ps) | 2565.8 | 3908.3 | 3750.3 | 1859.5 |
+| error with the static fit, slow (%) | 6.797 | 2.845 | 0.6025 | 6.183 |
+| high - low, slow: ring (ps) | 88.62 | 340.4 | -275.6 | 123.1 |
+| high - low, slow: model (ps) | 85.40 | 250.6 | -207.1 | 122.2 |
+| Dff (ps) | 328.1 | 530.4 | 482.6 | 234.0 |
+| Drr fast (ps) | 432.2 | 694.9 | 638.8 | 298.5 |
+| Drr slow (ps) | 831.4 | 1253.2 | 1088.5 | 609.9 |
+| Dch fast (ps) | 23.91 | 25.50 | 35.24 | 20.89 |
+| Dch slow (ps) | 55.87 | 77.59 | 83.03 | 40.31 |
+| rise/fall, fast / slow (ps) | 26.00 / -42.21 | -70.51 / -115.6 | 106.4 / 1.763 | -2.413 / -61.69 |
+| reverse rise/fall, fast / slow (ps) | 19.95 / -113.7 | -55.85 / -192.6 | 72.72 / -96.49 | 2.687 / -119.2 |
+| delta (ps) | -0.5118 | 8.251 | 19.03 | -4.494 |
+| sigma_stage (fs, estimate) | 92.69 | 130.4 | 163.3 | 59.27 |
+| output form (fs, estimate) | 2514.8 | 5724.4 | 5136.5 | 1398.7 |
+| bias: F = RB (V) | 0.8704 | 0.6763 | 0.8582 | 0.912 |
+| gain at the bias point | 408.2 | 763.8 | 512.4 | 333.5 |
+| sigma_acc fast (fs/clock, estimate) | 171.1 | 190.7 | 280.9 | 132.5 |
+| sigma_acc slow (fs/clock, estimate) | 145.1 | 193.2 | 380.6 | 98.68 |
+| sigma_s sqrt(Tclk/(NT Dff)), fast (fs) | 208.9 | 231.2 | 303.4 | 158.2 |
+| the same, slow (fs) | 252.8 | 281.9 | 362.2 | 192.1 |
+| model duty, fast (%) | 39.67 | 63.20 | 8.464 | 55.23 |
+| model duty, slow (%) | 71.90 | 88.93 | 7.501 | 95.84 |
+| forms' duty difference, fast (points) | 0.02 | 0.1 | 0.06 | 0.02 |
+| forms' duty difference, slow (points) | 0.37 | 0.13 | 0.09 | 0.06 |
+| raw-bit duty for H, fast (%) | 37.00 | 56.55 | 7.871 | 51.60 |
+| raw-bit duty for H, slow (%) | 73.16 | 88.89 | 1.000 | 97.71 |
+| H fast (bits, estimate) | 0.003099 | 0.002159 | 0.003378 | 0.003421 |
+| H slow (bits, estimate) | 0.001694 | 0.001458 | 0.00298 | 0.001589 |
 
-Rows: model_fast and model_slow met at all four corners (worst 1.4% fast at tt, 3.3% slow at
-ss_hot); the bench's own forms rows met (duty within 0.65 points, step rms ratio 0.998: the
-same seed gives the same normalised steps in every run).
+Rows: model_fast and model_slow met at all four corners (worst 0.67% fast at ss_cold, 1.99% slow
+at ss_hot); the bench's own forms rows met (duty within 0.37 points, step rms ratio 0.998). Before
+the model took the reverse rise/fall (attempts 1 and 2 of doc/attempts/model_slow.md) the slow
+range missed the drawn ring by 6.15% at ss_hot. The raw-bit duty for H at ss_hot, slow, is held at
+its floor of 1% (the ring's parity duty 3.7% less 13 delta / T = 6.5 points).
 
-Time a corner on one thread: 444 s (tt), 460 s (ss_cold), 402 s (ss_hot), 470 s (ff_cold), with
-another run beside it on the machine: the static stage deck 67-82 s, the cadence deck 47-79 s, the
-sampler deck 63-70 s, the ring deck 164-218 s, noise 1-2 s, Icarus 30-50 s. This is above the
-architecture's plan of 5 minutes a corner; the ring deck (two rings with their sampler banks to
-release + 105 ns) is half of it.
+Time a corner on one thread, four runs side by side: 517 s (tt), 521 s (ss_cold), 531 s
+(ss_hot), 522 s (ff_cold): the static stage deck 92 s at tt, the cadence deck 69 s, the sampler
+deck 100 s, the ring deck 221 s, noise 1 s, Icarus about 35 s. This is above the architecture's
+plan of 5 minutes a corner; the ring deck (two extracted rings with their sampler banks to
+release + 105 ns) is the largest part.
 
-The same bench with the extracted c_stage (capacitance only, `make layout`, a scratch
-configuration giving c_stage its layout key; tg_dff and tg_xor schematic) ran at tt in 546 s:
-error 0.50% fast and 1.23% slow, ring periods 2385 ps and 3275 ps, sigma_stage 98.7 fs, H 0.0010
-bits. The keeper split finds the extracted cell's keeper pair by its gates on Q, as on the
-schematic.
+On the schematic (commit ccc1337, before the ring was drawn) the same bench gave model_fast
+0.19-1.41% and model_slow 0.87-3.33% over the four corners.
 
 The planted fault `tests/faults/slow_on_stage6.patch` (stage 6's SLOW tied to VDD), applied to a
-copy under build/ and run with the same command: model_fast 33.5% at tt (ring 1693.6 ps against
+copy under build/ and run with the same command on the schematic ring (commit ccc1337): model_fast 33.5% at tt (ring 1693.6 ps against
 the model's 1126.3 ps) and 30.8% at ss_cold (2577.3 ps against 1783.1 ps); model_slow 1.7% and
 0.9% (SLOW is on in that range anyway).
 
