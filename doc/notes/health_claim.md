@@ -54,3 +54,40 @@ health bench gave failures = 0 and reset_unknowns = 0 in 48 s (K = 2000). The co
 `rtl/health_params.svh` now holds these figures, from the model bench at 33d963a. A K above 2000 would meet the
 aim at the cost of a start-up window of 1024 K clocks (0.19 s at K = 18,600) and a health bench
 that grows in proportion (about 7 minutes in Icarus).
+
+## 3. The drawn ring's claim: the bench's biased streams stop failing
+
+Figures from `tclsh measure/claim.tcl` on the model bench at the four corners (`signoff sim
+signoff/entropy.toml model --corner C --samples 0`), its 20 mismatch samples at tt (`model --corner
+tt --samples 20`, read by `measure/samples.tcl`) and the top and top_slow benches at the four
+corners, all at 38f2e25 on the extracted c_stage and str_ring (the nominal model runs on the tree of
+62f6a2c, the same figures). Written to scratch files only.
+
+| input | claim (bits a test sample) | worst entry | RCT cutoff | APT cutoff of 1024 |
+|---|---|---|---|---|
+| the four corners, nominal devices | 0.0333 | slow range at ss_cold | 601 | 1020 |
+| the same and 20 mismatch samples at tt | 0.0290 | slow range at tt sample 5 (sigma_acc 109.9 fs against 145.1 fs nominal) | 690 | 1022 |
+
+K stays 2,000 (the limit rule: no K up to 2,000 brings the jitter part to the bias cap of 0.074
+bits, OUT 95% in the slow range at ff_cold).
+
+**Failure.** With the second set written into a scratch copy of rtl/health_params.svh and
+tb/health_corners.svh, `signoff sim signoff/entropy.toml health` gives health_bench = 2 (reset
+test 0): the biased ring (parity 1 for (W - APT cutoff) / 2W = 0.1% of its period) shows 3 ones
+in its first window, one more than the 2 that the APT cutoff of 1022 lets through, and neither
+test fires; the stream that only the APT should catch (0 every APT_EVERY samples) gets one 0 a
+window, so its runs of 1023 reach the RCT cutoff first.
+
+**Cause.** At a claim of 0.029 bits the APT fires only when 1022 of 1024 samples are alike (it can
+never fire below 0.0195 bits). The bench's two biased streams were built for cutoffs far inside the
+window (1001 at the first claim): half the allowed count of the rare value is then 11.5 a window
+with a spread of about 3.4, but at an allowance of 2 it is 1 with a spread of 1, and the APT-only
+stream's rule, one rare value fewer than the allowance, leaves one a window.
+
+**Open.** The committed rtl/health_params.svh still holds the schematic's claim (0.0495 bits,
+RCT 406, APT 1014), under which the health bench passes. Against the drawn ring's estimate before
+halving (0.058 bits at tt sample 5) that RCT cutoff still has a false-alarm rate of about 2^-23.5 a
+sample, but the cutoffs are not the claim's. To be done: build the biased streams from the
+cutoffs (the APT-only stream with W - APT cutoff rare values a window, spread so that no run reaches
+the RCT cutoff; the biased ring from a bound on the count of its rare value in a window), then write
+the drawn ring's claim into rtl/health_params.svh.
