@@ -144,11 +144,31 @@ module health_tb;
   str_phase_model #(.T_PS(TCLK_PS), .DUTY(`HC_TYP_FAST_DUTY), .SIGMA_CLK_FS(0.0),
                     .TCLK_PS(TCLK_PS), .K(K), .SEED(15))
     m_stopped (.clk(clk), .rst(rst), .raw(raw[4]));
-  // A biased ring: the typical fast ring with its parity 1 for half the share of a window that the
-  // APT allows to differ, (W - APT cutoff) / 2W of the period (1.1% at a cutoff of 1001 of 1024).
-  // Biased towards 0, the model's value in reset: the health test's first sample is that value, and
-  // it opens the APT's first window, which a ring biased towards 1 would open with its rare value.
-  localparam real BIASED_DUTY = (W - `HT_APT_CUTOFF) / (2.0 * W);
+  // A biased ring: the typical fast ring with its parity 1 for a share d of the period so small that
+  // its 1s in a window exceed what the APT lets differ, W - APT cutoff, with odds of at most 2^-10
+  // (binomial tail; d is halved from that allowance over W until the tail is within the bound:
+  // 0.24% at a cutoff of 1014 of 1024). Biased towards 0, the model's value in reset: the health
+  // test's first sample is that value, and it opens the APT's first window, which a ring biased
+  // towards 1 would open with its rare value.
+  function automatic real biased_duty(input integer n, input integer w);
+    real d, lq, lp, l, tail;
+    d = n * 1.0 / w;
+    repeat (60) begin
+      // P(X > n) for X ~ binomial(w, d): 1 - sum over k = 0..n of the pmf
+      lp = $ln(d);
+      lq = $ln(1.0 - d);
+      l = w * lq;                     // log pmf(0)
+      tail = 1.0;
+      for (int k = 0; k <= n; k++) begin
+        tail = tail - $exp(l);
+        l = l + $ln((w - k) * 1.0 / (k + 1)) + lp - lq;
+      end
+      if (tail <= $pow(2.0, -10.0)) return d;
+      d = d / 2.0;
+    end
+    return d;
+  endfunction
+  localparam real BIASED_DUTY = biased_duty(W - `HT_APT_CUTOFF, W);
   str_phase_model #(.T_PS(`HC_TYP_FAST_T_PS), .DUTY(BIASED_DUTY),
                     .SIGMA_CLK_FS(`HC_TYP_FAST_SIGMA_CLK_FS), .TCLK_PS(TCLK_PS), .K(K), .SEED(16))
     m_biased (.clk(clk), .rst(rst), .raw(raw[5]));
@@ -156,8 +176,8 @@ module health_tb;
   assign raw[6] = 1'b0;
   assign raw[7] = 1'b1;
   // A biased stream that only the APT can catch: 1 but for every APT_EVERY-th test sample, so that
-  // the window holds more than APT cutoff samples alike in runs shorter than the RCT cutoff (every
-  // 47th at a cutoff of 1001: 1003 of 1024 alike, runs of 46).
+  // the window holds at least APT cutoff samples alike (W - APT cutoff rare values at most) in runs
+  // shorter than the RCT cutoff (every 103rd at a cutoff of 1014: 1015 of 1024 alike, runs of 102).
   int apt_clocks = 0, APT_EVERY;
   logic raw_apt;
   always @(posedge clk or posedge rst)
@@ -198,16 +218,20 @@ module health_tb;
   initial begin
     RCT_C = rct_of(H);
     APT_C = apt_of(H, W);
-    APT_EVERY = (W - APT_C - 1 > 0) ? (W + W - APT_C - 2) / (W - APT_C - 1) : W + 1;  // ceil(W / (W - APT_C - 1))
+    APT_EVERY = (W - APT_C > 0) ? (W + W - APT_C - 1) / (W - APT_C) : W + 1;  // ceil(W / (W - APT_C))
     total = 0;
     $display("health_tb: K %0d, claim %.6f bits, RCT cutoff %0d (bench %0d), APT cutoff %0d of %0d (bench %0d); typical corner %s, slowest %s",
              K, H, `HT_RCT_CUTOFF, RCT_C, `HT_APT_CUTOFF, W, APT_C, `HC_TYP_CORNER, `HC_SLOWEST_CORNER);
-    $display("health_tb: biased ring's duty %.4f; biased_apt stream 0 every %0d samples", BIASED_DUTY, APT_EVERY);
+    $display("health_tb: biased ring's duty %.6f; biased_apt stream 0 every %0d samples", BIASED_DUTY, APT_EVERY);
     // The generated cutoffs must be the claim's.
     if (`HT_RCT_CUTOFF != RCT_C) begin total++; $display("check FAILED: RCT cutoff %0d, the claim gives %0d", `HT_RCT_CUTOFF, RCT_C); end
     if (`HT_APT_CUTOFF != APT_C) begin total++; $display("check FAILED: APT cutoff %0d, the claim gives %0d", `HT_APT_CUTOFF, APT_C); end
     if (W != 1024) begin total++; $display("check FAILED: APT window %0d, not 1024", W); end
     if (K < 20 || K > 2000) begin total++; $display("check FAILED: K %0d outside 20..2000", K); end
+    if (APT_EVERY - 1 >= RCT_C) begin
+      total++;
+      $display("check FAILED: no stream that only the APT catches: runs of %0d reach the RCT cutoff %0d", APT_EVERY - 1, RCT_C);
+    end
     // Reset high from the start, released between clock edges; then the start-up window.
     #23 rst = 0;
     repeat (K * W + 2 * K) @(posedge clk);

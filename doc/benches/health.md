@@ -72,16 +72,18 @@ corner's, and always the corner's duty. A corner that has any of these rows must
 - **The bench's corners**: tt, and the slowest corner (the longest nominal fast period), both
   ranges: period, duty and sigma_acc of each.
 
-The committed `rtl/health_params.svh` and `tb/health_corners.svh` come from the model bench's rows
-of `signoff sim signoff/entropy.toml model --corner C --samples 0` at 33d963a (tt, ss_cold, ss_hot,
-ff_cold; schematic; sigma_acc 104-317 fs a clock) and the sampled OUT duty rows of the whole run at
-a102a13 (schematic). No K up to 2000 reaches the aim (`aim unmet`): K = 2000, claim 0.0495 bits a
-test sample (slow range at tt: sigma_acc 135.2 fs, T 1892.8 ps, duty 77%), bias cap 0.160 bits
-(slow range at ss_cold, 89.5%), RCT_CUTOFF 406, APT_CUTOFF 1014 of 1024 (doc/notes/health_claim.md,
-section 2). The claim is taken over the four corners at their nominal devices only: the model
-bench does not run mismatch samples (on signoff/pending). With these files the bench gives
-failures = 0 and reset_unknowns = 0 (`signoff sim signoff/entropy.toml health --corner tt` at
-33d963a with them).
+The committed `rtl/health_params.svh` and `tb/health_corners.svh` come from the drawn ring: the
+model bench at the four corners (`signoff sim signoff/entropy.toml model --corner C --samples 0`),
+its 20 mismatch samples at tt (`model --corner tt --samples 20`, whose per-sample figures
+`measure/samples.tcl` writes as csv rows `model_sigma_acc_R` and `model_period_R` at `tt sample N`)
+and the sampled OUT duty of the top and top_slow benches at the four corners, all at 38f2e25 on
+the extracted c_stage and str_ring (tg_dff, tg_xor and out_buffer schematic; the nominal model runs
+on the tree of 62f6a2c, the same figures). No K up to 2000 reaches the aim (`aim unmet`): K = 2000,
+claim 0.0290 bits a test sample (slow range at tt sample 5: sigma_acc 109.9 fs, T 2583.1 ps, duty
+91.5%), bias cap 0.074 bits (slow range at ff_cold, 95%), RCT_CUTOFF 690, APT_CUTOFF 1022 of 1024
+(doc/notes/health_claim.md, section 3). The four corners alone would give 0.0333 bits (slow range at
+ss_cold). With these files the bench gives failures = 0 and reset_unknowns = 0 (`signoff sim
+signoff/entropy.toml health`, the tree of this record).
 
 ## Self-checking bench (`tb/health_tb.sv`)
 
@@ -95,9 +97,9 @@ generated K, and its own fixed seed.
 | typical_fast, typical_slow | model at tt's period, duty and sigma_acc of each range (seeds 11, 12) | no FAIL |
 | slowest_fast, slowest_slow | model at the slowest corner's (seeds 13, 14) | no FAIL |
 | stopped_ring | model with period = the clock period and no walk: the phase does not move against the clock, the bit is constant after the first step | FAIL |
-| biased | model at tt fast with duty (1024 - APT_CUTOFF) / 2048, half the share of a window that the APT lets differ (1.1% at a cutoff of 1001) | FAIL |
+| biased | model at tt fast with a duty d so small that its 1s in a window exceed what the APT lets differ (1024 - APT_CUTOFF) with odds of at most 2^-10 (binomial tail; d halved from (1024 - APT_CUTOFF) / 1024 until within the bound): 0.24% at a cutoff of 1014, 0.012% at 1022 | FAIL |
 | stuck_0, stuck_1 | raw tied to 0, to 1 | FAIL exactly at sample RCT_CUTOFF |
-| biased_apt | 1 but for every n-th sample, n = ceil(1024 / (1023 - APT_CUTOFF)), so that a window holds more than APT_CUTOFF alike in runs of n - 1 (every 47th at 1001: 1003 alike, runs of 46): only the APT can catch it | FAIL exactly where the APT fires, the RCT silent |
+| biased_apt | 1 but for every n-th sample, n = ceil(1024 / (1024 - APT_CUTOFF)), so that a window holds at least APT_CUTOFF alike in runs of n - 1 (every 103rd at 1014: 1015 alike, runs of 102; every 512th at 1022: 1022 alike, runs of 511): only the APT can catch it; where n - 1 reaches the RCT cutoff no such stream exists, and the bench counts a failed check | FAIL exactly where the APT fires, the RCT silent |
 
 Checks, each counted once a stream (the sum is `failures`):
 - after every sample, FAIL equals a plain reference of the two tests (SP 800-90B 4.4.1, 4.4.2) run
@@ -109,7 +111,14 @@ Checks, each counted once a stream (the sum is `failures`):
 - the stream's outcome (above), and that its window was finished.
 Four more checks, once: the generated RCT_CUTOFF and APT_CUTOFF equal the bench's own, which it
 computes from the generated claim HT_H_CLAIM (RCT 1 + ceil(20/H); APT by the binomial's upper tail
-in logs); the window is 1024; K is within 20..2000.
+in logs); the window is 1024; K is within 20..2000. A fifth: the biased_apt stream's runs are
+shorter than the RCT cutoff.
+
+The two biased streams were first built as half the APT's allowance (duty (1024 - APT_CUTOFF) /
+2048) and one rare value fewer than it a window. That served a cutoff far inside the window (1001),
+but at the drawn ring's 1022 the biased ring showed 3 ones in its first window, one more than the
+APT lets through, and the APT-only stream had one 0 a window, so the RCT fired first
+(doc/notes/health_claim.md, section 3).
 
 The model's first sample is its reset value (raw 0 while RST is high): the health test's first
 sample at clock K sees it, and the model steps at the same edge (in the circuit that sample would

@@ -61,7 +61,7 @@ Figures from `tclsh measure/claim.tcl` on the model bench at the four corners (`
 signoff/entropy.toml model --corner C --samples 0`), its 20 mismatch samples at tt (`model --corner
 tt --samples 20`, read by `measure/samples.tcl`) and the top and top_slow benches at the four
 corners, all at 38f2e25 on the extracted c_stage and str_ring (the nominal model runs on the tree of
-62f6a2c, the same figures). Written to scratch files only.
+62f6a2c, the same figures).
 
 | input | claim (bits a test sample) | worst entry | RCT cutoff | APT cutoff of 1024 |
 |---|---|---|---|---|
@@ -71,8 +71,8 @@ corners, all at 38f2e25 on the extracted c_stage and str_ring (the nominal model
 K stays 2,000 (the limit rule: no K up to 2,000 brings the jitter part to the bias cap of 0.074
 bits, OUT 95% in the slow range at ff_cold).
 
-**Failure.** With the second set written into a scratch copy of rtl/health_params.svh and
-tb/health_corners.svh, `signoff sim signoff/entropy.toml health` gives health_bench = 2 (reset
+**Failure.** With the second set written into rtl/health_params.svh and tb/health_corners.svh,
+`signoff sim signoff/entropy.toml health` with the bench of af26277 gives health_bench = 2 (reset
 test 0): the biased ring (parity 1 for (W - APT cutoff) / 2W = 0.1% of its period) shows 3 ones
 in its first window, one more than the 2 that the APT cutoff of 1022 lets through, and neither
 test fires; the stream that only the APT should catch (0 every APT_EVERY samples) gets one 0 a
@@ -84,10 +84,21 @@ window (1001 at the first claim): half the allowed count of the rare value is th
 with a spread of about 3.4, but at an allowance of 2 it is 1 with a spread of 1, and the APT-only
 stream's rule, one rare value fewer than the allowance, leaves one a window.
 
-**Open.** The committed rtl/health_params.svh still holds the schematic's claim (0.0495 bits,
-RCT 406, APT 1014), under which the health bench passes. Against the drawn ring's estimate before
-halving (0.058 bits at tt sample 5) that RCT cutoff still has a false-alarm rate of about 2^-23.5 a
-sample, but the cutoffs are not the claim's. To be done: build the biased streams from the
-cutoffs (the APT-only stream with W - APT cutoff rare values a window, spread so that no run reaches
-the RCT cutoff; the biased ring from a bound on the count of its rare value in a window), then write
-the drawn ring's claim into rtl/health_params.svh.
+**Fix (in the bench, not the health test).** The two streams are built from the cutoffs
+(tb/health_tb.sv, doc/benches/health.md): the biased ring's duty is halved from the APT's
+allowance over W until the odds that its 1s in a window exceed the allowance are at most 2^-10
+(binomial tail; 0.012% at 1022, 0.24% at 1014); the APT-only stream carries W - APT cutoff rare
+values a window, every ceil(W / (W - APT cutoff))-th sample (every 512th at 1022: runs of 511,
+below the RCT cutoff of 690), and the bench counts a failed check where no such stream exists.
+With the drawn ring's claim written into rtl/health_params.svh and tb/health_corners.svh, the
+health bench gives failures = 0 and reset_unknowns = 0 (biased ring caught by the RCT at sample
+690, the APT-only stream by the APT at sample 1023); with the schematic's claim (RCT 406, APT 1014)
+it gives 0 as well; the planted fault tests/faults/rct_cutoff_compare.patch gives 6 failed checks;
+the flow bench gives 0 routing violations and slacks of 0.310 ns (slow) and 0.149 ns (fast) for
+the wider RCT counter. Runs: `signoff sim signoff/entropy.toml health` and `... flow` on the tree
+of this record.
+
+What the claim means: at 0.029 bits a test sample the APT catches only a window with at most 2
+rare values in 1,024, and the RCT a run of 690 equal samples (690 x 2,000 clocks, 13.8 ms): the
+start-up test catches a stuck, stopped or nearly stuck ring, not a moderately biased one. A claim
+nearer the aim of 0.2 bits needs more jitter a clock or K beyond the architecture's 2,000.
