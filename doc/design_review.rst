@@ -3,8 +3,8 @@ Design review
 
 Findings from the review of the plan, with the fix taken and the test or run that covers each.
 "Not built yet" means the part that would carry the test does not exist; its row is on
-signoff/pending. Ring, top, stage, sampler and model figures are from the whole CI run at 958ce65
-on the drawn ring (extracted c_stage and str_ring, the other blocks' schematics) unless stated;
+signoff/pending. Ring, top, stage, sampler and model figures are from the whole CI run at af26277
+(the same as at 958ce65 but for the model's) on the drawn ring (extracted c_stage and str_ring, the other blocks' schematics) unless stated;
 figures of earlier runs say schematic.
 
 .. list-table::
@@ -76,11 +76,10 @@ figures of earlier runs say schematic.
      - breaks the false-alarm rate
      - Claim = minimum over corners and samples, halved; K and cutoffs from a committed script
      - measure/claim.tcl writes rtl/health_params.svh from the model bench's rows at the four
-       corners and the sampled OUT duty of both ranges: the slow range at tt sets the claim
-       (0.0495 bits a test sample at K = 2000, RCT 406, APT 1014 of 1024); the health bench runs
-       streams at tt's and ss_cold's parameters in both ranges with no FAIL. Mismatch samples are
-       not in the claim (the model bench runs nominal devices only), and the claim's figures are
-       still the schematic ring's (model bench at 33d963a): on signoff/pending
+       corners, its 20 mismatch samples at tt (measure/samples.tcl) and the sampled OUT duty of
+       both ranges, all on the drawn ring: tt sample 5's slow range sets the claim (0.0290 bits a
+       test sample at K = 2000, RCT 690, APT 1022 of 1024); the health bench runs streams at tt's
+       and ss_cold's parameters in both ranges with no FAIL (doc/notes/health_claim.md, section 3)
    * - DR9
      - Start-up window of 1024 K clocks in an event model is too slow for CI; 1 ps precision
        rounds each firing by as much as the jitter

@@ -33,11 +33,14 @@ valid 3 ns after it, into 2 pF).
 
 ## Results
 
-Figures from one whole CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a clean clone at
-958ce65: exit 0, CI wall time 6,268 s; `signoff/entropy.toml` SIGNOFF OPEN (spec 27 of 36, every
-miss on the pending list; faults 3 of 3), `signoff/str_ring.toml` SIGNOFF PASS (DRC, LVS,
-extraction, spread_fast at every corner, the layout fault); tcltest 222 passed. Later commits change
-documents and plots only. `signoff/entropy.toml` judges
+Figures from one whole CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`, "run E") on a clean
+clone at af26277: exit 0, CI wall time 6,383 s (both configurations side by side); `signoff/entropy.toml`
+SIGNOFF OPEN (spec 28 of 36 in 4,900 s, every miss on the pending list; faults 3 of 3 in 1,373 s),
+`signoff/str_ring.toml` SIGNOFF PASS (DRC, LVS, extraction, spread_fast at every corner, the layout
+fault); tcltest 231 passed. Every ring, top, stage, sampler and ripple figure equals the run at
+958ce65. The later commit 7466369 writes the health test's K and cutoffs from the drawn ring
+(health and flow rows below from `signoff sim signoff/entropy.toml health` and `... flow` on it);
+later commits change documents only. `signoff/entropy.toml` judges
 every row on the **drawn ring**: c_stage and str_ring carry their layout keys, so every bench
 simulates their capacitance-only extraction, with the schematics of the blocks not drawn yet
 (tg_dff, tg_xor, out_buffer; signoff labels such mixed rows "schematic"). `signoff/str_ring.toml`
@@ -67,12 +70,12 @@ mismatch samples at each slow corner.
 | sampler_delta (sampler, own rows a corner) | +-4 ff_cold, +-5.4 tt, +-9 ss | +19.0 ps (ss_hot) | -4.49 (ff_cold), -0.51 (tt), +8.25 (ss_cold), +19.0 (ss_hot) | extracted stage, flop schematic | **open** at ss_hot and ff_cold |
 | spread_fast (str_ring.toml, drawn ring alone) | <= 10% | 4.77% (ss_hot) | 0.90% to 4.77%, as in entropy.toml | extracted ring | met |
 | DRC, LVS, extraction (c_stage, str_ring) | zero errors, match | 0 errors, match | c_stage 144.5 um2, str_ring 2,699 um2 | drawn layout | met |
-| model_fast (model) | <= 5% | 1.22% (ss_hot) | 0.30% (ff_cold) to 1.22% | model against the extracted ring | met |
-| model_slow (model) | <= 5% | 6.15% (ss_hot) | 0.35% (tt) to 6.15% | model against the extracted ring | **open** at ss_hot |
+| model_fast (model) | <= 5% | 0.67% (ss_cold) | 0.04% (ss_hot) to 0.67% | model against the extracted ring | met |
+| model_slow (model) | <= 5% | 1.99% (ss_hot) | 0.00% (ff_cold) to 1.99% | model against the extracted ring | met (6.15% at ss_hot before the model took the reverse rise/fall) |
 | health_bench, health_reset (health) | 0 | 0 failed checks, 0 unknowns | | model, Icarus | met |
-| flow_violations, slack_slow, slack_fast (flow) | 0, >= 0 ns | 0; 0.288 ns slow, 0.129 ns fast | | flow's routed layout | met |
+| flow_violations, slack_slow, slack_fast (flow) | 0, >= 0 ns | 0; 0.310 ns slow, 0.149 ns fast (7466369; 0.288 and 0.129 ns in run E, RCT cutoff 406) | | flow's routed layout | met |
 | jitter_stage (stretch, estimate) | | 163 fs (ss_hot) | 59 to 163 fs | .noise, extracted stage | printed only |
-| min_entropy (stretch, estimate) | | 0.0018 bits (tt) | 0.0018 to 0.0022 bits per raw bit | model | printed only |
+| min_entropy (stretch, estimate) | | 0.0015 bits (ss_cold) | 0.0015 to 0.0030 bits per raw bit | model | printed only |
 | ripple (stretch) | <= 1 | 1.018 (ss_hot) | 0.858 to 1.018 | extracted ring | printed only |
 | ring_area (stretch) | <= 2,500 um2 | 2,699 um2 | | drawn layout | printed only |
 
@@ -85,8 +88,9 @@ every corner. The sampled duty follows the ring's own parity duty, whose high/lo
 drifts with temperature (doc/attempts/parity_duty.md). The drawn ring runs at 67% of its
 schematic's speed at tt (900 MHz on the schematic, run at a102a13), and c_stage's reverse path was
 resized for its drawn wires (doc/notes/drawn_reverse_path.md). The health test's K and cutoffs
-still come from the schematic's model rows (on the pending list). Crossings of the ranges (run
-once outside CI, on the schematic): doc/crossings.md. Planted faults: stage 7's decoded preset
+come from the drawn ring with 20 mismatch samples of the model bench at tt: claim 0.0290 bits a
+test sample at K = 2,000, RCT 690, APT 1,022 of 1,024 (doc/benches/health.md). Crossings of the
+ranges (run once outside CI, on the extracted ring and stage): doc/crossings.md. Planted faults: stage 7's decoded preset
 lines swapped (caught by spread_slow), stage 3's reverse wire landed on the wrong neighbour in
 the layout (caught by LVS), stage 6's SLOW tied to VDD (caught by model_fast) and the health
 test's RCT compare off by two samples (caught by health_bench); the two ring faults are patches

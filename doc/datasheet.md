@@ -13,9 +13,9 @@ schematics: `signoff/entropy.toml`, where both cells carry their layout keys, an
 for the blocks not drawn and for figures of earlier runs, marked so) or *model*
 (model/str_model.sv in Icarus, with parameters from a stage simulation at the same corner).
 "Run D" is the whole CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a clean clone at
-commit 958ce65 (exit 0, 6,268 s; entropy.toml SIGNOFF OPEN, str_ring.toml SIGNOFF PASS); "run A" the whole CI run at a102a13 (schematic ring); "run H" is `signoff sim
-signoff/entropy.toml health --corner tt` at 14f7771, whose figures run D repeats, and "run F" the
-flow bench in run D. Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss,
+commit 958ce65 (exit 0, 6,268 s; entropy.toml SIGNOFF OPEN, str_ring.toml SIGNOFF PASS); "run E" the whole CI run at af26277 (exit 0, 6,383 s; the same verdicts), which repeats every figure of run D but the model's; "run A" the whole CI run at a102a13 (schematic ring); "run H" is `signoff sim
+signoff/entropy.toml health` and "run F" `signoff sim signoff/entropy.toml flow`, both at
+7466369 (the drawn ring's K and cutoffs). Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss,
 1.62 V, 125 C), ff_cold (ff, 1.98 V, -40 C).
 
 ## Pins of trng_top
@@ -101,22 +101,25 @@ bit by -log2 max(p, 1 - p): 0.074 bits at 95% (slow range, ff_cold). Whole-circu
 errors in 200 cycles of each range at every corner; closest approach of a phase edge to the flops'
 clock 0.02-10.9 ps.
 
-## The ring's model (run D; model/str_model.sv in Icarus, stage and ring extracted)
+## The ring's model (run E; model/str_model.sv in Icarus, stage and ring extracted)
 
 The model's parameters come from one drawn c_stage driven at the ring's cadence and loaded as in
 the drawn ring (doc/benches/model.md, step a2), the capture offset from one flop behind its own
 stage; the extracted ring itself is simulated beside it for the comparison. Periods in ps.
 
-| corner | Dff | Drr fast / slow | Dch fast / slow | rise/fall fast / slow | delta | ring period fast / slow | model period fast / slow | error fast / slow (limit 5%) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 328.1 | 432.2 / 831.4 | 23.9 / 55.9 | +26.0 / -42.2 | -0.51 | 1,653.8 / 2,564.9 | 1,648.4 / 2,574.0 | 0.33% / 0.35% |
-| ss_cold | 530.4 | 694.9 / 1,253.2 | 25.5 / 77.6 | -70.5 / -115.6 | +8.25 | 2,645.1 / 3,967.1 | 2,622.7 / 4,020.3 | 0.85% / 1.34% |
-| ss_hot | 482.6 | 638.8 / 1,088.5 | 35.2 / 83.0 | +106.4 / +1.8 | +19.03 | 2,491.8 / 3,826.5 | 2,461.3 / 3,591.2 | 1.22% / **6.15%** |
-| ff_cold | 234.0 | 298.5 / 609.9 | 20.9 / 40.3 | -2.4 / -61.7 | -4.49 | 1,160.9 / 1,859.4 | 1,157.5 / 1,893.9 | 0.30% / 1.85% |
+| corner | Dff | Drr fast / slow | Dch fast / slow | rise/fall fast / slow | reverse rise/fall fast / slow | delta | ring period fast / slow | model period fast / slow | error fast / slow (limit 5%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 328.1 | 432.2 / 831.4 | 23.9 / 55.9 | +26.0 / -42.2 | +20.0 / -113.7 | -0.51 | 1,653.8 / 2,564.9 | 1,649.7 / 2,565.8 | 0.25% / 0.03% |
+| ss_cold | 530.4 | 694.9 / 1,253.2 | 25.5 / 77.6 | -70.5 / -115.6 | -55.8 / -192.6 | +8.25 | 2,645.1 / 3,967.1 | 2,627.4 / 3,908.3 | 0.67% / 1.48% |
+| ss_hot | 482.6 | 638.8 / 1,088.5 | 35.2 / 83.0 | +106.4 / +1.8 | +72.7 / -96.5 | +19.03 | 2,491.8 / 3,826.5 | 2,490.8 / 3,750.3 | 0.04% / 1.99% |
+| ff_cold | 234.0 | 298.5 / 609.9 | 20.9 / 40.3 | -2.4 / -61.7 | +2.7 / -119.2 | -4.49 | 1,160.9 / 1,859.4 | 1,157.9 / 1,859.5 | 0.26% / 0.00% |
 
-model_fast is met at every corner; model_slow misses at ss_hot, where the cadence fit gives the
-slow range almost no rise/fall while the ring's high and low intervals differ by 276 ps
-(doc/attempts/model_slow.md).
+model_fast and model_slow are met at every corner. Each polarity fires with its own reverse delay
+(the reverse rise/fall, Drr of a rising Q less a falling Q's); without it the slow range missed
+the ring by 6.15% at ss_hot (doc/notes/model_reverse_risefall.md). Under mismatch (20 samples at
+tt, `signoff sim signoff/entropy.toml model --corner tt --samples 20`, outside CI) one sample
+stage's fit misses its own mismatched ring by up to 4.3% (fast) and 7.6% (slow): the model is
+fitted to one stage, and the rows are judged at nominal devices.
 
 **Jitter and min-entropy (estimates: ngspice devices are silent in transient).** One drawn stage
 at its switching threshold with its keeper loop opened at DC (its noise kept), thermal noise
@@ -127,36 +130,36 @@ the ring's duty (measure/entropy.tcl, doc/benches/health.md).
 
 | corner | sigma_stage (fs) | sigma_acc fast / slow (fs a clock) | H per raw bit fast / slow (bits) |
 |---|---|---|---|
-| tt | 93 | 171 / 158 | 0.0031 / 0.0018 |
-| ss_cold | 130 | 190 / 273 | 0.0022 / 0.0021 |
-| ss_hot | 163 | 255 / 262 | 0.0031 / 0.0021 |
-| ff_cold | 59 | 132 / 135 | 0.0034 / 0.0022 |
+| tt | 93 | 171 / 145 | 0.0031 / 0.0017 |
+| ss_cold | 130 | 191 / 193 | 0.0022 / 0.0015 |
+| ss_hot | 163 | 281 / 381 | 0.0034 / 0.0030 |
+| ff_cold | 59 | 133 / 99 | 0.0034 / 0.0016 |
 
 The raw bit (OUT, 100 Mb/s) carries about 0.002 bits of min-entropy per bit by this estimate
-(the least, 0.0018, slow range at tt): it is a raw source for a conditioner, and the health test
+(the least, 0.0015, slow range at ss_cold; run E): it is a raw source for a conditioner, and the health test
 checks one bit in K.
 
 ## Health test (rtl/health_test.sv)
 
 | figure | value | source |
 |---|---|---|
-| decimation K | 2,000 clocks a test sample (one every 20 us at 100 MHz) | rtl/health_params.svh, written by measure/claim.tcl from the model bench's rows at 33d963a and run A's OUT duty (schematic ring); not yet written again from run D |
-| claim H | 0.0495 bits a test sample (least over the four corners and both ranges of the model's estimate, halved: slow range at tt); the aim of 0.2 bits is **not met** at any K up to 2,000 | the same; doc/notes/health_claim.md |
-| bias cap | 0.160 bits (OUT at 89.5%, slow range at ss_cold; run D would give 0.074 bits at 95%) | run A |
-| RCT cutoff | 406 equal samples (SP 800-90B 4.4.1, alpha 2^-20) | |
-| APT cutoff | 1,014 of a window of 1,024 (SP 800-90B 4.4.2, alpha 2^-20) | |
+| decimation K | 2,000 clocks a test sample (one every 20 us at 100 MHz) | rtl/health_params.svh, written by measure/claim.tcl from the model bench at the four corners and 20 mismatch samples at tt and the top benches' OUT duty, all on the extracted ring at 38f2e25 (doc/benches/health.md) |
+| claim H | 0.0290 bits a test sample (least over the four corners, the 20 samples and both ranges of the model's estimate, halved: slow range at tt sample 5); the aim of 0.2 bits is **not met** at any K up to 2,000 | the same; doc/notes/health_claim.md, section 3 |
+| bias cap | 0.074 bits (OUT at 95%, slow range at ff_cold) | top_slow bench at 38f2e25 |
+| RCT cutoff | 690 equal samples (SP 800-90B 4.4.1, alpha 2^-20) | |
+| APT cutoff | 1,022 of a window of 1,024 (SP 800-90B 4.4.2, alpha 2^-20): it catches only a window with at most 2 rare values | |
 | start-up window | 1,024 test samples, 2,048,000 clocks (20.5 ms at 100 MHz); DONE rises at its end | |
-| stuck bit caught after | 406 test samples (8.1 ms) | run H |
+| stuck bit caught after | 690 test samples (13.8 ms) | run H |
 | self-checking bench | 0 failed checks: streams at tt's and ss_cold's parameters in both ranges pass; stuck, stopped and biased streams fail at the sample where the reference tests fire | run H (model) |
 | reset test (Icarus) | 0 unknown outputs after reset | run H |
 
-The claim covers the four corners at nominal devices; mismatch samples are not in it (on the
-pending list).
+At this claim the start-up test catches a stuck, stopped or nearly stuck ring (the bench's biased
+ring is 1 for 0.012% of its period), not a moderately biased one.
 
 **Implementation** (run F: the kit's stock OpenROAD flow, sky130hd, 10 ns clock, CORNERS slow
 fast, 5% derate; figures of the flow's routed layout, K = 2,000): 0 routing violations; worst slack
-0.288 ns at the slow corner (ss, 1.60 V, -40 C) and 0.129 ns at the fast corner (ff, 1.95 V, -40 C);
-272 cells, 2,681 um2 of cells on a 4,519 um2 die.
+0.310 ns at the slow corner (ss, 1.60 V, -40 C) and 0.149 ns at the fast corner (ff, 1.95 V, -40 C);
+279 cells, 2,705 um2 of cells on a 4,550 um2 die.
 Constraints: raw arrives 3 ns after CLK; rst is timed as a synchronous release; fail and done
 have 3 ns output delay (doc/benches/flow.md).
 
@@ -178,7 +181,7 @@ The sampler, XOR tree and buffer are not drawn yet.
 | ripple | spread ratio against a five-stage inverter ring under 50 mVpp, 20 MHz ripple: 0.938 tt, 0.995 ss_cold, 1.018 ss_hot, 0.858 ff_cold (goal < 1) | run D, extracted ring |
 | ring_area | 2,699 um2 (goal 2,500) | run D, drawn layout |
 | jitter_stage | 59-163 fs a stage (an estimate; table above) | run D, extracted stage |
-| min_entropy | 0.0018-0.0022 bits per raw bit, the lesser range at each corner (an estimate) | run D, model |
+| min_entropy | 0.0015-0.0030 bits per raw bit, the lesser range at each corner (an estimate) | run E, model |
 
 ## Open items
 
@@ -188,8 +191,5 @@ recorded in doc/attempts/:
 - The raw bit's bias: OUT duty 14-68% (fast) and 6.5-95% (slow) over the corners, against
   35-65% (own rows out_duty_*, parity_duty_*); the capture offset at ss_hot (+19.0 ps against
   9 ps) and ff_cold (-4.49 ps against 4 ps).
-- model_slow at ss_hot: 6.15% against 5%.
-- The health test's claim: 0.0495 bits a test sample at K = 2,000 from the schematic's figures,
-  short of the aim of 0.2; not yet taken from the drawn ring's run; no mismatch samples in it.
-- The sampler's capture offset at the crossing ff, 1.62 V, 125 C (+8.9 ps against 6.5 ps;
-  doc/crossings.md, schematic).
+- The sampler's capture offset at the crossing ff, 1.62 V, 125 C (+10.64 ps against 9.32 ps;
+  doc/crossings.md, extracted stage).
