@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists run test measure-test signoff clean crossings layout layout-png plots
+.PHONY: all netlists run test measure-test signoff clean crossings layout layout-png plots cputime
 
 all: netlists
 
@@ -55,8 +55,10 @@ plots:
 	gnuplot -e "table='build/plots/corners.txt'; out='doc/corners.png'" plots/corners.gp
 	gnuplot -e "fast='$(RUN)/spec/ring/tt/ring_fast.dat'; slow='$(RUN)/spec/ring/tt/ring_slow.dat'; out='doc/phases.png'" plots/phases.gp
 
-# The main job: the whole circuit at typical (top bench), with its figures.
-run: netlists
+# The main job: the whole circuit at typical (top bench), with its figures. It simulates the drawn
+# ring, so the layout is built first (signoff/entropy.toml names build/lvs/str_ring.sp and the GDS).
+run: netlists layout
+	@echo "== make run: the whole circuit (top bench) at tt on the drawn ring; the simulation takes about 20-30 minutes"
 	signoff sim signoff/entropy.toml top --corner tt
 
 # Once, outside CI: the stage, sampler and ring benches at the crossings of the specification's
@@ -69,6 +71,13 @@ crossings: netlists
 	  signoff sim crossings/crossings.toml $$b --corner $$c --out build/crossings/$$b.$$c \
 	    2>&1 | tee build/crossings/$$b.$$c.log | grep -v '^$$'; \
 	done; done
+
+# The CI record of CPU time (measure/cputime.tcl): CPU seconds a run of each bench, from a whole
+# run's folder, read from the ngspice CPU record that the ring, top, top_slow and ripple decks print
+# at their end. make cputime RUN=build/signoff/str_ring BENCHES=ring for the drawn ring's run.
+BENCHES ?= ring top top_slow ripple
+cputime:
+	tclsh measure/cputime.tcl $(RUN) $(BENCHES)
 
 # Measurement scripts against signals with known answers.
 measure-test:

@@ -65,5 +65,8 @@ let viro = v(viro)
 let p12 = v(p12)
 let y = v(y)
 wrdata ripple.dat rst vstr viro p12 y
+* ngspice's own CPU time for the CI record (measure/cputime.tcl): its /proc stat line
+shell echo ngspice CPU record follows
+shell cat /proc/$$/stat
 .endc
 .end

@@ -66,4 +66,7 @@ let p10 = v(xdut.p10)
 let p11 = v(xdut.p11)
 let p12 = v(xdut.p12)
 wrdata top_d.dat vdd ckd p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12
+* ngspice's own CPU time for the CI record (measure/cputime.tcl): its /proc stat line
+shell echo ngspice CPU record follows
+shell cat /proc/$$/stat
 .endc

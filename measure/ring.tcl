@@ -1,5 +1,7 @@
 # measure/ring.tcl -- post script of the ring bench: period, spread, lock, high/low times, CLK step and parity of each range.
-#   tclsh measure/ring.tcl ?DIR?     (DIR defaults to $env(SIGNOFF_DIR)); definitions: doc/benches/ring.md
+#   tclsh measure/ring.tcl ?-fast? ?DIR?     (DIR defaults to $env(SIGNOFF_DIR)); definitions: doc/benches/ring.md
+# Both ranges read ring_fast.dat and ring_slow.dat (benches/ring.sp); -fast reads ring_fast.dat alone
+# (benches/ring_fast.sp) and prints the fast range's figures only.
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
@@ -101,25 +103,29 @@ proc ::ring::parity {d from tend} {
 }
 
 wave::main [info script] {
+    set ranges {fast slow}
+    if {[lindex $argv 0] eq "-fast"} {
+        set ranges {fast}
+        set argv [lrange $argv 1 end]
+    } elseif {[string match -* [lindex $argv 0]]} {
+        error "unknown option '[lindex $argv 0]'; usage: tclsh ring.tcl ?-fast? ?DIR?"
+    }
     set dir [wave::datadir $argv]
-    set fast [ring::measure [file join $dir ring_fast.dat]]
-    set slow [ring::measure [file join $dir ring_slow.dat]]
-    set pf [dict get $fast period]
-    set ps [dict get $slow period]
+    # every range's file is measured before any figure is printed
+    foreach r $ranges { set m($r) [ring::measure [file join $dir ring_$r.dat]] }
+    set pf [dict get $m(fast) period]
     wave::figure freq_fast_mhz [expr {1e-6 / $pf}]
     wave::figure period_fast_ps [expr {$pf * 1e12}]
-    wave::figure period_slow_ps [expr {$ps * 1e12}]
-    wave::figure period_ratio [expr {$ps / $pf}]
-    wave::figure spread_fast_pct [dict get $fast spread]
-    wave::figure spread_slow_pct [dict get $slow spread]
-    wave::figure lock_fast_ns [dict get $fast lock]
-    wave::figure lock_slow_ns [dict get $slow lock]
-    wave::figure high_fast_ps [expr {[dict get $fast high] * 1e12}]
-    wave::figure low_fast_ps [expr {[dict get $fast low] * 1e12}]
-    wave::figure high_slow_ps [expr {[dict get $slow high] * 1e12}]
-    wave::figure low_slow_ps [expr {[dict get $slow low] * 1e12}]
-    wave::figure clkstep_fast_pct [dict get $fast clkstep]
-    wave::figure clkstep_slow_pct [dict get $slow clkstep]
-    wave::figure parity_duty_fast_pct [dict get $fast parity]
-    wave::figure parity_duty_slow_pct [dict get $slow parity]
+    if {"slow" in $ranges} {
+        set ps [dict get $m(slow) period]
+        wave::figure period_slow_ps [expr {$ps * 1e12}]
+        wave::figure period_ratio [expr {$ps / $pf}]
+    }
+    foreach {name key scale} {spread spread 1 lock lock 1 high high 1e12 low low 1e12 \
+                              clkstep clkstep 1 parity_duty parity 1} {
+        set unit [dict get {spread _pct lock _ns high _ps low _ps clkstep _pct parity_duty _pct} $name]
+        foreach r $ranges {
+            wave::figure ${name}_$r$unit [expr {[dict get $m($r) $key] * $scale}]
+        }
+    }
 }

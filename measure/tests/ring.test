@@ -76,9 +76,9 @@ proc ringfile {dir name events args} {
     wave::write [file join $dir $name] $names $cols
 }
 
-# Run the script on DIR: {exit-status figures-dict stderr}.
-proc run {dir} {
-    set code [catch {exec [info nameofexecutable] $::script $dir 2> [file join $dir err.txt]} out opts]
+# Run the script on DIR, after the options OPTS: {exit-status figures-dict stderr}.
+proc run {dir {opts {}}} {
+    set code [catch {exec [info nameofexecutable] $::script {*}$opts $dir 2> [file join $dir err.txt]} out opts]
     set status 0
     if {$code} {
         set ec [dict get $opts -errorcode]
@@ -104,8 +104,8 @@ proc figs {dir args} {
 }
 
 # A failing run: "exit N: message" when the exit is non-zero with a one-line message.
-proc failure {dir} {
-    lassign [run $dir] status fig err
+proc failure {dir {opts {}}} {
+    lassign [run $dir $opts] status fig err
     if {$status == 0 || [string first \n $err] >= 0} { return "unexpected: exit $status, <$err>" }
     return "exit $status: $err"
 }
@@ -271,6 +271,39 @@ test ring-2.8 {clk that never changes leaves a clkstep class empty} -body {
     ringfile $tmp/2.8 ring_slow.dat [events {600e-12}] -clk {}
     failure $tmp/2.8
 } -match regexp -result {^exit 1: ring\.tcl: .*ring_slow\.dat: no window interval with clk high at its midpoint$}
+
+# The fast range alone (-fast, benches/ring_fast.sp): ring_fast.dat only, the fast figures only.
+test ring-3.1 {-fast prints the eight fast figures of ring-1.1's fast ring, and no slow figure} -body {
+    ringfile $tmp/3.1 ring_fast.dat [events {300e-12 200e-12} 0.15e-9]
+    lassign [run $tmp/3.1 -fast] status fig err
+    list $status [lsort [dict keys $fig]] [lmap n {freq_fast_mhz period_fast_ps high_fast_ps low_fast_ps \
+        spread_fast_pct lock_fast_ns parity_duty_fast_pct} { format %.3f [dict get $fig $n] }]
+} -result {0 {clkstep_fast_pct freq_fast_mhz high_fast_ps lock_fast_ns low_fast_ps parity_duty_fast_pct period_fast_ps spread_fast_pct} {2000.000 500.000 300.000 200.000 20.000 69.650 80.125}}
+
+test ring-3.2 {-fast gives the same fast figures as the run of both ranges} -body {
+    set fast [disturbed 250e-12 {600e-12 500e-12 400e-12} 70e-12 -40e-12 20e-12]
+    ringfile $tmp/3.2 ring_fast.dat $fast
+    ringfile $tmp/3.2 ring_slow.dat [events {600e-12}]
+    lassign [run $tmp/3.2] s2 both
+    lassign [run $tmp/3.2 -fast] s1 one
+    list $s2 $s1 [expr {[dict size $one] == 8 && [dict filter $both key *_fast_*] eq $one}]
+} -result {0 0 1}
+
+test ring-3.3 {-fast with ring_fast.dat missing exits non-zero naming it} -body {
+    ringfile $tmp/3.3 ring_slow.dat [events {600e-12}]
+    failure $tmp/3.3 -fast
+} -match regexp -result {^exit 1: ring\.tcl: missing data file .*ring_fast\.dat$}
+
+test ring-3.4 {-fast on a fast ring that stops 60 ns after release exits non-zero} -body {
+    ringfile $tmp/3.4 ring_fast.dat [events {250e-12} 0.3e-9 62e-9]
+    failure $tmp/3.4 -fast
+} -match regexp -result {^exit 1: ring\.tcl: .*ring_fast\.dat: p12 stops: no event in the last 10\.[0-9]+ ns$}
+
+test ring-3.5 {an unknown option exits non-zero} -body {
+    ringfile $tmp/3.5 ring_fast.dat [events {250e-12}]
+    ringfile $tmp/3.5 ring_slow.dat [events {600e-12}]
+    failure $tmp/3.5 -slow
+} -match regexp -result {^exit 1: ring\.tcl: unknown option '-slow'; usage: .*$}
 
 file delete -force $tmp
 cleanupTests
