@@ -7,12 +7,12 @@ vdd vdd 0 {vdd}
 vsl sl_s 0 {vdd}
 rsl sl_s sl 50
 
-* --- fast chain (SLOW = 0): 13 cycles of 4 ns, reverse edge moved by -500 -300 -200 -120 -60 -30 0 30 60 120 200 300 500 ps ---
+* --- fast chain (SLOW = 0): 13 cycles of 4 ns, reverse edge moved by -700 -480 -320 -230 -170 -120 -80 -40 0 60 150 300 500 ps (denser where the Charlie region lies; to -700 ps so that the fit spans it at ss_hot) ---
 * forward source: xa switches with both its inputs tied to it
 vfs fs_s 0 pwl(0 0 1000p 0 1080p {vdd} 3000p {vdd} 3080p 0 5000p 0 5080p {vdd} 7000p {vdd} 7080p 0 9000p 0 9080p {vdd} 11000p {vdd} 11080p 0 13000p 0 13080p {vdd} 15000p {vdd} 15080p 0 17000p 0 17080p {vdd} 19000p {vdd} 19080p 0 21000p 0 21080p {vdd} 23000p {vdd} 23080p 0 25000p 0 25080p {vdd} 27000p {vdd} 27080p 0 29000p 0 29080p {vdd} 31000p {vdd} 31080p 0 33000p 0 33080p {vdd} 35000p {vdd} 35080p 0 37000p 0 37080p {vdd} 39000p {vdd} 39080p 0 41000p 0 41080p {vdd} 43000p {vdd} 43080p 0 45000p 0 45080p {vdd} 47000p {vdd} 47080p 0 49000p 0 49080p {vdd} 51000p {vdd} 51080p 0)
 rfs fs_s fs 50
 * reverse source, inverted: xb's Q falls as xa's Q rises
-vrs rs_s 0 pwl(0 {vdd} 500p {vdd} 580p 0 2500p 0 2580p {vdd} 4700p {vdd} 4780p 0 6700p 0 6780p {vdd} 8800p {vdd} 8880p 0 10800p 0 10880p {vdd} 12880p {vdd} 12960p 0 14880p 0 14960p {vdd} 16940p {vdd} 17020p 0 18940p 0 19020p {vdd} 20970p {vdd} 21050p 0 22970p 0 23050p {vdd} 25000p {vdd} 25080p 0 27000p 0 27080p {vdd} 29030p {vdd} 29110p 0 31030p 0 31110p {vdd} 33060p {vdd} 33140p 0 35060p 0 35140p {vdd} 37120p {vdd} 37200p 0 39120p 0 39200p {vdd} 41200p {vdd} 41280p 0 43200p 0 43280p {vdd} 45300p {vdd} 45380p 0 47300p 0 47380p {vdd} 49500p {vdd} 49580p 0 51500p 0 51580p {vdd})
+vrs rs_s 0 pwl(0 {vdd} 300p {vdd} 380p 0 2300p 0 2380p {vdd} 4520p {vdd} 4600p 0 6520p 0 6600p {vdd} 8680p {vdd} 8760p 0 10680p 0 10760p {vdd} 12770p {vdd} 12850p 0 14770p 0 14850p {vdd} 16830p {vdd} 16910p 0 18830p 0 18910p {vdd} 20880p {vdd} 20960p 0 22880p 0 22960p {vdd} 24920p {vdd} 25000p 0 26920p 0 27000p {vdd} 28960p {vdd} 29040p 0 30960p 0 31040p {vdd} 33000p {vdd} 33080p 0 35000p 0 35080p {vdd} 37060p {vdd} 37140p 0 39060p 0 39140p {vdd} 41150p {vdd} 41230p 0 43150p 0 43230p {vdd} 45300p {vdd} 45380p 0 47300p 0 47380p {vdd} 49500p {vdd} 49580p 0 51500p 0 51580p {vdd})
 rrs rs_s rs 50
 xfast fs rs 0 f r q vdd stage_chain
 
