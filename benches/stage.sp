@@ -1,4 +1,4 @@
-* stage bench: c_stage in two three-stage chains loaded as in the ring, SLOW = 0 and SLOW = 1, delay against input separation
+* stage bench: c_stage in two three-stage chains loaded as in the ring, SLOW = 0 and SLOW = 1, delay against input separation, and the energy of the stage under test
 * Chain, loads, sweeps and the data files: doc/benches/stage.md.
 .include $ROOT/benches/wires.sp
 .include $ROOT/benches/stage_chain.sp
@@ -27,8 +27,10 @@ xslow fs2 rs2 sl f2 r2 q2 vdd stage_chain
 .tran 2p 105n 0 5p
 .control
 set num_threads=1
-save v(vdd) v(f) v(r) v(q) v(f2) v(r2) v(q2)
+save v(vdd) v(f) v(r) v(q) i(v.xfast.vxd) v(f2) v(r2) v(q2)
 run
+* charge drawn by the measured stage xd of the fast chain, integrated on the simulator's own steps
+let qdd = integ(i(v.xfast.vxd))
 linearize
 set wr_singlescale
 set wr_vecnames
@@ -37,7 +39,7 @@ let vdd = v(vdd)
 let f = v(f)
 let r = v(r)
 let q = v(q)
-wrdata stage_fast.dat vdd f r q
+wrdata stage_fast.dat vdd f r q qdd
 let f = v(f2)
 let r = v(r2)
 let q = v(q2)

@@ -1,10 +1,12 @@
-# measure/stage.tcl -- post script of the stage bench: fits of the stage delay and the Charlie slopes of both ranges.
+# measure/stage.tcl -- post script of the stage bench: fits of the stage delay, the Charlie slopes and predicted parity duties of both ranges, and the energy of one stage.
 #   tclsh measure/stage.tcl ?DIR?    (DIR defaults to $env(SIGNOFF_DIR)); columns, fit and figures: doc/benches/stage.md
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval ::stage {
     variable minevents 9
+    # whole q cycles in the energy window (the deck gives 11 of its 13)
+    variable mincycles 6
     variable rmswarn 5.0
     variable stages 13
 }
@@ -248,6 +250,54 @@ proc ::stage::figures {m} {
         rms [expr {max([dict get $m rise rms], [dict get $m fall rms])}]]
 }
 
+# Energy (J) that the measured stage draws from its supply for one rise and one fall of its Q, from
+# a data file with the columns vdd, q and qdd (the charge drawn through the stage's own supply
+# source, integrated by the simulator). The window runs between quiet points, each the midpoint
+# between a falling q and the next rising q, so it holds a whole number of q cycles (the first
+# cycle, which starts from the operating point, is left out): dict energy ncycles.
+proc ::stage::energy {path} {
+    variable mincycles
+    set d [wave::read $path {vdd q qdd}]
+    set t [dict get $d time]
+    set vdd [dict get $d vdd]
+    set rise [wave::crossings $t [dict get $d q] $vdd rise]
+    set fall [wave::crossings $t [dict get $d q] $vdd fall]
+    set bounds {}
+    foreach tf $fall {
+        foreach tr $rise {
+            if {$tr > $tf} { lappend bounds [expr {0.5 * ($tf + $tr)}]; break }
+        }
+    }
+    set n [expr {[llength $bounds] - 1}]
+    if {$n < $mincycles} {
+        error "$path: [expr {max($n, 0)}] whole q cycles for the energy, need at least $mincycles"
+    }
+    set a [lindex $bounds 0]
+    set b [lindex $bounds end]
+    # each cycle of the window holds exactly one rise and one fall of q
+    set nr [llength [lmap x $rise { if {$x <= $a || $x >= $b} continue; set x }]]
+    set nf [llength [lmap x $fall { if {$x <= $a || $x >= $b} continue; set x }]]
+    if {$nr != $n || $nf != $n} {
+        error "$path: $nr rising and $nf falling q in $n cycles of the energy window"
+    }
+    set qdd [dict get $d qdd]
+    set dq [expr {[wave::at $t $qdd $b] - [wave::at $t $qdd $a]}]
+    if {!($dq > 0)} { error [format "%s: the stage draws no charge over its window (%.4g C)" $path $dq] }
+    set v [expr {0.5 * ([wave::at $t $vdd $a] + [wave::at $t $vdd $b])}]
+    return [dict create energy [expr {$v * $dq / $n}] ncycles $n]
+}
+
+# The ring's parity duty (%) that a chain's fit predicts: the high/low alternation of each phase,
+# hi - lo = -2 (rf + 0.2 rf_rev) / (1 - S), over the period T of that range's equation (13 stages,
+# even token counts: the parity of the phases follows the rising edges, doc/notes/duty_sign.md),
+# duty = 50 + 650 (hi - lo) / T. Returns {duty hi-lo}, both from FIG (stage::figures), S and T (ps).
+proc ::stage::duty {fig s t} {
+    variable stages
+    if {!($s < 1.0)} { error [format "duty: slope %.4f leaves no alternation gain" $s] }
+    set hilo [expr {-2.0 * ([dict get $fig rf] + 0.2 * [dict get $fig rfrev]) / (1.0 - $s)}]
+    return [list [expr {50.0 + 100.0 * 0.5 * $stages * $hilo / $t}] $hilo]
+}
+
 wave::main [info script] {
     set dir [wave::datadir $argv]
     set fits {}
@@ -276,6 +326,16 @@ wave::main [info script] {
     wave::figure period_fast_eq_ps $tf
     wave::figure period_slow_eq_ps $ts
     wave::figure fit_rms_ps [expr {max([dict get $f rms], [dict get $s rms])}]
+    wave::figure risefall_slow_ps [dict get $s rf]
+    lassign [stage::duty $f $sf $tf] df hf
+    lassign [stage::duty $s $ss $ts] ds hs
+    wave::figure hilo_pred_fast_ps $hf
+    wave::figure hilo_pred_slow_ps $hs
+    wave::figure parity_duty_pred_fast_pct $df
+    wave::figure parity_duty_pred_slow_pct $ds
+    set e [dict get [stage::energy [file join $dir stage_fast.dat]] energy]
+    wave::figure energy_pj [expr {1e12 * $e}]
+    wave::figure ring_power_uw [expr {1e6 * $stage::stages * $e / ($tf * 1e-12)}]
     foreach chain {fast slow} {
         foreach d {rise fall} what {rising falling} {
             set rms [dict get $fits $chain $d rms]

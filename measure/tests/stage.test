@@ -44,9 +44,12 @@ proc charlie {p u} {
 # ({Dmean Dch smean}, ps). f starts low, r high, q low; 40 ps linear edges, 5 ps samples.
 # Options: -ufall LIST half-separations of the falling events; -noise LIST ps added to the q
 # events in turn (rise, fall, rise, ...); -tend NS end of the data; -drop COLUMN; -nof K leaves out
-# the f pulse of cycle K.
+# the f pulse of cycle K. The column qdd (the stage's supply charge) steps by -qrise coulombs across
+# each rising q edge and -qfall across each falling one, over the edge's 40 ps, and grows by -leak
+# amperes throughout.
 proc stagefile {dir name rise fall us args} {
-    array set opt [list -ufall $us -noise 0 -tend [expr {4 * [llength $us] + 0.5}] -drop {} -nof -1]
+    array set opt [list -ufall $us -noise 0 -tend [expr {4 * [llength $us] + 0.5}] -drop {} -nof -1 \
+        -qrise 1e-13 -qfall 2e-14 -leak 0.0]
     array set opt $args
     file mkdir $dir
     set ft {}
@@ -69,9 +72,20 @@ proc stagefile {dir name rise fall us args} {
     set grid {}
     set n [expr {round($opt(-tend) * 200)}]
     for {set j 0} {$j <= $n} {incr j} { lappend grid [expr {$j * 5e-12}] }
-    set names {time vdd f r q}
+    set qdd {}
+    foreach t $grid {
+        set c [expr {$opt(-leak) * $t}]
+        set k 0
+        foreach tc $qt {
+            set x [expr {min(1.0, max(0.0, ($t - $tc + 2e-11) / 4e-11))}]
+            set c [expr {$c + $x * ($k % 2 ? $opt(-qfall) : $opt(-qrise))}]
+            incr k
+        }
+        lappend qdd $c
+    }
+    set names {time vdd f r q qdd}
     set cols [list $grid [lrepeat [llength $grid] 1.8] [pulses $grid $ft 0 4e-11 0 1.8] \
-                  [pulses $grid $rt 1 4e-11 0 1.8] [pulses $grid $qt 0 4e-11 0 1.8]]
+                  [pulses $grid $rt 1 4e-11 0 1.8] [pulses $grid $qt 0 4e-11 0 1.8] $qdd]
     set i [lsearch $names $opt(-drop)]
     if {$i >= 0} { set names [lreplace $names $i $i]; set cols [lreplace $cols $i $i] }
     wave::write [file join $dir $name] $names $cols
@@ -136,16 +150,38 @@ proc chainfigs {rise fall} {
         dmean $dm rf [expr {$dr - $df}] rfrev [expr {($dr + $sr) - ($df + $sf)}]]
 }
 
+# The ring's high/low alternation (ps) and parity duty (%) that a chain with figures FIG predicts at
+# slope S and period T (ps), written out here apart from the script: hi - lo = -2 (rf + 0.2 rf_rev)
+# / (1 - S), duty = 50 + 650 (hi - lo) / T.
+proc dutypred {fig s t} {
+    set hilo [expr {-2.0 * ([dict get $fig rf] + 0.2 * [dict get $fig rfrev]) / (1.0 - $s)}]
+    return [list $hilo [expr {50.0 + 650.0 * $hilo / $t}]]
+}
+
 # The figures expected for FAST and SLOW ({rise fall} fits), each with its tolerance: 0.5 ps, what
-# 0.5 ps makes of a ratio, 0.01 on a slope, 2 ps on a period.
-proc expected {fast slow} {
+# 0.5 ps makes of a ratio, 0.01 on a slope, 2 ps on a period; a predicted hi - lo and duty within
+# what the slope's and period's tolerances make of them (1%, and 1% of the distance from 50%, plus
+# 0.2); the energy of one rise and one fall, ENERGY (J, default: 1.8 V times the stagefile's
+# default charges), within 0.5%, and the ring's power from it and the fast period within 1%.
+proc expected {fast slow {energy 2.16e-13}} {
     set f [chainfigs {*}$fast]
     set s [chainfigs {*}$slow]
     lassign [eqslope [dict get $f dff] [dict get $f drr] [dict get $f dch] 6] sf tf
     lassign [eqslope [dict get $s dff] [dict get $s drr] [dict get $s dch] 4] ss ts
     set ps 0.5
     set ratio [expr {0.5 / [dict get $f dmean]}]
+    lassign [dutypred $f $sf $tf] hf df
+    lassign [dutypred $s $ss $ts] hs ds
+    set e [expr {1e12 * $energy}]
+    set pw [expr {1e6 * 13 * $energy / ($tf * 1e-12)}]
     return [dict create \
+        risefall_slow_ps [list [dict get $s rf] $ps] \
+        hilo_pred_fast_ps [list $hf [expr {0.01 * abs($hf) + 0.2}]] \
+        hilo_pred_slow_ps [list $hs [expr {0.01 * abs($hs) + 0.2}]] \
+        parity_duty_pred_fast_pct [list $df [expr {0.01 * abs($df - 50.0) + 0.2}]] \
+        parity_duty_pred_slow_pct [list $ds [expr {0.01 * abs($ds - 50.0) + 0.2}]] \
+        energy_pj [list $e [expr {0.005 * $e}]] \
+        ring_power_uw [list $pw [expr {0.01 * $pw}]] \
         dff_ps [list [dict get $f dff] $ps] \
         drr_fast_ps [list [dict get $f drr] $ps] \
         drr_slow_ps [list [dict get $s drr] $ps] \
@@ -183,7 +219,7 @@ proc compare {dir want} {
     foreach name [dict keys $fig] {
         if {![dict exists $want $name]} { lappend bad "$name unexpected" }
     }
-    if {[llength [dict keys $fig]] != 18} { lappend bad "[llength [dict keys $fig]] figures" }
+    if {[llength [dict keys $fig]] != 25} { lappend bad "[llength [dict keys $fig]] figures" }
     if {$err ne ""} { lappend bad "stderr: $err" }
     return [expr {[llength $bad] ? [join $bad "; "] : "ok"}]
 }
@@ -202,6 +238,13 @@ proc figs2 {dir args} {
     return [lmap n $args { format %.2f [dict get $fig $n] }]
 }
 
+# Figures NAMES of a passing run on DIR, rounded to 3 decimals.
+proc figs3 {dir args} {
+    lassign [run $dir] status fig err
+    if {$status != 0} { return "exit $status: $err" }
+    return [lmap n $args { format %.3f [dict get $fig $n] }]
+}
+
 # A failing run: "exit N: message" when the exit is non-zero with a one-line message.
 proc failure {dir} {
     lassign [run $dir] status fig err
@@ -209,11 +252,13 @@ proc failure {dir} {
     return "exit $status: $err"
 }
 
-test stage-1.1 {both chains: every figure within its tolerance, slopes of a hand-checked case} -body {
+test stage-1.1 {both chains: every figure within its tolerance, slopes, predicted duties and energy of a hand-checked case} -body {
     chains $tmp/1.1 $fastfit $slowfit
     list [compare $tmp/1.1 [expected $fastfit $slowfit]] \
-        [figs $tmp/1.1 dff_ps drr_fast_ps drr_slow_ps dff_slow_ps] [figs2 $tmp/1.1 slope_fast slope_slow]
-} -result {ok {135.0 175.0 450.0 140.0} {0.28 0.31}}
+        [figs $tmp/1.1 dff_ps drr_fast_ps drr_slow_ps dff_slow_ps] [figs2 $tmp/1.1 slope_fast slope_slow] \
+        [figs $tmp/1.1 risefall_slow_ps hilo_pred_fast_ps hilo_pred_slow_ps parity_duty_pred_fast_pct parity_duty_pred_slow_pct] \
+        [figs3 $tmp/1.1 energy_pj] [figs $tmp/1.1 ring_power_uw]
+} -result {ok {135.0 175.0 450.0 140.0} {0.28 0.31} {10.0 -38.9 -40.5 13.0 31.2} 0.216 4114.9}
 
 test stage-1.2 {fast and slow files swapped: the slopes move far from 1.1's (6 tokens against 4)} -body {
     stagefile $tmp/1.2 stage_fast.dat {*}$slowfit $slowdeck
@@ -262,7 +307,7 @@ test stage-1.7 {a fit with an rms residual over 5 ps is printed, with a warning 
     stagefile $tmp/1.7 stage_slow.dat {*}$slowfit $slowdeck -noise {7 7 -7 -7}
     lassign [run $tmp/1.7] status fig err
     list $status [llength [dict keys $fig]] [expr {[dict get $fig fit_rms_ps] > 5.0}] $err
-} -match regexp -result {^0 18 1 \{stage\.tcl: warning: rms residual of the slow rising fit is [0-9.]+ ps, above 5 ps
+} -match regexp -result {^0 25 1 \{stage\.tcl: warning: rms residual of the slow rising fit is [0-9.]+ ps, above 5 ps
 stage\.tcl: warning: rms residual of the slow falling fit is [0-9.]+ ps, above 5 ps\}$}
 
 # Error exits.
@@ -320,6 +365,81 @@ test stage-2.7 {q that rises without a rising f exits non-zero} -body {
     stagefile $tmp/2.7 stage_slow.dat {*}$slowfit $slowdeck -nof 5
     failure $tmp/2.7
 } -match regexp -result {^exit 1: stage\.tcl: .*stage_slow\.dat: q rises at 21\.[0-9]+ ns with no rise of f since the previous q crossing$}
+
+# The energy of one rise and one fall, and the predicted ring parity duty.
+
+# Times (s) of the q events that stagefile writes for the fits RISE and FALL on the half-separations
+# US, in order: {rise fall rise fall ...}.
+proc qtimes {rise fall us} {
+    set out {}
+    set k 0
+    foreach u $us {
+        lappend out [expr {1.2e-9 + 4e-9 * $k + [charlie $rise $u] * 1e-12}] \
+                    [expr {3.2e-9 + 4e-9 * $k + [charlie $fall $u] * 1e-12}]
+        incr k
+    }
+    return $out
+}
+
+test stage-3.1 {energy: other charges of a rise and a fall, and a leakage current over the window} -body {
+    chains $tmp/3.1a $fastfit $slowfit -qrise 3e-13 -qfall 1e-13
+    chains $tmp/3.1b $fastfit $slowfit -leak 2e-6
+    # the window of 3.1b: from the midpoint between the first falling q and the next rising q to
+    # the last such midpoint, 11 whole cycles of the 13
+    set qt [qtimes {*}$fastfit $deck]
+    set mids {}
+    foreach {- tf} $qt {tr -} [lrange $qt 2 end] {
+        if {$tr ne ""} { lappend mids [expr {0.5 * ($tf + $tr)}] }
+    }
+    set n [expr {[llength $mids] - 1}]
+    set e [expr {1.8 * (1e-13 + 2e-14) + 1.8 * 2e-6 * ([lindex $mids end] - [lindex $mids 0]) / $n}]
+    list $n [compare $tmp/3.1a [expected $fastfit $slowfit 7.2e-13]] [figs3 $tmp/3.1a energy_pj] \
+        [compare $tmp/3.1b [expected $fastfit $slowfit $e]] [format %.3f [expr {1e12 * $e}]]
+} -result {11 ok 0.720 ok 0.230}
+
+test stage-3.2 {energy: data that ends between the last rise and fall of q keeps whole cycles only} -body {
+    # 13 cycles, the data ending at 50.5 ns: after the last rising q (about 49.4 ns), before the last fall
+    stagefile $tmp/3.2 stage_fast.dat {*}$fastfit $deck -tend 50.5
+    stagefile $tmp/3.2 stage_slow.dat {*}$slowfit $slowdeck
+    compare $tmp/3.2 [expected $fastfit $slowfit]
+} -result ok
+
+test stage-3.3 {predicted parity duty: a later rising q (rf > 0) puts the duty below 50%, an earlier one above} -body {
+    # doc/notes/duty_sign.md: the parity is 1 after a rising phase edge, and a rise later than a fall
+    # shortens the high time, so hi - lo < 0 and the duty falls
+    set a {{165.0 14.0 20.0} {150.0 14.0 20.0}}
+    set b {{150.0 14.0 20.0} {165.0 14.0 20.0}}
+    set sa {{305.0 50.0 160.0} {290.0 50.0 160.0}}
+    set sb {{290.0 50.0 160.0} {305.0 50.0 160.0}}
+    chains $tmp/3.3a $a $sa
+    chains $tmp/3.3b $b $sb
+    lassign [run $tmp/3.3a] sta fa
+    lassign [run $tmp/3.3b] stb fb
+    list [compare $tmp/3.3a [expected $a $sa]] [compare $tmp/3.3b [expected $b $sb]] \
+        [expr {[dict get $fa hilo_pred_fast_ps] < 0 && [dict get $fa parity_duty_pred_fast_pct] < 50}] \
+        [expr {[dict get $fa hilo_pred_slow_ps] < 0 && [dict get $fa parity_duty_pred_slow_pct] < 50}] \
+        [expr {[dict get $fb hilo_pred_fast_ps] > 0 && [dict get $fb parity_duty_pred_fast_pct] > 50}] \
+        [expr {[dict get $fb hilo_pred_slow_ps] > 0 && [dict get $fb parity_duty_pred_slow_pct] > 50}] \
+        [format %.1f [expr {[dict get $fa parity_duty_pred_fast_pct] + [dict get $fb parity_duty_pred_fast_pct]}]]
+} -result {ok ok 1 1 1 1 100.0}
+
+test stage-3.4 {energy: a missing qdd column exits non-zero naming it} -body {
+    chains $tmp/3.4 $fastfit $slowfit -drop qdd
+    failure $tmp/3.4
+} -match regexp -result {^exit 1: stage\.tcl: .*stage_fast\.dat: no column 'qdd'$}
+
+test stage-3.5 {energy: a stage that draws no charge exits non-zero} -body {
+    chains $tmp/3.5 $fastfit $slowfit -qrise 0 -qfall 0
+    failure $tmp/3.5
+} -match regexp -result {^exit 1: stage\.tcl: .*stage_fast\.dat: the stage draws no charge over its window \(0 C\)$}
+
+test stage-3.6 {energy: fewer than 6 whole q cycles is an error (the fit's 9 events leave 7, so the proc is called alone)} -body {
+    # 6 cycles: 5 midpoints between a falling q and the next rising q, 4 whole cycles between them
+    stagefile $tmp/3.6 stage_fast.dat {*}$fastfit [lrange $deck 0 5]
+    namespace eval ::stage {}
+    source $script
+    list [catch {stage::energy $tmp/3.6/stage_fast.dat} msg] $msg
+} -match regexp -result {^1 {.*/3\.6/stage_fast\.dat: 4 whole q cycles for the energy, need at least 6}$}
 
 file delete -force $tmp
 cleanupTests

@@ -117,7 +117,7 @@ list `signoff/pending`, which `make test` prints; no release is cut while a row 
 |---|---|
 | `cells/*.sch`, `*.sym` | leaf cells in xschem: `c_stage`, `tg_dff`, `tg_xor`, `out_buffer`, `ref_iro5` (bench only); the Makefile netlists them into `build/xschem/` |
 | `spice/` | levels above: `str_ring`, `sampler`, `xor_tree`, `trng_top` |
-| `benches/` | ngspice decks: `ring`, `top` and `top_slow` (one body, `top_body.inc`), `stage`, `sampler`, `ripple`, and the model bench's `model_stage`, `model_ring`, `model_noise`; `stage_chain.sp` (the stage under test and its neighbours, shared by `stage` and `model_stage`) and `wires.sp` (the drawn stage-to-stage wire loads); definitions in `doc/benches/` |
+| `benches/` | ngspice decks: `ring`, `top` and `top_slow` (one body, `top_body.inc`), `stage`, `preset`, `sampler`, `ripple`, and the model bench's `model_stage`, `model_ring`, `model_noise`; `stage_chain.sp` (the stage under test and its neighbours, shared by `stage` and `model_stage`) and `wires.sp` (the drawn stage-to-stage wire loads); definitions in `doc/benches/` |
 | `layout/` | `str_ring.tcl` (Magic Tcl, the kit's device generators): `make layout` draws `c_stage` and `str_ring` into `build/layout/`; `make layout-png` draws `doc/layout.png` |
 | `crossings/` | the crossings of the ranges, run once outside CI by `make crossings` (doc/crossings.md) |
 | `measure/` | Tcl measurements (period, intervals, spread, lock, settle, parity, the stage fit) and their tcltest cases |

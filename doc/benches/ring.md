@@ -43,4 +43,7 @@ Figures: `freq_fast_mhz`, `period_fast_ps`, `period_slow_ps`, `period_ratio`, `s
 A ring with fewer than 20 window intervals, or with no `p12` event in the last two mean intervals of
 the data (stopped), is an error; so is a missing or garbled file or column.
 
+The reset case with N, X and QB of every stage started opposite their presets (slow range,
+ss_cold, RST at its 5 ns minimum) is a deck of its own: doc/benches/preset.md.
+
 Tests: `measure/tests/ring.test`.
