@@ -9,6 +9,9 @@ namespace eval ::preset {
     # decode): N = !Q, X = Q, QB = N while RST holds
     variable pattern {1 1 1 0 0 0 1 1 1 0 0 0 0}
     variable tokens 4
+    # the token count from this long after release (the preset lines follow the RST pin by two
+    # gates, and a stage forced while they fall moves no token of the running ring) to the end
+    variable after 1e-9
     # a node started opposite when its first sample lies within this share of VDD of the rail
     # opposite its preset level
     variable near 0.1
@@ -68,10 +71,11 @@ proc ::preset::holding {d rel} {
 }
 
 # One ring's data D: dict rel, q (digitised Q while RST holds), tokens (the count at every sample
-# from release to the end: the one farthest from the preset's if it ever changes), period (s, ""
-# when fewer than minperiods whole periods of p12 follow release + settle) and nper.
+# from release + after to the end: the one farthest from the preset's if it ever changes), period
+# (s, "" when fewer than minperiods whole periods of p12 follow release + settle) and nper.
 proc ::preset::ring {d} {
     variable tokens
+    variable after
     variable settle
     variable minperiods
     set t [dict get $d time]
@@ -81,13 +85,13 @@ proc ::preset::ring {d} {
     set worst ""
     set i 0
     foreach ti $t {
-        if {$ti >= $rel} {
+        if {$ti >= $rel + $after} {
             set c [count [levels $d $i]]
             if {$worst eq "" || abs($c - $tokens) > abs($worst - $tokens)} { set worst $c }
         }
         incr i
     }
-    if {$worst eq ""} { error "no sample after release" }
+    if {$worst eq ""} { error "no sample [expr {$after * 1e9}] ns after release" }
     set rise [wave::since [wave::crossings $t [dict get $d p12] $vdd rise] [expr {$rel + $settle}]]
     set nper [expr {max([llength $rise] - 1, 0)}]
     set period ""

@@ -36,6 +36,7 @@ proc rstcol {} {
 # Write DIR/preset_ic.dat, preset_ref.dat and reset_current.dat. Options:
 #   -per, -refper   periods (s) of the two rings after release (2.5 ns)
 #   -m, -refm       tokens / 2 of each ring after release (2)
+#   -m0 {T M}       the ring with .ic holds M in place of -m before time T
 #   -m2 {T M}       the ring with .ic holds M in place of -m from time T on
 #   -stop T         the ring with .ic stops switching at T
 #   -preset, -refpreset   Q of each ring while RST holds (the slow preset)
@@ -43,7 +44,7 @@ proc rstcol {} {
 #   -ring, -set, -clr     the currents (A) that the charge columns carry (543.5, 111.9, 158.8 uA)
 #   -drop COLUMN    leaves a column out of every file; -norst holds rst high to the end
 proc presetfiles {dir args} {
-    array set opt {-per 2.5e-9 -refper 2.5e-9 -m 2 -refm 2 -m2 {} -stop {} -same {} -ring 543.5e-6
+    array set opt {-per 2.5e-9 -refper 2.5e-9 -m 2 -refm 2 -m0 {} -m2 {} -stop {} -same {} -ring 543.5e-6
         -set 111.9e-6 -clr 158.8e-6 -drop {} -norst 0}
     set opt(-preset) $::pattern
     set opt(-refpreset) $::pattern
@@ -59,6 +60,7 @@ proc presetfiles {dir args} {
         set b {}
         foreach t $::grid {
             set m $opt(-m)
+            if {$opt(-m0) ne "" && $t < [lindex $opt(-m0) 0]} { set m [lindex $opt(-m0) 1] }
             if {$opt(-m2) ne "" && $t >= [lindex $opt(-m2) 0]} { set m [lindex $opt(-m2) 1] }
             set ta [expr {$opt(-stop) ne "" && $t > $opt(-stop) ? $opt(-stop) : $t}]
             lappend a [expr {1.8 * [level $k $ta $opt(-preset) $opt(-per) $m]}]
@@ -149,6 +151,15 @@ test preset-1.3 {a ring with 2 or 6 tokens after release is a failure; so is one
         list [dict get $fig tokens_ic] [dict get $fig tokens_ref] [dict get $fig preset_errors]
     }
 } -result {{2.0 4.0 1.0} {6.0 4.0 1.0} {2.0 4.0 1.0} {4.0 6.0 1.0}}
+
+test preset-1.3.1 {the count within 1 ns of release is not judged (the preset lines still fall); from then on it is} -body {
+    presetfiles $tmp/1.3.1a -m0 {5.9e-9 0}
+    presetfiles $tmp/1.3.1b -m0 {6.1e-9 0}
+    lmap d {1.3.1a 1.3.1b} {
+        lassign [figures $tmp/$d] fig
+        list [dict get $fig tokens_ic] [dict get $fig preset_errors]
+    }
+} -result {{4.0 0.0} {0.0 1.0}}
 
 test preset-1.4 {a period 3% from the reference's is a failure, 1.5% is not, either sign} -body {
     presetfiles $tmp/1.4a -per 2.575e-9

@@ -50,7 +50,7 @@ The deck writes (linearised, 10 ps; the charges integrated by ngspice on its own
 | `started_opposite` | nodes of the 39 (N, X, QB of 13 stages) whose first sample (the operating point) lies within 10% of VDD of the rail opposite their preset level |
 | `q_differ` | stages whose Q differs between the two rings at the last sample before release with `rst` above 90% of VDD (RST still holding) |
 | `q_off_preset_ref` | stages of the reference ring whose Q there is not the slow preset (printed; not a failure of the start state) |
-| `tokens_ic`, `tokens_ref` | places where Q(i) != Q(i+1), mod 13, each phase digitised at 50%, at every sample from release to the end; if the count ever changes, the count farthest from 4 |
+| `tokens_ic`, `tokens_ref` | places where Q(i) != Q(i+1), mod 13, each phase digitised at 50%, at every sample from release + 1 ns (the preset lines follow the RST pin by two gates) to the end; if the count ever changes, the count farthest from 4 |
 | `period_ic_ps`, `period_ref_ps` | whole periods of `p12` from release + 20 ns: (last rising crossing - first) / their number; at least 4 |
 | `period_diff_pct` | (period_ic - period_ref) / period_ref |
 | `preset_errors` | 39 - started_opposite, + q_differ, + each ring whose token count is not 4, + each ring with fewer than 4 whole periods (said on stderr), + 1 if \|period_diff_pct\| > 2 |
