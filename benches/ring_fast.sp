@@ -1,5 +1,6 @@
 * ring bench, fast range alone: str_ring at RANGE = 1 loaded by its sampler bank, RANGE flipped after release
-* The fast half of benches/ring.sp (same sources, loads and run length); doc/benches/ring.md.
+* The fast half of benches/ring.sp (same sources and loads), run to release + 70 ns: the fast range's window (from
+* release + 30 ns) holds some 40 intervals at its slowest corner; doc/benches/ring.md.
 .include $ROOT/benches/ring_fast.inc
 
 .option klu

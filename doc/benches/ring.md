@@ -17,6 +17,14 @@ whole circuit (top bench). RST, RANGE and CLK come through 50 ohm with 100 ps ed
 | 15 ns | each RANGE pin flips (fast ring's to 0, slow ring's to 1): the latch must hold, so neither the tokens nor the reverse delay move |
 | 95 ns | end (release + 90 ns) |
 
+The run length is set by the slow range at its slowest corner: the window (below) needs 20 intervals
+of `p12` from release + 30 ns, and the revision-3 slow ring's interval is about 2.5 ns at ss_hot
+(schematic ring: 16 intervals by release + 70 ns, `signoff sim signoff/entropy.toml ring --corner
+ss_hot --schematic --samples 0`), so the deck runs to release + 90 ns. `benches/ring_fast.sp` (bench
+`ring` of `signoff/str_ring.toml`, post `measure/ring.tcl -fast`) is the fast half alone, with the
+same sources and loads, run to release + 70 ns; its window holds some 40 intervals at ss_hot. No
+step or tolerance was changed (DR21).
+
 The deck writes `ring_fast.dat` and `ring_slow.dat`, each with the columns
 `time vdd rst clk p0 .. p12` (linearised, 10 ps).
 
