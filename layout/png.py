@@ -34,10 +34,12 @@ for (ln, dt), colour, name, dither in shown:
     props.dither_pattern = 5 if dither else 1
     props.name = name
     view.insert_layer(view.end_layers(), props)
-for (ln, dt) in [(68, 5), (69, 5), (70, 5), (71, 5)]:
+# the low-Vt implant (LVTN) and the pin labels as outlines
+for (ln, dt) in [(125, 44), (68, 5), (69, 5), (70, 5), (71, 5)]:
     props = pya.LayerPropertiesNode()
     props.source = "%d/%d@1" % (ln, dt)
-    props.frame_color = 0x000000
+    props.frame_color = 0xff6000 if ln == 125 else 0x000000
+    props.dither_pattern = 1
     view.insert_layer(view.end_layers(), props)
 
 box = layout.top_cell().dbbox().enlarged(0.5, 0.5)

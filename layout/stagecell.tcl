@@ -108,7 +108,9 @@ proc sc::draw_row {r items devs base dir ytap} {
     set colx $P(colx)
     set dt [expr {$r eq "p" ? "pdiff" : "ndiff"}]
     set ct [expr {$r eq "p" ? "pdiffc" : "ndiffc"}]
-    set gt [expr {$r eq "p" ? "pmos" : "nmos"}]
+    # every pfet of the stage is low-Vt (Magic's pfetlvt: extracted as sky130_fd_pr__pfet_01v8_lvt;
+    # the GDS gets the LVTN implant from it, each gate grown by 0.18 um and merged)
+    set gt [expr {$r eq "p" ? "pfetlvt" : "nmos"}]
     set rail [expr {$r eq "p" ? "VDD" : "VSS"}]
     # gates in order with x
     set gates {}
@@ -188,8 +190,8 @@ proc sc::draw_row {r items devs base dir ytap} {
     }
 }
 
-# A strap: mcon at the p and n contacts of a node, m1 between (through the middle), with a jog
-# at height yj when the two contacts are not in line or when xs (the strap's x) is given.
+# A strap: mcon at the p and n contacts of a node, m1 between (through the middle). Contacts not in
+# line: a step at the p contact's end; with xs (the strap's x) given, a jog at height yj.
 proc sc::strap {id {xs ""} {yj ""}} {
     variable P
     lassign $P(node,p,$id) xp p1 p2
@@ -205,7 +207,9 @@ proc sc::strap {id {xs ""} {yj ""}} {
             set P(strap,$id) [expr {($xp + $xn) / 2.0}]
             return
         }
-        set xs $xp
+        # not in line: step across at the p contact's end, then straight down at the n contact
+        set xs $xn
+        set yj $yp
     }
     if {$yj eq ""} {set yj [expr {($yp + $yn) / 2.0}]}
     m1 [list $xp $yp $xp $yj $xs $yj $xs $yj]
@@ -215,30 +219,39 @@ proc sc::strap {id {xs ""} {yj ""}} {
 
 # ---------------------------------------------------------------------------------------------
 # c_stage. Left to right: the CLR inverter, C2's capacitors, the SLOW inverter | QB's TG, MP2/MN2
-# (gate X), C1's capacitors | X's TG, MP3/MN3 and MPO/MNO (gate N, one poly bridge) | the core
-# stack (MPS over nothing, MPC|MNC, MPR/MNR, MPF/MNF), the cut MNS beside the keeper MPK, MNK.
+# (gate X), C1's capacitors | X's TG, MP3/MN3 and MPO/MNO (gate N, one poly bridge) | the force
+# devices (MPS's two fingers over MNS), the stacks MPR/MNR, MPF/MNF, the keeper MPK/MNK.
 # ---------------------------------------------------------------------------------------------
 proc sc::c_stage {name} {
     variable P
-    global W L
+    global W L NF
+    # devices; a device of NF fingers is drawn as DEV.1 .. DEV.nf, each W/nf wide
     set devs [dict create]
-    foreach d {MPI MCP2 MPSL MTP2 MP2 MCP1 MTP1 MP3 MPO MPS MPC MPR MPF MPK} {dict set devs $d [list p $W($d) $L($d)]}
-    foreach d {MNI MCN2 MNSL MTN2 MN2 MCN1 MTN1 MN3 MNO MNC MNR MNF MNS MNK} {dict set devs $d [list n $W($d) $L($d)]}
+    foreach d {MPI MCP2 MPSL MTP2 MP2 MCP1 MTP1 MP3 MPO MPS MPR MPF MPK
+               MNI MCN2 MNSL MTN2 MN2 MCN1 MTN1 MN3 MNO MNS MNR MNF MNK} {
+        set t [expr {[regexp {^M[CT]?P} $d] ? "p" : "n"}]
+        set nf [expr {[info exists NF($d)] ? $NF($d) : 1}]
+        if {$nf == 1} {
+            dict set devs $d [list $t $W($d) $L($d)]
+        } else {
+            for {set k 1} {$k <= $nf} {incr k} {dict set devs $d.$k [list $t [rc::g [expr {$W($d) / $nf}]] $L($d)]}
+        }
+    }
     # node specs: {n NET ID ?least gap? ?contact side?}
     set rows [dict create p {
         {n CLRB n0} {g MPI c0} {n VDD n1} {g MCP2 c1} {n VDD n2} {g MPSL c2} {n SLOWB n3} {b}
         {n C2 n4} {g MTP2 c3} {n QB n5 0 r} {g MP2 c4} {n VDD n6} {g MCP1 c5} {n VDD n7} {b}
         {n C1 n8} {g MTP1 c6} {n X n9 0 r} {g MP3 c7} {n VDD n10} {g MPO c8} {n Q n11} {b}
-        {n N na} {g MPS ca} {n VDD n12 0.45} {g MPC cb} {n pu1 n13} {g MPR cc} {n pu2 n14 0.57}
-        {g MPF cd} {n N n15 0.575 l} {g MPK ce} {n VDD n16}
+        {n VDD na} {g MPS.1 ca} {n N nb} {g MPS.2 cb} {n VDD nc} {g MPR cc} {n pu n14}
+        {g MPF cd} {n N n15 0 l} {g MPK ce} {n VDD n16}
     } n {
         {n CLRB n0} {g MNI c0} {n VSS n1} {g MCN2 c1} {n VSS n2} {g MNSL c2} {n SLOWB n3} {b}
         {n C2 n4} {g MTN2 c3} {n QB n5 0 r} {g MN2 c4} {n VSS n6} {g MCN1 c5} {n VSS n7} {b}
         {n C1 n8} {g MTN1 c6} {n X n9 0 r} {g MN3 c7} {n VSS n10} {g MNO c8} {n Q n11} {b}
-        {n VSS n12} {g MNC cb} {n pd1 n13} {g MNR cc} {n pd2 n14 0.57}
-        {g MNF cd} {n N n15 0 r} {g MNS ce} {n VSS n16} {g MNK cf} {n N nf}
+        {n N nb} {g MNS cb} {n VSS n12} {g MNR cc} {n pd n14 0.57}
+        {g MNF cd} {n N n15 0.5 l} {g MNK ce} {n VSS n16}
     }]
-    set cols {c0 c1 c2 c3 c4 c5 c6 c7 c8 ca cb cc cd ce cf}
+    set cols {c0 c1 c2 c3 c4 c5 c6 c7 c8 ca cb cc cd ce}
     place $rows $devs $cols
     set X $P(colx)
     foreach c $cols {set x($c) [dict get $X $c]}
@@ -298,32 +311,40 @@ proc sc::c_stage {name} {
         gp $nd $Lp
     }
     # pads of the split and one-sided columns
-    foreach {d y} [list MTP2 $Lp MTN2 $Ln MTP1 $Lp MTN1 $Ln MPS $Lp MPC $Lp MNC $Ln MPK $Lp MNS $Ln] {
+    foreach {d y} [list MTP2 $Lp MTN2 $Ln MTP1 $Lp MTN1 $Ln MPS.1 $Lp MPS.2 $Lp MNS $Ln] {
         if {[string index $d 1] eq "P"} {gp $d [expr {$y - 0.165}]} else {gp $d [expr {$y + 0.165}]}
     }
-    # MNK: its pad 1.0 um right of its centre (left of it, SET's line ends)
-    set xk [expr {$x(cf) + 1.0}]
+    # MPS's fingers: one poly bar at the p pads' level
+    rc::rect poly $x(ca) [expr {$Lp - 0.165}] $x(cb) [expr {$Lp + 0.165}]
+    # the keeper: MPK's gate down to the n pads' level, MNK's (3 um long) joined to it by a stub
+    gp MPK $Ln
     lassign $P(gate,MNK) - lk
-    rc::rect poly [expr {$x(cf) - $lk / 2.0}] $yn [expr {$x(cf) + $lk / 2.0}] [expr {$yn + 0.13}]
-    rc::rect poly [expr {$xk - 0.165}] $yn [expr {$xk + 0.165}] $Ln
+    rc::rect poly [expr {$x(ce) - $lk / 2.0}] $yn [expr {$x(ce) + $lk / 2.0}] [expr {$yn + 0.13}]
+    rc::rect poly [expr {$x(ce) - 0.165}] $yn [expr {$x(ce) + 0.165}] $Ln
     # N: one poly bridge between MP3/MN3 and MPO/MNO, contacted over the rail node between them
     set xnb [expr {($x(c7) + $x(c8)) / 2.0}]
     rc::rect poly $x(c7) [expr {$M2 - 0.165}] $x(c8) [expr {$M2 + 0.165}]
 
     # poly contacts
     foreach {c y} [list c0 $M1 c1 $M1 c2 $Ln c3 $Lp c3 $Ln c4 $M2 c5 $M1 c6 $Lp c6 $Ln \
-            ca $Lp cb $Lp cb $Ln cc $M1 cd $M1 ce $Lp ce $Ln] {
+            ca $Lp cb $Ln cc $M1 cd $M1 ce $M1] {
         pc $x($c) $y
     }
-    pc $xk $Ln
     pc $xnb $M2
 
     # straps: p and n contacts of a node joined on m1 through the middle
     foreach id {n0 n3 n4 n5 n8 n9 n11} {strap $id}
-    # N: from MPF's drain down to a jog below the p pads, across to MNS's side
-    lassign $P(node,p,n15) xNp; lassign $P(node,n,n15) xNn
-    strap n15 $xNn [expr {($M2 + $Lp) / 2.0}]
     set x(n0) [lindex $P(node,n,n0) 0]
+    # N between MPS's fingers and left of MNS: jog just below the p pads (clear of CLRB's via)
+    lassign $P(node,n,nb) xNb
+    strap nb $xNb [expr {$Lp - 0.35}]
+    # N at MPF/MNF: both contacts beside F's column; the strap steps right, round F's pad
+    lassign $P(node,p,n15) xp15 p15
+    lassign $P(node,n,n15) xn15 n15a
+    set xN15 [expr {$x(cd) + 0.45}]
+    mcon $xp15 [expr {$p15 + 0.085}]
+    mcon $xn15 [expr {$n15a - 0.085}]
+    m1 [list $xp15 [expr {$p15 + 0.085}] $xp15 $M2 $xN15 $M2 $xN15 $Ln $xn15 $Ln $xn15 [expr {$n15a - 0.085}]]
 
     # --- nets ---
     # CLR: pad to a pin over the rail node n1
@@ -340,9 +361,8 @@ proc sc::c_stage {name} {
     # SLOWB: its strap to both p-gates of the TGs
     li [list $P(strap,n3) $Lp $x(c6) $Lp]
     mcon $P(strap,n3) $Lp
-    # QB: on m2 at the p pads' level from its strap to a pin beside F (the two-row ring needs QB's
+    # QB: on m2 over the p row from its strap to a pin right of F (the two-row ring needs QB's
     # pin about as far right of RB as Q's is left of F)
-    # (over the p row, away from N's m2 in the middle)
     set xqb [expr {$x(cd) + 0.76}]
     set yqb [expr {$yp + 1.20}]
     lassign $P(node,p,n5) xq5 yq5
@@ -356,40 +376,33 @@ proc sc::c_stage {name} {
     mcon $P(strap,n9) $M2
     li [list $x(c5) $M1 $P(strap,n8) $M1]
     mcon $P(strap,n8) $M1
-    # N: the bridge's contact up to m2 (M2), along to the drains: MPS's (na), the strap, MNK's (nf)
+    # N: the bridge's contact up to m2 (M2), along to both straps
     up2 $xnb $M2
-    lassign $P(node,p,na) xna ya1
-    lassign $P(node,n,nf) xnf yf1
-    mcon $xna [expr {$ya1 + 0.085}]
-    m1 [list $xna [expr {$ya1 + 0.085}] $xna $M2]
-    rc::via1 $xna $M2 v
-    mcon $xnf [expr {$yf1 - 0.085}]
-    m1 [list $xnf [expr {$yf1 - 0.085}] $xnf $M2]
-    rc::via1 $xnf $M2 v
-    rc::via1 $xNn $M2 v
-    m2 [list $xnb $M2 $xnf $M2]
-    # Q: pin on its strap; to the keeper's gates (MPK's pad, then down to MNK's) and back on m2
-    # over the n row (N1), from the strap's n contact
-    # the pins of Q and QB stand as far left of F as QB's stands right of RB
+    rc::via1 $xNb $M2 v
+    rc::via1 $xN15 $M2 v
+    m2 [list $xnb $M2 $xN15 $M2]
+    # Q: pin on its line; to the keeper's gate and back on m2 over the n row (N1), from the strap's
+    # n contact. Q's pin stands as far left of F as QB's stands right of RB
     set xq [expr {$x(cd) - ($xqb - $x(cc))}]
-    li [list $x(ce) $Lp $xk $Lp $xk $Ln]
-    up2 $xk $M1
-    lassign $P(node,n,n11) xqn
-    up2 $xqn $N1
-    m2 [list $xk $M1 $xk $N1 $xqn $N1]
+    up2 $x(ce) $M1
+    # (from the n contact's lower end down to N1 on m1 when the contact ends above it)
+    lassign $P(node,n,n11) xqn - yqn
+    set yq0 [expr {max($N1, $yqn + 0.085)}]
+    mcon $xqn $yq0
+    m1 [list $xqn $yq0 $xqn $N1]
+    rc::via1 $xqn $N1 v
+    m2 [list $x(ce) $M1 $x(ce) $N1 $xqn $N1]
     rc::via2 $xq $N1
     rc::rect m3 [expr {$xq - 0.21}] [expr {$N1 - 0.30}] [expr {$xq + 0.21}] [expr {$M1 + 0.30}]
-    # CLRB: MPS's pad down to MNC's; up over n12 and along N2 (over the n row) to its strap
-    set xcb [expr {($x(ca) + $x(cb)) / 2.0}]
-    li [list $x(ca) $Lp $x(ca) $Ln $x(cb) $Ln]
-    up2 $xcb $Ln
+    # CLRB: MPS's pad down to the n pads' level, then on m2 along N2 (over the n row) to its strap
+    li [list $x(ca) $Lp $x(ca) $Ln]
+    up2 $x(ca) $Ln
     m1 [list $x(n0) [lindex $P(node,n,n0) 1] $x(n0) $N2]
     rc::via1 $x(n0) $N2 v
-    m2 [list $xcb $Ln $xcb $N2 $x(n0) $N2]
-    # SET: MPC's pad along the p pads' level, down beside F, to MNS's pad, and a pin beyond it
-    set xs [expr {$x(cd) + 0.40}]
+    m2 [list $x(ca) $Ln $x(ca) $N2 $x(n0) $N2]
+    # SET: MNS's pad along the n pads' level to a pin right of the keeper's gate
     set xset [expr {$x(ce) + 0.90}]
-    li [list $x(cb) $Lp $xs $Lp $xs $Ln $xset $Ln]
+    li [list $x(cb) $Ln $xset $Ln]
     up3 $xset $Ln
     # F and RB: pins on their pads, m3 extended down (F) and up (RB) so that the ring's forward
     # and reverse wires leave at heights 2.1 um apart (each kind's two tracks beside its own pins)
@@ -398,6 +411,13 @@ proc sc::c_stage {name} {
     set yF [expr {$M1 - 1.0}]
     rc::rect m3 [expr {$x(cd) - 0.21}] [expr {$yF - 0.30}] [expr {$x(cd) + 0.21}] [expr {$M1 + 0.30}]
     rc::rect m3 [expr {$x(cc) - 0.21}] [expr {$M1 - 0.30}] [expr {$x(cc) + 0.21}] [expr {$Lp + 0.30}]
+
+    # inner nets that benches probe, labelled on their metal: N (its m2 line), X (its strap)
+    box values [rc::g [expr {$xnb + 0.3}]]um [rc::g [expr {$M2 - 0.14}]]um [rc::g [expr {$xnb + 0.6}]]um [rc::g [expr {$M2 + 0.14}]]um
+    label N c m2
+    set xs9 $P(strap,n9)
+    box values [rc::g [expr {$xs9 - 0.085}]]um [rc::g [expr {$M2 - 0.085}]]um [rc::g [expr {$xs9 + 0.085}]]um [rc::g [expr {$M2 + 0.085}]]um
+    label X c m1
 
     # ports
     set pins [dict create \

@@ -2,36 +2,36 @@
 # Run from the project's root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/str_ring.tcl
 
 # ---------------------------------------------------------------------------------------------
-# Device sizes (um), as in cells/c_stage.sch and spice/str_ring.sp (one finger each). c_stage's
-# strings are in layout/stagecell.tcl; str_ctrl's devices below: name {type left gate right}.
+# Device sizes (um), as in cells/c_stage.sch and spice/str_ring.sp (one finger each unless NF says
+# more). c_stage's strings are in layout/stagecell.tcl; str_ctrl's devices below: name {type left
+# gate right}.
 # ---------------------------------------------------------------------------------------------
-# c_stage: the C-element core, keeper, Q inverter
-set W(MPC) 2.5 ; set L(MPC) 0.15
-set W(MPR) 1.5 ; set L(MPR) 0.15
-set W(MPF) 3.0 ; set L(MPF) 0.15
-set W(MNF) 1.0 ; set L(MNF) 0.15
-set W(MNR) 0.5 ; set L(MNR) 0.15
-set W(MNC) 0.8 ; set L(MNC) 0.15
-set W(MPI) 0.42; set L(MPI) 0.15
+# c_stage (revision 3): every pfet is the low-Vt sky130_fd_pr__pfet_01v8_lvt (L >= 0.35), every nfet
+# the standard one. The C-element's 2-high stacks, the force devices on N, keeper, Q inverter
+set W(MPR) 1.5 ; set L(MPR) 0.35
+set W(MPF) 3.0 ; set L(MPF) 0.35
+set W(MNF) 1.2 ; set L(MNF) 0.15
+set W(MNR) 0.6 ; set L(MNR) 0.15
+set W(MPS) 4.0 ; set L(MPS) 0.35 ; set NF(MPS) 2
+set W(MNS) 1.0 ; set L(MNS) 0.15
+set W(MPI) 0.42; set L(MPI) 0.35
 set W(MNI) 0.42; set L(MNI) 0.15
-set W(MPS) 0.42; set L(MPS) 0.15
-set W(MNS) 0.42; set L(MNS) 0.15
-set W(MPK) 0.42; set L(MPK) 0.7
+set W(MPK) 0.42; set L(MPK) 1
 set W(MNK) 0.42; set L(MNK) 3
-set W(MPO) 1.8 ; set L(MPO) 0.15
-set W(MNO) 1.25; set L(MNO) 0.15
+set W(MPO) 1.5 ; set L(MPO) 0.35
+set W(MNO) 1.0 ; set L(MNO) 0.15
 # c_stage: the reverse path N -> X -> QB, its SLOW-switched MOS capacitors and SLOW inverter
-set W(MP3) 0.85; set L(MP3) 0.21
+set W(MP3) 0.84; set L(MP3) 0.35
 set W(MN3) 0.42; set L(MN3) 0.3
-set W(MP2) 0.85; set L(MP2) 0.18
+set W(MP2) 0.84; set L(MP2) 0.35
 set W(MN2) 0.42; set L(MN2) 0.25
-set W(MPSL) 0.42; set L(MPSL) 0.15
+set W(MPSL) 0.42; set L(MPSL) 0.35
 set W(MNSL) 0.42; set L(MNSL) 0.15
-set W(MTP1) 0.42; set L(MTP1) 0.15
+set W(MTP1) 0.42; set L(MTP1) 0.35
 set W(MTN1) 0.42; set L(MTN1) 0.15
 set W(MCP1) 1.88; set L(MCP1) 1.88
 set W(MCN1) 1.88; set L(MCN1) 1.88
-set W(MTP2) 0.42; set L(MTP2) 0.15
+set W(MTP2) 0.42; set L(MTP2) 0.35
 set W(MTN2) 0.42; set L(MTN2) 0.15
 set W(MCP2) 1.06; set L(MCP2) 1.06
 set W(MCN2) 1.06; set L(MCN2) 1.06
