@@ -2,7 +2,6 @@
 # Sourced by layout/str_ring.tcl, which sets p, Hc, stage, ctrl, ring and the choices below.
 
 set T $TRACK
-set G0 0.40                                  ;# first global line (m4), over a row's VDD rail
 set YC [rc::g [expr {$Hc + $CHAN_GAP}]]      ;# the channel's track (m2 and m4), set below
 set Y0 [rc::g [expr {$Hc + 2 * $CHAN_GAP}]]  ;# the top row's origin, set below
 
@@ -16,16 +15,16 @@ foreach {o i} {Q F QB RB} {
     if {$yi >= $ya + 0.21 && $yi <= $yb - 0.21} {dict set spins $o [list $x $yi $ya $yb]}
 }
 
-# global lines: the nets on SET, CLR and SLOW other than the rails, one m4 line each over
-# each row's VDD rail (the top row's outer side, the bottom row's channel side), joined at the
-# left end
-set globals {}
-foreach i [lsort -integer [dict keys $ring]] {
-    lassign [dict get $ring $i] f rb set clr slow
-    foreach n [list $set $clr $slow] {
-        if {$n ne "VSS" && $n ne "VDD" && $n ni $globals} {lappend globals $n}
+# the top row's wires of a kind share one track: a stage's Q (QB) pin must stand far enough from
+# its F (RB) pin that two wires' ends on one m4 track keep their spacing
+foreach {o i} {Q F QB RB} {
+    if {abs([lindex [dict get $spins $o] 0] - [lindex [dict get $spins $i] 0]) < 0.72} {
+        error "c_stage: pins $o and $i closer than 0.72 um"
     }
 }
+
+# global lines (str_ring.tcl): one m4 line each over each row's VDD rail (the top row's outer
+# side, the bottom row's channel side), joined at the left end
 foreach g $globals {
     if {![dict exists $cpins $g]} {error "global line $g is not a pin of str_ctrl"}
 }
@@ -68,9 +67,10 @@ proc hseg {lay y x1 x2} {
 proc tvia {lay x y} {if {$lay eq "m2"} {rc::via2 $x $y} else {rc::via3 $x $y}}
 
 # All 26 stage-to-stage wires; returns name -> length. tr: dict group -> {layer y}: bFa bFb bRa
-# bRb over the bottom row, tFa tFb tRa tRb over the top row (m4), cF cR in the channel (the two
-# wires that cross between the rows at each end). Consecutive wires of a row overlap (a stage's
-# Q and QB pins lie beyond its neighbours' F and RB), so each kind alternates between two tracks.
+# bRb over the bottom row, tF tR over the top row (m4), cF cR in the channel (the two wires that
+# cross between the rows at each end). In the bottom row consecutive wires overlap (a stage's Q
+# and QB pins lie beyond its neighbours' F and RB), so each kind alternates between two tracks;
+# in the top row, which runs the other way, they do not, and each kind keeps to one track.
 proc ring_wires {tr s {draw 0}} {
     global spins
     set out [dict create]
@@ -81,7 +81,7 @@ proc ring_wires {tr s {draw 0}} {
         if {$i >= 1 && $i <= 6} {
             set g [expr {$i % 2 == 0 ? "bFa" : "bFb"}]
         } elseif {$i >= 8} {
-            set g [expr {$i % 2 == 0 ? "tFa" : "tFb"}]
+            set g tF
         } else {
             set g cF
         }
@@ -92,7 +92,7 @@ proc ring_wires {tr s {draw 0}} {
         if {$i <= 5} {
             set g [expr {$i % 2 == 0 ? "bRa" : "bRb"}]
         } elseif {$i >= 7 && $i <= 11} {
-            set g [expr {$i % 2 == 1 ? "tRa" : "tRb"}]
+            set g tR
         } else {
             set g cR
         }
@@ -114,7 +114,7 @@ proc spread {lens} {
 proc place_tracks {s} {
     global spins p Hc Y0 YC T globals
     set tr [dict create cF [list m2 $YC] cR [list m4 $YC]]
-    foreach g {bFa bFb bRa bRb tFa tFb tRa tRb} {dict set tr $g [list m4 0.0]}
+    foreach g {bFa bFb bRa bRb tF tR} {dict set tr $g [list m4 0.0]}
     set lens [ring_wires $tr $s]
     set target [expr {([dict get $lens F0] + [dict get $lens F7] + [dict get $lens RB6] + [dict get $lens RB12]) / 4.0}]
     set yq [lindex [dict get $spins Q] 1];  set yf [lindex [dict get $spins F] 1]
@@ -123,7 +123,7 @@ proc place_tracks {s} {
     set cand [dict create]
     foreach {g wname ya yb row} [list bFa F2 $yq $yf bot bFb F3 $yq $yf bot \
             bRa RB2 $yqb $yr bot bRb RB3 $yqb $yr bot \
-            tFa F10 $yq $yf top tFb F9 $yq $yf top tRa RB9 $yqb $yr top tRb RB8 $yqb $yr top] {
+            tF F9 $yq $yf top tR RB8 $yqb $yr top] {
         set oy [expr {$row eq "bot" ? 0.0 : $Y0}]
         set h [expr {[dict get $lens $wname] - 2 * $oy - $ya - $yb}]
         set v [expr {max($target - $h, abs($ya - $yb))}]
@@ -132,7 +132,7 @@ proc place_tracks {s} {
     set fixed {}
     for {set k 0} {$k < [llength $globals]} {incr k} {lappend fixed [expr {$::G0 + $k * $T}]}
     set best ""
-    foreach row {bot top} groups {{bFa bFb bRa bRb} {tFa tFb tRa tRb}} {
+    foreach row {bot top} groups {{bFa bFb bRa bRb} {tF tR}} {
         set n [llength $groups]
         set rbest ""
         for {set c 0} {$c < (1 << $n)} {incr c} {
@@ -227,13 +227,14 @@ for {set tries 0} {$tries < 40} {incr tries} {
     set gap [expr {$gap + 0.1}]
 }
 # no gap met the aim: the best one found
-if {[lindex $best 0] > $SPREAD_AIM} {
+if {$best eq "" || [lindex $best 0] > $SPREAD_AIM} {
     set best [lrange $overall 0 2]
     set gap [lindex $overall 3]
     set YC [rc::g [expr {$Hc + $gap}]]
     set Y0 [rc::g [expr {$Hc + 2 * $gap}]]
 }
 lassign $best sp tr s
+if {$sp > 0.10} {error [format "ring wires: spread %.1f%%, over the 10%% that the ring allows" [expr {100 * $sp}]]}
 # the four channel stubs at each end must not meet
 set cx {}
 foreach {n i} {Q 6 RB 6 F 7 QB 7 F 0 QB 0 Q 12 RB 12} {lappend cx [lindex [pin $spins $n {*}[origin $i $s]] 0]}

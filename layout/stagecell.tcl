@@ -41,7 +41,9 @@ proc sc::pc {x y} {
 
 # --- placement of the two strings ----------------------------------------------------------------
 # rows: dict p|n -> list of items: {g DEV COL} a gate, {n NET ID ?mingap?} a node, {b} a break.
-# devs: dict DEV -> {type W L}. cols: column names left to right. Returns nothing; fills P.
+# devs: dict DEV -> {type W L}. cols: column names left to right, each {NAME ?AFTER DIST?}: at
+# least DIST right of column AFTER. Through the middle a column's poly is as wide as its widest
+# gate (or a pad, 0.33): neighbouring columns keep poly spacing there too. Returns nothing; fills P.
 proc sc::place {rows devs cols} {
     variable P
     array unset P
@@ -50,8 +52,12 @@ proc sc::place {rows devs cols} {
     # per row: the previous gate placed
     foreach r {p n} {set prev($r) ""}
     set pos [dict create p 0 n 0]
-    foreach c $cols {
+    set prevc ""
+    foreach cs $cols {
+        set hw 0.165
+        lassign $cs c after dist
         set need $edge
+        if {$after ne ""} {set need [expr {[dict get $colx $after] + $dist}]}
         set found 0
         foreach r {p n} {
             set items [dict get $rows $r]
@@ -70,6 +76,7 @@ proc sc::place {rows devs cols} {
             if {$hit eq ""} continue
             set found 1
             lassign [dict get $devs [lindex $hit 1]] t w l
+            set hw [expr {max($hw, $l / 2.0)}]
             if {$prev($r) eq ""} {
                 set x [expr {$edge + 0.29 + $l / 2.0}]
             } else {
@@ -89,7 +96,9 @@ proc sc::place {rows devs cols} {
             set P(btw,$r,$c) $btw
         }
         if {!$found} {error "column $c has no gate"}
+        if {$prevc ne ""} {set need [expr {max($need, [lindex $prevc 0] + [lindex $prevc 1] + 0.21 + $hw)}]}
         set x [rc::g $need]
+        set prevc [list $x $hw]
         dict set colx $c $x
         foreach r {p n} {
             if {[info exists P(btw,$r,$c)]} {
@@ -213,6 +222,8 @@ proc sc::strap {id {xs ""} {yj ""}} {
     }
     if {$yj eq ""} {set yj [expr {($yp + $yn) / 2.0}]}
     m1 [list $xp $yp $xp $yj $xs $yj $xs $yj]
+    # the step as tall as the mcon's cover, so that no notch is left beside it
+    if {$yj == $yp} {rc::rect m1 [expr {min($xp, $xs) - 0.115}] [expr {$yp - 0.145}] [expr {max($xp, $xs) + 0.115}] [expr {$yp + 0.145}]}
     m1 [list $xs $yj $xs $yj $xn $yj $xn $yn]
     set P(strap,$id) $xs
 }
@@ -222,7 +233,7 @@ proc sc::strap {id {xs ""} {yj ""}} {
 # (gate X), C1's capacitors | X's TG, MP3/MN3 and MPO/MNO (gate N, one poly bridge) | the force
 # devices (MPS's two fingers over MNS), the stacks MPR/MNR, MPF/MNF, the keeper MPK/MNK.
 # ---------------------------------------------------------------------------------------------
-proc sc::c_stage {name} {
+proc sc::c_stage {name hmin} {
     variable P
     global W L NF
     # devices; a device of NF fingers is drawn as DEV.1 .. DEV.nf, each W/nf wide
@@ -237,24 +248,37 @@ proc sc::c_stage {name} {
             for {set k 1} {$k <= $nf} {incr k} {dict set devs $d.$k [list $t [rc::g [expr {$W($d) / $nf}]] $L($d)]}
         }
     }
-    # node specs: {n NET ID ?least gap? ?contact side?}
-    set rows [dict create p {
+    # node specs: {n NET ID ?least gap? ?contact side?}. MPS: two fingers VDD|N|VDD over MNS's
+    # column (cb), or one finger left of it (ca)
+    # (MNS's column far enough right of MPS's that N's strap beside MNS clears CLRB's via; RB's
+    # column clear of MNS's pad, as MPR's gate poly comes down to the n pads' level; the keeper's
+    # column clear of N's strap beside F's pad, for Q's via on the keeper's pad)
+    set cols [list c0 c1 c2 c3 c4 c5 c6 c7 c8 ca [list cb ca [expr {0.565 + $L(MNS) / 2.0}]] \
+        [list cc cb [expr {max(0.165, $L(MNS) / 2.0) + 0.21 + $L(MPR) / 2.0}]] cd {ce cd 0.86}]
+    set nfs [expr {[info exists NF(MPS)] ? $NF(MPS) : 1}]
+    if {$nfs == 2} {
+        set mps {{n VDD na} {g MPS.1 ca} {n N nb} {g MPS.2 cb} {n VDD nc}}
+    } elseif {$nfs == 1} {
+        set mps {{n N nb} {g MPS ca} {n VDD nc}}
+    } else {
+        error "c_stage: MPS is drawn in one or two fingers, not $nfs"
+    }
+    set rows [dict create p [concat {
         {n CLRB n0} {g MPI c0} {n VDD n1} {g MCP2 c1} {n VDD n2} {g MPSL c2} {n SLOWB n3} {b}
         {n C2 n4} {g MTP2 c3} {n QB n5 0 r} {g MP2 c4} {n VDD n6} {g MCP1 c5} {n VDD n7} {b}
         {n C1 n8} {g MTP1 c6} {n X n9 0 r} {g MP3 c7} {n VDD n10} {g MPO c8} {n Q n11} {b}
-        {n VDD na} {g MPS.1 ca} {n N nb} {g MPS.2 cb} {n VDD nc} {g MPR cc} {n pu n14}
-        {g MPF cd} {n N n15 0 l} {g MPK ce} {n VDD n16}
-    } n {
+    } $mps {
+        {g MPR cc} {n pu n14} {g MPF cd} {n N n15 0 l} {g MPK ce} {n VDD n16}
+    }] n {
         {n CLRB n0} {g MNI c0} {n VSS n1} {g MCN2 c1} {n VSS n2} {g MNSL c2} {n SLOWB n3} {b}
         {n C2 n4} {g MTN2 c3} {n QB n5 0 r} {g MN2 c4} {n VSS n6} {g MCN1 c5} {n VSS n7} {b}
         {n C1 n8} {g MTN1 c6} {n X n9 0 r} {g MN3 c7} {n VSS n10} {g MNO c8} {n Q n11} {b}
         {n N nb} {g MNS cb} {n VSS n12} {g MNR cc} {n pd n14 0.57}
         {g MNF cd} {n N n15 0.5 l} {g MNK ce} {n VSS n16}
     }]
-    set cols {c0 c1 c2 c3 c4 c5 c6 c7 c8 ca cb cc cd ce}
     place $rows $devs $cols
     set X $P(colx)
-    foreach c $cols {set x($c) [dict get $X $c]}
+    foreach c $cols {set x([lindex $c 0]) [dict get $X [lindex $c 0]]}
 
     # heights: rails, the two rows, the middle's levels (n pads, two tracks, p pads)
     set R 0.48
@@ -263,15 +287,18 @@ proc sc::c_stage {name} {
         lassign $v t w
         if {$t eq "n"} {set wn [expr {max($wn, $w)}]} else {set wp [expr {max($wp, $w)}]}
     }
-    set yn [rc::g [expr {0.68 + $wn}]]
+    # (a narrow n row is lifted, so that two m2 lines fit over it, clear of the VSS rail's m1
+    # below and of the pads at the n pads' level above: N1 >= 0.80, N2 = N1 + 0.5 <= Ln - 0.42)
+    set yn [rc::g [expr {max(0.68 + $wn, 1.32)}]]
     set Ln [expr {$yn + 0.40}]
     set M1 [expr {$Ln + 0.55}]
     set M2 [expr {$M1 + 0.55}]
     set Lp [expr {$M2 + 0.55}]
     set yp [expr {$Lp + 0.40}]
-    set H  [rc::g [expr {$yp + $wp + 0.68}]]
-    set N1 1.35
-    set N2 1.85
+    # (a cell of small devices grows above its p row to hmin, the ring's lines over it)
+    set H  [rc::g [expr {max($yp + $wp + 0.68, $hmin)}]]
+    set N2 [expr {min(1.85, $Ln - 0.42)}]
+    set N1 [expr {$N2 - 0.5}]
 
     load $name -silent
     box values 0 0 0 0
@@ -287,7 +314,8 @@ proc sc::c_stage {name} {
             }
         }
     }
-    set width [rc::g $xe]
+    # (or SET's pin, 0.9 right of the keeper's column, and 0.3 beyond it)
+    set width [rc::g [expr {max($xe, $x(ce) + 1.20)}]]
 
     # rails, taps, n-well
     rc::rect m1 0 0 $width $R
@@ -311,16 +339,17 @@ proc sc::c_stage {name} {
         gp $nd $Lp
     }
     # pads of the split and one-sided columns
-    foreach {d y} [list MTP2 $Lp MTN2 $Ln MTP1 $Lp MTN1 $Ln MPS.1 $Lp MPS.2 $Lp MNS $Ln] {
+    set mpsf [expr {$nfs == 2 ? {MPS.1 MPS.2} : {MPS}}]
+    foreach {d y} [list MTP2 $Lp MTN2 $Ln MTP1 $Lp MTN1 $Ln {*}[concat {*}[lmap f $mpsf {list $f $Lp}]] MNS $Ln] {
         if {[string index $d 1] eq "P"} {gp $d [expr {$y - 0.165}]} else {gp $d [expr {$y + 0.165}]}
     }
     # MPS's fingers: one poly bar at the p pads' level
-    rc::rect poly $x(ca) [expr {$Lp - 0.165}] $x(cb) [expr {$Lp + 0.165}]
+    if {$nfs == 2} {rc::rect poly $x(ca) [expr {$Lp - 0.165}] $x(cb) [expr {$Lp + 0.165}]}
     # the keeper: MPK's gate down to the n pads' level, MNK's (3 um long) joined to it by a stub
     gp MPK $Ln
     lassign $P(gate,MNK) - lk
     rc::rect poly [expr {$x(ce) - $lk / 2.0}] $yn [expr {$x(ce) + $lk / 2.0}] [expr {$yn + 0.13}]
-    rc::rect poly [expr {$x(ce) - 0.165}] $yn [expr {$x(ce) + 0.165}] $Ln
+    rc::rect poly [expr {$x(ce) - 0.165}] [expr {$yn + 0.13}] [expr {$x(ce) + 0.165}] $Ln
     # N: one poly bridge between MP3/MN3 and MPO/MNO, contacted over the rail node between them
     set xnb [expr {($x(c7) + $x(c8)) / 2.0}]
     rc::rect poly $x(c7) [expr {$M2 - 0.165}] $x(c8) [expr {$M2 + 0.165}]
@@ -386,9 +415,10 @@ proc sc::c_stage {name} {
     set xq [expr {$x(cd) - ($xqb - $x(cc))}]
     up2 $x(ce) $M1
     # (from the n contact's lower end down to N1 on m1 when the contact ends above it)
-    lassign $P(node,n,n11) xqn - yqn
+    # (on a contact too short for a second mcon, from the strap's own)
+    lassign $P(node,n,n11) xqn yqt yqn
     set yq0 [expr {max($N1, $yqn + 0.085)}]
-    mcon $xqn $yq0
+    if {$yq0 <= $yqt - 0.445} {mcon $xqn $yq0} else {set yq0 [expr {$yqt - 0.085}]}
     m1 [list $xqn $yq0 $xqn $N1]
     rc::via1 $xqn $N1 v
     m2 [list $x(ce) $M1 $x(ce) $N1 $xqn $N1]

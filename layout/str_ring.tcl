@@ -59,6 +59,7 @@ foreach d {ILBP ILBN LIP1 LIP2 LIN2 LIN1 LRP LRN LFP1 LFP2 LFN2 LFN1 SBP SBN
 set CHAN_GAP   0.50   ;# least distance from a row's channel-side edge to the channel's track
 set SPREAD_AIM 0.08   ;# stage-to-stage wires within 8% of each other (the limit is 10%)
 set TRACK      0.66   ;# pitch of m4 tracks and global lines over the rows
+set G0         0.40   ;# first global line (m4) below a row's top edge, over its VDD rail
 set NSTAGE     13
 set NBOT       7      ;# stages 0..6 in the bottom row, 7..12 in the top row
 
@@ -160,6 +161,18 @@ for {set i 0} {$i < 13} {incr i} {
     }
 }
 
+# The global lines: the nets on SET, CLR and SLOW other than the rails. Over each row run these
+# lines and the four m4 tracks of the in-row wires, a pitch apart and 0.7 um clear of the VSS
+# rail's edge: the stage is drawn at least that tall, however small its devices.
+set globals {}
+foreach i [lsort -integer [dict keys $ring]] {
+    lassign [dict get $ring $i] f rb set clr slow
+    foreach n [list $set $clr $slow] {
+        if {$n ne "VSS" && $n ne "VDD" && $n ni $globals} {lappend globals $n}
+    }
+}
+set HMIN [expr {0.7 + $G0 + ([llength $globals] + 4) * $TRACK}]
+
 file delete -force build/layout
 file mkdir build/layout
 cd build/layout
@@ -168,7 +181,7 @@ cd build/layout
 # shorter than the stage its p row is stretched to the stage's height, when taller it keeps its
 # own height and stands apart at the top row's end (ring_top.tcl).
 set cp [rc::build str_ctrl $ctrl_devs $ctrl_cols $ctrl_ports . {0 0 0} {0 0} 0 1]
-set stage [sc::c_stage c_stage]
+set stage [sc::c_stage c_stage $HMIN]
 set p  [dict get $stage width]
 set Hc [dict get $stage height]
 lassign [dict get $cp maxw] mn mp
