@@ -193,7 +193,7 @@ proc rc::build {name devs columns ports dir {minh {0 0 0}} {minw {0 0}} {minwidt
             if {$dn eq "-"} continue
             lassign [dict get $devs $dn] type w l ln gn rn nf
             if {$type ne $which} {error "$name: device $dn is type $type, listed as $which"}
-            set dc [device $type [g [expr {$w / $nf}]] $l $nf $dir]
+            set dc [device $type [g [expr {double($w) / $nf}]] $l $nf $dir]
             set off [expr {$split ? $off : 0.0}]
             dict set cell $which [list $dn $dc $ln $gn $rn $off]
             lassign [dict get $devgeo($dc) ext] e1 - e2 -

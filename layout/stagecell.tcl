@@ -245,7 +245,7 @@ proc sc::c_stage {name hmin} {
         if {$nf == 1} {
             dict set devs $d [list $t $W($d) $L($d)]
         } else {
-            for {set k 1} {$k <= $nf} {incr k} {dict set devs $d.$k [list $t [rc::g [expr {$W($d) / $nf}]] $L($d)]}
+            for {set k 1} {$k <= $nf} {incr k} {dict set devs $d.$k [list $t [rc::g [expr {double($W($d)) / $nf}]] $L($d)]}
         }
     }
     # node specs: {n NET ID ?least gap? ?contact side?}. MPS: two fingers VDD|N|VDD over MNS's

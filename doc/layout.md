@@ -14,42 +14,64 @@ is committed. `make layout-png` draws `doc/layout.png` from the GDS with KLayout
 | `layout/ring_top.tcl` | places the 13 stages and `str_ctrl`, draws the ring's wires, global lines, rails and ports |
 | `layout/png.py` | the picture |
 
-Sizes follow `cells/c_stage.sch` and `spice/str_ring.sp` of revision 2 (the reverse path N to X to
-QB with SLOW-switched MOS capacitors; the RANGE latch), every device one finger as there. A size
-changed in the schematic is changed in the table at the top of `layout/str_ring.tcl`; LVS catches
-any difference.
+Sizes follow `cells/c_stage.sch` (revision 3: 2-high stacks, force devices MPS and MNS on N,
+every pfet the low-Vt `pfet_01v8_lvt`) and `spice/str_ring.sp`; they stand in a table at the
+top of `layout/str_ring.tcl`, W of a device in fingers being their total as in the schematic. A
+size changed in the schematic is changed in that table; LVS catches any difference.
+
+The drawing follows the table for any sizes in the stage's range (W 0.42-3 um a finger, L from
+the kit's least to 1 um, the keeper nfet longer, the capacitors up to 2 x 2 um, MPS in one or
+two fingers): the columns, the heights of the rows and the cell's width come from the sizes, and
+`layout/str_ring.tcl` stops with an error where a size leaves the drawing's rules (MPS in three
+fingers, Q's or QB's pin within 0.72 um of F's or RB's, a ring whose wires cannot be brought
+within 10% of each other). Twelve sets of sizes drawn from those ranges (Python's `random`,
+seeds 1 to 12), all devices at their least and at their largest, and a one-finger MPS each gave
+DRC and LVS clean for both cells (`signoff run signoff/str_ring.toml --only drc,lvs` on a copy
+of the project per set; the copies are not kept).
 
 ## c_stage: two diffusion strings
 
 From bottom to top: the VSS rail (m1, 0.48 um) over a p-tap strip; the n string, its devices'
 tops aligned; the middle (2.05 um: the n gates' contacts, two levels of li and m2, the p gates'
 contacts); the p string, its devices' bottoms aligned, in the n-well; the VDD rail over an n-tap
-strip. 15.95 x 8.53 um (136 um2).
+strip. 16.635 x 7.26 um with the sizes of revision 3 (125.0 um2 with the n-well, which reaches
+0.2 um beyond the top rail). A stage of small devices is drawn at least 6.38 um tall (0.7 um,
+the first global line's 0.40 um and seven m4 pitches of 0.66 um): the ring runs its four global
+lines and the four tracks of a row's wires over each stage; a narrow n row is lifted so that
+two m2 lines (Q's and CLRB's) pass over it, clear of the VSS rail and of the n gates' pads.
 
 The diffusion, gates and contacts are painted by `layout/stagecell.tcl` itself: the kit's
 generator draws one device with a contact at each end, and cannot share a diffusion between
 devices of different widths or leave a stack's inner nodes without contacts. Magic extracts the
-painted gates as the kit's `sky130_fd_pr__nfet_01v8` and `pfet_01v8` (LVS and extraction as
-before).
+painted gates as the kit's `sky130_fd_pr__nfet_01v8` and, every pfet being painted as Magic's
+`pfetlvt`, `sky130_fd_pr__pfet_01v8_lvt`; Magic writes the low-Vt implant (LVTN) over them,
+each gate grown by 0.18 um and merged into one area over the p row.
 
 - Each string is a sequence of devices on one diffusion, broken where two neighbours share no
   node. Neighbours of equal width sit 0.29 um apart (a contact between gates), of unequal width
   0.365 um (the narrower gate's end cap 0.075 um from the wider diffusion). The inner nodes of
-  the series stacks (pu1, pu2, pd1, pd2) carry no contact.
+  the 2-high stacks (pu, pd) carry no contact.
+- The p and n gates of a column share its x. Through the middle a column's poly is as wide as
+  its widest gate (or a 0.33 um pad), and neighbouring columns keep 0.21 um of poly spacing
+  there; MNS's column stands far enough right of MPS's that N's strap clears CLRB's via, RB's
+  clear of MNS's pad, and the keeper's 0.86 um right of F's (Q's via on the keeper's pad).
 - A contact stands beside the wider of its two devices and spans that device's width, so that
   every device is contacted over its whole width. Rail nodes reach their tap strip on li.
-- A node on both strings is joined by an m1 strap straight through the middle (N's strap jogs
-  once, clear of F's pin). Gate nets cross the middle on li (under the straps); the static nets
+- A node on both strings is joined by an m1 strap straight through the middle, with one step
+  as tall as an mcon's cover where its two contacts are not in line (N's straps jog round F's
+  pad and CLRB's via). Gate nets cross the middle on li (under the straps); the static nets
   CLRB (over the n row), SLOW and SLOWB keep to their own levels; ports are m3.
 
 Left to right (gate net in brackets): the CLR inverter (CLR), C2's capacitors (C2), the SLOW
 inverter (SLOW) | QB's TG, MP2/MN2 (X), C1's capacitors (C1) | X's TG, MP3/MN3 and MPO/MNO (N,
-one poly bridge between them, contacted over their shared rail node) | MPS (p only), MPC|MNC,
-MPR/MNR (RB), MPF/MNF (F), MPK beside the cut MNS, MNK (n only, L = 3 um). The p string puts
-CLRB's gate (MPS) left of SET's (MPC) and the n string CLRB's (MNC) left of SET's (MNS), so the
-two static nets never cross. N is the MPF/MNF strap, MPS's and MNK's drains and the bridge,
-joined on one m2 line; X the strap between X's TG and MP3/MN3 and a li run to MP2/MN2's gate;
-QB the strap between QB's TG and MP2/MN2.
+one poly bridge between them, contacted over their shared rail node) | MPS (CLRB; two fingers
+VDD|N|VDD, the second over MNS, or one finger left of MNS), MNS (SET, n only), MPR/MNR (RB),
+MPF/MNF (F), MPK/MNK (Q, MNK's long gate joined to MPK's by a stub). N is the MPF/MNF strap,
+MPS's and MNS's shared strap and the bridge, joined on one m2 line; X the strap between X's TG
+and MP3/MN3 and a li run to MP2/MN2's gate; QB the strap between QB's TG and MP2/MN2. CLRB
+runs from MPS's pad on li down to the n pads' level and on m2 over the n row to the CLR
+inverter; SET from MNS's pad on li to its pin right of the keeper, which sets the cell's width
+when the keeper is short.
 
 Pins: F and RB on their gates' contacts, F's m3 reaching 1.0 um below them and RB's 1.1 um above;
 QB runs on m2 over the p row to a pin 1.48 um right of RB, Q's pin stands on Q's m2 line (to the
@@ -66,23 +88,25 @@ stage.
 
 Two facing rows, all cells in the same orientation (VSS below, VDD above):
 
-- bottom row: stages 0 to 6, left to right, at x = i p (p = 15.945 um, the stage's width);
-- top row: stages 12 down to 7, left to right, shifted left by about half a stage (7.415 um)
+- bottom row: stages 0 to 6, left to right, at x = i p (p = 16.635 um, the stage's width);
+- top row: stages 12 down to 7, left to right, shifted left by about half a stage (8.32 um)
   against the bottom row, and `str_ctrl` at its left end, 1.3 um apart from stage 12 (n-well
   spacing; the cell is taller than the stage, its VDD rail joined to the row's on m1 in the gap);
-- a channel between the rows (2.4 um here) with one m2 and one m4 track at its middle.
+- a channel between the rows (3.8 um here) with one m2 and one m4 track at its middle.
 
 Every stage-to-stage wire leaves its pin on m3, runs on one horizontal track and lands on m3:
 F(i) from Q(i-1), RB(i) from QB(i+1). In-row wires run on m4 over their row. A stage's Q pin
 lies left of its F pin and its QB pin right of its RB pin (1.48 um each), which makes the four
 wires that cross between the rows (F7 from Q6 and RB6 from QB7 at the right end, F0 from Q12 and
-RB12 from QB0 at the left end) about as long as the in-row ones; consecutive in-row wires then
-overlap, so in each row the F wires alternate between two tracks and the RB wires between two
-others. F and RB wires leave at different heights (F's pins 2.1 um below RB's), so each kind's
-two tracks sit beside its own pins. The half-stage shift makes the four crossing wires equal;
-each track takes the height (below or above its pins) that makes its wires as long as them, and
-the channel widens until every wire lies within 8% of the others; the lengths go to
-`build/layout/wires.txt`.
+RB12 from QB0 at the left end) about as long as the in-row ones. In the bottom row consecutive
+in-row wires overlap (p + 1.48 um apart, pin to pin), so there the F wires alternate between two
+tracks and the RB wires between two others; in the top row, which runs the other way, they are
+p - 1.48 um long and end 1.48 um apart, so each kind keeps to one track. F and RB wires leave at
+different heights (F's pins 2.1 um below RB's), so each kind's tracks sit beside its own pins.
+The half-stage shift makes the four crossing wires equal; each track takes the height (below or
+above its pins) that makes its wires as long as them, and the channel widens until every wire
+lies within 8% of the others (the script stops if the best it finds exceeds the 10% that the
+architecture allows); the lengths go to `build/layout/wires.txt`.
 
 Each phase P(i) = Q(i) leaves on m3 across its row's outer rail (bottom row downwards, top row
 upwards), labelled P(i) at the edge: every phase leaves on the same metal, with the same stub
@@ -96,7 +120,25 @@ m1 at the right end. RST and RANGE leave `str_ctrl` on m3 across its top edge.
 Ports in the top cell: RST, RANGE, P0 to P12 on m3 at the edges; VDD and VSS on the m1 rails.
 `c_stage`'s ports: F, RB, SET, CLR, SLOW, Q, QB on m3; VDD, VSS on m1.
 
-## Measured (make layout; signoff run -j 2 signoff/str_ring.toml, extracted layout)
+## Measured, revision 3 (make layout; signoff run signoff/str_ring.toml --only drc,lvs,pex,faults)
+
+Sizes of `cells/c_stage.sch` at cc60e4d on branch `stage` (the final revision-3 sizes: stacks
+2.2/1.2 and 0.9/0.6, MPS 3 um in two fingers, MNS 0.9, output 0.84/0.47, reverse nfets L 0.7,
+capacitors 1.1 and 1.25 um square).
+
+- `c_stage.area_um2` = 125.0 um2 (16.635 x 7.26 um, its n-well 0.2 um beyond the top rail);
+  `str_ring.area_um2` = 2,773.8 um2 (129.95 x 21.34 um), against the target of 2,500 um2: not
+  met (doc/attempts/ring_area.md). The channel between the rows is 3.8 um wide.
+- Stage-to-stage wires (pin to pin along the route, `wires.txt`): 17.89 to 18.95 um, all 26
+  within 5.9%.
+- DRC (KLayout deck and Magic's full rules), LVS and capacitance-only extraction pass for both
+  cells; the low-Vt pfets extract as `sky130_fd_pr__pfet_01v8_lvt` (13 a stage with MPS's two
+  fingers); the planted fault `tests/faults/rb_wrong_neighbour.patch` fails LVS of str_ring
+  (`--only faults`).
+- Not run on this drawing: the ring bench and every other simulation of the extracted ring
+  (its frequency, spread and wire capacitances below are revision 2's).
+
+## Measured, revision 2 (make layout; signoff run -j 2 signoff/str_ring.toml, extracted layout)
 
 Sizes of `cells/c_stage.sch` at 071d8cc on branch `stage` (capacitors 1.72 and 0.97); layout at
 fe9fabd (doc/attempts/spread_fast_extracted.md, attempt 9).
