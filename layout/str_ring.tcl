@@ -2,39 +2,42 @@
 # Run from the project's root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/str_ring.tcl
 
 # ---------------------------------------------------------------------------------------------
-# Device sizes (um), as in cells/c_stage.sch and spice/str_ring.sp (one finger each). c_stage's
-# strings are in layout/stagecell.tcl; str_ctrl's devices below: name {type left gate right}.
+# Device sizes (um), as in cells/c_stage.sch and spice/str_ring.sp (one finger each unless NF says
+# more). c_stage's strings are in layout/stagecell.tcl; str_ctrl's devices below: name {type left
+# gate right}.
 # ---------------------------------------------------------------------------------------------
-# c_stage: the C-element core, keeper, Q inverter
-set W(MPC) 2.5 ; set L(MPC) 0.15
-set W(MPR) 1.5 ; set L(MPR) 0.15
-set W(MPF) 3.0 ; set L(MPF) 0.15
-set W(MNF) 1.0 ; set L(MNF) 0.15
-set W(MNR) 0.5 ; set L(MNR) 0.15
-set W(MNC) 0.8 ; set L(MNC) 0.15
-set W(MPI) 0.42; set L(MPI) 0.15
+# c_stage (revision 3): every pfet is the low-Vt sky130_fd_pr__pfet_01v8_lvt (L >= 0.35), every nfet
+# the standard one. The drawing follows any sizes here (W 0.42-3 um a finger, L from the kit's
+# least to 1 um, the keeper nfet longer, the capacitors to 2 x 2 um); W of a device in NF fingers
+# is their total, as in the schematic, and MPS has one or two. LVS checks the table against the
+# schematic. The C-element's 2-high stacks, the force devices on N, keeper, Q inverter
+set W(MPR) 1.2; set L(MPR) 0.35
+set W(MPF) 2.2; set L(MPF) 0.35
+set W(MNF) 0.9; set L(MNF) 0.15
+set W(MNR) 0.6; set L(MNR) 0.15
+set W(MPS) 3; set L(MPS) 0.35; set NF(MPS) 2
+set W(MNS) 0.9; set L(MNS) 0.15
+set W(MPI) 0.42; set L(MPI) 0.35
 set W(MNI) 0.42; set L(MNI) 0.15
-set W(MPS) 0.42; set L(MPS) 0.15
-set W(MNS) 0.42; set L(MNS) 0.15
-set W(MPK) 0.42; set L(MPK) 0.7
+set W(MPK) 0.42; set L(MPK) 1
 set W(MNK) 0.42; set L(MNK) 3
-set W(MPO) 1.8 ; set L(MPO) 0.15
-set W(MNO) 1.25; set L(MNO) 0.15
+set W(MPO) 0.84; set L(MPO) 0.35
+set W(MNO) 0.47; set L(MNO) 0.15
 # c_stage: the reverse path N -> X -> QB, its SLOW-switched MOS capacitors and SLOW inverter
-set W(MP3) 0.85; set L(MP3) 0.21
-set W(MN3) 0.42; set L(MN3) 0.3
-set W(MP2) 0.85; set L(MP2) 0.18
-set W(MN2) 0.42; set L(MN2) 0.25
-set W(MPSL) 0.42; set L(MPSL) 0.15
+set W(MP3) 0.42; set L(MP3) 0.35
+set W(MN3) 0.42; set L(MN3) 0.7
+set W(MP2) 0.42; set L(MP2) 0.35
+set W(MN2) 0.42; set L(MN2) 0.7
+set W(MPSL) 0.42; set L(MPSL) 0.35
 set W(MNSL) 0.42; set L(MNSL) 0.15
-set W(MTP1) 0.42; set L(MTP1) 0.15
+set W(MTP1) 0.42; set L(MTP1) 0.35
 set W(MTN1) 0.42; set L(MTN1) 0.15
-set W(MCP1) 1.88; set L(MCP1) 1.88
-set W(MCN1) 1.88; set L(MCN1) 1.88
-set W(MTP2) 0.42; set L(MTP2) 0.15
+set W(MCP1) 1.1; set L(MCP1) 1.1
+set W(MCN1) 1.1; set L(MCN1) 1.1
+set W(MTP2) 0.42; set L(MTP2) 0.35
 set W(MTN2) 0.42; set L(MTN2) 0.15
-set W(MCP2) 1.06; set L(MCP2) 1.06
-set W(MCN2) 1.06; set L(MCN2) 1.06
+set W(MCP2) 1.25; set L(MCP2) 1.25
+set W(MCN2) 1.25; set L(MCN2) 1.25
 
 # str_ring: RANGE latch (transparent while RST is high), SLOW buffer, preset decode
 set W(ILBP) 0.42; set W(ILBN) 0.42
@@ -59,6 +62,7 @@ foreach d {ILBP ILBN LIP1 LIP2 LIN2 LIN1 LRP LRN LFP1 LFP2 LFN2 LFN1 SBP SBN
 set CHAN_GAP   0.50   ;# least distance from a row's channel-side edge to the channel's track
 set SPREAD_AIM 0.08   ;# stage-to-stage wires within 8% of each other (the limit is 10%)
 set TRACK      0.66   ;# pitch of m4 tracks and global lines over the rows
+set G0         0.40   ;# first global line (m4) below a row's top edge, over its VDD rail
 set NSTAGE     13
 set NBOT       7      ;# stages 0..6 in the bottom row, 7..12 in the top row
 
@@ -160,6 +164,18 @@ for {set i 0} {$i < 13} {incr i} {
     }
 }
 
+# The global lines: the nets on SET, CLR and SLOW other than the rails. Over each row run these
+# lines and the four m4 tracks of the in-row wires, a pitch apart and 0.7 um clear of the VSS
+# rail's edge: the stage is drawn at least that tall, however small its devices.
+set globals {}
+foreach i [lsort -integer [dict keys $ring]] {
+    lassign [dict get $ring $i] f rb set clr slow
+    foreach n [list $set $clr $slow] {
+        if {$n ne "VSS" && $n ne "VDD" && $n ni $globals} {lappend globals $n}
+    }
+}
+set HMIN [expr {0.7 + $G0 + ([llength $globals] + 4) * $TRACK}]
+
 file delete -force build/layout
 file mkdir build/layout
 cd build/layout
@@ -168,7 +184,7 @@ cd build/layout
 # shorter than the stage its p row is stretched to the stage's height, when taller it keeps its
 # own height and stands apart at the top row's end (ring_top.tcl).
 set cp [rc::build str_ctrl $ctrl_devs $ctrl_cols $ctrl_ports . {0 0 0} {0 0} 0 1]
-set stage [sc::c_stage c_stage]
+set stage [sc::c_stage c_stage $HMIN]
 set p  [dict get $stage width]
 set Hc [dict get $stage height]
 lassign [dict get $cp maxw] mn mp
