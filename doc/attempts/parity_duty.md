@@ -23,3 +23,22 @@ and 390 ps in the slow one) comes from the stage's rise/fall drift with temperat
 (doc/notes/c_stage_slow.md, section 4: the pfet stack slows most at ss_cold, the nfet stack at
 ss_hot), amplified by 2/(1 - S) in the ring. Next to try: output devices that drift as the stacks do,
 or stacks without the series reset cut devices (both change the topology and the N load).
+
+## Revision 3 (2-high stacks, low-Vt pfets, force devices on N)
+
+The stage's rise/fall drift was the cause above; revision 3 changed the topology
+(../shared/architecture.md, revision 3). Sizings were judged first by the stage bench's predicted
+ring parity duty (fast range: 50 - 1300 (rf + 0.2 rf_rev) / ((1 - S) T) %, from
+`signoff sim signoff/entropy.toml stage --corner C --schematic`; doc/notes/c_stage_rev3_sizing.md
+has the node delays). Duty in %, tt / ss_cold / ss_hot / ff_cold; "-" where the corner was not run.
+
+| attempt | c_stage sizes (revision 3) | rf ps, tt / ss_cold / ss_hot / ff_cold | predicted fast duty |
+|---|---|---|---|
+| 6 | narrow stacks: pfet 1.5/0.84, nfet 0.6/0.42; output 0.84/0.6; reverse nfets L 0.5 and 0.6 | -2.9 / -25.9 / +23.1 / +1.7 | 58.4 / 89.0 / 34.8 / 40.5 |
+| 7 | wide stacks: pfet 3/1.68, nfet 1.2/0.84; output 0.84/0.42 | - / +10.0 / -23.1 / - | - / 27.2 / 81.8 / - |
+| 8 (kept) | stacks pfet 2.2/1.2, nfet 0.9/0.6; output 0.84/0.47; reverse nfets L 0.7; capacitors 1.1 (X) and 1.25 (QB) | +8.2 / -12.2 / -6.0 / +13.1 | 40.2 / 64.1 / 59.8 / 14.2 |
+
+Attempt 8 takes the drift with temperature from 49 ps (attempt 6) to 6 ps (ss_cold to ss_hot);
+what is left is the ss-to-ff spread (25 ps), which the factor 1/((1 - S) T) makes largest at
+ff_cold (T 1,133 ps). The output nfet moves every corner together, so it cannot close that spread.
+The ring's own figures for attempt 8 on the drawn ring are in the README (whole run).
