@@ -204,8 +204,11 @@ proc place_tracks {s} {
 # --- choose the shift of the top row: every wire about as long as those that cross ---
 # A wider channel lengthens the four crossing wires: it widens only until every wire is within
 # SPREAD_AIM of the others (a wide stage's in-row wires can be longer than the crossing ones).
+# (a channel 0.1 um wider that has not bettered the best spread by 0.2 points five times running
+# ends the search: a small stage's in-row wires may stay a little apart whatever the channel)
 set gap $CHAN_GAP
-for {set tries 0} {$tries < 40} {incr tries} {
+set stall 0
+for {set tries 0} {$tries < 40 && $stall < 5} {incr tries} {
     set YC [rc::g [expr {$Hc + $gap}]]
     set Y0 [rc::g [expr {$Hc + 2 * $gap}]]
     set best ""
@@ -220,6 +223,7 @@ for {set tries 0} {$tries < 40} {incr tries} {
         if {[info exists overall]} break
         error "ring wires: no shift of the top row leaves room for the tracks"
     }
+    if {[info exists overall] && [lindex $best 0] > [lindex $overall 0] - 0.002} {incr stall} else {set stall 0}
     if {![info exists overall] || [lindex $best 0] < [lindex $overall 0] - 1e-4} {
         set overall [concat $best [list $gap]]
     }

@@ -415,10 +415,10 @@ proc sc::c_stage {name hmin} {
     set xq [expr {$x(cd) - ($xqb - $x(cc))}]
     up2 $x(ce) $M1
     # (from the n contact's lower end down to N1 on m1 when the contact ends above it)
-    # (on a contact too short for a second mcon, from the strap's own)
+    # (on a contact too short for a second mcon 0.14 um clear of the strap's cover, from the strap's own)
     lassign $P(node,n,n11) xqn yqt yqn
     set yq0 [expr {max($N1, $yqn + 0.085)}]
-    if {$yq0 <= $yqt - 0.445} {mcon $xqn $yq0} else {set yq0 [expr {$yqt - 0.085}]}
+    if {$yq0 <= $yqt - 0.515} {mcon $xqn $yq0} else {set yq0 [expr {$yqt - 0.085}]}
     m1 [list $xqn $yq0 $xqn $N1]
     rc::via1 $xqn $N1 v
     m2 [list $x(ce) $M1 $x(ce) $N1 $xqn $N1]

@@ -24,10 +24,14 @@ the kit's least to 1 um, the keeper nfet longer, the capacitors up to 2 x 2 um, 
 two fingers): the columns, the heights of the rows and the cell's width come from the sizes, and
 `layout/str_ring.tcl` stops with an error where a size leaves the drawing's rules (MPS in three
 fingers, Q's or QB's pin within 0.72 um of F's or RB's, a ring whose wires cannot be brought
-within 10% of each other). Twelve sets of sizes drawn from those ranges (Python's `random`,
-seeds 1 to 12), all devices at their least and at their largest, and a one-finger MPS each gave
-DRC and LVS clean for both cells (`signoff run signoff/str_ring.toml --only drc,lvs` on a copy
-of the project per set; the copies are not kept).
+within 10% of each other). Twenty-four sets of sizes drawn from those ranges (Python's
+`random`, seeds 1 to 24, the keeper nfet's L up to 3 um), all devices at their least and at
+their largest, and a one-finger MPS each gave DRC and LVS clean for both cells (`signoff run
+signoff/str_ring.toml --only drc,lvs` on a copy of the project per set, with the table and the
+schematic resized alike; the copies and the script that made them are not kept). With every
+device at its least the stage is 12.2 x 6.38 um and its wires stay 9.3% apart (the in-row
+wires cannot be made as short as the crossing ones), within the 10%; the channel search then
+ends after five widenings that gain nothing.
 
 ## c_stage: two diffusion strings
 

@@ -178,3 +178,54 @@ signoff/str_ring.toml --only drc,lvs`).
 
 **Fix.** None in the generator: that sizing was dropped. LVS in `signoff/str_ring.toml` refuses
 such a layout, so it cannot reach a run of `signoff/entropy.toml` unnoticed in CI.
+
+## 10. The revision-3 drawing broke at sizes other than the provisional ones
+
+**Failure.** Drawn with other sizes in the stage's range (`signoff run signoff/str_ring.toml
+--only drc,lvs` on copies of the project with the table and the schematic resized): a one-finger
+MPS stopped the script (`key "MPS.1" not known`); all devices at their least stopped the ring
+("no shift of the top row leaves room for the tracks"), then shorted SET, CLR, SLOW and Q; of
+twelve random sets, nine failed DRC (m1 notches, mcon and poly spacing) and one LVS (N on CLRB).
+
+**Cause.** The strings named MPS's two fingers; the m2 lines over the n row sat at fixed heights
+(1.35 and 1.85 um) and met the n pads of a narrow row; the keeper's column and SET's pin were
+placed from a 3 um keeper gate, so a short keeper put Q's via on N's strap and SET's pin beyond
+the cell; columns were spaced by their row's gates only, while through the middle a shared
+column's poly is as wide as its wider gate (and MNS's gate may be wider than its pad); a strap
+step between contacts 0.24 um apart left a 0.01 um m1 notch; a short output-nfet contact took
+two mcons 0.19 um apart; a stage under 6.4 um left no room for the ring's eight m4 lines, and
+the top row's two tracks of a kind (needless there, since its wires do not overlap) had to sit
+a pitch apart.
+
+**Fix.** `layout/stagecell.tcl`: MPS in one finger left of MNS or two over it; column spacing
+from the widest gate through the middle, and least distances for MNS's, RB's and the keeper's
+columns; the n row lifted under two m2 lines at least 0.8 um up; the cell as wide as SET's pin
+needs and as tall as the ring's lines need; straps stepped as tall as an mcon's cover; one
+mcon on a short contact. `layout/ring_top.tcl`: one track a kind over the top row, and an
+error above 10% spread, and an end to the channel search after five widenings that better the
+spread by less than 0.2 points (all devices at their least took some 12 minutes to draw,
+against 40 s now). A second random batch found one more m1 notch (Q's second mcon 0.13 um
+below the strap's cover on a 0.59 um contact): the second mcon now needs 0.14 um of m1
+spacing to the strap's. All devices at their least and at their largest, a one-finger MPS,
+and 24 random sets then passed DRC and LVS.
+
+## 11. MPS of 3 um in two fingers extracted as 2 um
+
+**Failure.** With the revision-3 sizes (W(MPS) 3, NF 2) LVS of c_stage: "XMPS is pfet_01v8_lvt
+W=3 L=0.35 in the schematic and W=2 L=0.35 in the layout".
+
+**Cause.** The finger width was `$W / $nf` in Tcl's integer arithmetic (3 / 2 = 1).
+
+**Fix.** `double($W) / $nf` in `stagecell.tcl` (and in `rowcell.tcl`): two fingers of 1.5 um;
+LVS matches.
+
+## 12. The wrong-neighbour fault took 495 s to build
+
+**Failure.** `signoff run signoff/str_ring.toml --only faults`: 495 s, of which the LVS run took
+1 s.
+
+**Cause.** The patch changed the wire that the track search balances; the search never met its
+aim with one wire two stages long and tried every channel width.
+
+**Fix.** The patch moves only the drawn wire (`$draw && $i == 3`): the fault builds in seconds
+and still fails LVS of str_ring (16-24 s for the whole check).
