@@ -11,33 +11,33 @@
 # least to 1 um, the keeper nfet longer, the capacitors to 2 x 2 um); W of a device in NF fingers
 # is their total, as in the schematic, and MPS has one or two. LVS checks the table against the
 # schematic. The C-element's 2-high stacks, the force devices on N, keeper, Q inverter
-set W(MPR) 1.2; set L(MPR) 0.35
-set W(MPF) 2.2; set L(MPF) 0.35
-set W(MNF) 0.9; set L(MNF) 0.15
-set W(MNR) 0.6; set L(MNR) 0.15
-set W(MPS) 3; set L(MPS) 0.35; set NF(MPS) 2
-set W(MNS) 0.9; set L(MNS) 0.15
+set W(MPR) 1.92; set L(MPR) 0.35
+set W(MPF) 3; set L(MPF) 0.35
+set W(MNF) 1.44; set L(MNF) 0.15
+set W(MNR) 0.96; set L(MNR) 0.15
+set W(MPS) 4.8; set L(MPS) 0.35; set NF(MPS) 2
+set W(MNS) 1.44; set L(MNS) 0.15
 set W(MPI) 0.42; set L(MPI) 0.35
 set W(MNI) 0.42; set L(MNI) 0.15
 set W(MPK) 0.42; set L(MPK) 1
 set W(MNK) 0.42; set L(MNK) 3
-set W(MPO) 0.84; set L(MPO) 0.35
-set W(MNO) 0.47; set L(MNO) 0.15
+set W(MPO) 1.25; set L(MPO) 0.35
+set W(MNO) 0.72; set L(MNO) 0.15
 # c_stage: the reverse path N -> X -> QB, its SLOW-switched MOS capacitors and SLOW inverter
-set W(MP3) 0.42; set L(MP3) 0.35
-set W(MN3) 0.42; set L(MN3) 0.7
-set W(MP2) 0.42; set L(MP2) 0.35
-set W(MN2) 0.42; set L(MN2) 0.7
+set W(MP3) 0.67; set L(MP3) 0.35
+set W(MN3) 0.67; set L(MN3) 0.55
+set W(MP2) 0.67; set L(MP2) 0.35
+set W(MN2) 0.67; set L(MN2) 0.55
 set W(MPSL) 0.42; set L(MPSL) 0.35
 set W(MNSL) 0.42; set L(MNSL) 0.15
 set W(MTP1) 0.42; set L(MTP1) 0.35
 set W(MTN1) 0.42; set L(MTN1) 0.15
-set W(MCP1) 1.1; set L(MCP1) 1.1
-set W(MCN1) 1.1; set L(MCN1) 1.1
+set W(MCP1) 1.8; set L(MCP1) 1.8
+set W(MCN1) 1.8; set L(MCN1) 1.8
 set W(MTP2) 0.42; set L(MTP2) 0.35
 set W(MTN2) 0.42; set L(MTN2) 0.15
-set W(MCP2) 1.25; set L(MCP2) 1.25
-set W(MCN2) 1.25; set L(MCN2) 1.25
+set W(MCP2) 1.6; set L(MCP2) 1.6
+set W(MCN2) 1.6; set L(MCN2) 1.6
 
 # str_ring: RANGE latch (transparent while RST is high), SLOW buffer, preset decode
 set W(ILBP) 0.42; set W(ILBN) 0.42
