@@ -92,7 +92,7 @@ C {lab_pin.sym} 1220 -130 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 1220 -70 0 0 {name=l43 lab=Q}
 C {lab_pin.sym} 1220 -100 0 0 {name=l44 lab=VDD}
 T {output inverter: Q carries F of the next stage, the flop's input and the wire} 1260 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MNO L=0.15 W=0.72 nf=1 mult=1 ad=0.2088 as=0.2088 pd=2.02 ps=2.02 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MNO L=0.15 W=0.68 nf=1 mult=1 ad=0.1972 as=0.1972 pd=1.94 ps=1.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 100 0 0 {name=l45 lab=N}
 C {lab_pin.sym} 1220 70 0 0 {name=l46 lab=Q}
 C {lab_pin.sym} 1220 130 0 0 {name=l47 lab=VSS}

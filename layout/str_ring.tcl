@@ -22,7 +22,7 @@ set W(MNI) 0.42; set L(MNI) 0.15
 set W(MPK) 0.42; set L(MPK) 1
 set W(MNK) 0.42; set L(MNK) 3
 set W(MPO) 1.25; set L(MPO) 0.35
-set W(MNO) 0.72; set L(MNO) 0.15
+set W(MNO) 0.68; set L(MNO) 0.15
 # c_stage: the reverse path N -> X -> QB, its SLOW-switched MOS capacitors and SLOW inverter
 set W(MP3) 0.67; set L(MP3) 0.35
 set W(MN3) 0.67; set L(MN3) 0.55
