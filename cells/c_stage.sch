@@ -42,7 +42,8 @@ C {lab_pin.sym} 20 130 0 0 {name=l11 lab=pd}
 C {lab_pin.sym} 20 100 0 0 {name=l12 lab=VSS}
 T {F input next to N; with MNR the pull-down pair that the CLR force overpowers in reset. Stacks this wide against the
 output pair keep N's edges short beside Q's: the nfet stack slows x1.4 from ss_cold to ss_hot, the single output
-devices x1.2, so the stacks' share sets the rise/fall drift (narrower stacks +49 ps, wider -33 ps, these -2 ps)} 60 80 0 0 0.2 0.2 {}
+devices x1.2, so the stacks' share sets the rise/fall drift (doc/notes/c_stage_rev3_sizing.md); widths sized on the
+extracted stage for 450-550 MHz at tt} 60 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNR L=0.15 W=0.96 nf=1 mult=1 ad=0.2784 as=0.2784 pd=2.5 ps=2.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l13 lab=RB}
 C {lab_pin.sym} 20 170 0 0 {name=l14 lab=pd}
@@ -98,13 +99,13 @@ C {lab_pin.sym} 1220 70 0 0 {name=l46 lab=Q}
 C {lab_pin.sym} 1220 130 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1220 100 0 0 {name=l48 lab=VSS}
 T {output nfet, narrower than the stacks' drive: a weaker output raises Dff but not Drr;
-W 0.47 trims the rise/fall (+8 ps tt, -12 ss_cold, -6 ss_hot, +13 ff_cold; stage bench, schematic)} 1260 80 0 0 0.2 0.2 {}
+W 0.68 trims the rise/fall at every corner together, about +3 ps for each +0.01 um (stage bench, extracted)} 1260 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -100 0 0 {name=MP3 L=0.35 W=0.67 nf=1 mult=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 -100 0 0 {name=l49 lab=N}
 C {lab_pin.sym} 1620 -130 0 0 {name=l50 lab=VDD}
 C {lab_pin.sym} 1620 -70 0 0 {name=l51 lab=X}
 C {lab_pin.sym} 1620 -100 0 0 {name=l52 lab=VDD}
-T {reverse-path inverter 1 (N to X); its nfet length (0.7) sets the fast reverse delay: fast slope 0.30-0.45} 1660 -120 0 0 0.2 0.2 {}
+T {reverse-path inverter 1 (N to X); its nfet length (0.55) sets the fast reverse delay: fast slope 0.2-0.3 on the extracted stage} 1660 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=MN3 L=0.55 W=0.67 nf=1 mult=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 100 0 0 {name=l53 lab=N}
 C {lab_pin.sym} 1620 70 0 0 {name=l54 lab=X}
@@ -115,7 +116,7 @@ C {lab_pin.sym} 1980 -100 0 0 {name=l57 lab=X}
 C {lab_pin.sym} 2020 -130 0 0 {name=l58 lab=VDD}
 C {lab_pin.sym} 2020 -70 0 0 {name=l59 lab=QB}
 C {lab_pin.sym} 2020 -100 0 0 {name=l60 lab=VDD}
-T {reverse-path inverter 2 (X to QB), drives the drawn wire to the previous stage's RB; nfet L 0.7 as in inverter 1, so both reverse edges pair like devices} 2060 -120 0 0 0.2 0.2 {}
+T {reverse-path inverter 2 (X to QB), drives the drawn wire to the previous stage's RB; nfet L 0.55 as in inverter 1, so both reverse edges pair like devices} 2060 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MN2 L=0.55 W=0.67 nf=1 mult=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 100 0 0 {name=l61 lab=X}
 C {lab_pin.sym} 2020 70 0 0 {name=l62 lab=QB}
@@ -172,7 +173,7 @@ C {lab_pin.sym} 3980 -100 0 0 {name=l97 lab=C2}
 C {lab_pin.sym} 4020 -130 0 0 {name=l98 lab=VDD}
 C {lab_pin.sym} 4020 -70 0 0 {name=l99 lab=VDD}
 C {lab_pin.sym} 4020 -100 0 0 {name=l100 lab=VDD}
-T {MOS capacitors on QB (1.25 square, X 1.1): their split centres the slow reverse rise/fall (-14 to +61 ps)} 4060 -120 0 0 0.2 0.2 {}
+T {MOS capacitors on QB (1.6 square, X 1.8): with X's they set the slow slope (0.3-0.55) and their split the slow reverse rise/fall} 4060 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 100 0 0 {name=MCN2 L=1.6 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 100 0 0 {name=l101 lab=C2}
 C {lab_pin.sym} 4020 70 0 0 {name=l102 lab=VSS}
