@@ -13,8 +13,9 @@ vdd vdd 0 {vdd}
 * RST (active high) holds the driver and its neighbours cleared for the first 0.25 ns
 vrst rst_s 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0)
 rrst rst_s rst 50
-* CLK: a first rising edge at 1 ns loads the phase's starting level; the measured one at 2.5 ns
-vclk clk_s 0 pwl(0 0 0.95n 0 1.05n {vdd} 1.45n {vdd} 1.55n 0 2.45n 0 2.55n {vdd})
+* CLK: a first rising edge at 1.25 ns loads the phase's starting level (the driver's Q settles on it by
+* about 1 ns at ss_hot, from F at 0.4 ns); the measured one at 2.5 ns
+vclk clk_s 0 pwl(0 0 1.2n 0 1.3n {vdd} 1.7n {vdd} 1.8n 0 2.45n 0 2.55n {vdd})
 rclk clk_s clk 50
 * phase source: starting level sa from 0.4 ns, final level sb after the swept edge
 vph ph_s 0 pwl(0 0 0.3n 0 0.4n {sa} {ts} {sa} {ts+100p} {sb})

@@ -12,8 +12,9 @@ about 1 minute a corner at one thread (48-53 s a run at the crossing corners bel
   (CLR of the three c_stage instances) is high for the first 0.25 ns.
 - **Clock.** CLK through 50 ohm, 100 ps edges, into a copy of the sampler's clock buffer (XB1 and
   XB2 of `spice/sampler.sp`, same sizes) whose output `ckd` carries the flop's CK, the spine's
-  20 fF and 20 fF for the other twelve CK inputs. A first rising edge at 1.0 ns loads the phase's
-  starting level; the measured rising edge is at 2.5 ns (50% points at the CLK pin).
+  20 fF and 20 fF for the other twelve CK inputs. A first rising edge at 1.25 ns loads the phase's
+  starting level (at 1.0 ns the revision-3 driver had not settled at ss_hot, and the earliest falling
+  run showed no Q crossing); the measured rising edge is at 2.5 ns (50% points at the CLK pin).
 - **Load.** Q and QB drive one input pair of a `tg_xor` (its other pair held static) and 2 fF of
   wire each, as in `spice/xor_tree.sp`.
 
