@@ -145,14 +145,14 @@ C {lab_pin.sym} 2780 100 0 0 {name=l77 lab=SLOW}
 C {lab_pin.sym} 2820 70 0 0 {name=l78 lab=X}
 C {lab_pin.sym} 2820 130 0 0 {name=l79 lab=C1}
 C {lab_pin.sym} 2820 100 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -100 0 0 {name=MCP1 L=1.8 W=1.8 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -100 0 0 {name=MCP1 L=1.4 W=1.4 nf=1 mult=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3180 -100 0 0 {name=l81 lab=C1}
 C {lab_pin.sym} 3220 -130 0 0 {name=l82 lab=VDD}
 C {lab_pin.sym} 3220 -70 0 0 {name=l83 lab=VDD}
 C {lab_pin.sym} 3220 -100 0 0 {name=l84 lab=VDD}
 T {MOS capacitors on X, a pfet and an nfet so that C(V) is about flat across the swing;
 with SLOW = 0 the switch leaves them floating} 3260 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 100 0 0 {name=MCN1 L=1.8 W=1.8 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 100 0 0 {name=MCN1 L=1.4 W=1.4 nf=1 mult=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3180 100 0 0 {name=l85 lab=C1}
 C {lab_pin.sym} 3220 70 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 3220 130 0 0 {name=l87 lab=VSS}
@@ -168,13 +168,14 @@ C {lab_pin.sym} 3580 100 0 0 {name=l93 lab=SLOW}
 C {lab_pin.sym} 3620 70 0 0 {name=l94 lab=QB}
 C {lab_pin.sym} 3620 130 0 0 {name=l95 lab=C2}
 C {lab_pin.sym} 3620 100 0 0 {name=l96 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 -100 0 0 {name=MCP2 L=1.6 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 -100 0 0 {name=MCP2 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3980 -100 0 0 {name=l97 lab=C2}
 C {lab_pin.sym} 4020 -130 0 0 {name=l98 lab=VDD}
 C {lab_pin.sym} 4020 -70 0 0 {name=l99 lab=VDD}
 C {lab_pin.sym} 4020 -100 0 0 {name=l100 lab=VDD}
-T {MOS capacitors on QB (1.6 square, X 1.8): with X's they set the slow slope (0.3-0.55) and their split the slow reverse rise/fall} 4060 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 100 0 0 {name=MCN2 L=1.6 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MOS capacitors on QB (2.0 square, X 1.4): with X's they set the slow slope; more on QB than on X holds the slow
+range's high/low alternation down (ring bench, extracted: slow spread 1.2% tt, 1.7% ss_cold; 1.8 on X and 1.6 on QB gave 3.9% and 6.6%)} 4060 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 100 0 0 {name=MCN2 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3980 100 0 0 {name=l101 lab=C2}
 C {lab_pin.sym} 4020 70 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 4020 130 0 0 {name=l103 lab=VSS}

@@ -32,12 +32,12 @@ set W(MPSL) 0.42; set L(MPSL) 0.35
 set W(MNSL) 0.42; set L(MNSL) 0.15
 set W(MTP1) 0.42; set L(MTP1) 0.35
 set W(MTN1) 0.42; set L(MTN1) 0.15
-set W(MCP1) 1.8; set L(MCP1) 1.8
-set W(MCN1) 1.8; set L(MCN1) 1.8
+set W(MCP1) 1.4; set L(MCP1) 1.4
+set W(MCN1) 1.4; set L(MCN1) 1.4
 set W(MTP2) 0.42; set L(MTP2) 0.35
 set W(MTN2) 0.42; set L(MTN2) 0.15
-set W(MCP2) 1.6; set L(MCP2) 1.6
-set W(MCN2) 1.6; set L(MCN2) 1.6
+set W(MCP2) 2.0; set L(MCP2) 2.0
+set W(MCN2) 2.0; set L(MCN2) 2.0
 
 # str_ring: RANGE latch (transparent while RST is high), SLOW buffer, preset decode
 set W(ILBP) 0.42; set W(ILBN) 0.42
