@@ -17,30 +17,31 @@ C {opin.sym} -300 -120 0 0 {name=p4 lab=QB}
 C {iopin.sym} -300 -60 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 0 0 0 {name=p6 lab=VSS}
 T {Input inverters: DN is the only load on the ring phase; DNN pairs its edges} -40 -370 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MN0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MN0 L=0.15 W=0.485 nf=1 mult=1 ad=0.1406 as=0.1406 pd=1.55 ps=1.55 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l1 sig_type=std_logic lab=D}
 C {lab_pin.sym} 20 -330 0 1 {name=l2 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {MN0 W=0.42: minimum: the ring phase sees one small constant gate load} 130 -308 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -170 0 0 {name=MP0 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MN0 W=0.485: near minimum: the ring phase sees one small constant gate load; with MN0B it sets the capture offset's ss-to-ff spread} 130 -308 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -170 0 0 {name=MP0 L=0.35 W=0.59 nf=1 mult=1 ad=0.1711 as=0.1711 pd=1.76 ps=1.76 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -20 -170 0 0 {name=l5 sig_type=std_logic lab=D}
 C {lab_pin.sym} 20 -200 0 1 {name=l6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -140 0 1 {name=l7 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 20 -170 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {MP0 W=0.84: 2x N: trip point near mid-rail} 130 -178 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MN0B L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MP0 low-Vt, L 0.35 (the kit's shortest low-Vt bin), W 0.59: on the stage's rule (the phase's driver has low-Vt pfets), so
+the trip point drifts with the driver; W trims the capture offset at every corner together (sampler bench, extracted c_stage)} 130 -178 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MN0B L=0.15 W=1.11 nf=1 mult=1 ad=0.3219 as=0.3219 pd=2.8 ps=2.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 -40 0 0 {name=l9 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 20 -70 0 1 {name=l10 sig_type=std_logic lab=DNN}
 C {lab_pin.sym} 20 -10 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -40 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {MN0B W=0.84: drives the master TG and MB (about 2x DN's load) at DN's fan-out} 130 -48 0 0 0.18 0.18 {}
+T {MN0B W=1.11: drives the master TG and MB; wider than 2x MN0, which moved the ss corners against ff_cold (sampler bench)} 130 -48 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 90 0 0 {name=MP0B L=0.15 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 90 0 0 {name=l13 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 20 60 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 120 0 1 {name=l15 sig_type=std_logic lab=DNN}
 C {lab_pin.sym} 20 90 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {MP0B W=1.68: 2x N, the same ratio as MP0/MN0, so the two inverters' rise/fall differences cancel} 130 82 0 0 0.18 0.18 {}
+T {MP0B W=1.68, standard Vt: a low-Vt MP0B moved ss_hot by +50 ps against tt (sampler bench)} 130 82 0 0 0.18 0.18 {}
 T {Local clock: CKB = not CK, CKP = CK re-buffered} 820 -370 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 860 -300 0 0 {name=MNC1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 840 -300 0 0 {name=l17 sig_type=std_logic lab=CK}
