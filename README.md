@@ -100,9 +100,12 @@ of spice/str_ring.sp from which the layout is rebuilt.
 
 Two commands do all the set-up and work, from the project's root:
 
-    make run     # the main job: the whole circuit (top bench) at typical, with its figures
+    make run     # the main job: the whole circuit (top bench) at typical on the drawn ring,
+                 # with its figures; it builds the netlists and the layout first, and the
+                 # simulation takes about 20-30 minutes
     make test    # builds everything from source, runs the measurement tests and signoff run
                  # on each configuration in signoff/ (side by side); fails on any failure
+                 # (about 100 minutes on 8 cores)
 
 The project needs `signoff`, its sign-off tool, and ngspice, xschem, Magic, Netgen, KLayout,
 Icarus Verilog, Yosys, OpenROAD with its flow scripts, tclsh and make, and gnuplot for the

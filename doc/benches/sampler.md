@@ -62,25 +62,19 @@ do not reach that clock-to-Q. Points closer than 0.1 fs to the balance point are
 early flop candidate at ff_cold, clock-to-Q stopped growing below about 0.1 fs from the bisected
 boundary.
 
-## Runs (schematic, committed tg_dff)
+## Runs (committed tg_dff behind the drawn revision-3 c_stage)
 
-`signoff sim signoff/entropy.toml sampler --corner C` for the four corners, and `signoff sim
-crossings/crossings.toml sampler --corner C` for the crossings. ps unless named.
+`signoff sim signoff/entropy.toml sampler --corner C` at commit e48a95a (the drawn c_stage's
+capacitance-only extraction drives the flop's schematic), for the four corners; the whole CI run
+named in the README gives the same figures. ps unless named.
 
 | corner | delta | tau (rise / fall) | window_fs | late odds, 1 GHz | tcq (rise / fall) | fit rms |
 |---|---|---|---|---|---|---|
-| tt | -3.16 | 34.0 (34.0 / 31.7) | 2.1e-10 | 5.5e-15 | 327 (327 / 306) | 2.9 |
-| ss_cold | +2.27 | 52.0 (50.8 / 52.0) | 4.3e-4 | 1.1e-8 | 503 (503 / 464) | 3.0 |
-| ss_hot | +7.37 | 61.6 (61.6 / 56.2) | 1.1e-2 | 2.9e-7 | 487 (487 / 456) | 1.9 |
-| ff_cold | -3.08 | 21.1 (21.1 / 20.3) | 2.6e-21 | 6.7e-26 | 231 (231 / 216) | 2.7 |
-| ff_lowv_hot | +5.92 | 39.9 (22.2 / 39.9) | 1.0e-8 | 2.7e-13 | 320 (320 / 308) | 16.2 |
-| ss_highv_cold | -7.29 | 33.3 (33.3 / 30.3) | 1.1e-10 | 2.9e-15 | 330 (330 / 306) | 2.2 |
-| ss_cold_rclow | +2.27 | 52.0 (50.8 / 52.0) | 4.3e-4 | 1.1e-8 | 503 (503 / 464) | 3.0 |
-| ff_cold_rchigh | -3.08 | 21.1 (21.1 / 20.3) | 2.6e-21 | 6.7e-26 | 231 (231 / 216) | 2.7 |
+| tt | -3.52 | 34.0 (34.0 / 31.7) | 2.1e-10 | 5.5e-15 | 327 (327 / 306) | 2.8 |
+| ss_cold | +4.19 | 52.0 (50.1 / 52.0) | 3.7e-4 | 9.5e-9 | 503 (503 / 463) | 1.2 |
+| ss_hot | +2.86 | 61.6 (61.6 / 56.2) | 1.1e-2 | 2.9e-7 | 487 (487 / 455) | 2.0 |
+| ff_cold | -3.28 | 21.1 (21.1 / 20.3) | 2.6e-21 | 6.6e-26 | 231 (231 / 216) | 2.7 |
 
-The res/cap crossings equal their base corners to every digit: the bench holds no kit resistor
-or capacitor, only estimated wire capacitors. At ff_lowv_hot clock-to-Q of the rising edge stops growing
-near the balance point (73, 65, 45 and 17 ps a decade from 1 ps down to 0.0001 ps), so tau_rise
-(22.2 ps) reads low and the rms is 16 ps; the falling fit (39.9 ps, about 95 ps a decade
-throughout) gives tau_ps. The same deck with reltol 1e-5 (run outside the project) gave the same
-figures, so it is not the solver's tolerance; the cause was not found.
+The crossings (`make crossings`, doc/crossings.md) were not rerun with this flop and stage; their
+earlier figures (an earlier flop behind the schematic stage of revision 2) are in doc/crossings.md
+only.
