@@ -16,10 +16,10 @@ vrs rs_s 0 pwl(0 {vdd} 300p {vdd} 380p 0 2300p 0 2380p {vdd} 4520p {vdd} 4600p 0
 rrs rs_s rs 50
 xfast fs rs 0 f r q vdd stage_chain
 
-* --- slow chain (SLOW = 1): 13 cycles of 8 ns, reverse edge moved by -2400 -1800 -1400 -1100 -900 -750 -600 -450 -300 -150 0 200 500 ps ---
+* --- slow chain (SLOW = 1): 13 cycles of 8 ns, reverse edge moved by -2400 -1800 -1400 -1100 -900 -750 -600 -450 -300 -150 0 250 750 ps ---
 vfs2 fs2_s 0 pwl(0 0 3500p 0 3580p {vdd} 7500p {vdd} 7580p 0 11500p 0 11580p {vdd} 15500p {vdd} 15580p 0 19500p 0 19580p {vdd} 23500p {vdd} 23580p 0 27500p 0 27580p {vdd} 31500p {vdd} 31580p 0 35500p 0 35580p {vdd} 39500p {vdd} 39580p 0 43500p 0 43580p {vdd} 47500p {vdd} 47580p 0 51500p 0 51580p {vdd} 55500p {vdd} 55580p 0 59500p 0 59580p {vdd} 63500p {vdd} 63580p 0 67500p 0 67580p {vdd} 71500p {vdd} 71580p 0 75500p 0 75580p {vdd} 79500p {vdd} 79580p 0 83500p 0 83580p {vdd} 87500p {vdd} 87580p 0 91500p 0 91580p {vdd} 95500p {vdd} 95580p 0 99500p 0 99580p {vdd} 103500p {vdd} 103580p 0)
 rfs2 fs2_s fs2 50
-vrs2 rs2_s 0 pwl(0 {vdd} 1100p {vdd} 1180p 0 5100p 0 5180p {vdd} 9700p {vdd} 9780p 0 13700p 0 13780p {vdd} 18100p {vdd} 18180p 0 22100p 0 22180p {vdd} 26400p {vdd} 26480p 0 30400p 0 30480p {vdd} 34600p {vdd} 34680p 0 38600p 0 38680p {vdd} 42750p {vdd} 42830p 0 46750p 0 46830p {vdd} 50900p {vdd} 50980p 0 54900p 0 54980p {vdd} 59050p {vdd} 59130p 0 63050p 0 63130p {vdd} 67200p {vdd} 67280p 0 71200p 0 71280p {vdd} 75350p {vdd} 75430p 0 79350p 0 79430p {vdd} 83500p {vdd} 83580p 0 87500p 0 87580p {vdd} 91700p {vdd} 91780p 0 95700p 0 95780p {vdd} 100000p {vdd} 100080p 0 104000p 0 104080p {vdd})
+vrs2 rs2_s 0 pwl(0 {vdd} 1100p {vdd} 1180p 0 5100p 0 5180p {vdd} 9700p {vdd} 9780p 0 13700p 0 13780p {vdd} 18100p {vdd} 18180p 0 22100p 0 22180p {vdd} 26400p {vdd} 26480p 0 30400p 0 30480p {vdd} 34600p {vdd} 34680p 0 38600p 0 38680p {vdd} 42750p {vdd} 42830p 0 46750p 0 46830p {vdd} 50900p {vdd} 50980p 0 54900p 0 54980p {vdd} 59050p {vdd} 59130p 0 63050p 0 63130p {vdd} 67200p {vdd} 67280p 0 71200p 0 71280p {vdd} 75350p {vdd} 75430p 0 79350p 0 79430p {vdd} 83500p {vdd} 83580p 0 87500p 0 87580p {vdd} 91750p {vdd} 91830p 0 95750p 0 95830p {vdd} 100250p {vdd} 100330p 0 104250p 0 104330p {vdd})
 rrs2 rs2_s rs2 50
 xslow fs2 rs2 sl f2 r2 q2 vdd stage_chain
 

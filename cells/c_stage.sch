@@ -93,13 +93,13 @@ C {lab_pin.sym} 1220 -130 0 0 {name=l42 lab=VDD}
 C {lab_pin.sym} 1220 -70 0 0 {name=l43 lab=Q}
 C {lab_pin.sym} 1220 -100 0 0 {name=l44 lab=VDD}
 T {output inverter: Q carries F of the next stage, the flop's input and the wire} 1260 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MNO L=0.15 W=0.68 nf=1 mult=1 ad=0.1972 as=0.1972 pd=1.94 ps=1.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MNO L=0.15 W=0.66 nf=1 mult=1 ad=0.1914 as=0.1914 pd=1.9 ps=1.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 100 0 0 {name=l45 lab=N}
 C {lab_pin.sym} 1220 70 0 0 {name=l46 lab=Q}
 C {lab_pin.sym} 1220 130 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1220 100 0 0 {name=l48 lab=VSS}
 T {output nfet, narrower than the stacks' drive: a weaker output raises Dff but not Drr;
-W 0.68 trims the rise/fall at every corner together, about +3 ps for each +0.01 um (stage bench, extracted)} 1260 80 0 0 0.2 0.2 {}
+W 0.66 trims the rise/fall at every corner together, about +3 ps for each +0.01 um (stage bench, extracted)} 1260 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -100 0 0 {name=MP3 L=0.35 W=0.67 nf=1 mult=1 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 -100 0 0 {name=l49 lab=N}
 C {lab_pin.sym} 1620 -130 0 0 {name=l50 lab=VDD}
@@ -133,14 +133,14 @@ C {lab_pin.sym} 2380 100 0 0 {name=l69 lab=SLOW}
 C {lab_pin.sym} 2420 70 0 0 {name=l70 lab=SLOWB}
 C {lab_pin.sym} 2420 130 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 2420 100 0 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -100 0 0 {name=MTP1 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 -100 0 0 {name=MTP1 L=0.35 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2780 -100 0 0 {name=l73 lab=SLOWB}
 C {lab_pin.sym} 2820 -130 0 0 {name=l74 lab=X}
 C {lab_pin.sym} 2820 -70 0 0 {name=l75 lab=C1}
 C {lab_pin.sym} 2820 -100 0 0 {name=l76 lab=VDD}
-T {switch of the X capacitor (transmission gate, minimum: its junctions are all
-that X carries of it with SLOW = 0)} 2860 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 100 0 0 {name=MTN1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch of the X capacitor (transmission gate, 0.84 um: at the minimum its resistance hid part of the capacitor,
+and the slow slope reached 0.69 at ss_cold; its junctions are all that X carries of it with SLOW = 0)} 2860 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 100 0 0 {name=MTN1 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 100 0 0 {name=l77 lab=SLOW}
 C {lab_pin.sym} 2820 70 0 0 {name=l78 lab=X}
 C {lab_pin.sym} 2820 130 0 0 {name=l79 lab=C1}
@@ -157,13 +157,13 @@ C {lab_pin.sym} 3180 100 0 0 {name=l85 lab=C1}
 C {lab_pin.sym} 3220 70 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 3220 130 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 3220 100 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 -100 0 0 {name=MTP2 L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 -100 0 0 {name=MTP2 L=0.35 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3580 -100 0 0 {name=l89 lab=SLOWB}
 C {lab_pin.sym} 3620 -130 0 0 {name=l90 lab=QB}
 C {lab_pin.sym} 3620 -70 0 0 {name=l91 lab=C2}
 C {lab_pin.sym} 3620 -100 0 0 {name=l92 lab=VDD}
 T {switch of the QB capacitor, as on X} 3660 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 100 0 0 {name=MTN2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 100 0 0 {name=MTN2 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3580 100 0 0 {name=l93 lab=SLOW}
 C {lab_pin.sym} 3620 70 0 0 {name=l94 lab=QB}
 C {lab_pin.sym} 3620 130 0 0 {name=l95 lab=C2}

@@ -22,7 +22,7 @@ set W(MNI) 0.42; set L(MNI) 0.15
 set W(MPK) 0.42; set L(MPK) 1
 set W(MNK) 0.42; set L(MNK) 3
 set W(MPO) 1.25; set L(MPO) 0.35
-set W(MNO) 0.68; set L(MNO) 0.15
+set W(MNO) 0.66; set L(MNO) 0.15
 # c_stage: the reverse path N -> X -> QB, its SLOW-switched MOS capacitors and SLOW inverter
 set W(MP3) 0.67; set L(MP3) 0.35
 set W(MN3) 0.67; set L(MN3) 0.55
@@ -30,14 +30,14 @@ set W(MP2) 0.67; set L(MP2) 0.35
 set W(MN2) 0.67; set L(MN2) 0.55
 set W(MPSL) 0.42; set L(MPSL) 0.35
 set W(MNSL) 0.42; set L(MNSL) 0.15
-set W(MTP1) 0.42; set L(MTP1) 0.35
-set W(MTN1) 0.42; set L(MTN1) 0.15
+set W(MTP1) 0.84; set L(MTP1) 0.35
+set W(MTN1) 0.84; set L(MTN1) 0.15
 set W(MCP1) 1.4; set L(MCP1) 1.4
 set W(MCN1) 1.4; set L(MCN1) 1.4
-set W(MTP2) 0.42; set L(MTP2) 0.35
-set W(MTN2) 0.42; set L(MTN2) 0.15
-set W(MCP2) 2.0; set L(MCP2) 2.0
-set W(MCN2) 2.0; set L(MCN2) 2.0
+set W(MTP2) 0.84; set L(MTP2) 0.35
+set W(MTN2) 0.84; set L(MTN2) 0.15
+set W(MCP2) 2; set L(MCP2) 2
+set W(MCN2) 2; set L(MCN2) 2
 
 # str_ring: RANGE latch (transparent while RST is high), SLOW buffer, preset decode
 set W(ILBP) 0.42; set W(ILBN) 0.42

@@ -32,7 +32,7 @@ Sources: 100 mV/ps edges (80 ps) through 50 ohm.
   -700 -480 -320 -230 -170 -120 -80 -40 0 60 150 300 500 ps against the forward one (half-separation u
   from +350 to -250 ps).
 - Slow chain: 13 cycles of 8 ns, forward edges at 3.5 ns and 7.5 ns of each cycle, the reverse edge moved
-  by -2400 -1800 -1400 -1100 -900 -750 -600 -450 -300 -150 0 200 500 ps (u from +1200 to -250 ps): the
+  by -2400 -1800 -1400 -1100 -900 -750 -600 -450 -300 -150 0 250 750 ps (u from +1200 to -375 ps): the
   slow reverse path puts smean at 120-420 ps over the corners.
 
 The deck writes `stage_fast.dat` with the columns `time vdd f r q qdd` and `stage_slow.dat` with
