@@ -38,7 +38,7 @@ ends after five widenings that gain nothing.
 From bottom to top: the VSS rail (m1, 0.48 um) over a p-tap strip; the n string, its devices'
 tops aligned; the middle (2.05 um: the n gates' contacts, two levels of li and m2, the p gates'
 contacts); the p string, its devices' bottoms aligned, in the n-well; the VDD rail over an n-tap
-strip. 16.635 x 7.26 um with the sizes of revision 3 (125.0 um2 with the n-well, which reaches
+strip. 17.495 x 9.065 um with the sizes of revision 3 (158.6 um2 with the n-well, which reaches
 0.2 um beyond the top rail). A stage of small devices is drawn at least 6.38 um tall (0.7 um,
 the first global line's 0.40 um and seven m4 pitches of 0.66 um): the ring runs its four global
 lines and the four tracks of a row's wires over each stage; a narrow n row is lifted so that
@@ -126,15 +126,16 @@ Ports in the top cell: RST, RANGE, P0 to P12 on m3 at the edges; VDD and VSS on 
 
 ## Measured, revision 3 (make layout; signoff run signoff/str_ring.toml --only drc,lvs,pex,faults)
 
-Sizes of `cells/c_stage.sch` at cc60e4d on branch `stage` (the final revision-3 sizes: stacks
-2.2/1.2 and 0.9/0.6, MPS 3 um in two fingers, MNS 0.9, output 0.84/0.47, reverse nfets L 0.7,
-capacitors 1.1 and 1.25 um square).
+Sizes of `cells/c_stage.sch` at 3cf254c (revision 3, sized on the extracted stage: stacks
+3/1.92 and 1.44/0.96, MPS 4.8 um in two fingers, MNS 1.44, output 1.25/0.66, reverse inverters
+0.67 with nfets at L 0.55, capacitor switches 0.84, capacitors 1.4 (X) and 2.0 (QB) um square).
+The first drawing of revision 3 (sizes of cc60e4d, narrower) measured 125.0 um2 and 2,773.8 um2.
 
-- `c_stage.area_um2` = 125.0 um2 (16.635 x 7.26 um, its n-well 0.2 um beyond the top rail);
-  `str_ring.area_um2` = 2,773.8 um2 (129.95 x 21.34 um), against the target of 2,500 um2: not
+- `c_stage.area_um2` = 158.6 um2 (17.495 x 9.065 um, its n-well 0.2 um beyond the top rail);
+  `str_ring.area_um2` = 2,886.3 um2 (135.54 x 21.295 um), against the target of 2,500 um2: not
   met (doc/attempts/ring_area.md). The channel between the rows is 3.8 um wide.
-- Stage-to-stage wires (pin to pin along the route, `wires.txt`): 17.89 to 18.95 um, all 26
-  within 5.9%.
+- Stage-to-stage wires (pin to pin along the route, `wires.txt`): 18.27 to 19.64 um, all 26
+  within 7.44% (the spread that `make layout` writes; it stops above 10%).
 - DRC (KLayout deck and Magic's full rules), LVS and capacitance-only extraction pass for both
   cells; the low-Vt pfets extract as `sky130_fd_pr__pfet_01v8_lvt` (13 a stage with MPS's two
   fingers); the planted fault `tests/faults/rb_wrong_neighbour.patch` fails LVS of str_ring
