@@ -54,3 +54,39 @@ about 5 ps, and the row stays open with that figure. The shift from the first cu
 on the phase's edge rate at the slow corners, where the new stage's output edge is slower; the
 pairing above did not cancel that dependence. Not yet tried: sizing the flop's first inverter
 against the stage's output edge at ss_hot (the ring's own load, so only the input inverter pair).
+
+## Behind the revision-3 stage (low-Vt D-input pfet)
+
+The revision-3 stage drives the flop's D with a low-Vt pfet output, and DR20 puts the flop's
+D-input inverter on the same rule: MP0 became a low-Vt pfet (L 0.35, the kit's shortest low-Vt
+bin; the bins are continuous from W 0.42). Runs: `signoff sim signoff/entropy.toml sampler
+--corner C`, on the schematic stage (S) while the stage was being sized and on the drawn stage
+(E, its capacitance-only extraction) once it was drawn. delta in ps, tt / ss_cold / ss_hot /
+ff_cold; rows +-5.4 / +-9 / +-9 / +-4.
+
+| candidate | change | delta | driver |
+|---|---|---|---|
+| S1 | MP0 low-Vt 0.84 | +13.2 / +28.2 / +34.0 / +9.5 | S, provisional stage |
+| S2 | MP0 low-Vt 0.60 | -5.49 / +3.67 / +1.56 / -2.20 | S, provisional stage |
+| S3 | S2 behind the stage sized on the schematic | -2.1 / +13.0 / +14.4 / -3.4 | S |
+| S4 | S3 with MP0 0.50 | -16.8 / -5.2 / -15.1 / -12.1 | S |
+| S5 | S3 with MP0B low-Vt 1.2 | +19.0 / +24.3 / +64.8 / +3.1 | S |
+| S6 | S3 with MP0B 1.2 (standard) | +22.9 / +49.3 / +52.1 / +16.2 | S |
+| S7 | S3 with MP0B 2.2 (standard) | -18.5 / -9.5 / -11.0 / -15.6 | S |
+| S8 | MP0 0.58, MN0B 0.6 | -21.8 / -11.4 / -19.0 / -15.1 | S |
+| S9 | MP0 0.58, MN0B 1.1 | +6.4 / +22.4 / +27.9 / +2.2 | S |
+| S10 | MP0 0.58, MN0 0.55 | -21.3 / -22.3 / -33.3 / -17.0 | S |
+| S11 | MP0 0.58, MN0 0.55, MN0B 1.36 | -3.0 / -1.8 / -3.5 / -5.1 | S |
+| S12 | MP0 0.58, MN0 0.485, MN0B 1.11 | -3.5 / +4.2 / +3.2 / -3.8 | S |
+| E1 | S12 behind the drawn stage (first extracted sizes) | -2.95 / +5.76 / no figure / -2.96 | E |
+| E2 | the committed flop of revision 2 behind the drawn revision-3 stage | +3.43 / +12.0 / +40.3 / -6.3 | E |
+| E3 | S12 with MP0 0.59 (committed) | -3.53 / +4.15 / +2.82 / -3.27 | E |
+| E3 (final stage) | E3 behind the committed stage (3cf254c) | -4.49 / +2.39 / +1.38 / -3.84 | E |
+
+What the runs showed: every knob (MP0, MP0B, MN0, MN0B) moves the ss corners more than ff_cold,
+by 1.8x to 3.4x, so one knob alone cannot hold ss_cold, ss_hot and ff_cold together; MN0 moves ss
+about 2.7x as much as ff and MN0B about 2x, so raising both together (S11, S12) shrinks the ss-to-ff
+spread from 18 ps (S3) to some 7 ps. E1's ss_hot had no figure: the sampler bench's first CLK edge
+came before the slower driver had settled on the starting level; the bench now loads it at 1.25 ns
+(doc/benches/sampler.md). The committed flop meets all four delta rows behind the committed
+stage, with 0.16 ps to spare at ff_cold.

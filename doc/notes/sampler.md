@@ -89,3 +89,11 @@ Hand-written candidate netlists, run in decks outside the project while sizing, 
 sa, sb and sd off the devices they added, where the schematic sets them to 0. The kit's models
 then apply a different length-of-diffusion stress, and the balance point of a rising D moved by
 7 ps against the schematic's (tt). Only runs through the schematic netlist are quoted as results.
+
+## The bench's start-up behind the revision-3 stage
+
+With the drawn revision-3 stage as the phase's driver, the sampler bench stopped at ss_hot with
+"the earliest fall run has no Q crossing". Cause: the bench's first CLK edge (1.0 ns) loads the
+phase's starting level, and the slower driver (F at 0.4 ns, Dff some 560 ps at ss_hot) had not
+settled on it, so the flop held the wrong start and the measured edge found nothing to change.
+Fix: the first CLK edge at 1.25 ns (benches/sampler.sp); the measured edge stays at 2.5 ns.
