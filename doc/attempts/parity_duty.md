@@ -42,3 +42,23 @@ Attempt 8 takes the drift with temperature from 49 ps (attempt 6) to 6 ps (ss_co
 what is left is the ss-to-ff spread (25 ps), which the factor 1/((1 - S) T) makes largest at
 ff_cold (T 1,133 ps). The output nfet moves every corner together, so it cannot close that spread.
 The ring's own figures for attempt 8 on the drawn ring are in the README (whole run).
+
+### On the drawn ring (the committed revision-3 stage, 3cf254c)
+
+Ring bench, extracted ring, nominal devices, from the whole CI run named in the README: fast
+43.4% (tt), 41.8% (ss_cold), 51.9% (ss_hot), 31.9% (ff_cold); slow 30.0%, 44.8%, 38.0%, 16.7%.
+Attempts on the drawn stage before it (same bench, `signoff sim ... ring --corner C --samples 0`):
+
+| attempt | change | fast duty tt / ss_cold / ss_hot / ff_cold | slow duty tt / ss_cold / ss_hot / ff_cold |
+|---|---|---|---|
+| 9 | the sizes of attempt 8 drawn (405 MHz at tt) | 36.5 / - / - / - | 53.4 / - / - / - |
+| 10 | widths x1.5-1.6, reverse nfets L 0.55, capacitors 1.8 (X) / 1.6 (QB), MNO 0.68 | 41.3 / 40.5 / 49.8 / 30.6 | 77.3 / 95.3 / 91.2 / 63.5 |
+| 11 | capacitors 1.4 / 2.0, the flop of revision 3 | 39.5 / 38.4 / 48.4 / 28.2 | 42.9 / 61.6 / 61.7 / 20.3 |
+| 12 | 11 with MNO 0.66 (tt and ss_cold only) | 44.0 / 43.1 / - / - | 47.6 / 66.5 / - / - |
+| 13 (kept) | 12 with capacitor switches 0.84 um (slow slope under 0.6) | 43.4 / 41.8 / 51.9 / 31.9 | 30.0 / 44.8 / 38.0 / 16.7 |
+
+The fast range misses at ff_cold only; the slow range's duty is set by the capacitors' split and
+switches, and the one that holds the slow slope row and the slow spread (at most 5.7% over 40
+mismatch samples) leaves it at 16.7-44.8%. Not yet tried: the split and the switches together on
+the ring at all four corners (each a ring run a corner), and a slow-range trim device apart from
+the capacitors.
