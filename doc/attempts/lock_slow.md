@@ -53,3 +53,12 @@ alternation follows about 3.9 (-rf_stage - 0.2 rf_reverse) at ss_cold, and a shi
 at ss_cold lengthens it at ss_hot, where it has the other sign (-276 ps in attempt 5): the cure is
 still a stage whose forward rise/fall does not drift with temperature (doc/notes/c_stage_slow.md,
 section 4). Best figure on the drawn ring, with the fast range locked: attempt 5.
+
+## Revision 3: met
+
+The cause found above (the stage's rise/fall drifting with temperature, through the 3-high stacks)
+was removed by the revision-3 topology (2-high stacks, low-Vt pfets, force devices on N;
+doc/notes/c_stage_rev3_sizing.md). In the whole CI run named in the README (ring bench, extracted
+ring, 20 mismatch samples at ss_cold and at ss_hot), all 40 samples lock: the longest is 19.3 ns
+(ss_hot sample 12) against 30 ns; nominal lock 3.8 ns (tt), 4.8 ns (ss_cold), 6.0 ns (ss_hot),
+0 (ff_cold); slow spread at most 5.7% over the 40 samples.
