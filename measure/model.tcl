@@ -380,7 +380,7 @@ proc ::model::from {d t0} {
 
 # Sweep of the cadence deck for one chain from its static fit FIT (stage::figures) and the period T
 # of the range's equation (ps): dict h (half-period), u0 (first half-separation), dv (its fall a
-# cycle), all ps. The run lasts TEND ps in each chain. The sweep covers smean +- (max(5 Dch, 60 ps)
+# cycle), all ps. The run lasts TEND ps in each chain. The sweep covers smean +- (max(4 Dch, 60 ps)
 # + 80 ps): the measured u of rising and falling events sits off the sources' by half the
 # difference of the driving stages' rise and fall delays (about 50 ps at ss_cold), in opposite
 # directions. Both ends are cut where an input edge would come before the stage's previous event
@@ -391,7 +391,7 @@ proc ::model::sweep {fit period tend} {
     set dmean [expr {0.5 * ([dict get $fit drr] + [dict get $fit dff])}]
     set smean [expr {0.5 * ([dict get $fit drr] - [dict get $fit dff])}]
     set dch [dict get $fit dch]
-    set w [expr {max(5.0 * $dch, 60.0) + 80.0}]
+    set w [expr {max(4.0 * $dch, 60.0) + 80.0}]
     # u + y(u) rises with u, y(u) - u falls: bisect each for h - 60 ps
     set ends {}
     foreach sign {1 -1} {

@@ -412,15 +412,15 @@ test sweep-1 {the cadence sweep: its top cut 60 ps inside the half-period} -body
         [format %.4f [expr {250 + sqrt(400 + ($ub - 50) ** 2) - $ub}]]
 } -result {500.0 118.57 440.0000 440.0000}
 
-test sweep-2 {a half-period with room: smean -/+ (max(5 Dch, 60) + 80) ps} -body {
+test sweep-2 {a half-period with room: smean -/+ (max(4 Dch, 60) + 80) ps} -body {
     set s [model::sweep {dff 200 drr 300 dch 5} 3000 60000]
     list [format %.3f [dict get $s u0]] [format %.3f [dict get $s dv]]
 } -result {190.000 14.000}
 
-test sweep-3 {5 Dch above 60 ps sets the width} -body {
+test sweep-3 {4 Dch above 60 ps sets the width} -body {
     set s [model::sweep {dff 200 drr 300 dch 30} 3000 60000]
     list [format %.3f [dict get $s u0]] [format %.3f [dict get $s dv]]
-} -result {280.000 23.000}
+} -result {250.000 20.000}
 
 test sweep-4 {a half-period too short for any sweep is an error} -body {
     model::sweep {dff 200 drr 300 dch 5} 300 60000

@@ -42,37 +42,34 @@ asynchronous), `raw` (OUT), `fail` (sticky until rst), `done` (sticky: the start
 | Lock into the evenly spaced mode | see below | from RST falling |
 | Health test: start-up window | 1024 test samples = 1024 K clocks | DONE rises at its end |
 
-## The ring in both ranges (run G, ring bench, extracted)
+## The ring in both ranges (run D, ring bench, extracted)
 
 From 30 ns after release; period = 2 x the mean interval of P12; spread = largest deviation of an
 interval from the mean, over the mean; lock = end of the last interval more than 10% off the mean.
-The stage is revision 3 (2-high stacks, low-Vt pfets, force devices on N), sized on its extracted
-layout (doc/notes/c_stage_rev3_sizing.md).
 
 | corner | fast freq (MHz) | fast period (ps) | slow period (ps) | period ratio | spread fast | spread slow | lock fast / slow (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 548.3 | 1,824 | 3,320 | 1.821 | 1.24% | 3.42% | 0 / 3.84 |
-| ss_cold | 437.3 | 2,287 | 4,120 | 1.802 | 1.75% | 1.11% | 0 / 4.82 |
-| ss_hot | 350.2 | 2,856 | 5,039 | 1.765 | 0.27% | 2.25% | 0 / 5.97 |
-| ff_cold | 815.6 | 1,226 | 2,267 | 1.849 | 3.07% | 5.34% | 0 / 0 |
+| tt | 604.7 | 1,654 | 2,565 | 1.551 | 2.17% | 3.46% | 0 / 0 |
+| ss_cold | 378.1 | 2,644 | 3,958 | 1.497 | 1.21% | 8.60% | 3.59 / 4.94 |
+| ss_hot | 401.2 | 2,492 | 3,826 | 1.535 | 4.77% | 7.20% | 0 / 0 |
+| ff_cold | 861.4 | 1,161 | 1,859 | 1.602 | 0.90% | 6.62% | 0 / 0 |
 | limit | >= 300 (worst corner) | | | >= 1.2 | <= 10% | <= 10% | <= 30 |
 
-The fast range sits at 548 MHz at tt, inside the 450-550 MHz that the power budget sets, and at
-350 MHz at ss_hot (budget: at least 330). The interval with CLK high against CLK low differs by
-at most 0.21% in the fast range; in the slow range by 2.47% at tt (0.32% or less at the other
-corners), above the architecture's 1% (a printed figure, not a row): the sampler bank's clock
-couples into the slower ring.
+The drawn ring runs at 67% of its schematic's speed at tt (900 MHz in run A): the drawn wiring
+(P 7.2-9.0 fF, QB 5.7-6.4 fF a net, stages' own wiring included) against the schematic's
+estimates, and c_stage's reverse path resized for it (doc/notes/drawn_reverse_path.md).
 
 ![Phases after release](phases.png)
 
 ![Period and spread over the corners](corners.png)
 
-Both plots are drawn from run G by `make plots RUN=build/signoff/entropy` (plots/*.gp).
+Both plots are drawn from run D by `make plots RUN=build/signoff/entropy` (plots/*.gp).
 
-**Mismatch yield of the lock rows** (run G, ring bench, 20 fixed-seed mismatch samples at each of
-ss_cold and ss_hot, extracted): fast range 40 of 40 samples lock at 0 ns; slow range 40 of 40
-lock within 19.3 ns (ss_hot sample 12; limit 30 ns): lock_slow is met (doc/attempts/lock_slow.md).
-Over the 40 samples the fast spread is at most 3.82% and the slow spread at most 5.73%.
+**Mismatch yield of the lock rows** (run D, ring bench, 20 fixed-seed mismatch samples at each of
+ss_cold and ss_hot, extracted): fast range 40 of 40 samples lock within 9.02 ns (ss_cold sample
+14; limit 30 ns); slow range 34 of 40 lock within 18.8 ns, and six (ss_cold samples 2, 3, 5, 17,
+18 and ss_hot sample 20) never reach 10% of their mean within the run (86-90 ns): lock_slow is
+**not met** (doc/attempts/lock_slow.md).
 
 ## Power (run D, top bench, fast range, extracted ring)
 

@@ -12,7 +12,7 @@ in `$SIGNOFF_DIR` with `num_threads=1`, one after the other.
 | step | deck | what is taken |
 |---|---|---|
 | a1. static stage fit | `benches/stage.sp` (the stage bench's deck, unchanged) | `measure/stage.tcl`'s fits of both chains: Dff, Drr, Dch, rise/fall with each input edge 2-4 ns after the stage's last event |
-| a2. stage fit at the ring's cadence | `benches/model_stage.sp` | the same two chains (`stage_chain` of `benches/stage_chain.sp`), but every source toggles each T/2, T from the period equation of the static fit (a1); the half-separation u walks down by a few ps a cycle (a vernier: the reverse source's period is longer than the forward one's) over smean -/+ (max(5 Dch, 60 ps) + 80 ps; 4 Dch left the revision-3 slow fit at the ring's cadence undecided, its Dch there being 1.5 times the static one), both ends cut where an input edge would come before the stage's previous event; the first 3 events of each polarity (start-up) are left out; fit and figures by `measure/stage.tcl`'s procs. **The model takes these parameters.** |
+| a2. stage fit at the ring's cadence | `benches/model_stage.sp` | the same two chains (`stage_chain` of `benches/stage_chain.sp`), but every source toggles each T/2, T from the period equation of the static fit (a1); the half-separation u walks down by a few ps a cycle (a vernier: the reverse source's period is longer than the forward one's) over smean -/+ (max(4 Dch, 60 ps) + 80 ps), both ends cut where an input edge would come before the stage's previous event; the first 3 events of each polarity (start-up) are left out; fit and figures by `measure/stage.tcl`'s procs. **The model takes these parameters.** |
 | b. capture offset | `benches/sampler.sp` (the sampler bench's deck, unchanged) | delta = balance(fall) - balance(rise) from `measure/sampler.tcl` |
 | c. the ring | `benches/model_ring.sp` | two `str_ring`, RANGE 1 and 0 held static, each loaded by its `sampler` bank (5 fF on each flop output), CLK 100 MHz; RST falls at 5 ns; run to 110 ns, so that a ring of 150 MHz still gives 20 intervals of P12 from release + 30 ns; `measure/ring.tcl`'s measurement: period = 2 x mean interval, high and low times, parity duty |
 | d. the model's period | `model/model_tb.sv` in Icarus, event form, no jitter | P12's events from release + 30 ns (release at 5 ns, as in c), 200 ring periods; T_model = 2 x mean interval; error = \|T_model - T_ring\| / T_ring |
