@@ -5,7 +5,8 @@ Findings from the review of the plan, with the fix taken and the test or run tha
 "Not built yet" means the part that would carry the test does not exist; its row is on
 signoff/pending. Ring, top, stage, sampler and model figures are from the whole CI run at af26277
 (the same as at 958ce65 but for the model's) on the drawn ring (extracted c_stage and str_ring, the other blocks' schematics) unless stated;
-figures of earlier runs say schematic.
+figures of earlier runs say schematic. DR18 to DR22 (revision 3) take their figures from run G, the
+whole CI run at 3fe0532 on the revision-3 stage (README).
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +173,54 @@ figures of earlier runs say schematic.
        behind switches that are off in the fast range, and the reverse path takes its input
        from N, so Q carries no more gate than in the first cut
      - power_fast at tt; top bench prints power_mw beside ring_freq_mhz
+   * - DR18
+     - Revision 3. The power budget used the first cut's energy a period; the drawn ring takes
+       3.31 pJ, and the revision-3 stage adds switched gate while running faster: about
+       3.1-3.45 mW at tt
+     - blocks power_fast
+     - budget rebuilt from the drawn energy: fast range at 450-550 MHz at tt, at least 330 MHz at
+       the slowest corner, the speed spent on narrower devices; sized on the extracted stage
+       (the schematic sizing ran at 405 MHz once drawn: doc/notes/c_stage_rev3_sizing.md)
+     - stage bench prints energy_pj and ring_power_uw (0.284 pJ a stage and a period at tt, 1.99 mW for the ring at its stage-bench period of 1,859 ps); power_fast at tt in the top
+       bench (2.85 mW at tt in run G: the 3 mW row met, the 2.7 mW budget missed by 0.15 mW) beside the ring's 548 MHz at tt and 350 MHz at ss_hot (ring bench)
+   * - DR19
+     - Revision 3. Reset by series cuts makes every output 2-high (rise/fall +10 to +43 ps over
+       the corners); force devices on N load the very node whose edges are balanced; the
+       variants were measured without reset devices
+     - blocks the duty rows and lock_slow
+     - force devices on N in every stage (SET: nfet 1.44 um against the low-Vt pfet stack;
+       CLR: low-Vt pfet 4.8 um in two fingers against the nfet stack), sized for the harder
+       fight; every drift figure taken with them in place (the stage bench simulates the
+       drawn cell)
+     - preset bench (own row preset_from_any_state at ss_cold: N, X and QB of all 13 stages
+       started opposite their presets, slow range, RST 5 ns): 0 errors at ss_cold on the drawn ring, 39 of 39 nodes started opposite, 4 tokens and the reference ring's period; it prints
+       reset_ring_ua, fight_set_ua and fight_clr_ua (run G at ss_cold: 747 uA for the ring while RST holds, 127 uA a SET fight, 244 uA a CLR fight)
+   * - DR20
+     - Revision 3. A fixed rise/fall bound gives a parity duty of 70-76% at ff_cold; the
+       ring/sampler split overflows at tt; the sampler's +19 ps at ss_hot
+     - blocks the parity and out duty rows; bounds the entropy claim
+     - target is the ring's parity duty; the stage bench prints the duty its fit predicts for
+       each range; the flop's D-input inverter pfet low-Vt (L 0.35), with MN0 and MN0B sized
+       against the ss-to-ff spread
+     - stage bench's parity_duty_pred_fast_pct / _slow_pct (fast: 51.8% predicted against 43.4%
+       on the ring at tt, 32.7% against 31.9% at ff_cold; the slow one does not follow the ring,
+       doc/notes/c_stage_rev3_sizing.md); ring rows
+       parity_duty_fast/slow (fast 31.9-51.9%, below 40% at ff_cold only; slow 16.7-44.8%: both pending); top rows out_duty (fast 51.5-73%, slow 25-52.5%: pending); sampler delta rows
+       (-4.49 ps tt, +2.39 ss_cold, +1.38 ss_hot, -3.84 ff_cold: all four met)
+   * - DR21
+     - Revision 3. CI near 110 minutes on 8 cores; step or tolerance changes would touch
+       ps-level figures
+     - blocks landing
+     - no step or tolerance changed; the str_ring configuration's ring row on the fast ring
+       alone (release + 70 ns); the entropy ring bench stays at release + 90 ns, which the
+       revision-3 slow range needs for 20 window intervals at ss_hot (doc/benches/ring.md);
+       ngspice's CPU record at the end of the long decks (make cputime)
+     - the whole CI run's wall time and CPU-s a bench (run G: 3,558 s wall on 8 cores; ngspice CPU-s: ring 8,092 in 44 runs, top 4,703 and top_slow 4,371 in 4 runs each, ripple 521, the fault's ring reruns 1,039; the model bench stopped early in that run, and a working one adds some 4,000 CPU-s)
+   * - DR22
+     - Revision 3. Drawing lowered the revision-2 fast slope from 0.179 to 0.103 at ss_cold;
+       the low-Vt stage starts at 0.075 on the schematic
+     - blocks lock_fast at ss_cold
+     - reverse path sized on the extracted stage (stage bench simulates the drawn cell with the
+       drawn-wire estimates): reverse inverters 0.67 um with nfets at L 0.55
+     - stage_slope_fast on the extracted stage (0.231 at ss_cold, 0.231-0.315 over the corners); lock_fast with 20 samples at ss_cold
+       and ss_hot (0 ns in all 40 samples; lock_slow 40 of 40 within 19.3 ns)

@@ -33,68 +33,60 @@ valid 3 ns after it, into 2 pF).
 
 ## Results
 
-Figures from one whole CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`, "run E") on a clean
-clone at af26277: exit 0, CI wall time 6,383 s (both configurations side by side); `signoff/entropy.toml`
-SIGNOFF OPEN (spec 28 of 36 in 4,900 s, every miss on the pending list; faults 3 of 3 in 1,373 s),
-`signoff/str_ring.toml` SIGNOFF PASS (DRC, LVS, extraction, spread_fast at every corner, the layout
-fault); tcltest 231 passed. Every ring, top, stage, sampler and ripple figure equals the run at
-958ce65. The later commit 7466369 writes the health test's K and cutoffs from the drawn ring
-(health and flow rows below from `signoff sim signoff/entropy.toml health` and `... flow` on it);
-later commits change documents only. `signoff/entropy.toml` judges
-every row on the **drawn ring**: c_stage and str_ring carry their layout keys, so every bench
-simulates their capacitance-only extraction, with the schematics of the blocks not drawn yet
-(tg_dff, tg_xor, out_buffer; signoff labels such mixed rows "schematic"). `signoff/str_ring.toml`
-judges the drawn ring alone. "worst" is the worst of the four corners tt, ss_cold (ss, 1.62 V,
--40 C), ss_hot (ss, 1.62 V, 125 C) and ff_cold (ff, 1.98 V, -40 C); lock rows are worst of 20
-mismatch samples at each slow corner.
+Figures from one whole CI run ("run G": `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean
+clone at 3fe0532, with ../shared beside it, on a machine of 8 cores): exit 2, CI wall time 3,558 s (both configurations side by side); `signoff/str_ring.toml` SIGNOFF PASS (DRC, LVS, extraction, spread_fast at every corner, the layout fault); `signoff/entropy.toml` SIGNOFF FAIL (spec: 26 of 37 items passed in 2,873 s; faults: 1 of 3 in 573 s): the model bench's rows had no value and two planted faults were not counted as caught, none of which was on the pending list then; tcltest 266 passed. Later commits
+change documents only: 2842a7d reverts a trial of the model bench (back to the code of the run), and 3ba27cf puts the run's misses on `signoff/pending` (the model bench's rows and faults, the swapped-decode fault and the health claim among them); the whole CI run at 3ba27cf, "run J", is named below where it has finished. `signoff/entropy.toml` judges every row on the **drawn ring**:
+c_stage and str_ring carry their layout keys, so every bench simulates their capacitance-only
+extraction, with the schematics of the blocks not drawn (tg_dff, tg_xor, out_buffer; signoff
+labels such mixed rows "schematic"). `signoff/str_ring.toml` judges the drawn ring alone. "worst"
+is the worst of the four corners tt, ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C) and
+ff_cold (ff, 1.98 V, -40 C); lock rows are the worst of 20 mismatch samples at each slow corner.
+The stage is revision 3 (2-high stacks, low-Vt pfets, force devices for SET and CLR on N), sized
+on its extracted layout (doc/notes/c_stage_rev3_sizing.md).
 
 | row | limit | worst (corner) | range over corners | source | status |
 |---|---|---|---|---|---|
-| spread_fast (ring) | <= 10% | 4.77% (ss_hot) | 0.90% (ff_cold) to 4.77%; 2.17% at tt | extracted ring | met |
-| spread_slow (ring) | <= 10% | 8.60% (ss_cold) | 3.46% (tt) to 8.60% | extracted ring | met |
-| freq_fast (ring) | >= 300 MHz | 378 MHz (ss_cold) | 378 to 861 MHz; 605 MHz at tt | extracted ring | met |
-| period_ratio (ring) | >= 1.2 | 1.497 (ss_cold) | 1.497 to 1.602; 1.551 at tt | extracted ring | met |
-| lock_fast (ring, 20 samples) | <= 30 ns | 9.02 ns (ss_cold sample 14) | 40 of 40 samples within 9.02 ns | extracted ring | met |
-| lock_slow (ring, 20 samples) | <= 30 ns | 89.7 ns (ss_hot sample 20) | 34 of 40 within 18.8 ns; ss_cold 2, 3, 5, 17, 18 and ss_hot 20 never lock | extracted ring | **open** |
-| settle (top) | <= 10% | 0.0084% (ff_cold) | 0.0035% to 0.0084% | extracted ring | met |
-| power_fast (top) | <= 3 mW | 2.45 mW (tt, ring at 604 MHz) | | extracted ring | met |
+| spread_fast (ring) | <= 10% | 3.07% (ff_cold) | 0.27% (ss_hot) to 3.07%; 1.24% at tt; 3.82% at most over 40 samples | extracted ring | met |
+| spread_slow (ring) | <= 10% | 5.34% (ff_cold) | 1.11% (ss_cold) to 5.34%; 3.42% at tt; 5.73% at most over 40 samples | extracted ring | met |
+| freq_fast (ring) | >= 300 MHz | 350 MHz (ss_hot) | 350 to 816 MHz; 548 MHz at tt | extracted ring | met |
+| period_ratio (ring) | >= 1.2 | 1.765 (ss_hot) | 1.765 to 1.849; 1.821 at tt | extracted ring | met |
+| lock_fast (ring, 20 samples) | <= 30 ns | 0 ns | 40 of 40 samples at 0 ns | extracted ring | met |
+| lock_slow (ring, 20 samples) | <= 30 ns | 19.3 ns (ss_hot sample 12) | 40 of 40 samples lock | extracted ring | met |
+| settle (top) | <= 10% | 0.0092% (ff_cold) | 0.0047% to 0.0092% | extracted ring | met |
+| power_fast (top) | <= 3 mW | 2.85 mW (tt, ring at 548 MHz) | the architecture's budget of 2.7 mW is missed by 0.15 mW | extracted ring | met |
 | function_tt, function_all (top) | 0 | 0 | 0 at every corner | extracted ring | met |
-| settle_slow (top_slow, own row) | <= 10% | 0.0059% (ff_cold) | 0.0050% to 0.0059% | extracted ring | met |
+| settle_slow (top_slow, own row) | <= 10% | 0.0097% (ff_cold) | 0.0047% to 0.0097% | extracted ring | met |
 | function_slow (top_slow, own row) | 0 | 0 | 0 at every corner | extracted ring | met |
-| out_duty_fast (top, own rows) | 35-65%, 40-60% at tt | 14% (ss_hot) | 14% to 68%; 43.5% at tt | extracted ring | **open** (met at tt) |
-| out_duty_slow (top_slow, own rows) | 35-65%, 40-60% at tt | 6.5% (ss_hot), 95% (ff_cold) | 6.5% to 95%; 91.5% at tt | extracted ring | **open** |
-| parity_duty_fast (ring, own row) | 40-60% | 17.8% (ss_hot) | 17.8% to 60.6%; 36.6% at tt | extracted ring | **open** |
-| parity_duty_slow (ring, own row) | 40-60% | 3.7% (ss_hot) | 3.7% to 94.6%; 72.9% at tt | extracted ring | **open** |
-| stage_slope_fast, stage_slope_slow (stage, own rows) | 0.1-0.6 | 0.103 fast (ss_cold), 0.492 slow (ss_hot) | fast 0.103-0.226, slow 0.253-0.492 | extracted stage | met |
+| out_duty_fast (top, own rows) | 35-65%, 40-60% at tt | 73% (ss_hot) | 51.5% (ff_cold) to 73%; 58% at tt | extracted ring | **open** (ss_hot; met at tt) |
+| out_duty_slow (top_slow, own rows) | 35-65%, 40-60% at tt | 25% (ff_cold) | 25% to 52.5%; 39.5% at tt | extracted ring | **open** (ff_cold and tt) |
+| parity_duty_fast (ring, own row) | 40-60% | 31.9% (ff_cold) | 31.9% to 51.9%; 43.4% at tt | extracted ring | **open** (ff_cold) |
+| parity_duty_slow (ring, own row) | 40-60% | 16.7% (ff_cold) | 16.7% to 44.8%; 30.0% at tt | extracted ring | **open** |
+| preset_from_any_state (preset, own row) | 0 errors at ss_cold | 0 | 39 of 39 nodes started opposite their presets; 4 tokens and the reference ring's period | extracted ring | met |
+| stage_slope_fast, stage_slope_slow (stage, own rows) | 0.1-0.6 | 0.231 fast (ss_cold), 0.311 slow (ss_cold) | fast 0.231-0.315, slow 0.243-0.311 | extracted stage | met |
 | sampler_tau (sampler, own row) | <= 100 ps | 61.6 ps (ss_hot) | 21.1 to 61.6 ps | extracted stage, flop schematic | met |
-| sampler_delta (sampler, own rows a corner) | +-4 ff_cold, +-5.4 tt, +-9 ss | +19.0 ps (ss_hot) | -4.49 (ff_cold), -0.51 (tt), +8.25 (ss_cold), +19.0 (ss_hot) | extracted stage, flop schematic | **open** at ss_hot and ff_cold |
-| spread_fast (str_ring.toml, drawn ring alone) | <= 10% | 4.77% (ss_hot) | 0.90% to 4.77%, as in entropy.toml | extracted ring | met |
-| DRC, LVS, extraction (c_stage, str_ring) | zero errors, match | 0 errors, match | c_stage 144.5 um2, str_ring 2,699 um2 | drawn layout | met |
-| model_fast (model) | <= 5% | 0.67% (ss_cold) | 0.04% (ss_hot) to 0.67% | model against the extracted ring | met |
-| model_slow (model) | <= 5% | 1.99% (ss_hot) | 0.00% (ff_cold) to 1.99% | model against the extracted ring | met (6.15% at ss_hot before the model took the reverse rise/fall) |
-| health_bench, health_reset (health) | 0 | 0 failed checks, 0 unknowns | | model, Icarus | met |
-| flow_violations, slack_slow, slack_fast (flow) | 0, >= 0 ns | 0; 0.310 ns slow, 0.149 ns fast (7466369; 0.288 and 0.129 ns in run E, RCT cutoff 406) | | flow's routed layout | met |
-| jitter_stage (stretch, estimate) | | 163 fs (ss_hot) | 59 to 163 fs | .noise, extracted stage | printed only |
-| min_entropy (stretch, estimate) | | 0.0015 bits (ss_cold) | 0.0015 to 0.0030 bits per raw bit | model | printed only |
-| ripple (stretch) | <= 1 | 1.018 (ss_hot) | 0.858 to 1.018 | extracted ring | printed only |
-| ring_area (stretch) | <= 2,500 um2 | 2,699 um2 | | drawn layout | printed only |
+| sampler_delta (sampler, own rows a corner) | +-4 ff_cold, +-5.4 tt, +-9 ss | -4.49 ps (tt) | -4.49 (tt), +2.39 (ss_cold), +1.38 (ss_hot), -3.84 (ff_cold) | extracted stage, flop schematic | met |
+| spread_fast (str_ring.toml, drawn ring alone) | <= 10% | 3.04% (ff_cold) | 0.26% (ss_hot) to 3.04%; the fast ring alone (benches/ring_fast.sp, release + 70 ns) | extracted ring | met |
+| DRC, LVS, extraction (c_stage, str_ring) | zero errors, match | 0 errors, match | c_stage 158.6 um2, str_ring 2,886.3 um2 | drawn layout | met |
+| model_fast, model_slow (model) | <= 5% | no value | the model bench's stage fit at the ring's cadence is undecided at every corner on the revision-3 stage (doc/notes/model_cadence_rev3.md) | model against the extracted ring | **open** |
+| health_bench, health_reset (health) | 0 | 0 failed checks, 0 unknowns | with the revision-2 ring's K and cutoffs (not regenerated: see model_fast) | model, Icarus | met |
+| flow_violations, slack_slow, slack_fast (flow) | 0, >= 0 ns | 0; 0.310 ns slow, 0.149 ns fast | | flow's routed layout | met |
+| jitter_stage, min_entropy (stretch, estimate) | | no value | the model bench (see model_fast) | | not measured |
+| ripple (stretch) | <= 1 | 0.848 (ss_hot) | 0.551 to 0.848; 0.677 at tt | extracted ring | printed only |
+| ring_area (stretch) | <= 2,500 um2 | 2,886 um2 | | drawn layout | printed only |
 
-Other figures of the same run: the whole-circuit benches print the ring frequency beside the power
-(fast: 604 MHz and 2.45 mW at tt) and the closest approach of a phase edge to the flops' clock over
-the 200 cycles (0.02 to 10.9 ps: a noiseless run passes settle on this walk, with tau at most
-61.6 ps). The stage bench with the drawn stage-to-stage wires: Dff 333.5 ps, Drr 436.0 ps (fast)
-and 909.8 ps (slow) at tt; its period equation lands within 0.1-2.1% of the drawn ring's period at
-every corner. The sampled duty follows the ring's own parity duty, whose high/low alternation
-drifts with temperature (doc/attempts/parity_duty.md). The drawn ring runs at 67% of its
-schematic's speed at tt (900 MHz on the schematic, run at a102a13), and c_stage's reverse path was
-resized for its drawn wires (doc/notes/drawn_reverse_path.md). The health test's K and cutoffs
-come from the drawn ring with 20 mismatch samples of the model bench at tt: claim 0.0290 bits a
-test sample at K = 2,000, RCT 690, APT 1,022 of 1,024 (doc/benches/health.md). Crossings of the
-ranges (run once outside CI, on the extracted ring and stage): doc/crossings.md. Planted faults: stage 7's decoded preset
-lines swapped (caught by spread_slow), stage 3's reverse wire landed on the wrong neighbour in
-the layout (caught by LVS), stage 6's SLOW tied to VDD (caught by model_fast) and the health
-test's RCT compare off by two samples (caught by health_bench); the two ring faults are patches
-of spice/str_ring.sp from which the layout is rebuilt.
+Other figures of the same run: the top bench prints the ring frequency beside the power (fast:
+548 MHz and 2.85 mW at tt, which meets the 3 mW row but not the architecture's budget of 2.7 mW;
+the stage bench's energy, 0.284 pJ a stage and a period, gives 1.99 mW for the ring alone) and the
+closest approach of a phase edge to the flops' clock over the 200 cycles (0.05 to 0.70 ps). The
+stage bench's period equation (extracted stage, drawn-wire estimates) gives 1,859 ps at tt against
+the ring's 1,824 ps. The preset bench at ss_cold: reset current 747 uA for the ring while RST holds,
+127 uA for a SET fight (nfet against the low-Vt pfet stack) and 244 uA for a CLR fight. The drawn
+stage is 26% slower than its schematic (doc/notes/c_stage_rev3_sizing.md), so it was sized on its
+extraction. Planted faults: stage 3's reverse wire on the wrong neighbour in the layout (caught by
+LVS) and the health test's RCT compare off by two samples (caught by health_bench); stage 6's SLOW
+tied on (aimed at model_fast, which has no value) and stage 7's decoded preset lines swapped (the
+slow ring's P12 stops, so spread_slow gives an error rather than a failing value) are not counted
+as caught (signoff/pending).
 
 ## Use
 

@@ -12,7 +12,12 @@ schematics: `signoff/entropy.toml`, where both cells carry their layout keys, an
 `signoff/str_ring.toml`), *schematic* (kit devices with junction areas and estimated wire loads,
 for the blocks not drawn and for figures of earlier runs, marked so) or *model*
 (model/str_model.sv in Icarus, with parameters from a stage simulation at the same corner).
-"Run D" is the whole CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a clean clone at
+"Run G" is the whole CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a clean clone at
+commit 3fe0532, the revision-3 stage (exit 2, 3,558 s; str_ring.toml SIGNOFF PASS, entropy.toml
+SIGNOFF FAIL: the model bench's rows had no value and two faults were not counted as caught,
+which the pending list of 3ba27cf now holds; README); it gives every figure of the ring, top,
+stage, sampler, preset and ripple below that names it. Earlier runs, of the revision-2 stage:
+"run D" is the whole CI run on a clean clone at
 commit 958ce65 (exit 0, 6,268 s; entropy.toml SIGNOFF OPEN, str_ring.toml SIGNOFF PASS); "run E" the whole CI run at af26277 (exit 0, 6,383 s; the same verdicts), which repeats every figure of run D but the model's; "run A" the whole CI run at a102a13 (schematic ring); "run H" is `signoff sim
 signoff/entropy.toml health` and "run F" `signoff sim signoff/entropy.toml flow`, both at
 7466369 (the drawn ring's K and cutoffs). Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss,
@@ -38,49 +43,57 @@ asynchronous), `raw` (OUT), `fail` (sticky until rst), `done` (sticky: the start
 | RST pulse width | >= 5 ns | |
 | RANGE set-up to RST falling | >= 2 ns | the latch closes as RST falls |
 | RANGE hold after RST falling | >= 2 ns | RANGE is ignored while RST is low |
-| OUT valid after CLK rising | <= 3 ns, within 10% of a rail | settle row: worst 0.0084% of VDD at 3 ns (ff_cold, run D, extracted ring) |
+| OUT valid after CLK rising | <= 3 ns, within 10% of a rail | settle row: worst 0.0097% of VDD at 3 ns (ff_cold, slow range, run G, extracted ring) |
 | Lock into the evenly spaced mode | see below | from RST falling |
 | Health test: start-up window | 1024 test samples = 1024 K clocks | DONE rises at its end |
 
-## The ring in both ranges (run D, ring bench, extracted)
+## The ring in both ranges (run G, ring bench, extracted)
 
 From 30 ns after release; period = 2 x the mean interval of P12; spread = largest deviation of an
 interval from the mean, over the mean; lock = end of the last interval more than 10% off the mean.
+The stage is revision 3 (2-high stacks, low-Vt pfets, force devices on N), sized on its extracted
+layout (doc/notes/c_stage_rev3_sizing.md).
 
 | corner | fast freq (MHz) | fast period (ps) | slow period (ps) | period ratio | spread fast | spread slow | lock fast / slow (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 604.7 | 1,654 | 2,565 | 1.551 | 2.17% | 3.46% | 0 / 0 |
-| ss_cold | 378.1 | 2,644 | 3,958 | 1.497 | 1.21% | 8.60% | 3.59 / 4.94 |
-| ss_hot | 401.2 | 2,492 | 3,826 | 1.535 | 4.77% | 7.20% | 0 / 0 |
-| ff_cold | 861.4 | 1,161 | 1,859 | 1.602 | 0.90% | 6.62% | 0 / 0 |
+| tt | 548.3 | 1,824 | 3,320 | 1.821 | 1.24% | 3.42% | 0 / 3.84 |
+| ss_cold | 437.3 | 2,287 | 4,120 | 1.802 | 1.75% | 1.11% | 0 / 4.82 |
+| ss_hot | 350.2 | 2,856 | 5,039 | 1.765 | 0.27% | 2.25% | 0 / 5.97 |
+| ff_cold | 815.6 | 1,226 | 2,267 | 1.849 | 3.07% | 5.34% | 0 / 0 |
 | limit | >= 300 (worst corner) | | | >= 1.2 | <= 10% | <= 10% | <= 30 |
 
-The drawn ring runs at 67% of its schematic's speed at tt (900 MHz in run A): the drawn wiring
-(P 7.2-9.0 fF, QB 5.7-6.4 fF a net, stages' own wiring included) against the schematic's
-estimates, and c_stage's reverse path resized for it (doc/notes/drawn_reverse_path.md).
+The fast range sits at 548 MHz at tt, inside the 450-550 MHz that the power budget sets, and at
+350 MHz at ss_hot (budget: at least 330). The interval with CLK high against CLK low differs by
+at most 0.21% in the fast range; in the slow range by 2.47% at tt (0.32% or less at the other
+corners), above the architecture's 1% (a printed figure, not a row): the sampler bank's clock
+couples into the slower ring.
 
 ![Phases after release](phases.png)
 
 ![Period and spread over the corners](corners.png)
 
-Both plots are drawn from run D by `make plots RUN=build/signoff/entropy` (plots/*.gp).
+Both plots are drawn from run G by `make plots RUN=build/signoff/entropy` (plots/*.gp).
 
-**Mismatch yield of the lock rows** (run D, ring bench, 20 fixed-seed mismatch samples at each of
-ss_cold and ss_hot, extracted): fast range 40 of 40 samples lock within 9.02 ns (ss_cold sample
-14; limit 30 ns); slow range 34 of 40 lock within 18.8 ns, and six (ss_cold samples 2, 3, 5, 17,
-18 and ss_hot sample 20) never reach 10% of their mean within the run (86-90 ns): lock_slow is
-**not met** (doc/attempts/lock_slow.md).
+**Mismatch yield of the lock rows** (run G, ring bench, 20 fixed-seed mismatch samples at each of
+ss_cold and ss_hot, extracted): fast range 40 of 40 samples lock at 0 ns; slow range 40 of 40
+lock within 19.3 ns (ss_hot sample 12; limit 30 ns): lock_slow is met (doc/attempts/lock_slow.md).
+Over the 40 samples the fast spread is at most 3.82% and the slow spread at most 5.73%.
 
-## Power (run D, top bench, fast range, extracted ring)
+## Power (run G, top bench, fast range, extracted ring)
 
 | corner | supply power | ring frequency |
 |---|---|---|
-| tt | 2.45 mW (limit 3 mW; budget 2.7 mW) | 604 MHz |
-| ss_cold | 1.27 mW | 378 MHz |
-| ss_hot | 1.26 mW | 402 MHz |
-| ff_cold | 3.98 mW | 860 MHz |
+| tt | 2.85 mW (limit 3 mW: met; the architecture's budget 2.7 mW: missed by 0.15 mW) | 548 MHz |
+| ss_cold | 1.78 mW | 437 MHz |
+| ss_hot | 1.59 mW | 350 MHz |
+| ff_cold | 4.67 mW | 814 MHz |
 
-## The raw bit (run D, extracted ring)
+The ring alone takes 1.99 mW at tt by the stage bench's energy (0.284 pJ a stage and a period,
+extracted stage). While RST holds, the ring draws 747 uA at ss_cold (preset bench, run G); a SET
+fight (force nfet against an enabled stage's low-Vt pfet stack) 127 uA and a CLR fight (force
+pfet against the nfet stack) 244 uA there.
+
+## The raw bit (run G, extracted ring)
 
 Sampled duty of OUT (share of 200 sampled bits that are 1; top and top_slow benches), the ring's
 own parity duty (share of time the parity of the 13 phases is 1, ring bench), and the sampler
@@ -88,24 +101,26 @@ bench (one tg_dff, schematic, behind the drawn c_stage):
 
 | corner | OUT duty fast | OUT duty slow | ring parity duty fast | ring parity duty slow | capture offset delta | flop tau |
 |---|---|---|---|---|---|---|
-| tt | 43.5% | 91.5% | 36.6% | 72.9% | -0.51 ps | 34.0 ps |
-| ss_cold | 68.0% | 75.0% | 60.6% | 91.6% | +8.25 ps | 52.0 ps |
-| ss_hot | 14.0% | 6.5% | 17.8% | 3.7% | +19.03 ps | 61.6 ps |
-| ff_cold | 67.0% | 95.0% | 46.6% | 94.6% | -4.49 ps | 21.1 ps |
+| tt | 58.0% | 39.5% | 43.4% | 30.0% | -4.49 ps | 34.0 ps |
+| ss_cold | 53.0% | 52.5% | 41.8% | 44.8% | +2.39 ps | 52.0 ps |
+| ss_hot | 73.0% | 45.5% | 51.9% | 38.0% | +1.38 ps | 61.6 ps |
+| ff_cold | 51.5% | 25.0% | 31.9% | 16.7% | -3.84 ps | 21.1 ps |
 | target | 35-65% (40-60% tt) | 35-65% (40-60% tt) | 40-60% | 40-60% | a corner's budget | <= 100 ps |
 
-The raw bit is biased at every corner but tt in the fast range: the stage's rise/fall difference
-drifts with temperature (+106 ps at ss_hot, -71 ps at ss_cold in the model bench's fit) and the
-Charlie slope amplifies it (doc/attempts/parity_duty.md). The bias bounds the min-entropy of a raw
-bit by -log2 max(p, 1 - p): 0.074 bits at 95% (slow range, ff_cold). Whole-circuit function: 0
-errors in 200 cycles of each range at every corner; closest approach of a phase edge to the flops'
-clock 0.02-10.9 ps.
+The revision-3 stage's rise/fall drifts 6 ps from ss_cold to ss_hot (it drifted 176 ps in
+revision 2), and the capture offset meets its budget at every corner; the fast range's parity
+misses at ff_cold (the ss-to-ff spread of the stage's rise/fall, at the shortest period), the slow
+range's wherever its capacitors leave it, and OUT misses at ss_hot (fast) and ff_cold and tt
+(slow): doc/attempts/parity_duty.md. The bias bounds the min-entropy of a raw bit by -log2 max(p,
+1 - p): 0.42 bits at 25% (slow range, ff_cold). Whole-circuit function: 0 errors in 200 cycles of
+each range at every corner; closest approach of a phase edge to the flops' clock 0.05-0.70 ps.
 
-## The ring's model (run E; model/str_model.sv in Icarus, stage and ring extracted)
+## The ring's model (run E, revision-2 stage; no figures on revision 3)
 
-The model's parameters come from one drawn c_stage driven at the ring's cadence and loaded as in
-the drawn ring (doc/benches/model.md, step a2), the capture offset from one flop behind its own
-stage; the extracted ring itself is simulated beside it for the comparison. Periods in ps.
+In run G the model bench stopped at every corner before the model ran: its stage fit at the
+ring's cadence is undecided on the revision-3 stage (doc/notes/model_cadence_rev3.md), so
+model_fast and model_slow have no value and stay open. The table below is the revision-2 stage's
+(run E, extracted), kept for the model's form; it does not describe the committed stage.
 
 | corner | Dff | Drr fast / slow | Dch fast / slow | rise/fall fast / slow | reverse rise/fall fast / slow | delta | ring period fast / slow | model period fast / slow | error fast / slow (limit 5%) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -114,7 +129,7 @@ stage; the extracted ring itself is simulated beside it for the comparison. Peri
 | ss_hot | 482.6 | 638.8 / 1,088.5 | 35.2 / 83.0 | +106.4 / +1.8 | +72.7 / -96.5 | +19.03 | 2,491.8 / 3,826.5 | 2,490.8 / 3,750.3 | 0.04% / 1.99% |
 | ff_cold | 234.0 | 298.5 / 609.9 | 20.9 / 40.3 | -2.4 / -61.7 | +2.7 / -119.2 | -4.49 | 1,160.9 / 1,859.4 | 1,157.9 / 1,859.5 | 0.26% / 0.00% |
 
-model_fast and model_slow are met at every corner. Each polarity fires with its own reverse delay
+In run E (revision 2) model_fast and model_slow were met at every corner. Each polarity fires with its own reverse delay
 (the reverse rise/fall, Drr of a rising Q less a falling Q's); without it the slow range missed
 the ring by 6.15% at ss_hot (doc/notes/model_reverse_risefall.md). Under mismatch (20 samples at
 tt, `signoff sim signoff/entropy.toml model --corner tt --samples 20`, outside CI) one sample
@@ -135,7 +150,8 @@ the ring's duty (measure/entropy.tcl, doc/benches/health.md).
 | ss_hot | 163 | 281 / 381 | 0.0034 / 0.0030 |
 | ff_cold | 59 | 133 / 99 | 0.0034 / 0.0016 |
 
-The raw bit (OUT, 100 Mb/s) carries about 0.002 bits of min-entropy per bit by this estimate
+The jitter table is run E's (revision-2 stage): the model bench gives no jitter on revision 3 yet
+(see above). By that estimate the raw bit (OUT, 100 Mb/s) carries about 0.002 bits of min-entropy per bit
 (the least, 0.0015, slow range at ss_cold; run E): it is a raw source for a conditioner, and the health test
 checks one bit in K.
 
@@ -167,8 +183,8 @@ have 3 ns output delay (doc/benches/flow.md).
 
 | cell | drawn area | source |
 |---|---|---|
-| c_stage | 144.5 um2 | run D (str_ring.toml: DRC clean, LVS match) |
-| str_ring (13 stages, RANGE latch, SLOW buffer, decode) | 2,699 um2 | run D (ring_area, the bounding box of str_ring); stretch row, goal 2,500 um2, not met |
+| c_stage | 158.6 um2 (17.495 x 9.065 um) | run G (str_ring.toml: DRC clean, LVS match) |
+| str_ring (13 stages, RANGE latch, SLOW buffer, decode) | 2,886 um2 | run G (ring_area, the bounding box of str_ring); stretch row, goal 2,500 um2, not met |
 
 ![Layout of str_ring](layout.png)
 
@@ -178,10 +194,10 @@ The sampler, XOR tree and buffer are not drawn yet.
 
 | row | figure | source |
 |---|---|---|
-| ripple | spread ratio against a five-stage inverter ring under 50 mVpp, 20 MHz ripple: 0.938 tt, 0.995 ss_cold, 1.018 ss_hot, 0.858 ff_cold (goal < 1) | run D, extracted ring |
-| ring_area | 2,699 um2 (goal 2,500) | run D, drawn layout |
-| jitter_stage | 59-163 fs a stage (an estimate; table above) | run D, extracted stage |
-| min_entropy | 0.0015-0.0030 bits per raw bit, the lesser range at each corner (an estimate) | run E, model |
+| ripple | spread ratio against a five-stage inverter ring under 50 mVpp, 20 MHz ripple: 0.677 tt, 0.551 ss_cold, 0.848 ss_hot, 0.573 ff_cold (goal < 1) | run G, extracted ring |
+| ring_area | 2,886 um2 (goal 2,500) | run G, drawn layout |
+| jitter_stage | no value in run G (the model bench stopped); 59-163 fs a stage on the revision-2 stage (an estimate; table above) | run D, extracted revision-2 stage |
+| min_entropy | no value in run G; 0.0015-0.0030 bits per raw bit on the revision-2 stage (an estimate) | run E, model |
 
 ## Open items
 

@@ -130,3 +130,11 @@ Tests: `measure/tests/stage.test` (synthetic chains built from the equation; the
 from a fixed-point iteration of the period equation, independent of the script's closed form; the
 energy from charge steps of known size at each q edge, with and without a leakage current; the
 predicted duty's sign for rf of either sign).
+
+## How far the predicted duty holds (run G, extracted)
+
+Fast range: 51.8% predicted against 43.4% on the ring at tt, 50.0 / 41.8% at ss_cold, 62.5 /
+51.9% at ss_hot, 32.7 / 31.9% at ff_cold: within about 10 points, and it ranks sizings. Slow
+range: 16.7 / 30.0% (tt), 25.0 / 44.8% (ss_cold), 1.2 / 38.0% (ss_hot), 13.9 / 16.7% (ff_cold),
+and across sizings it did not even move the same way as the ring (doc/notes/c_stage_rev3_sizing.md):
+judge the slow range on ring runs.
