@@ -67,6 +67,10 @@ proc ::cputime::table {run benches tick} {
     if {![file isdirectory $run]} { error "no run folder $run" }
     set sums [dict create]
     foreach path [logs $run] {
+        # a fault's own log (faults/NAME/run.log: its patch, build and verdict) holds no bench
+        # run; every bench run lies under a spec folder
+        set rel [lrange [file split $path] [llength [file split $run]] end-1]
+        if {"spec" ni $rel && [lindex $rel 0] eq "faults" && [llength $rel] == 2} continue
         lassign [bench_of $run $path] key bench
         if {[llength $benches] && $bench ni $benches} continue
         dict lappend sums $key [of_log $path $tick]

@@ -90,6 +90,13 @@ test cputime-1.3 {a fault's reruns are their own rows; named benches only} -body
     table $tmp/1.3 ring
 } -result {{faults/swapped/spec/ring 2 50.0 25.0 30.0} {spec/ring 1 10.0 10.0 10.0} {total 3 60.0}}
 
+test cputime-1.4 {a fault's own log (faults/NAME/run.log) is no bench run} -body {
+    runlog $tmp/1.4 spec/ring/tt [s 10] 0
+    runlog $tmp/1.4 faults/rct -text "patched, built, verdict\n"
+    runlog $tmp/1.4 faults/swapped/run/spec/ring/tt [s 20] 0
+    table $tmp/1.4
+} -result {{faults/swapped/run/spec/ring 1 20.0 20.0 20.0} {spec/ring 1 10.0 10.0 10.0} {total 2 30.0}}
+
 test cputime-2.1 {a log without the record fails, naming it} -body {
     runlog $tmp/2.1 spec/ring/tt [s 10] 0
     runlog $tmp/2.1 spec/stage/tt -text "Note: Simulation executed from .control section\n"
