@@ -91,7 +91,9 @@ Over the 40 samples the fast spread is at most 3.82% and the slow spread at most
 The ring alone takes 1.99 mW at tt by the stage bench's energy (0.284 pJ a stage and a period,
 extracted stage). While RST holds, the ring draws 747 uA at ss_cold (preset bench, run G); a SET
 fight (force nfet against an enabled stage's low-Vt pfet stack) 127 uA and a CLR fight (force
-pfet against the nfet stack) 244 uA there.
+pfet against the nfet stack) 244 uA there. The same bench outside CI (`signoff sim signoff/entropy.toml preset
+--corner C`, extracted, the design of run G): ring 1,053 uA, SET 191 uA, CLR 333 uA at tt;
+1,673 uA, 294 uA and 540 uA at ff_cold (1.98 V).
 
 ## The raw bit (run G, extracted ring)
 
