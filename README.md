@@ -35,7 +35,7 @@ valid 3 ns after it, into 2 pF).
 
 Figures from one whole CI run ("run G": `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean
 clone at 3fe0532, with ../shared beside it, on a machine of 8 cores): exit 2, CI wall time 3,558 s (both configurations side by side); `signoff/str_ring.toml` SIGNOFF PASS (DRC, LVS, extraction, spread_fast at every corner, the layout fault); `signoff/entropy.toml` SIGNOFF FAIL (spec: 26 of 37 items passed in 2,873 s; faults: 1 of 3 in 573 s): the model bench's rows had no value and two planted faults were not counted as caught, none of which was on the pending list then; tcltest 266 passed. Later commits
-change no bench or cell: 2842a7d reverts a trial of the model bench (back to the code of the run), 3ba27cf puts the run's misses on `signoff/pending` (the model bench's rows and faults, the swapped-decode fault and the health claim among them), bfae64d lets `make cputime` read a whole run's folder, and the rest are documents; a second whole CI run on a clean clone at 3ba27cf ("run J", with that pending list) had passed str_ring.toml (SIGNOFF PASS) and was still in entropy.toml's spec phase after 55 minutes when these documents were last committed, so its verdict is not recorded here. `signoff/entropy.toml` judges every row on the **drawn ring**:
+change no bench or cell: 2842a7d reverts a trial of the model bench (back to the code of the run), 3ba27cf puts the run's misses on `signoff/pending` (the model bench's rows and faults, the swapped-decode fault and the health claim among them), bfae64d lets `make cputime` read a whole run's folder, and the rest are documents; a second whole CI run on a clean clone at 3ba27cf ("run J", with that pending list) had passed str_ring.toml (SIGNOFF PASS) and entropy.toml's spec check ended OPEN (26 of 37 items passed, every miss on the pending list, 3,738 s) with its faults still running when these documents were last committed, so its final verdict is not recorded here. `signoff/entropy.toml` judges every row on the **drawn ring**:
 c_stage and str_ring carry their layout keys, so every bench simulates their capacitance-only
 extraction, with the schematics of the blocks not drawn (tg_dff, tg_xor, out_buffer; signoff
 labels such mixed rows "schematic"). `signoff/str_ring.toml` judges the drawn ring alone. "worst"
