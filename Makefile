@@ -106,4 +106,6 @@ signoff: netlists
 	done; \
 	exit $$fail
 
-test: netlists layout measure-test signoff
+# The measurement tests (one core, some 4 minutes) run beside the signoff runs, not before them.
+test: netlists layout
+	$(MAKE) --no-print-directory -j2 --output-sync=line measure-test signoff

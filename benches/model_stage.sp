@@ -2,10 +2,11 @@
 * The stage bench's chain (benches/stage_chain.sp); cadence and the vernier sweep of the separation: doc/benches/model.md.
 * hf, hs: half-periods of the fast and slow chain's forward source (the range's T/2); the reverse
 * source runs 2 dvf (2 dvs) longer a cycle, so the half-separation u falls by dvf (dvs) a cycle
-* from uf0 (us0). measure/model.tcl sets the six from the static fit of the stage.
+* from uf0 (us0); measure/model.tcl sets the six from the static fit of the stage, with dvf and dvs
+* negative, so that u walks up from the bottom of its sweep.
 .include $ROOT/benches/wires.sp
 .include $ROOT/benches/stage_chain.sp
-.param hf=555p uf0=90p dvf=5p hs=1000p us0=400p dvs=14p
+.param hf=555p uf0=-90p dvf=-5p hs=1000p us0=-100p dvs=-14p
 vdd vdd 0 {vdd}
 * SLOW of the slow chain, static, through 50 ohm; the fast chain's SLOW is tied to ground
 vsl sl_s 0 {vdd}

@@ -17,6 +17,8 @@ namespace eval ::model {
     variable seed 1
     # lowest frequency of the noise integral (Hz): the sweep's first point
     variable noise_flo 1e3
+    # ngspice runs started in the background and not yet waited for: channel -> process ids
+    variable running [dict create]
 }
 
 # Load the procs of a post script (measure/NAME.tcl): wave::main runs a script's body only when
@@ -380,18 +382,20 @@ proc ::model::from {d t0} {
 
 # Sweep of the cadence deck for one chain from its static fit FIT (stage::figures) and the period T
 # of the range's equation (ps): dict h (half-period), u0 (first half-separation), dv (its fall a
-# cycle), all ps. The run lasts TEND ps in each chain. The sweep covers smean +- (max(4 Dch, 60 ps)
-# + 80 ps): the measured u of rising and falling events sits off the sources' by half the
-# difference of the driving stages' rise and fall delays (about 50 ps at ss_cold), in opposite
-# directions. Both ends are cut where an input edge would come before the stage's previous event
-# (u + y(u) and y(u) - u must stay 60 ps inside h, y of the static fit, which the stage beats at
-# the ring's cadence).
+# cycle; negative, so u walks up), all ps. The run lasts TEND ps in each chain. The sweep covers
+# smean +- (max(5 Dch, 60 ps) + 80 ps): the measured u of rising and falling events sits off the
+# sources' by half the difference of the driving stages' rise and fall delays (about 50 ps at
+# ss_cold), in opposite directions. Both ends are cut where an input edge would come before the
+# stage's previous event (u + y(u) and y(u) - u must stay 60 ps inside h, y of the static fit,
+# which the stage beats at the ring's cadence). The sweep starts at its bottom and walks up: the
+# top is the end that this cut holds back, and the events left out as start-up come from the
+# bottom, which has room (doc/notes/model_cadence_rev3.md).
 proc ::model::sweep {fit period tend} {
     set h [expr {$period / 2.0}]
     set dmean [expr {0.5 * ([dict get $fit drr] + [dict get $fit dff])}]
     set smean [expr {0.5 * ([dict get $fit drr] - [dict get $fit dff])}]
     set dch [dict get $fit dch]
-    set w [expr {max(4.0 * $dch, 60.0) + 80.0}]
+    set w [expr {max(5.0 * $dch, 60.0) + 80.0}]
     # u + y(u) rises with u, y(u) - u falls: bisect each for h - 60 ps
     set ends {}
     foreach sign {1 -1} {
@@ -408,7 +412,7 @@ proc ::model::sweep {fit period tend} {
     set top [expr {min($smean + $w, $utop)}]
     set bottom [expr {max($smean - $w, $ubottom)}]
     if {!($top > $bottom)} { error [format "no sweep fits a half-period of %.1f ps" $h] }
-    return [dict create h $h u0 $top dv [expr {($top - $bottom) * 2.0 * $h / $tend}]]
+    return [dict create h $h u0 $bottom dv [expr {-($top - $bottom) * 2.0 * $h / $tend}]]
 }
 
 # ---------------------------------------------------------------- runs
@@ -460,8 +464,32 @@ proc ::model::subckts {path} {
 # Run ngspice on the deck NAME.sp in DIR, log to NAME.log; an exit code or an error in the log
 # is an error.
 proc ::model::spice {dir name} {
-    set t0 [clock milliseconds]
-    set code [catch {exec -ignorestderr sh -c "cd '$dir' && ngspice -b '$name.sp' < /dev/null > '$name.log' 2>&1"} msg]
+    return [spice_wait [spice_start $dir $name]]
+}
+
+# Start ngspice on DIR/NAME.sp in the background; spice_wait waits for it and reads its log.
+# A run still going when the bench ends in an error is stopped (model::stop_runs).
+proc ::model::spice_start {dir name} {
+    variable running
+    set ch [open "|sh -c {cd '$dir' && exec ngspice -b '$name.sp' < /dev/null > '$name.log' 2>&1}" r]
+    dict set running $ch [pid $ch]
+    return [list $ch $dir $name [clock milliseconds]]
+}
+
+proc ::model::stop_runs {} {
+    variable running
+    dict for {ch pids} $running {
+        catch {exec kill {*}$pids}
+        catch {close $ch}
+    }
+    set running [dict create]
+}
+
+proc ::model::spice_wait {run} {
+    variable running
+    lassign $run ch dir name t0
+    set code [catch {close $ch} msg]
+    dict unset running $ch
     set f [open [file join $dir $name.log] r]
     set log [read $f]
     close $f
@@ -539,13 +567,23 @@ proc ::model::main {} {
     puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
     close $f
 
+    # c (started first). the ring in both ranges, the bench's longest run, in a second ngspice
+    # process beside steps a and b, which do not depend on it; read after them
+    deck benches/model_ring.sp [file join $dir model_ring.sp]
+    set ringrun [spice_start $dir model_ring]
+
     # a. stage fit: the stage bench's deck and fit (static: each input edge 2-4 ns after the last)
     deck benches/stage.sp [file join $dir model_stage.sp]
     spice $dir model_stage
-    set static(fast) [stage::figures [stage::measure [file join $dir stage_fast.dat]]]
-    set static(slow) [stage::figures [stage::measure [file join $dir stage_slow.dat]]]
+    foreach r {fast slow} {
+        set sfit($r) [stage::measure [file join $dir stage_$r.dat]]
+        set static($r) [stage::figures $sfit($r)]
+    }
     # the same stage at the cadence of the range's equation (T/2 from the static fit), where each
-    # node switches as often as in the ring; the model takes these parameters
+    # node switches as often as in the ring: its delays at that cadence, with each polarity's
+    # Charlie parameter held at the static fit's (at the cadence the falling fit's curve is no
+    # longer a hyperbola and a free Dch grows with the span: doc/notes/model_cadence_rev3.md); the
+    # model takes these parameters
     set tend [expr {60.0 * [stage_period $static(slow) 4] / 2.0}]
     foreach r {fast slow} nt {6 4} {
         set sw($r) [sweep $static($r) [stage_period $static($r) $nt] $tend]
@@ -557,7 +595,8 @@ proc ::model::main {} {
     deck benches/model_stage.sp [file join $dir model_cadence.sp] $p
     spice $dir model_cadence
     foreach r {fast slow} {
-        set fit($r) [stage::figures [stage::measure [file join $dir model_stage_$r.dat] 3]]
+        set held [dict create rise [dict get $sfit($r) rise dch] fall [dict get $sfit($r) fall dch]]
+        set fit($r) [stage::figures [stage::measure [file join $dir model_stage_$r.dat] 3 $held]]
     }
 
     # b. capture offset: the sampler bench's deck and measurement
@@ -566,9 +605,8 @@ proc ::model::main {} {
     set delta [expr {1e12 * ([dict get [sampler::polarity $dir fall] balance] \
         - [dict get [sampler::polarity $dir rise] balance])}]
 
-    # c. the ring in both ranges
-    deck benches/model_ring.sp [file join $dir model_ring.sp]
-    spice $dir model_ring
+    # c. the ring in both ranges (started before step a)
+    spice_wait $ringrun
     foreach r {fast slow} {
         set ring($r) [ring::measure [file join $dir model_ring_$r.dat]]
     }
@@ -695,5 +733,8 @@ proc ::model::entropy_lib {} {
 }
 
 wave::main [info script] {
-    model::main
+    if {[catch {model::main} msg opts]} {
+        model::stop_runs
+        return -options $opts $msg
+    }
 }

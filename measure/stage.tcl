@@ -186,6 +186,48 @@ proc ::stage::fit {events} {
         rms [expr {sqrt($sse / [llength $events])}] umin $umin umax $umax]
 }
 
+# Least-squares fit of EVENTS ({u y} pairs, ps) with the Charlie parameter held at DCH (ps): only
+# Dmean and smean are fitted. For a given smean the best Dmean is the mean residual (profile), so
+# the fit is a search over smean alone: a grid of 400 steps over the span of u, then golden-section
+# steps inside the best grid cell and its neighbours to 1e-6 ps. Dict as stage::fit.
+proc ::stage::fit_dch {events dch} {
+    if {!($dch > 0)} { error "fixed Dch $dch is not positive" }
+    set us [lmap e $events { lindex $e 0 }]
+    set umin [tcl::mathfunc::min {*}$us]
+    set umax [tcl::mathfunc::max {*}$us]
+    set span [expr {$umax - $umin}]
+    if {!($span > 0)} { error "all events at one separation" }
+    set n 400
+    set best ""
+    for {set i 0} {$i <= $n} {incr i} {
+        set s [expr {$umin + $i * $span / double($n)}]
+        set sse [lindex [profile $events $dch $s] 1]
+        if {$best eq "" || $sse < [lindex $best 0]} { set best [list $sse $s] }
+    }
+    set a [expr {[lindex $best 1] - $span / double($n)}]
+    set b [expr {[lindex $best 1] + $span / double($n)}]
+    set g [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set c [expr {$b - $g * ($b - $a)}]
+    set d [expr {$a + $g * ($b - $a)}]
+    set fc [lindex [profile $events $dch $c] 1]
+    set fd [lindex [profile $events $dch $d] 1]
+    while {$b - $a > 1e-6} {
+        if {$fc < $fd} {
+            set b $d; set d $c; set fd $fc
+            set c [expr {$b - $g * ($b - $a)}]
+            set fc [lindex [profile $events $dch $c] 1]
+        } else {
+            set a $c; set c $d; set fc $fd
+            set d [expr {$a + $g * ($b - $a)}]
+            set fd [lindex [profile $events $dch $d] 1]
+        }
+    }
+    set smean [expr {0.5 * ($a + $b)}]
+    lassign [profile $events $dch $smean] dmean sse
+    return [dict create dmean $dmean dch $dch smean $smean \
+        rms [expr {sqrt($sse / [llength $events])}] umin $umin umax $umax]
+}
+
 # Charlie slope S and period T (ps) of the evenly spaced mode of a ring of 13 stages with NT tokens,
 # from the period equation T/4 = Dmean + sqrt(Dch^2 + x^2), x = T (NB - NT) / (4 L) - smean:
 # with a = T/4 - Dmean, b = (NB - NT) / L and c = b Dmean - smean, x = b a + c and
@@ -205,8 +247,10 @@ proc ::stage::slope {dff drr dch nt} {
 }
 
 # Rising and falling fits of a stage data file, leaving out the first SKIP events of each polarity
-# (start-up): dict rise|fall -> fit.
-proc ::stage::measure {path {skip 0}} {
+# (start-up): dict rise|fall -> fit. With FIXED (a dict rise|fall -> Dch, ps) each polarity's Charlie
+# parameter is held at the given value and only Dmean and smean are fitted (stage::fit_dch). Either
+# way a fit is decided only when its events reach beyond smean -/+ 2 Dch.
+proc ::stage::measure {path {skip 0} {fixed {}}} {
     variable minevents
     set d [wave::read $path {vdd f r q}]
     set ev [events $path $d]
@@ -218,7 +262,12 @@ proc ::stage::measure {path {skip 0}} {
         if {$n < $minevents} {
             error "$path: $n $what q events[expr {$skip ? " after the first $skip" : ""}], need at least $minevents"
         }
-        if {[catch {fit $e} f]} {
+        if {$fixed eq ""} {
+            set code [catch {fit $e} f]
+        } else {
+            set code [catch {fit_dch $e [dict get $fixed $dir]} f]
+        }
+        if {$code} {
             error "$path: $what fit: $f"
         }
         dict with f {

@@ -402,25 +402,25 @@ test table-4 {too few rows is an error} -body {
     model::table [file join $tmp t.txt] {t_ps} 5
 } -returnCodes error -match glob -result {*2 rows, need at least 5}
 
-test sweep-1 {the cadence sweep: its top cut 60 ps inside the half-period} -body {
+test sweep-1 {the cadence sweep: both ends cut 60 ps inside the half-period, walking up} -body {
     # h 500, Dmean 250, smean 50, Dch 20: the top solves u + 250 + sqrt(400 + (u - 50)^2) = 440,
-    # the bottom u - 250 - sqrt(400 + (u - 50)^2) = -440
+    # the bottom u - 250 - sqrt(400 + (u - 50)^2) = -440; the sweep starts at the bottom
     set s [model::sweep {dff 200 drr 300 dch 20} 1000 60000]
     set u0 [dict get $s u0]
-    set ub [expr {$u0 - [dict get $s dv] * 60}]
-    list [dict get $s h] [format %.2f $u0] [format %.4f [expr {$u0 + 250 + sqrt(400 + ($u0 - 50) ** 2)}]] \
-        [format %.4f [expr {250 + sqrt(400 + ($ub - 50) ** 2) - $ub}]]
-} -result {500.0 118.57 440.0000 440.0000}
+    set ut [expr {$u0 - [dict get $s dv] * 60}]
+    list [dict get $s h] [format %.2f $ut] [format %.4f [expr {$ut + 250 + sqrt(400 + ($ut - 50) ** 2)}]] \
+        [format %.4f [expr {250 + sqrt(400 + ($u0 - 50) ** 2) - $u0}]] [expr {[dict get $s dv] < 0}]
+} -result {500.0 118.57 440.0000 440.0000 1}
 
-test sweep-2 {a half-period with room: smean -/+ (max(4 Dch, 60) + 80) ps} -body {
+test sweep-2 {a half-period with room: smean -/+ (max(5 Dch, 60) + 80) ps, from the bottom up} -body {
     set s [model::sweep {dff 200 drr 300 dch 5} 3000 60000]
     list [format %.3f [dict get $s u0]] [format %.3f [dict get $s dv]]
-} -result {190.000 14.000}
+} -result {-90.000 -14.000}
 
-test sweep-3 {4 Dch above 60 ps sets the width} -body {
+test sweep-3 {5 Dch above 60 ps sets the width} -body {
     set s [model::sweep {dff 200 drr 300 dch 30} 3000 60000]
     list [format %.3f [dict get $s u0]] [format %.3f [dict get $s dv]]
-} -result {250.000 20.000}
+} -result {-180.000 -23.000}
 
 test sweep-4 {a half-period too short for any sweep is an error} -body {
     model::sweep {dff 200 drr 300 dch 5} 300 60000
@@ -458,6 +458,50 @@ test command-1 {the command outside a signoff run exits non-zero} -body {
     catch {exec env -u SIGNOFF_DIR [info nameofexecutable] $script 2>@1} msg opts
     list [dict get $opts -code] [string match {*SIGNOFF_DIR is not set*} $msg]
 } -result {1 1}
+
+# A stand-in ngspice on PATH for the background runs: it prints its deck's name, or an error
+# line when the deck is named bad.sp, or sleeps when it is named slow.sp.
+set fakebin [file join $tmp fakebin]
+file mkdir $fakebin
+set f [open [file join $fakebin ngspice] w]
+puts $f {#!/bin/sh
+case "$2" in
+  bad.sp) echo "Error: no such device" ;;
+  slow.sp) exec sleep 60 ;;
+  *) echo "deck $2" ;;
+esac}
+close $f
+file attributes [file join $fakebin ngspice] -permissions 0755
+proc with_fake_ngspice {body} {
+    set old $::env(PATH)
+    set ::env(PATH) "$::fakebin:$old"
+    try { uplevel 1 $body } finally { set ::env(PATH) $old }
+}
+
+test spice-1 {a run started in the background is waited for and its log read} -body {
+    with_fake_ngspice {
+        set r [model::spice_start $tmp ok]
+        set log [model::spice_wait $r]
+    }
+    list [string trim $log] [dict size $model::running]
+} -result {{deck ok.sp} 0}
+
+test spice-2 {an error line in the log of a background run is an error} -body {
+    with_fake_ngspice {
+        set r [model::spice_start $tmp bad]
+        list [catch {model::spice_wait $r} msg] [string match {*no such device*} $msg]
+    }
+} -result {1 1}
+
+test spice-3 {a run still going when the bench stops in an error is ended} -body {
+    with_fake_ngspice {
+        set r [model::spice_start $tmp slow]
+        set pids [dict get $model::running [lindex $r 0]]
+        model::stop_runs
+    }
+    after 200
+    list [dict size $model::running] [catch {exec kill -0 {*}$pids}]
+} -result {0 1}
 
 file delete -force $tmp
 cleanupTests

@@ -441,5 +441,34 @@ test stage-3.6 {energy: fewer than 6 whole q cycles is an error (the fit's 9 eve
     list [catch {stage::energy $tmp/3.6/stage_fast.dat} msg] $msg
 } -match regexp -result {^1 {.*/3\.6/stage_fast\.dat: 4 whole q cycles for the energy, need at least 6}$}
 
+test stage-4.1 {a fit with Dch held: Dmean and smean of a curve whose Dch is the held one come back} -body {
+    namespace eval ::stage {}
+    source $script
+    set ev {}
+    for {set u -300} {$u <= 500} {incr u 20} { lappend ev [list $u [charlie {400.0 60.0 120.0} $u]] }
+    set f [stage::fit_dch $ev 60.0]
+    list [format %.3f [dict get $f dmean]] [format %.3f [dict get $f smean]] [dict get $f dch] \
+        [format %.3f [dict get $f rms]]
+} -result {400.000 120.000 60.0 0.000}
+
+test stage-4.2 {a fit with Dch held below the curve's own: the vertex stays, Dmean takes up the difference} -body {
+    namespace eval ::stage {}
+    source $script
+    set ev {}
+    for {set u -300} {$u <= 540} {incr u 20} { lappend ev [list $u [charlie {400.0 90.0 120.0} $u]] }
+    set f [stage::fit_dch $ev 60.0]
+    list [expr {abs([dict get $f smean] - 120.0) < 1.0}] [expr {[dict get $f dmean] > 400.0}] \
+        [expr {[dict get $f rms] > 0.5}]
+} -result {1 1 1}
+
+test stage-4.3 {measure with Dch held: decided and undecided as with a free fit (beyond smean -/+ 2 Dch)} -body {
+    namespace eval ::stage {}
+    source $script
+    stagefile $tmp/4.3 stage_fast.dat {*}$fastfit $deck
+    set m [stage::measure $tmp/4.3/stage_fast.dat 0 {rise 15.0 fall 13.0}]
+    set a [list [format %.2f [dict get $m rise smean]] [format %.2f [dict get $m fall dmean]]]
+    lappend a [catch {stage::measure $tmp/4.3/stage_fast.dat 0 {rise 15.0 fall 130.0}} msg] $msg
+} -match regexp -result {^25\.00 150\.00 1 {.*stage_fast\.dat: falling fit undecided: u spans -250\.0 \.\. 250\.0 ps, not beyond smean [0-9.]+ ps -/\+ 2 Dch \(Dch 130\.0 ps\)}$}
+
 file delete -force $tmp
 cleanupTests

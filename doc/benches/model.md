@@ -5,14 +5,16 @@ Run: `signoff sim signoff/entropy.toml model --corner C --samples 0` (rows `mode
 The command lists `c_stage`, `tg_dff` and `tg_xor` as its cells and simulates them through
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (schematic or extracted, as the configuration says);
 `spice/str_ring.sp` and `spice/sampler.sp` are included from the project's root. Every deck runs
-in `$SIGNOFF_DIR` with `num_threads=1`, one after the other.
+in `$SIGNOFF_DIR` with `num_threads=1`; the ring deck (step c), the longest, starts first in a
+second ngspice process and runs beside steps a and b, which do not depend on it, so a corner takes
+two cores for about half of its CPU time (a stage fit that fails stops it).
 
 ## Steps
 
 | step | deck | what is taken |
 |---|---|---|
 | a1. static stage fit | `benches/stage.sp` (the stage bench's deck, unchanged) | `measure/stage.tcl`'s fits of both chains: Dff, Drr, Dch, rise/fall with each input edge 2-4 ns after the stage's last event |
-| a2. stage fit at the ring's cadence | `benches/model_stage.sp` | the same two chains (`stage_chain` of `benches/stage_chain.sp`), but every source toggles each T/2, T from the period equation of the static fit (a1); the half-separation u walks down by a few ps a cycle (a vernier: the reverse source's period is longer than the forward one's) over smean -/+ (max(4 Dch, 60 ps) + 80 ps), both ends cut where an input edge would come before the stage's previous event; the first 3 events of each polarity (start-up) are left out; fit and figures by `measure/stage.tcl`'s procs. **The model takes these parameters.** |
+| a2. stage fit at the ring's cadence | `benches/model_stage.sp` | the same two chains (`stage_chain` of `benches/stage_chain.sp`), but every source toggles each T/2, T from the period equation of the static fit (a1); the half-separation u walks up by a few ps a cycle (a vernier: the reverse source's period is shorter than the forward one's) over smean -/+ (max(5 Dch, 60 ps) + 80 ps), both ends cut where an input edge would come before the stage's previous event; it starts at the bottom, so the first 3 events of each polarity (start-up), which are left out, come from the end that has room; each polarity's Charlie parameter is held at a1's and only Dmean and smean are fitted (`stage::fit_dch`), decided when the events reach beyond smean -/+ 2 Dch; figures by `measure/stage.tcl`'s procs. **The model takes these parameters.** |
 | b. capture offset | `benches/sampler.sp` (the sampler bench's deck, unchanged) | delta = balance(fall) - balance(rise) from `measure/sampler.tcl` |
 | c. the ring | `benches/model_ring.sp` | two `str_ring`, RANGE 1 and 0 held static, each loaded by its `sampler` bank (5 fF on each flop output), CLK 100 MHz; RST falls at 5 ns; run to 110 ns, so that a ring of 150 MHz still gives 20 intervals of P12 from release + 30 ns; `measure/ring.tcl`'s measurement: period = 2 x mean interval, high and low times, parity duty |
 | d. the model's period | `model/model_tb.sv` in Icarus, event form, no jitter | P12's events from release + 30 ns (release at 5 ns, as in c), 200 ring periods; T_model = 2 x mean interval; error = \|T_model - T_ring\| / T_ring |
@@ -30,6 +32,13 @@ the slow range's rising events sit at u = 167 ps with y = 457.8 ps, where the st
 the static fit the model's slow period is 2063 ps against the ring's 1893 ps (9.0%); with a2's fit
 it is within 2% (doc/notes/model_static_fit.md). The cadence comes from the static fit's own
 period equation, not from the ring, so the model's parameters still come from the stage alone.
+
+On the revision-3 stage the slow chain's falling events at the cadence no longer follow one
+hyperbola: the curve is wider on the high-u side, and a free fit's Charlie parameter grows with the
+span of the sweep (165.7 against 149 ps static at tt, 233 against 180 ps at ss_cold), so no sweep
+that the cadence allows decides it. The Charlie parameter is therefore taken from the static fit
+(a1), as the specification names it, and the cadence gives the delays Dmean and smean of each
+polarity (doc/notes/model_cadence_rev3.md).
 
 ## The model (`model/str_model.sv`, `timescale 1ps/1fs`)
 

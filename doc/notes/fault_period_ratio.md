@@ -15,3 +15,19 @@ review DR14's case of a RANGE change, reached here through the presets).
 planted slip becomes one that period_ratio catches: the SLOW buffer fed from the RANGE pin instead
 of the latch (design review DR14). That slip, on a patched copy at tt (schematic), gives
 period_ratio 0.61, freq_fast 394 MHz, spread_fast 160%, spread_slow 33%.
+
+## On the revision-3 stage: the fault moves to the preset row
+
+**Failure.** In the whole CI run at 3fe0532 (README, run G) the fault was not counted as caught:
+under it the revision-3 slow ring's P12 stops for more than 4.4 ns within the ring bench's run at
+three corners, so measure/ring.tcl ends in an error and gives no spread_slow, rather than a
+failing value.
+
+**Cause.** With 6 tokens on the slowed reverse path the revision-3 slow ring stalls for long
+stretches: a ring that does not run at all is an error of the ring bench, not a spread.
+
+**Fix.** The [[fault]] entry names preset_from_any_state: the preset bench counts the tokens after
+release in both of its slow-range rings. On a patched copy with the drawn ring rebuilt (`signoff
+sim signoff/entropy.toml preset --corner ss_cold`, committed design of 8d3cd8f plus the patch),
+both rings hold 6 tokens and give 2 whole periods of P12 where 4 are needed: preset_errors 4
+(limit 0), started_opposite 39.
