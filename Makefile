@@ -93,7 +93,7 @@ signoff: netlists
 	@pids=""; \
 	for c in $(CONFIGS); do \
 	  echo "== signoff run $$c started $$(date -u +%H:%M:%S)"; \
-	  signoff run $$c > build/signoff-$$(basename $$c .toml).log 2>&1 & pids="$$pids $$!"; \
+	  env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run $$c > build/signoff-$$(basename $$c .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	fail=0; set -- $$pids; \
 	for c in $(CONFIGS); do \

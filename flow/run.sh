@@ -12,6 +12,9 @@ cores=${FLOW_NUM_CORES:-2}
 work=$(cd "$SIGNOFF_DIR" && pwd)/orfs
 base=$work/results/sky130hd/health_test/base
 
+# The flow's own make, clear of any make that called signoff: an inherited MAKEFLAGS (a caller's
+# -j and job server) runs the flow's steps in parallel, which its Makefile does not allow.
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
 flow() {
     make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
         NUM_CORES="$cores" "$@"
