@@ -6,7 +6,8 @@ Findings from the review of the plan, with the fix taken and the test or run tha
 signoff/pending. Ring, top, stage, sampler and model figures are from the whole CI run at af26277
 (the same as at 958ce65 but for the model's) on the drawn ring (extracted c_stage and str_ring, the other blocks' schematics) unless stated;
 figures of earlier runs say schematic. DR18 to DR22 (revision 3) take their figures from run G, the
-whole CI run at 3fe0532 on the revision-3 stage (README).
+whole CI run at 3fe0532 on the revision-3 stage, which run K, the whole CI run at 14640fd (README),
+repeats for every ring, top, stage, sampler and preset figure quoted; DR21's CPU figures name both.
 
 .. list-table::
    :header-rows: 1
@@ -80,15 +81,20 @@ whole CI run at 3fe0532 on the revision-3 stage (README).
        corners, its 20 mismatch samples at tt (measure/samples.tcl) and the sampled OUT duty of
        both ranges, all on the drawn ring: tt sample 5's slow range sets the claim (0.0290 bits a
        test sample at K = 2000, RCT 690, APT 1022 of 1024); the health bench runs streams at tt's
-       and ss_cold's parameters in both ranges with no FAIL (doc/notes/health_claim.md, section 3)
+       and ss_cold's parameters in both ranges with no FAIL (doc/notes/health_claim.md, section 3).
+       On the revision-3 ring (run K's model and top rows, no mismatch samples) the script gives
+       0.0221 bits, RCT 907 and an APT cutoff of 1024 of 1024, with which the health bench counts
+       2 failed checks; the committed files keep the revision-2 ring's figures and the claim is
+       pending (section 4)
    * - DR9
      - Start-up window of 1024 K clocks in an event model is too slow for CI; 1 ps precision
        rounds each firing by as much as the jitter
      - CI time, entropy claim
      - Decimated phase form of the model; 1 fs precision
      - model/str_model.sv (timescale 1ps/1fs, both forms); the model bench compares them over
-       10^4 clocks at every corner (own rows model_forms_sigma_* and model_forms_duty_*); the
-       health bench runs on the decimated form, 30-50 s in CI
+       10^4 clocks at every corner (own rows model_forms_sigma_* and model_forms_duty_*; run K:
+       rms ratio 0.9975, duty differences at most 0.89 points); the health bench runs on the
+       decimated form, 30-50 s in CI
    * - DR10
      - Noise bench at the switching threshold with the keeper closed is a regenerative point
      - jitter estimate
@@ -214,8 +220,10 @@ whole CI run at 3fe0532 on the revision-3 stage (README).
      - no step or tolerance changed; the str_ring configuration's ring row on the fast ring
        alone (release + 70 ns); the entropy ring bench stays at release + 90 ns, which the
        revision-3 slow range needs for 20 window intervals at ss_hot (doc/benches/ring.md);
-       ngspice's CPU record at the end of the long decks (make cputime)
-     - the whole CI run's wall time and CPU-s a bench (run G: 3,558 s wall on 8 cores; ngspice CPU-s: ring 8,092 in 44 runs, top 4,703 and top_slow 4,371 in 4 runs each, ripple 521, the fault's ring reruns 1,039; the model bench stopped early in that run, and a working one adds some 4,000 CPU-s)
+       ngspice's CPU record at the end of the long decks (make cputime); the model bench's
+       ring deck runs beside its stage fits (two cores a corner, the same figures); the
+       measurement tests run beside the signoff runs
+     - the whole CI run's wall time and CPU-s a bench (run G: 3,558 s wall on 8 cores; ngspice CPU-s: ring 8,092 in 44 runs, top 4,703 and top_slow 4,371 in 4 runs each, ripple 521, the fault's ring reruns 1,039; the model bench stopped early in that run). Run K (14640fd, a machine 2.2-2.5 times slower a run than run G's, 8 cores): 7,875 s wall, over the 90-minute budget and over 120 minutes; ngspice CPU-s: ring 17,972 in 44 runs (408 a run), top 11,730 and top_slow 10,495 in 4 runs each (up to 3,577 s a run, ff_cold), ripple 1,212; the model bench, now whole, 1,680-1,943 s of steps a corner in the spec phase, its ring deck (811-960 s) beside the stage, cadence and sampler decks (806-954 s), and 882-1,115 s a corner under the fault; spec phase 6,761 s, faults 1,104 s (the model fault two corners at a time). The spec phase's path is the ring's 44 runs (dispatched first, about 40 minutes) and then the top_slow runs (started 65 minutes in, the ff_cold one ending at 113 minutes). Not met: CI within 90 minutes on 8 cores of that machine
    * - DR22
      - Revision 3. Drawing lowered the revision-2 fast slope from 0.179 to 0.103 at ss_cold;
        the low-Vt stage starts at 0.075 on the schematic

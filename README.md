@@ -33,9 +33,22 @@ valid 3 ns after it, into 2 pF).
 
 ## Results
 
-Figures from one whole CI run ("run G": `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean
-clone at 3fe0532, with ../shared beside it, on a machine of 8 cores): exit 2, CI wall time 3,558 s (both configurations side by side); `signoff/str_ring.toml` SIGNOFF PASS (DRC, LVS, extraction, spread_fast at every corner, the layout fault); `signoff/entropy.toml` SIGNOFF FAIL (spec: 26 of 37 items passed in 2,873 s; faults: 1 of 3 in 573 s): the model bench's rows had no value and two planted faults were not counted as caught, none of which was on the pending list then; tcltest 266 passed. Later commits
-change no bench or cell: 2842a7d reverts a trial of the model bench (back to the code of the run), 3ba27cf puts the run's misses on `signoff/pending` (the model bench's rows and faults, the swapped-decode fault and the health claim among them), bfae64d lets `make cputime` read a whole run's folder, and the rest are documents; a second whole CI run on a clean clone at 3ba27cf ("run J", with that pending list) had passed str_ring.toml (SIGNOFF PASS) and entropy.toml's spec check ended OPEN (26 of 37 items passed, every miss on the pending list, 3,738 s) with its faults still running when these documents were last committed, so its final verdict is not recorded here. `signoff/entropy.toml` judges every row on the **drawn ring**:
+Figures from one whole CI run ("run K": `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean
+clone at 14640fd, with ../shared beside it, on a machine of 8 cores): exit 2, CI wall time 7,875 s
+(both configurations side by side); `signoff/str_ring.toml` SIGNOFF PASS (DRC, LVS, extraction,
+spread_fast at every corner, the layout fault); `signoff/entropy.toml` SIGNOFF FAIL (spec: 29 of
+37 items passed in 6,761 s; faults: 3 of 3 caught in 1,104 s; tcltest 273 passed). Its one miss
+off the pending list is the flow bench: `make test` had started running the measurement tests
+beside the signoff runs with `make -j2`, the flow's own make inherited that job server and stopped
+("No rule to make target .../2_1_floorplan.sdc"), so the three flow rows had no value. 59fa1e5
+clears the inherited MAKEFLAGS (flow/run.sh and `make signoff`); with it, `signoff sim
+signoff/entropy.toml flow` under MAKEFLAGS=-j2 gives the figures in the table, and the old script
+fails the same way under it. No whole run of 59fa1e5 is recorded here. Run K repeats run G (the
+whole run at 3fe0532, the same design, 3,558 s on a faster machine) figure for figure wherever the
+table quotes a ring, top, stage, sampler, preset or ripple row; its model bench is the first whole
+run in which the revision-3 model rows have values. The CPU-s per bench, the wall time and what
+limits it are in doc/design_review.rst (DR21).
+`signoff/entropy.toml` judges every row on the **drawn ring**:
 c_stage and str_ring carry their layout keys, so every bench simulates their capacitance-only
 extraction, with the schematics of the blocks not drawn (tg_dff, tg_xor, out_buffer; signoff
 labels such mixed rows "schematic"). `signoff/str_ring.toml` judges the drawn ring alone. "worst"
@@ -67,10 +80,10 @@ on its extracted layout (doc/notes/c_stage_rev3_sizing.md).
 | sampler_delta (sampler, own rows a corner) | +-4 ff_cold, +-5.4 tt, +-9 ss | -4.49 ps (tt) | -4.49 (tt), +2.39 (ss_cold), +1.38 (ss_hot), -3.84 (ff_cold) | extracted stage, flop schematic | met |
 | spread_fast (str_ring.toml, drawn ring alone) | <= 10% | 3.04% (ff_cold) | 0.26% (ss_hot) to 3.04%; the fast ring alone (benches/ring_fast.sp, release + 70 ns) | extracted ring | met |
 | DRC, LVS, extraction (c_stage, str_ring) | zero errors, match | 0 errors, match | c_stage 158.6 um2, str_ring 2,886.3 um2 | drawn layout | met |
-| model_fast, model_slow (model) | <= 5% | no value | the model bench's stage fit at the ring's cadence is undecided at every corner on the revision-3 stage (doc/notes/model_cadence_rev3.md) | model against the extracted ring | **open** |
-| health_bench, health_reset (health) | 0 | 0 failed checks, 0 unknowns | with the revision-2 ring's K and cutoffs (not regenerated: see model_fast) | model, Icarus | met |
-| flow_violations, slack_slow, slack_fast (flow) | 0, >= 0 ns | 0; 0.310 ns slow, 0.149 ns fast | | flow's routed layout | met |
-| jitter_stage, min_entropy (stretch, estimate) | | no value | the model bench (see model_fast) | | not measured |
+| model_fast, model_slow (model) | <= 5% | 0.85% fast (ss_hot), 3.22% slow (ss_cold) | fast 0.05-0.85%, slow 0.51-3.22%; the stage fit at the ring's cadence with each polarity's Charlie parameter held at the static fit's (doc/notes/model_cadence_rev3.md) | model against the extracted ring | met |
+| health_bench, health_reset (health) | 0 | 0 failed checks, 0 unknowns | with the revision-2 ring's K and cutoffs: the revision-3 claim (0.0221 bits at K = 2,000) puts the APT cutoff at its window and the bench counts 2 failed checks with it (doc/notes/health_claim.md, section 4; pending) | model, Icarus | met (claim open) |
+| flow_violations, slack_slow, slack_fast (flow) | 0, >= 0 ns | 0; 0.310 ns slow, 0.149 ns fast | no value in run K (see above); these figures from `signoff sim signoff/entropy.toml flow` at 59fa1e5 under MAKEFLAGS=-j2 | flow's routed layout | met alone, not in a whole run |
+| jitter_stage, min_entropy (stretch, estimate) | | 54-184 fs a stage; 0.00097 bits a raw bit (slow range, ss_cold) | min_entropy 0.00097-0.0012 (the least range at each corner) | model, extracted stage | printed only |
 | ripple (stretch) | <= 1 | 0.848 (ss_hot) | 0.551 to 0.848; 0.677 at tt | extracted ring | printed only |
 | ring_area (stretch) | <= 2,500 um2 | 2,886 um2 | | drawn layout | printed only |
 
@@ -82,11 +95,12 @@ stage bench's period equation (extracted stage, drawn-wire estimates) gives 1,85
 the ring's 1,824 ps. The preset bench at ss_cold: reset current 747 uA for the ring while RST holds,
 127 uA for a SET fight (nfet against the low-Vt pfet stack) and 244 uA for a CLR fight. The drawn
 stage is 26% slower than its schematic (doc/notes/c_stage_rev3_sizing.md), so it was sized on its
-extraction. Planted faults: stage 3's reverse wire on the wrong neighbour in the layout (caught by
-LVS) and the health test's RCT compare off by two samples (caught by health_bench); stage 6's SLOW
-tied on (aimed at model_fast, which has no value) and stage 7's decoded preset lines swapped (the
-slow ring's P12 stops, so spread_slow gives an error rather than a failing value) are not counted
-as caught (signoff/pending).
+extraction. Planted faults, all four caught in run K: stage 3's reverse wire on the wrong
+neighbour in the layout (LVS, str_ring.toml); the health test's RCT compare off by two samples
+(health_bench 6); stage 6's SLOW tied on (model_fast 27.7-33.4% at the four corners: the drawn
+ring with one slow stage runs at 1,856-3,984 ps, the model of one healthy stage at 1,237-2,880 ps);
+stage 7's decoded preset lines swapped (the preset bench counts 6 tokens in the slow range at
+ss_cold: preset_errors 4).
 
 ## Use
 
@@ -97,7 +111,7 @@ Two commands do all the set-up and work, from the project's root:
                  # simulation takes about 20-30 minutes
     make test    # builds everything from source, runs the measurement tests and signoff run
                  # on each configuration in signoff/ (side by side); fails on any failure
-                 # (about 100 minutes on 8 cores)
+                 # (131 minutes on the 8 cores of run K)
 
 The project needs `signoff`, its sign-off tool, and ngspice, xschem, Magic, Netgen, KLayout,
 Icarus Verilog, Yosys, OpenROAD with its flow scripts, tclsh and make, and gnuplot for the

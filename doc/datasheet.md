@@ -12,15 +12,20 @@ schematics: `signoff/entropy.toml`, where both cells carry their layout keys, an
 `signoff/str_ring.toml`), *schematic* (kit devices with junction areas and estimated wire loads,
 for the blocks not drawn and for figures of earlier runs, marked so) or *model*
 (model/str_model.sv in Icarus, with parameters from a stage simulation at the same corner).
-"Run G" is the whole CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a clean clone at
-commit 3fe0532, the revision-3 stage (exit 2, 3,558 s; str_ring.toml SIGNOFF PASS, entropy.toml
-SIGNOFF FAIL: the model bench's rows had no value and two faults were not counted as caught,
-which the pending list of 3ba27cf now holds; README); it gives every figure of the ring, top,
-stage, sampler, preset and ripple below that names it. Earlier runs, of the revision-2 stage:
-"run D" is the whole CI run on a clean clone at
-commit 958ce65 (exit 0, 6,268 s; entropy.toml SIGNOFF OPEN, str_ring.toml SIGNOFF PASS); "run E" the whole CI run at af26277 (exit 0, 6,383 s; the same verdicts), which repeats every figure of run D but the model's; "run A" the whole CI run at a102a13 (schematic ring); "run H" is `signoff sim
+"Run K" is the whole CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`) on a clean clone at
+commit 14640fd, the revision-3 stage, on a machine of 8 cores (exit 2, 7,875 s; str_ring.toml
+SIGNOFF PASS; entropy.toml SIGNOFF FAIL, 29 of 37 spec items passed and the 3 planted faults
+caught: its flow bench stopped because it inherited `make test`'s -j2, mended in 59fa1e5, where
+`signoff sim signoff/entropy.toml flow` alone gives the figures below; every other miss is on the
+pending list; README); it gives every figure of the ring, top, stage, sampler, preset, ripple and
+model benches below that names it. "Run G", the whole CI run at 3fe0532 (the same design; exit 2,
+3,558 s on a faster machine), gave the same figures for the ring, top, stage, sampler, preset and
+ripple benches wherever this datasheet quotes them; its model bench stopped before the model ran.
+Earlier runs, of the revision-2 stage: "run E" the whole CI run at af26277 (exit 0, 6,383 s;
+entropy.toml SIGNOFF OPEN, str_ring.toml SIGNOFF PASS); "run H" is `signoff sim
 signoff/entropy.toml health` and "run F" `signoff sim signoff/entropy.toml flow`, both at
-7466369 (the drawn ring's K and cutoffs). Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss,
+7466369 (the drawn ring's K and cutoffs, which the committed health test still carries).
+Corners: tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ss_hot (ss,
 1.62 V, 125 C), ff_cold (ff, 1.98 V, -40 C).
 
 ## Pins of trng_top
@@ -43,11 +48,11 @@ asynchronous), `raw` (OUT), `fail` (sticky until rst), `done` (sticky: the start
 | RST pulse width | >= 5 ns | |
 | RANGE set-up to RST falling | >= 2 ns | the latch closes as RST falls |
 | RANGE hold after RST falling | >= 2 ns | RANGE is ignored while RST is low |
-| OUT valid after CLK rising | <= 3 ns, within 10% of a rail | settle row: worst 0.0097% of VDD at 3 ns (ff_cold, slow range, run G, extracted ring) |
+| OUT valid after CLK rising | <= 3 ns, within 10% of a rail | settle row: worst 0.0097% of VDD at 3 ns (ff_cold, slow range, run K, extracted ring) |
 | Lock into the evenly spaced mode | see below | from RST falling |
 | Health test: start-up window | 1024 test samples = 1024 K clocks | DONE rises at its end |
 
-## The ring in both ranges (run G, ring bench, extracted)
+## The ring in both ranges (run K, ring bench, extracted)
 
 From 30 ns after release; period = 2 x the mean interval of P12; spread = largest deviation of an
 interval from the mean, over the mean; lock = end of the last interval more than 10% off the mean.
@@ -72,14 +77,14 @@ couples into the slower ring.
 
 ![Period and spread over the corners](corners.png)
 
-Both plots are drawn from run G by `make plots RUN=build/signoff/entropy` (plots/*.gp).
+Both plots were drawn from run G (whose figures run K repeats) by `make plots RUN=build/signoff/entropy` (plots/*.gp).
 
-**Mismatch yield of the lock rows** (run G, ring bench, 20 fixed-seed mismatch samples at each of
+**Mismatch yield of the lock rows** (run K, ring bench, 20 fixed-seed mismatch samples at each of
 ss_cold and ss_hot, extracted): fast range 40 of 40 samples lock at 0 ns; slow range 40 of 40
 lock within 19.3 ns (ss_hot sample 12; limit 30 ns): lock_slow is met (doc/attempts/lock_slow.md).
 Over the 40 samples the fast spread is at most 3.82% and the slow spread at most 5.73%.
 
-## Power (run G, top bench, fast range, extracted ring)
+## Power (run K, top bench, fast range, extracted ring)
 
 | corner | supply power | ring frequency |
 |---|---|---|
@@ -89,13 +94,13 @@ Over the 40 samples the fast spread is at most 3.82% and the slow spread at most
 | ff_cold | 4.67 mW | 814 MHz |
 
 The ring alone takes 1.99 mW at tt by the stage bench's energy (0.284 pJ a stage and a period,
-extracted stage). While RST holds, the ring draws 747 uA at ss_cold (preset bench, run G); a SET
+extracted stage). While RST holds, the ring draws 747 uA at ss_cold (preset bench, run K); a SET
 fight (force nfet against an enabled stage's low-Vt pfet stack) 127 uA and a CLR fight (force
 pfet against the nfet stack) 244 uA there. The same bench outside CI (`signoff sim signoff/entropy.toml preset
---corner C`, extracted, the design of run G): ring 1,053 uA, SET 191 uA, CLR 333 uA at tt;
+--corner C`, extracted, the design of run K): ring 1,053 uA, SET 191 uA, CLR 333 uA at tt;
 1,673 uA, 294 uA and 540 uA at ff_cold (1.98 V).
 
-## The raw bit (run G, extracted ring)
+## The raw bit (run K, extracted ring)
 
 Sampled duty of OUT (share of 200 sampled bits that are 1; top and top_slow benches), the ring's
 own parity duty (share of time the parity of the 13 phases is 1, ring bench), and the sampler
@@ -117,53 +122,53 @@ range's wherever its capacitors leave it, and OUT misses at ss_hot (fast) and ff
 1 - p): 0.42 bits at 25% (slow range, ff_cold). Whole-circuit function: 0 errors in 200 cycles of
 each range at every corner; closest approach of a phase edge to the flops' clock 0.05-0.70 ps.
 
-## The ring's model (run E, revision-2 stage; no figures on revision 3)
+## The ring's model (run K, extracted stage and ring)
 
-In run G the model bench stopped at every corner before the model ran: its stage fit at the
-ring's cadence is undecided on the revision-3 stage (doc/notes/model_cadence_rev3.md), so
-model_fast and model_slow have no value and stay open. The table below is the revision-2 stage's
-(run E, extracted), kept for the model's form; it does not describe the committed stage.
+The model bench (doc/benches/model.md) fits one drawn stage at each corner: the stage bench's
+deck gives each polarity's Charlie parameter (static fit), and the same stage driven at the ring's
+cadence gives the delays Dff, Drr and the rise/fall figures, with Dch held
+(doc/notes/model_cadence_rev3.md). model/str_model.sv then runs in Icarus with those figures and
+the sampler's capture offset delta, and its period is compared with the drawn ring's (ps):
 
-| corner | Dff | Drr fast / slow | Dch fast / slow | rise/fall fast / slow | reverse rise/fall fast / slow | delta | ring period fast / slow | model period fast / slow | error fast / slow (limit 5%) |
+| corner | Dff fast / slow | Drr fast / slow | Dch fast / slow | rise/fall fast / slow | reverse rise/fall fast / slow | delta | ring period fast / slow | model period fast / slow | error fast / slow (limit 5%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 328.1 | 432.2 / 831.4 | 23.9 / 55.9 | +26.0 / -42.2 | +20.0 / -113.7 | -0.51 | 1,653.8 / 2,564.9 | 1,649.7 / 2,565.8 | 0.25% / 0.03% |
-| ss_cold | 530.4 | 694.9 / 1,253.2 | 25.5 / 77.6 | -70.5 / -115.6 | -55.8 / -192.6 | +8.25 | 2,645.1 / 3,967.1 | 2,627.4 / 3,908.3 | 0.67% / 1.48% |
-| ss_hot | 482.6 | 638.8 / 1,088.5 | 35.2 / 83.0 | +106.4 / +1.8 | +72.7 / -96.5 | +19.03 | 2,491.8 / 3,826.5 | 2,490.8 / 3,750.3 | 0.04% / 1.99% |
-| ff_cold | 234.0 | 298.5 / 609.9 | 20.9 / 40.3 | -2.4 / -61.7 | +2.7 / -119.2 | -4.49 | 1,160.9 / 1,859.4 | 1,157.9 / 1,859.5 | 0.26% / 0.00% |
+| tt | 356.1 / 375.4 | 470.5 / 1,043.8 | 39.1 / 107.4 | -6.5 / +139.1 | +7.2 / +276.1 | -4.49 | 1,823.5 / 3,317.2 | 1,834.0 / 3,275.5 | 0.58% / 1.26% |
+| ss_cold | 451.7 / 484.1 | 599.0 / 1,261.2 | 33.5 / 123.4 | -15.4 / +162.1 | +23.3 / +308.1 | +2.39 | 2,286.4 / 4,118.2 | 2,287.5 / 3,985.6 | 0.05% / 3.22% |
+| ss_hot | 550.2 / 603.0 | 735.0 / 1,575.9 | 67.9 / 149.0 | -15.5 / +197.5 | -27.3 / +397.6 | +1.38 | 2,855.5 / 5,038.2 | 2,879.9 / 4,955.2 | 0.85% / 1.65% |
+| ff_cold | 237.7 / 249.5 | 316.4 / 725.9 | 27.2 / 72.6 | +1.0 / +96.5 | +25.1 / +193.8 | -3.84 | 1,226.2 / 2,265.1 | 1,236.5 / 2,253.5 | 0.84% / 0.51% |
 
-In run E (revision 2) model_fast and model_slow were met at every corner. Each polarity fires with its own reverse delay
-(the reverse rise/fall, Drr of a rising Q less a falling Q's); without it the slow range missed
-the ring by 6.15% at ss_hot (doc/notes/model_reverse_risefall.md). Under mismatch (20 samples at
-tt, `signoff sim signoff/entropy.toml model --corner tt --samples 20`, outside CI) one sample
-stage's fit misses its own mismatched ring by up to 4.3% (fast) and 7.6% (slow): the model is
-fitted to one stage, and the rows are judged at nominal devices.
+model_fast and model_slow are met at every corner. The static fit alone would miss the slow
+range by 3.96-7.69%. The model follows the ring's period, not its slow alternation: its noiseless
+slow range has high - low of -193 to -395 ps (parity 2.2-3.6%) where the drawn ring's is -46 to
+-121 ps (parity 16.7-44.8%), so the entropy figures below take the ring's parity duty.
 
 **Jitter and min-entropy (estimates: ngspice devices are silent in transient).** One drawn stage
 at its switching threshold with its keeper loop opened at DC (its noise kept), thermal noise
 referred to the input and integrated to the unity-gain frequency, over the slew of Q at 50%;
 flicker noise is not credited. The phase walk sigma_acc is the event model's common phase over one
 clock with that jitter on every firing; min-entropy per raw bit from sigma_acc, the period and
-the ring's duty (measure/entropy.tcl, doc/benches/health.md).
+the ring's parity duty less the capture offset's share (measure/entropy.tcl,
+doc/benches/health.md).
 
 | corner | sigma_stage (fs) | sigma_acc fast / slow (fs a clock) | H per raw bit fast / slow (bits) |
 |---|---|---|---|
-| tt | 93 | 171 / 145 | 0.0031 / 0.0017 |
-| ss_cold | 130 | 191 / 193 | 0.0022 / 0.0015 |
-| ss_hot | 163 | 281 / 381 | 0.0034 / 0.0030 |
-| ff_cold | 59 | 133 / 99 | 0.0034 / 0.0016 |
+| tt | 95 | 166 / 120 | 0.0027 / 0.0011 |
+| ss_cold | 109 | 169 / 134 | 0.0022 / 0.0010 |
+| ss_hot | 184 | 240 / 208 | 0.0025 / 0.0012 |
+| ff_cold | 54 | 116 / 77 | 0.0028 / 0.0010 |
 
-The jitter table is run E's (revision-2 stage): the model bench gives no jitter on revision 3 yet
-(see above). By that estimate the raw bit (OUT, 100 Mb/s) carries about 0.002 bits of min-entropy per bit
-(the least, 0.0015, slow range at ss_cold; run E): it is a raw source for a conditioner, and the health test
-checks one bit in K.
+By that estimate the raw bit (OUT, 100 Mb/s) carries about 0.001 bits of min-entropy per bit in
+the slow range and 0.002-0.003 in the fast range (the least, 0.00097, slow range at ss_cold): it is
+a raw source for a conditioner, and the health test checks one bit in K.
 
 ## Health test (rtl/health_test.sv)
 
 | figure | value | source |
 |---|---|---|
-| decimation K | 2,000 clocks a test sample (one every 20 us at 100 MHz) | rtl/health_params.svh, written by measure/claim.tcl from the model bench at the four corners and 20 mismatch samples at tt and the top benches' OUT duty, all on the extracted ring at 38f2e25 (doc/benches/health.md) |
+| decimation K | 2,000 clocks a test sample (one every 20 us at 100 MHz) | rtl/health_params.svh, written by measure/claim.tcl from the model bench at the four corners and 20 mismatch samples at tt and the top benches' OUT duty, all on the extracted ring of the **revision-2** stage at 38f2e25 (doc/benches/health.md) |
 | claim H | 0.0290 bits a test sample (least over the four corners, the 20 samples and both ranges of the model's estimate, halved: slow range at tt sample 5); the aim of 0.2 bits is **not met** at any K up to 2,000 | the same; doc/notes/health_claim.md, section 3 |
 | bias cap | 0.074 bits (OUT at 95%, slow range at ff_cold) | top_slow bench at 38f2e25 |
+| claim on the revision-3 ring (**open**, not in the committed files) | 0.0221 bits at K = 2,000 (slow range at ss_cold), bias cap 0.415 bits, RCT 907, APT 1,024 of 1,024: the APT could never fire, and the health bench counts 2 failed checks with those figures; against this estimate the committed cutoffs raise false alarms at about 2^-15 rather than 2^-20 | measure/claim.tcl on run K's values; doc/notes/health_claim.md, section 4 |
 | RCT cutoff | 690 equal samples (SP 800-90B 4.4.1, alpha 2^-20) | |
 | APT cutoff | 1,022 of a window of 1,024 (SP 800-90B 4.4.2, alpha 2^-20): it catches only a window with at most 2 rare values | |
 | start-up window | 1,024 test samples, 2,048,000 clocks (20.5 ms at 100 MHz); DONE rises at its end | |
@@ -185,8 +190,8 @@ have 3 ns output delay (doc/benches/flow.md).
 
 | cell | drawn area | source |
 |---|---|---|
-| c_stage | 158.6 um2 (17.495 x 9.065 um) | run G (str_ring.toml: DRC clean, LVS match) |
-| str_ring (13 stages, RANGE latch, SLOW buffer, decode) | 2,886 um2 | run G (ring_area, the bounding box of str_ring); stretch row, goal 2,500 um2, not met |
+| c_stage | 158.6 um2 (17.495 x 9.065 um) | run K (str_ring.toml: DRC clean, LVS match) |
+| str_ring (13 stages, RANGE latch, SLOW buffer, decode) | 2,886 um2 | run K (ring_area, the bounding box of str_ring); stretch row, goal 2,500 um2, not met |
 
 ![Layout of str_ring](layout.png)
 
@@ -196,18 +201,22 @@ The sampler, XOR tree and buffer are not drawn yet.
 
 | row | figure | source |
 |---|---|---|
-| ripple | spread ratio against a five-stage inverter ring under 50 mVpp, 20 MHz ripple: 0.677 tt, 0.551 ss_cold, 0.848 ss_hot, 0.573 ff_cold (goal < 1) | run G, extracted ring |
-| ring_area | 2,886 um2 (goal 2,500) | run G, drawn layout |
-| jitter_stage | no value in run G (the model bench stopped); 59-163 fs a stage on the revision-2 stage (an estimate; table above) | run D, extracted revision-2 stage |
-| min_entropy | no value in run G; 0.0015-0.0030 bits per raw bit on the revision-2 stage (an estimate) | run E, model |
+| ripple | spread ratio against a five-stage inverter ring under 50 mVpp, 20 MHz ripple: 0.677 tt, 0.551 ss_cold, 0.848 ss_hot, 0.573 ff_cold (goal < 1) | run K, extracted ring |
+| ring_area | 2,886 um2 (goal 2,500) | run K, drawn layout |
+| jitter_stage | 54-184 fs a stage (an estimate; table above) | run K, extracted stage |
+| min_entropy | 0.00097-0.0012 bits per raw bit, the least of both ranges at each corner (an estimate) | run K, model |
 
 ## Open items
 
-Printed by CI from `signoff/pending`; each stands with its best figure and the attempts
-recorded in doc/attempts/:
-- lock_slow: 6 of 40 mismatch samples never lock in the slow range (extracted ring).
-- The raw bit's bias: OUT duty 14-68% (fast) and 6.5-95% (slow) over the corners, against
-  35-65% (own rows out_duty_*, parity_duty_*); the capture offset at ss_hot (+19.0 ps against
-  9 ps) and ff_cold (-4.49 ps against 4 ps).
-- The sampler's capture offset at the crossing ff, 1.62 V, 125 C (+10.64 ps against 9.32 ps;
-  doc/crossings.md, extracted stage).
+Printed by CI from `signoff/pending`; each stands with its best figure and, where attempts were
+made, their records in doc/attempts/ (figures of run K):
+- The raw bit's bias: ring parity duty 31.9% at ff_cold in the fast range (met at the other
+  corners) and 16.7-44.8% in the slow range, against 40-60%; OUT duty 73% at ss_hot (fast) and
+  25% at ff_cold and 39.5% at tt (slow), against 35-65% (40-60% at tt); OUT runs 7.5-21 points
+  above the ring's parity duty at every corner (doc/attempts/parity_duty.md,
+  doc/notes/out_duty_sampling.md).
+- The health test's claim, K and cutoffs are the revision-2 ring's (see Health test above).
+- The sampler's capture offset at the crossing ff, 1.62 V, 125 C was last run behind the
+  revision-2 stage (+10.64 ps against 9.32 ps; doc/crossings.md) and is not rerun yet.
+- Power 2.85 mW at tt against the architecture's budget of 2.7 mW (the specification's 3 mW is
+  met); ring area 2,886 um2 against the goal of 2,500 um2 (stretch).

@@ -118,67 +118,73 @@ a copy of the formula under build/entropy/ serves (never committed).
 
 ## Results (extracted c_stage and str_ring)
 
-Each column from one run `signoff sim signoff/entropy.toml model --corner C --samples 0` on the
-tree of 62f6a2c before its wire loads moved into benches/wires.sp (the same values): c_stage and
-str_ring extracted (capacitance only, their layout keys), tg_dff and tg_xor on their schematics;
-the four runs side by side. The model's figures come from Icarus with the parameters of step a2;
+Each column from run K, the whole CI run at 14640fd (README): `signoff run
+signoff/entropy.toml`'s model bench at each corner, c_stage and str_ring extracted (capacitance
+only, their layout keys), tg_dff and tg_xor on their schematics; the revision-3 stage. The same
+figures came from `signoff sim signoff/entropy.toml model --corner tt,ss_cold,ss_hot,ff_cold
+--samples 0` on that tree. The model's figures come from Icarus with the parameters of step a2;
 sigma and H are estimates.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| error, fast (%) | 0.2494 | 0.6694 | 0.03633 | 0.2607 |
-| error, slow (%) | 0.03481 | 1.482 | 1.991 | 0.00351 |
-| ring period, fast (ps) | 1653.8 | 2645.1 | 2491.8 | 1160.9 |
-| model period, fast (ps) | 1649.7 | 2627.4 | 2490.8 | 1157.9 |
-| ring period, slow (ps) | 2564.9 | 3967.1 | 3826.5 | 1859.4 |
-| model period, slow (ps) | 2565.8 | 3908.3 | 3750.3 | 1859.5 |
-| error with the static fit, slow (%) | 6.797 | 2.845 | 0.6025 | 6.183 |
-| high - low, slow: ring (ps) | 88.62 | 340.4 | -275.6 | 123.1 |
-| high - low, slow: model (ps) | 85.40 | 250.6 | -207.1 | 122.2 |
-| Dff (ps) | 328.1 | 530.4 | 482.6 | 234.0 |
-| Drr fast (ps) | 432.2 | 694.9 | 638.8 | 298.5 |
-| Drr slow (ps) | 831.4 | 1253.2 | 1088.5 | 609.9 |
-| Dch fast (ps) | 23.91 | 25.50 | 35.24 | 20.89 |
-| Dch slow (ps) | 55.87 | 77.59 | 83.03 | 40.31 |
-| rise/fall, fast / slow (ps) | 26.00 / -42.21 | -70.51 / -115.6 | 106.4 / 1.763 | -2.413 / -61.69 |
-| reverse rise/fall, fast / slow (ps) | 19.95 / -113.7 | -55.85 / -192.6 | 72.72 / -96.49 | 2.687 / -119.2 |
-| delta (ps) | -0.5118 | 8.251 | 19.03 | -4.494 |
-| sigma_stage (fs, estimate) | 92.69 | 130.4 | 163.3 | 59.27 |
-| output form (fs, estimate) | 2514.8 | 5724.4 | 5136.5 | 1398.7 |
-| bias: F = RB (V) | 0.8704 | 0.6763 | 0.8582 | 0.912 |
-| gain at the bias point | 408.2 | 763.8 | 512.4 | 333.5 |
-| sigma_acc fast (fs/clock, estimate) | 171.1 | 190.7 | 280.9 | 132.5 |
-| sigma_acc slow (fs/clock, estimate) | 145.1 | 193.2 | 380.6 | 98.68 |
-| sigma_s sqrt(Tclk/(NT Dff)), fast (fs) | 208.9 | 231.2 | 303.4 | 158.2 |
-| the same, slow (fs) | 252.8 | 281.9 | 362.2 | 192.1 |
-| model duty, fast (%) | 39.67 | 63.20 | 8.464 | 55.23 |
-| model duty, slow (%) | 71.90 | 88.93 | 7.501 | 95.84 |
-| forms' duty difference, fast (points) | 0.02 | 0.1 | 0.06 | 0.02 |
-| forms' duty difference, slow (points) | 0.37 | 0.13 | 0.09 | 0.06 |
-| raw-bit duty for H, fast (%) | 37.00 | 56.55 | 7.871 | 51.60 |
-| raw-bit duty for H, slow (%) | 73.16 | 88.89 | 1.000 | 97.71 |
-| H fast (bits, estimate) | 0.003099 | 0.002159 | 0.003378 | 0.003421 |
-| H slow (bits, estimate) | 0.001694 | 0.001458 | 0.00298 | 0.001589 |
+| error, fast (%) | 0.5785 | 0.05086 | 0.8521 | 0.843 |
+| error, slow (%) | 1.257 | 3.219 | 1.648 | 0.5092 |
+| ring period, fast (ps) | 1823.5 | 2286.4 | 2855.5 | 1226.2 |
+| model period, fast (ps) | 1834.0 | 2287.5 | 2879.9 | 1236.5 |
+| ring period, slow (ps) | 3317.2 | 4118.2 | 5038.2 | 2265.1 |
+| model period, slow (ps) | 3275.5 | 3985.6 | 4955.2 | 2253.5 |
+| error with the static fit, fast (%) | 1.933 | 0.8581 | 2.058 | 2.198 |
+| error with the static fit, slow (%) | 7.332 | 3.96 | 6.314 | 7.688 |
+| high - low, fast: ring (ps) | -22.54 | -38.62 | 5.037 | -37.16 |
+| high - low, fast: model (ps) | -0.2008 | -11.35 | 28.62 | -17.09 |
+| high - low, slow: ring (ps) | -110.2 | -45.81 | -106.9 | -120.9 |
+| high - low, slow: model (ps) | -277.6 | -322.8 | -395.3 | -193.4 |
+| Dff fast / slow (ps) | 356.1 / 375.4 | 451.7 / 484.1 | 550.2 / 603 | 237.7 / 249.5 |
+| Drr fast / slow (ps) | 470.5 / 1044 | 599 / 1261 | 735 / 1576 | 316.4 / 725.9 |
+| Dch fast / slow (ps, static fit, held) | 39.09 / 107.4 | 33.5 / 123.4 | 67.92 / 149 | 27.23 / 72.59 |
+| rise/fall, fast / slow (ps) | -6.458 / 139.1 | -15.38 / 162.1 | -15.51 / 197.5 | 1.021 / 96.5 |
+| reverse rise/fall, fast / slow (ps) | 7.157 / 276.1 | 23.32 / 308.1 | -27.3 / 397.6 | 25.07 / 193.8 |
+| fit rms, fast / slow (ps) | 7.427 / 11.32 | 8.298 / 17.65 | 11.83 / 19.88 | 4.065 / 6.246 |
+| delta (ps) | -4.486 | 2.393 | 1.377 | -3.84 |
+| sigma_stage (fs, estimate) | 95.43 | 108.5 | 183.8 | 53.82 |
+| output form (fs, estimate) | 3683 | 6645 | 1.042e+04 | 1770 |
+| bias: F = RB (V) | 0.9471 | 0.869 | 0.8978 | 0.9973 |
+| gain at the bias point | 452.2 | 1033 | 475.9 | 341.1 |
+| sigma_acc fast (fs/clock, estimate) | 165.9 | 169.1 | 239.8 | 116.5 |
+| sigma_acc slow (fs/clock, estimate) | 119.8 | 133.9 | 207.7 | 77.24 |
+| sigma_s sqrt(Tclk/(NT Dff)), fast (fs) | 206.5 | 208.5 | 319.9 | 142.5 |
+| the same, slow (fs) | 246.3 | 246.7 | 374.2 | 170.4 |
+| model duty, fast (%) | 53.1 | 45.42 | 55.83 | 45.04 |
+| model duty, slow (%) | 3.315 | 3.428 | 2.228 | 3.556 |
+| forms' duty difference, fast (points) | 0.07 | 0 | 0.12 | 0.06 |
+| forms' duty difference, slow (points) | 0.04 | 0.03 | 0.03 | 0.89 |
+| forms' rms step ratio, fast / slow | 0.9975 / 0.9975 | 0.9975 / 0.9975 | 0.9975 / 0.9975 | 0.9975 / 0.9975 |
+| ring parity duty, fast / slow (%) | 43.36 / 30.02 | 41.72 / 44.81 | 51.92 / 38.09 | 31.9 / 16.7 |
+| raw-bit duty for H, fast (%) | 46.56 | 40.36 | 51.29 | 35.97 |
+| raw-bit duty for H, slow (%) | 31.78 | 44.06 | 37.74 | 18.9 |
+| H fast (bits, estimate) | 0.002725 | 0.002215 | 0.002516 | 0.002846 |
+| H slow (bits, estimate) | 0.001082 | 0.0009733 | 0.001234 | 0.001021 |
 
-Rows: model_fast and model_slow met at all four corners (worst 0.67% fast at ss_cold, 1.99% slow
-at ss_hot); the bench's own forms rows met (duty within 0.37 points, step rms ratio 0.998). Before
-the model took the reverse rise/fall (attempts 1 and 2 of doc/attempts/model_slow.md) the slow
-range missed the drawn ring by 6.15% at ss_hot. The raw-bit duty for H at ss_hot, slow, is held at
-its floor of 1% (the ring's parity duty 3.7% less 13 delta / T = 6.5 points).
+Rows: model_fast and model_slow met at all four corners (worst 0.85% fast at ss_hot, 3.22% slow
+at ss_cold); the bench's own forms rows met (duty within 0.89 points, step rms ratio 0.9975). The
+static fit alone misses the slow range by 3.96-7.69%. The model's slow range alternates more than
+the ring's (high - low -193 to -395 ps against -46 to -121 ps), so its own slow duty (2.2-3.6%)
+is not the ring's; H takes the ring's parity duty less 13 delta / T (doc/notes/model_cadence_rev3.md).
 
-Time a corner on one thread, four runs side by side: 517 s (tt), 521 s (ss_cold), 531 s
-(ss_hot), 522 s (ff_cold): the static stage deck 92 s at tt, the cadence deck 69 s, the sampler
-deck 100 s, the ring deck 221 s, noise 1 s, Icarus about 35 s. This is above the architecture's
-plan of 5 minutes a corner; the ring deck (two extracted rings with their sampler banks to
-release + 105 ns) is the largest part.
+Time a corner in run K (steps' wall times, the ring deck beside the others): 1,680 s (tt), 1,774 s
+(ss_cold), 1,943 s (ss_hot), 1,679 s (ff_cold) of steps, of which the ring deck 811-960 s and the
+static, cadence and sampler decks together 806-954 s, on a loaded machine of 8 cores; under the
+planted fault, on a lightly loaded one, 882-1,115 s. A corner thus takes about half its steps'
+time in wall time.
 
-On the schematic (commit ccc1337, before the ring was drawn) the same bench gave model_fast
-0.19-1.41% and model_slow 0.87-3.33% over the four corners.
+The planted fault `tests/faults/slow_on_stage6.patch` (stage 6's SLOW tied to VDD) in run K's
+fault phase: model_fast 31.3% (tt), 32.3% (ss_cold), 27.7% (ss_hot), 33.4% (ff_cold): the drawn ring
+with one slow stage runs at 2,668.5, 3,379.1, 3,984.3 and 1,856.0 ps against the model's 1,834.0,
+2,287.5, 2,879.9 and 1,236.5 ps.
 
-The planted fault `tests/faults/slow_on_stage6.patch` (stage 6's SLOW tied to VDD), applied to a
-copy under build/ and run with the same command on the schematic ring (commit ccc1337): model_fast 33.5% at tt (ring 1693.6 ps against
-the model's 1126.3 ps) and 30.8% at ss_cold (2577.3 ps against 1783.1 ps); model_slow 1.7% and
-0.9% (SLOW is on in that range anyway).
+On the revision-2 stage (extracted, `signoff sim` at 62f6a2c) the same bench gave model_fast 0.04-0.67% and
+model_slow 0.00-1.99%; on the schematic ring (commit ccc1337) model_fast 0.19-1.41% and
+model_slow 0.87-3.33%.
 
 ## Figures
 

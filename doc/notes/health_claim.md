@@ -102,3 +102,34 @@ What the claim means: at 0.029 bits a test sample the APT catches only a window 
 rare values in 1,024, and the RCT a run of 690 equal samples (690 x 2,000 clocks, 13.8 ms): the
 start-up test catches a stuck, stopped or nearly stuck ring, not a moderately biased one. A claim
 nearer the aim of 0.2 bits needs more jitter a clock or K beyond the architecture's 2,000.
+
+## 4. The revision-3 ring's claim leaves the APT no room
+
+Figures from `tclsh measure/claim.tcl` on the values of the whole CI run at 14640fd (README, run
+K): the model bench's sigma_acc and periods and the top and top_slow benches' OUT duty at the four
+corners, extracted c_stage and str_ring. The 20 mismatch samples at tt were not run for this claim
+(a model run takes 1,000-2,200 CPU-s a sample); with them the claim could only be lower.
+
+**Failure.** The claim is 0.0221 bits a test sample at K = 2,000 (slow range at ss_cold:
+sigma_acc 133.9 fs a clock, T 4,118.2 ps, OUT duty 52.5%), RCT_CUTOFF 907, and an APT cutoff of
+1,024 of 1,024: the APT can never fire. With these figures written into a scratch copy,
+`signoff sim signoff/entropy.toml health` gives health_bench = 2 ("no stream that only the APT
+catches: runs of 1024 reach the RCT cutoff 907"); every healthy stream passes and the stuck,
+stopped and biased streams are caught by the RCT at sample 907-908.
+
+**Cause.** The jitter part at K = 2,000 is below the 0.0236 bits under which the APT's cutoff
+(measure/entropy.tcl, `apt_cutoff`) reaches its window of 1,024. The revision-3 slow range walks 133.9 fs a clock at ss_cold
+against 193 fs on the revision-2 ring, over a period of 4,118 ps against 3,967 ps. The bias is no
+longer what bounds the claim: the bias cap is 0.415 bits (OUT 25% in the slow range at ff_cold).
+
+**Not fixed.** K beyond the architecture's 2,000, or more jitter a clock. By the same formula
+at ss_cold's slow-range figures, K = 3,000 gives 0.0272 bits, an APT cutoff of 1,022 and an RCT
+cutoff near 740, the least that leaves the bench a stream only the APT catches (2 rare values a
+window, runs of 511); K = 2,500 gives 0.0247 bits and a cutoff of 1,023 (not computed through
+measure/claim.tcl, whose K stops at 2,000). Until then the
+committed rtl/health_params.svh and tb/health_corners.svh keep the revision-2 ring's claim (0.0290
+bits, RCT 690, APT 1,022 of 1,024), on the pending list as health_claim_rev3. Against the
+revision-3 estimate of 0.0221 bits those cutoffs raise a false alarm more often than 2^-20: about
+2^-15 a sample for the RCT (2^(-0.0221 x 689)) and 2^-15.5 a window for the APT (the binomial tail
+of 1,022 alike in 1,024 at p = 2^-0.0221). The estimate is itself halved and credits no flicker
+noise.
