@@ -118,7 +118,10 @@ The revision-3 stage's rise/fall drifts 6 ps from ss_cold to ss_hot (it drifted 
 revision 2), and the capture offset meets its budget at every corner; the fast range's parity
 misses at ff_cold (the ss-to-ff spread of the stage's rise/fall, at the shortest period), the slow
 range's wherever its capacitors leave it, and OUT misses at ss_hot (fast) and ff_cold and tt
-(slow): doc/attempts/parity_duty.md. The bias bounds the min-entropy of a raw bit by -log2 max(p,
+(slow): doc/attempts/parity_duty.md. The capture offset of the sampler bench is not the whole
+circuit's: read back at the clock edges, the phases' parity in the top benches is the ring's
+(51.5% at ss_hot, fast), and OUT sits 7.5-21 points above it because the 13 flops resolve near
+edges towards 1, as an offset of about -15 to -47 ps (doc/notes/out_duty_sampling.md). The bias bounds the min-entropy of a raw bit by -log2 max(p,
 1 - p): 0.42 bits at 25% (slow range, ff_cold). Whole-circuit function: 0 errors in 200 cycles of
 each range at every corner; closest approach of a phase edge to the flops' clock 0.05-0.70 ps.
 
@@ -213,8 +216,9 @@ made, their records in doc/attempts/ (figures of run K):
 - The raw bit's bias: ring parity duty 31.9% at ff_cold in the fast range (met at the other
   corners) and 16.7-44.8% in the slow range, against 40-60%; OUT duty 73% at ss_hot (fast) and
   25% at ff_cold and 39.5% at tt (slow), against 35-65% (40-60% at tt); OUT runs 7.5-21 points
-  above the ring's parity duty at every corner (doc/attempts/parity_duty.md,
-  doc/notes/out_duty_sampling.md).
+  above the ring's parity duty at every corner, because the flops in the whole circuit resolve
+  near edges towards 1 (as a capture offset, about -15 to -47 ps, against the sampler bench's
+  -4.49 to +2.39 ps) (doc/attempts/parity_duty.md, doc/notes/out_duty_sampling.md).
 - The health test's claim, K and cutoffs are the revision-2 ring's (see Health test above).
 - The sampler's capture offset at the crossing ff, 1.62 V, 125 C was last run behind the
   revision-2 stage (+10.64 ps against 9.32 ps; doc/crossings.md) and is not rerun yet.

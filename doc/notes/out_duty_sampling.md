@@ -19,18 +19,31 @@ frac(k x 10 ns / T), k = 0..199):
 | slow | ss_hot | 198.62 MHz | 1.986 | 0.8% | 45.5% | 38.0% | +7.5 |
 | slow | ff_cold | 440.95 MHz | 4.409 | 0.8% | 25.0% | 16.7% | +8.3 |
 
-**Cause, as far as it is known.** Two effects. (1) At every corner and in both ranges OUT is 7.5
-to 21 points above the ring's parity duty; the capture offset's first-order share, 13 delta / T,
-is at most 4.1 points (fast range at ff_cold, delta -3.84 ps), so most of the difference is not
-the flops' offset. Not yet found: whether the ring in the top bench (its phases loaded by the
-sampler bank, the XOR tree behind the flops) alternates unlike the ring bench's, or whether the
-sampled parity of 200 bits differs from the time average of the ring's parity for another reason.
-(2) At ss_hot in the fast range the clock period is 3.501 ring periods, so successive samples
-step by half a period and drift by only 0.2% of it a pair: the 200 samples cover two windows of
-about 21% of the period each and leave 29% of it unsampled, and the duty of 200 bits then weighs
-a narrow part of the parity wave. In a noiseless bench nothing spreads them; the ring's jitter
-(240 fs a clock at ss_hot, model bench) does not either within 200 cycles.
+**Cause: the flops' capture in the whole circuit, not the ring or the spread of the samples.**
+Run K's top and top_slow waveforms (the decks' linearized output, 50 ps a point: P0-P12, the
+sampler's internal clock CKD, Q0-Q12 and OUT) were read back at every corner by a one-off script
+outside the project: for each of the 200 rising CKD crossings, the 13 phases' levels at a trial
+instant before it (linear between points) against the flops' Q 3 ns later.
 
-**Not yet done.** The ring's high and low times inside the top bench beside the ring bench's, at
-one corner, to tell effect (1) apart; the bench's definition (200 cycles) is the specification's
-and stays.
+- The phases' own parity at the clock edges is the ring's: 32.5-51.5% (fast) and 14.0-45.0%
+  (slow) at the CKD crossings, within 2.7 points of the ring bench's time average, and 51.5% at
+  ss_hot. So the spread of the samples (the table's unsampled part) does not move the duty; the
+  29% gap at ss_hot averages out.
+- The flops follow the phases best at an instant 85-210 ps before CKD's crossing (the capture
+  inside the flop comes after a later clock node), where 98.4-99.6% of the 2,600 bits agree. The
+  1-2% that differ are bits whose phase had an edge close to that instant, and nearly all of them
+  flip the parity to 1: in the evenly spaced mode the count of high phases alternates between two
+  values, so every rising edge takes the parity one way and every falling edge the other, and a
+  flop that resolves a near edge towards 1 sees rising edges early and falling edges late.
+- As a capture offset, OUT - parity = -13 delta / T gives delta of about -21 ps (fast, tt),
+  -20 (ss_cold), -47 (ss_hot), -19 (ff_cold) and -25, -24, -31, -15 ps in the slow range
+  (parity averaged over +-T/26 around the best instant), against the sampler bench's -4.49, +2.39,
+  +1.38 and -3.84 ps at the same corners (`sampler_delta_*`, run K). The sampler bench, one tg_dff
+  behind its own c_stage with an ideal clock, does not give the flops' offset in the whole
+  circuit, whose clock comes through the clock buffer to 13 flops with the XOR tree behind them.
+
+**Not yet done.** Finding which difference between the two benches sets the larger offset (the
+buffered clock's edge, the flops' loads, the supply at the clock edge), so that the sampler bench
+reproduces it and the flop can be sized against it; the bias budget's capture-offset rows are met
+on the sampler bench and say nothing of this. The bench's definition (200 cycles) is the
+specification's and stays.
