@@ -58,7 +58,7 @@ plots:
 # The main job: the whole circuit at typical (top bench), with its figures. It simulates the drawn
 # ring, so the layout is built first (signoff/entropy.toml names build/lvs/str_ring.sp and the GDS).
 run: netlists layout
-	@echo "== make run: the whole circuit (top bench) at tt on the drawn ring; the simulation takes about 20-30 minutes"
+	@echo "== make run: the whole circuit (top bench) at tt on the drawn ring; the simulation takes up to about 40 minutes (37 from a fresh clone on the machine of the README's run K)"
 	signoff sim signoff/entropy.toml top --corner tt
 
 # Once, outside CI: the stage, sampler and ring benches at the crossings of the specification's

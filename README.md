@@ -108,7 +108,8 @@ Two commands do all the set-up and work, from the project's root:
 
     make run     # the main job: the whole circuit (top bench) at typical on the drawn ring,
                  # with its figures; it builds the netlists and the layout first, and the
-                 # simulation takes about 20-30 minutes
+                 # simulation takes about 40 minutes (37 on a fresh clone with an empty
+                 # HOME on the machine of run K, ngspice 2,227 CPU-s)
     make test    # builds everything from source, runs the measurement tests and signoff run
                  # on each configuration in signoff/ (side by side); fails on any failure
                  # (131 minutes on the 8 cores of run K)
