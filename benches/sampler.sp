@@ -1,13 +1,16 @@
-* sampler bench: one tg_dff behind a ring-like phase, D edges bisected and swept across CLK.
-* Steps and figures: doc/benches/sampler.md. Writes sampler_rise_NN.dat and sampler_fall_NN.dat
-* (time vdd clk p q m mb off) for measure/sampler.tcl.
+* sampler bench: one tg_dff behind a ring-like phase, D edges bisected and swept across CLK, with
+* the flop holding either level from the clock before. Steps and figures: doc/benches/sampler.md.
+* Writes sampler_rise_NN.dat and sampler_fall_NN.dat (the old level held) and sampler_riseh_NN.dat
+* and sampler_fallh_NN.dat (the new level held), (time vdd clk p q m mb off), for measure/sampler.tcl.
 .include $ROOT/benches/wires.sp
 
 * Phase source edge (100 ps, start ts): tb + k1 ps + k2 0.1 fs + k3 1e-19 s + doff. Integer steps
 * keep the bisection exact, since ngspice hands a vector to alterparam with 6 digits.
-.param pol=1 tb=2.45n k1=0 k2=0 k3=0 doff=0
+.param pol=1 hold=0 tb=2.45n k1=0 k2=0 k3=0 doff=0
 .param ts={tb + k1*1e-12 + k2*1e-16 + k3*1e-19 + doff}
 .param sa={vdd*(1-pol)} sb={vdd*pol}
+* level loaded at the first CLK edge: the old level sa (hold 0) or the new level sb (hold 1)
+.param sp={sa + hold*(sb - sa)}
 
 vdd vdd 0 {vdd}
 * RST (active high) holds the driver and its neighbours cleared for the first 0.25 ns
@@ -17,8 +20,9 @@ rrst rst_s rst 50
 * about 1 ns at ss_hot, from F at 0.4 ns); the measured one at 2.5 ns
 vclk clk_s 0 pwl(0 0 1.2n 0 1.3n {vdd} 1.7n {vdd} 1.8n 0 2.45n 0 2.55n {vdd})
 rclk clk_s clk 50
-* phase source: starting level sa from 0.4 ns, final level sb after the swept edge
-vph ph_s 0 pwl(0 0 0.3n 0 0.4n {sa} {ts} {sa} {ts+100p} {sb})
+* phase source: level sp from 0.4 ns, loaded at the first CLK edge; sa from 1.4 ns, once that edge
+* has closed the master; final level sb after the swept edge
+vph ph_s 0 pwl(0 0 0.3n 0 0.4n {sp} 1.30n {sp} 1.40n {sa} {ts} {sa} {ts+100p} {sb})
 rph ph_s ph 50
 
 * The phase p: Q of a c_stage driver, loaded as in the ring (next stage's F, the flop's D and the
@@ -55,55 +59,80 @@ set wr_vecnames
 option numdgt=7
 * pol 1: rising phase, pol 0: falling. A run captures when the flop's master ends on the phase's
 * new level (mb above m for a rising phase): its sign is decided long before Q settles.
+* hold 0: the flop holds the phase's old level from the clock before (three bisection levels and
+* eight sweep runs, for the balance point, clock-to-Q and tau); hold 1: it holds the new level (one
+* bisection level, 1 ps, and a run either side of the balance point, for the balance point only).
+foreach hold 0 1
+alterparam hold = $hold
+if $hold = 0
+  set offs = ( -1e-10 -1e-12 -1e-13 -1e-14 -1e-15 -1e-16 1e-14 1e-12 )
+  set nlev = 3
+else
+  set offs = ( -1e-12 1e-12 )
+  set nlev = 1
+end
 foreach pol 1 0
   alterparam pol = $pol
   alterparam doff = 0
   if $pol = 1
     set name = rise
+    if $hold = 1
+      set name = riseh
+    end
   else
     set name = fall
+    if $hold = 1
+      set name = fallh
+    end
   end
-  * three bisections of the phase edge on integer steps: 1 ps, 0.1 fs, 1e-19 s
+  * bisections of the phase edge on integer steps: 1 ps, 0.1 fs, 1e-19 s
   alterparam k1 = 0
   alterparam k2 = 0
   alterparam k3 = 0
   foreach level 1 2 3
-    if $level = 1
-      set lo = -1000
-      set hi = 500
-    end
-    if $level = 2
-      set lo = 0
-      set hi = 10000
-    end
-    if $level = 3
-      set lo = 0
-      set hi = 1000
-    end
-    while $hi - $lo > 1
-      let mid = floor(($lo + $hi) / 2)
-      alterparam k$level = $&mid
-      reset
-      tran 1p 5n 0 5p
-      let dm = v(xff.mb)[length(time) - 1] - v(xff.m)[length(time) - 1]
-      let dq = dm * (2 * $pol - 1)
-      if dq > 0
-        set lo = "$&mid"
-      else
-        set hi = "$&mid"
+    if $level <= $nlev
+      if $level = 1
+        set lo = -1000
+        set hi = 500
       end
-      destroy all
+      if $level = 2
+        set lo = 0
+        set hi = 10000
+      end
+      if $level = 3
+        set lo = 0
+        set hi = 1000
+      end
+      while $hi - $lo > 1
+        let mid = floor(($lo + $hi) / 2)
+        alterparam k$level = $&mid
+        reset
+        tran 1p 5n 0 5p
+        let dm = v(xff.mb)[length(time) - 1] - v(xff.m)[length(time) - 1]
+        let dq = dm * (2 * $pol - 1)
+        if dq > 0
+          set lo = "$&mid"
+        else
+          set hi = "$&mid"
+        end
+        destroy all
+      end
+      * the level's captured side stays, and the next level bisects above it
+      alterparam k$level = $lo
+      set k$level = "$lo"
+      echo $name: level $level step at $lo
     end
-    * the level's captured side stays, and the next level bisects above it
-    alterparam k$level = $lo
-    set k$level = "$lo"
-    echo $name: level $level step at $lo
   end
   * sweep: the edge moved from the balance point (half a last step above the captured side)
-  let kh = $k3 + 0.5
-  alterparam k3 = $&kh
+  if $nlev = 3
+    let kh = $k3 + 0.5
+    alterparam k3 = $&kh
+  else
+    let kh = $k1 + 0.5
+    alterparam k1 = $&kh
+  end
   set idx = 0
-  foreach d -1e-10 -1e-12 -1e-13 -1e-14 -1e-15 -1e-16 1e-14 1e-12
+  foreach d $offs
     alterparam doff = $d
     reset
     tran 1p 6.5n 0 5p
@@ -124,6 +153,7 @@ foreach pol 1 0
     set idx = "$&nidx"
     destroy all
   end
+end
 end
 .endc
 .end

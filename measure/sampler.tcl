@@ -111,14 +111,52 @@ proc ::sampler::polarity {dir pol} {
     return [dict create balance $balance tcq $tcq tau [expr {-$b}] t0p $a rms $rms npts [llength $pts]]
 }
 
+# One polarity with the flop holding the phase's new level from the clock before: the two files
+# DIR/sampler_POLh_*.dat, 1 ps either side of the balance point (one bisection level), the earlier
+# captured and the later not. Returns the balance point (phase edge less the CLK edge, s).
+proc ::sampler::held {dir pol} {
+    set files [lsort [glob -nocomplain -directory $dir sampler_${pol}h_*.dat]]
+    if {[llength $files] != 2} {
+        error "$dir: [llength $files] sampler_${pol}h_*.dat files, need 2"
+    }
+    set runs [lmap f $files { run $f $pol }]
+    set runs [lsort -real -index 1 [lmap r $runs { list $r [dict get $r off] }]]
+    lassign [lindex $runs 0] early offe
+    lassign [lindex $runs 1] late offl
+    if {!($offe < 0 && $offl > 0)} {
+        error "$dir: the held $pol runs are not either side of the balance point"
+    }
+    if {![dict get $early cap] || [dict get $late cap]} {
+        error "$dir: the held $pol runs do not capture before the balance point and miss after it"
+    }
+    return [expr {[dict get $early p] - $offe - [dict get $early clk]}]
+}
+
 wave::main [info script] {
     set dir [wave::datadir $argv]
     foreach pol {rise fall} {
         set m($pol) [sampler::polarity $dir $pol]
         set w($pol) [expr {2.0 * exp(([dict get $m($pol) t0p] - $sampler::tallow) / [dict get $m($pol) tau])}]
     }
-    # a rising phase is seen delta later than a falling one
-    set delta [expr {[dict get $m(fall) balance] - [dict get $m(rise) balance]}]
+    # a rising phase is seen delta later than a falling one; the flop may hold either level from
+    # the clock before, so delta is the largest of the four pairings, and delta_same_ps the one
+    # with the old level held on both edges
+    foreach pol {rise fall} {
+        set b($pol,old) [dict get $m($pol) balance]
+        set b($pol,new) [sampler::held $dir $pol]
+    }
+    set delta 0.0
+    foreach hr {old new} {
+        foreach hf {old new} {
+            set d [expr {$b(fall,$hf) - $b(rise,$hr)}]
+            if {abs($d) > abs($delta)} { set delta $d }
+        }
+    }
+    wave::figure delta_same_ps [expr {1e12 * ($b(fall,old) - $b(rise,old))}]
+    foreach pol {rise fall} {
+        wave::figure balance_${pol}h_ps [expr {1e12 * $b($pol,new)}]
+        wave::figure history_${pol}_ps [expr {1e12 * ($b($pol,new) - $b($pol,old))}]
+    }
     set tau [expr {max([dict get $m(rise) tau], [dict get $m(fall) tau])}]
     set window [expr {max($w(rise), $w(fall))}]
     wave::figure delta_ps [expr {1e12 * $delta}]

@@ -31,11 +31,14 @@ proc tcq {off tau tcq12 nominal} {
 }
 
 # Write DIR/sampler_POL_NN.dat for every offset: phase edge at tclk + BAL + off, Q crossing at
-# tclk + tcq when captured. Options: -noq LIST offsets whose Q never crosses; -flip LIST offsets
-# whose capture is the wrong way round; -skip N files left out; -clk2 0 drops the first CLK edge.
+# tclk + tcq when captured; and the two held runs DIR/sampler_POLh_NN.dat (the new level held
+# from the first CLK edge), phase edge at tclk + HBAL -/+ 1 ps. Options: -noq LIST offsets whose
+# Q never crosses; -flip LIST offsets whose capture is the wrong way round; -skip N files left
+# out; -clk2 0 drops the first CLK edge; -hbal S the held balance point (default BAL); -hflip 1
+# the held runs captured the wrong way round; -hskip 1 the later held run left out.
 proc sweep {dir pol bal tau tcq12 nominal args} {
     global offsets tclk
-    array set opt {-noq {} -flip {} -skip 0 -clk2 1}
+    array set opt [list -noq {} -flip {} -skip 0 -clk2 1 -hbal $bal -hflip 0 -hskip 0]
     array set opt $args
     file mkdir $dir
     set vdd 1.8
@@ -71,6 +74,23 @@ proc sweep {dir pol bal tau tcq12 nominal args} {
         set mb [lrepeat [llength $grid] [expr {$mbhi ? $vdd : 0.0}]]
         set offc [lrepeat [llength $grid] $off]
         wave::write [file join $dir [format sampler_%s_%02d.dat $pol $n]] \
+            {time vdd clk p q m mb off} [list $grid $ones $clk $p $q $m $mb $offc]
+        incr n
+    }
+    # held runs: the new level from 0.4 ns, the old one from 1.7 ns, the swept edge back
+    set n 0
+    foreach off [lrange {-1e-12 1e-12} 0 [expr {1 - $opt(-hskip)}]] {
+        set tp [expr {$tclk + $opt(-hbal) + $off}]
+        set p [lmap a [edge $grid 0.4e-9 100e-12 $lo $hi] b [edge $grid 1.7e-9 100e-12 $hi $lo] \
+            c [edge $grid $tp 100e-12 $lo $hi] { expr {$rise ? min($a, $b) + $c : max($a, $b) + $c - $vdd} }]
+        set cap [expr {($off < 0) != $opt(-hflip)}]
+        # Q holds the new level when the flop captures it, and falls back to the old one if not
+        set q [expr {$cap ? [lrepeat [llength $grid] $hi] : [edge $grid [expr {$tclk + 300e-12}] 50e-12 $hi $lo]}]
+        set mbhi [expr {$cap == $rise}]
+        set m [lrepeat [llength $grid] [expr {$mbhi ? 0.0 : $vdd}]]
+        set mb [lrepeat [llength $grid] [expr {$mbhi ? $vdd : 0.0}]]
+        set offc [lrepeat [llength $grid] $off]
+        wave::write [file join $dir [format sampler_%sh_%02d.dat $pol $n]] \
             {time vdd clk p q m mb off} [list $grid $ones $clk $p $q $m $mb $offc]
         incr n
     }
@@ -120,6 +140,41 @@ test known-2 {the same edges swapped: delta changes sign, the worst tau and cloc
         [near [dict get $f tcq_ps] 300.0 0.1] \
         [near [expr {[dict get $f window_fs] / [window 60e-12 420e-12]}] 1.0 0.01]
 } -result {0 1 1 1 1 1}
+
+test history-1 {the new level held moves the rising balance 50 ps later, the falling 10 ps: delta is the worst pairing} -body {
+    set d [file join $tmp hist1]
+    sweep $d rise 30e-12 40e-12 400e-12 300e-12 -hbal 80e-12
+    sweep $d fall 45e-12 60e-12 420e-12 280e-12 -hbal 55e-12
+    lassign [measure $d] code f out
+    list $code \
+        [near [dict get $f delta_ps] -35.0 0.01] \
+        [near [dict get $f delta_same_ps] 15.0 0.01] \
+        [near [dict get $f history_rise_ps] 50.0 0.01] \
+        [near [dict get $f history_fall_ps] 10.0 0.01] \
+        [near [dict get $f balance_riseh_ps] 80.0 0.01]
+} -result {0 1 1 1 1 1}
+
+test history-2 {the new level held moves the falling balance 40 ps earlier: delta is -25 ps} -body {
+    set d [file join $tmp hist2]
+    sweep $d rise 30e-12 40e-12 400e-12 300e-12
+    sweep $d fall 45e-12 60e-12 420e-12 280e-12 -hbal 5e-12
+    lassign [measure $d] code f out
+    list $code [near [dict get $f delta_ps] -25.0 0.01] [near [dict get $f history_fall_ps] -40.0 0.01]
+} -result {0 1 1}
+
+test history-wrong-side {a held run captured after the balance point: error} -body {
+    set d [file join $tmp histflip]
+    sweep $d rise 30e-12 40e-12 400e-12 300e-12 -hflip 1
+    sweep $d fall 45e-12 60e-12 420e-12 280e-12
+    lindex [measure $d] 0
+} -result 1
+
+test history-missing {one held falling run missing: error} -body {
+    set d [file join $tmp histmiss]
+    sweep $d rise 30e-12 40e-12 400e-12 300e-12
+    sweep $d fall 45e-12 60e-12 420e-12 280e-12 -hskip 1
+    lindex [measure $d] 0
+} -result 1
 
 test unresolved-point {a run whose Q has not crossed by the end is left out of the fit} -body {
     set d [file join $tmp unres]

@@ -90,3 +90,30 @@ spread from 18 ps (S3) to some 7 ps. E1's ss_hot had no figure: the sampler benc
 came before the slower driver had settled on the starting level; the bench now loads it at 1.25 ns
 (doc/benches/sampler.md). The committed flop meets all four delta rows behind the committed
 stage, with 0.16 ps to spare at ff_cold.
+
+## With either level held (the bench of the whole circuit's capture)
+
+The whole CI run at 14640fd (run K) showed OUT 7.5-21 points above the ring's parity duty, and a
+read-back of its top benches an offset of about -19 to -47 ps where this bench gave -4.5 to +2.4
+ps. The cause is the level the flop holds from the clock before (doc/notes/out_duty_sampling.md):
+the bench always held the old one. It now holds either, and `delta_ps` is the worst pairing (doc/benches/sampler.md):
+committed flop R, tt / ss_cold / ss_hot / ff_cold: -31.48 / -41.67 / -47.90 / -22.63 ps, with the
+rising balance point 27.0 / 44.1 / 49.3 / 18.8 ps later when the new level is held (falling 9.9 /
+8.4 / 17.5 / 6.1). Attempts at removing the held level's part, each the committed flop's
+generated netlist changed in a scratch copy of the tree and run through `signoff sim
+signoff/entropy.toml sampler --corner ss_hot` on that bench (ss_hot only, the worst corner; not
+run at the others). ps.
+
+| attempt | change | delta (worst) | delta_same | history rise / fall | tau | tcq |
+|---|---|---|---|---|---|---|
+| R (committed) | | -47.90 | +1.38 | +49.3 / +17.5 | 61.6 | 487 |
+| T1 | the slave's TG fed from an inverter on M (N 0.42, P 0.84), so the slave's node no longer shares charge with the master's; Q and QB taken from SB and S | -35.53 | -6.21 | +26.6 / -2.7 | 55.4 | 603 |
+| T2 | T1 with the master keeper's clocked devices at the rails and its data devices at MB, so its inner nodes no longer float between MB and a held charge | -51.08 | -34.22 | +11.9 / -5.0 | 44.9 | 613 |
+| T3 | T2 with the CKB-to-CKP inverter three times as wide (N 1.26, P 2.52), to shorten the time in which only the P halves of the master's TG and keeper act | -51.73 | -37.60 | +9.2 / -4.9 | 44.9 | 634 |
+
+What the runs showed: the slave's charge is about half the held level's part (T1), the keeper's
+inner nodes most of the rest (T2); with both removed, the master's own offset shows (-34 ps at
+ss_hot, rising captured later), and it does not come from the CKB-to-CKP delay (T3 moves it by 3
+ps). None is within the 9 ps budget, so the committed flop stays R. Not yet tried: a master whose
+P and N halves close at the same instant (the keeper's halves on one clock phase each of equal
+delay, or a sense-amplifier front end), and a run of the whole circuit with T1.

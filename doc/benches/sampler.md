@@ -20,7 +20,11 @@ about 1 minute a corner at one thread (48-53 s a run at the crossing corners bel
 
 ## Steps (one deck, `.control` loop, bounded by count)
 
-For each polarity of the phase edge (rising, then falling):
+The flop holds, from the first CLK edge, either the phase's old level (hold 0: the phase sits at
+its old level from 0.4 ns) or its new one (hold 1: the phase sits at its new level until 1.3 ns,
+so the first edge loads it, and returns to the old level at 1.4 ns, before the measured edge).
+In the ring a flop holds either, and the level held moves its capture (doc/notes/out_duty_sampling.md).
+For hold 0, for each polarity of the phase edge (rising, then falling):
 
 1. **Bisection.** The source edge starts at `tb + k1 ps + k2 0.1 fs + k3 1e-19 s`. Three
    bisections on integer steps find the balance point: k1 in -1000..500 (11 runs), k2 in
@@ -33,7 +37,11 @@ For each polarity of the phase edge (rising, then falling):
    not capture), each run to 6.5 ns and written, linearised, to `sampler_rise_NN.dat` or
    `sampler_fall_NN.dat` (columns `time vdd clk p q m mb off`; `off` is the offset in s).
 
-84 transient runs in all (tt).
+For hold 1, for each polarity: the first bisection level alone (k1, 1 ps, 11 runs), then two
+runs 1 ps either side of the balance point (the earlier must capture, the later must not),
+written to `sampler_riseh_NN.dat` and `sampler_fallh_NN.dat` with the same columns.
+
+110 transient runs in all (tt).
 
 ## Figures (`measure/sampler.tcl`)
 
@@ -42,7 +50,10 @@ All times at 50% of `vdd`. `tclk` is the second rising crossing of the CLK pin.
 | figure | definition |
 |---|---|
 | `balance_rise_ps`, `balance_fall_ps` | phase crossing of the captured run nearest the balance point, less its offset, less `tclk` |
-| `delta_ps` | `balance_fall - balance_rise`: the sampled bit responds to a rising phase edge delta later than to a falling one (input inverters and master together) |
+| `balance_riseh_ps`, `balance_fallh_ps` | the same with the new level held (the captured one of the two runs) |
+| `history_rise_ps`, `history_fall_ps` | `balance_POLh - balance_POL`: how far the level held moves the capture |
+| `delta_same_ps` | `balance_fall - balance_rise`, the old level held on both edges (this bench's delta before it held either level) |
+| `delta_ps` | the largest in size of `balance_fall(x) - balance_rise(y)` over both held levels x and y: the sampled bit responds to a rising phase edge delta later than to a falling one (input inverters and master together), for the worst pair of levels held |
 | `tau_rise_ps`, `tau_fall_ps`, `tau_ps` | least squares `t_cq = t0' - tau ln|off|` over the captured runs with `|off| <= 1.5 ps` that show a Q crossing (5 points), `t_cq` = Q's crossing less `tclk`; `tau_ps` is the larger |
 | `window_rise_fs`, `window_fall_fs`, `window_fs` | `w = 2 exp((t0' - t) / tau)` with `t = 1.45 ns`, the time Q may take from the CLK pin for OUT to settle; `window_fs` is the larger |
 | `late_odds_1ghz` | `26 w / T` with `T = 1 ns`: odds that a sample is late, 13 flops seeing 26 phase edges a ring period |
@@ -52,7 +63,9 @@ All times at 50% of `vdd`. `tclk` is the second rising crossing of the CLK pin.
 Errors (exit 1): fewer than 6 files of a polarity; a file that is missing, garbled, without two
 rising CLK crossings or without the phase edge; a run before the balance point that did not
 capture or one after it that did (a failed bisection); fewer than 4 points for a fit; a fit whose
-clock-to-Q does not grow toward the balance point.
+clock-to-Q does not grow toward the balance point; not exactly two held runs of a polarity, or
+held runs that are not either side of the balance point or do not capture before it and miss
+after it.
 
 ## What it does not cover
 
@@ -62,7 +75,26 @@ do not reach that clock-to-Q. Points closer than 0.1 fs to the balance point are
 early flop candidate at ff_cold, clock-to-Q stopped growing below about 0.1 fs from the bisected
 boundary.
 
-## Runs (committed tg_dff behind the drawn revision-3 c_stage)
+## Runs with either level held (committed tg_dff behind the drawn revision-3 c_stage)
+
+`signoff sim signoff/entropy.toml sampler --corner C` on the working tree that adds the held
+runs (flop and stage as committed; schematic flop, the drawn c_stage's capacitance-only
+extraction). ps. The old-level figures (delta_same, tau, tcq) are those of the table below to the
+digit.
+
+| corner | delta (worst pairing) | delta_same | history rise | history fall | balance rise / riseh | balance fall / fallh |
+|---|---|---|---|---|---|---|
+| tt | -31.48 | -4.49 | +27.0 | +9.9 | -7.0 / +20.0 | -11.5 / -1.6 |
+| ss_cold | -41.67 | +2.39 | +44.1 | +8.4 | -14.8 / +29.3 | -12.4 / -3.9 |
+| ss_hot | -47.90 | +1.38 | +49.3 | +17.5 | -44.2 / +5.1 | -42.8 / -25.3 |
+| ff_cold | -22.63 | -3.84 | +18.8 | +6.1 | +7.9 / +26.7 | +4.0 / +10.1 |
+
+The rows sampler_delta_* miss at every corner (signoff/pending). The whole circuit's own
+read-back (run K, doc/notes/out_duty_sampling.md) gave about -21, -20, -47 and -19 ps at the same
+corners: a flop in the ring holds each level part of the time, so its offset lies between the
+pairings, and the worst pairing bounds it.
+
+## Runs with the old level held (committed tg_dff behind the drawn revision-3 c_stage)
 
 `signoff sim signoff/entropy.toml sampler --corner C` at commit e48a95a (the drawn c_stage's
 capacitance-only extraction drives the flop's schematic), for the four corners; the whole CI run

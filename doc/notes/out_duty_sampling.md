@@ -42,8 +42,31 @@ instant before it (linear between points) against the flops' Q 3 ns later.
   behind its own c_stage with an ideal clock, does not give the flops' offset in the whole
   circuit, whose clock comes through the clock buffer to 13 flops with the XOR tree behind them.
 
-**Not yet done.** Finding which difference between the two benches sets the larger offset (the
-buffered clock's edge, the flops' loads, the supply at the clock edge), so that the sampler bench
-reproduces it and the flop can be sized against it; the bias budget's capture-offset rows are met
-on the sampler bench and say nothing of this. The bench's definition (200 cycles) is the
+**Cause: the flop's capture depends on the level it held from the clock before.** A 250-ns run of
+run K's top deck at ss_hot (the same deck and extracted cells, 5 ps steps, every flop's D, DN,
+DNN, MB, M, CKB, CKP and S saved; a one-off run outside the project) gives the capture instant of
+each near-edge bit from its own waveforms: a falling D is captured when its 50% crossing comes
+217 ps or more before CKD's, as in the sampler bench (211 ps); a rising D is captured up to 161 ps
+before CKD's crossing, 50 ps later than the sampler bench's 212 ps. The clock edges inside the
+flops (CKB falls 90-104 ps, CKP rises 150-168 ps after CKD) and the D path's delays (D to DN 131-142
+ps, DN to DNN 61-72 ps, DNN to MB 46-75 ps) are the sampler bench's within a few ps, and neither
+the whole sampler with its twelve other flops and the XOR tree and buffer behind them (4 ps) nor
+the edge shape of the phase (the times from its 50% point to its 10-60% levels within 7 ps of the bench's; the D inverter switches near the middle) moves the bench's
+balance points. What differs is the flop's state: the sampler bench always loaded the phase's
+old level at the clock before, while in the ring a flop often holds the new one. Loading the new
+level first moves the bench's balance points by +49.3 ps (rising) and +17.5 ps (falling) at
+ss_hot, and reproduces the whole circuit: the worst pairing of a rising and a falling balance
+point over the two held levels is -47.9 ps, against the -47 ps that the read-back of run K gave.
+Two parts of the flop carry the old level into the capture: the slave, whose node S is connected
+to the master's M when the slave's TG opens while a near-edge master is still resolving, and the
+master keeper's inner nodes MKP and MKN, which float while CLK is low and are charged by the
+level held before; when the keeper closes they share that charge with MB.
+
+**Fix in the bench, not yet in the flop.** The sampler bench now bisects each polarity twice, once
+with the old level held and once with the new (doc/benches/sampler.md), and its `delta_ps` is the
+worst pairing; the rows sampler_delta_* judge that figure, and miss (signoff/pending). Flop
+variants that cut the held level's part are in doc/attempts/sampler_delta.md (T1 to T3): a buffer
+between M and the slave halves the rising shift (49 to 27 ps at ss_hot), and moving the keeper's
+clocked devices to the rails cuts it to 12 ps but opens a -34 ps offset of its own; none is yet
+within the budget, so the committed flop is unchanged. The bench's definition (200 cycles) is the
 specification's and stays.
