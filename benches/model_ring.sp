@@ -1,5 +1,5 @@
 * model bench, ring deck: the two ranges of str_ring, each loaded by its sampler bank, run long enough for the model's period
-* Circuit and timing: doc/benches/model.md (as benches/ring.sp, RANGE pins static, release + 105 ns).
+* Circuit and timing: doc/benches/model.md (as benches/ring.sp, RANGE pins static, release + 90 ns).
 .include $ROOT/spice/str_ring.sp
 .include $ROOT/spice/sampler.sp
 
@@ -76,7 +76,7 @@ cqs12 qs12 0 5f
 cqbs12 qbs12 0 5f
 
 .option klu
-.tran 5p 110n 0 10p
+.tran 5p 95n 0 10p
 .control
 set num_threads=1
 save v(vdd) v(rst) v(clkf) v(clks) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(s9) v(s10) v(s11) v(s12)

@@ -211,12 +211,16 @@ repeats for every ring, top, stage, sampler and preset figure quoted; DR21's CPU
      - stage bench's parity_duty_pred_fast_pct / _slow_pct (fast: 51.8% predicted against 43.4%
        on the ring at tt, 32.7% against 31.9% at ff_cold; the slow one does not follow the ring,
        doc/notes/c_stage_rev3_sizing.md); ring rows
-       parity_duty_fast/slow (fast 31.9-51.9%, below 40% at ff_cold only; slow 16.7-44.8%: both pending); top rows out_duty (fast 51.5-73%, slow 25-52.5%: pending); sampler delta rows
-       (-4.49 ps tt, +2.39 ss_cold, +1.38 ss_hot, -3.84 ff_cold: all four met). Run K's top and
-       top_slow waveforms read back at the clock edges show the flops of the whole circuit
-       resolving near edges towards 1, as a capture offset of about -15 to -47 ps: the sampler
-       bench's delta does not hold there, and OUT runs 7.5-21 points above the ring's parity
-       duty (doc/notes/out_duty_sampling.md; open)
+       parity_duty_fast/slow (fast 31.9-51.9%, below 40% at ff_cold only; slow 16.7-44.8%: both pending); top rows out_duty (fast 51.5-73%, slow 25-52.5%: pending); sampler delta rows,
+       which held -4.49 ps tt, +2.39 ss_cold, +1.38 ss_hot, -3.84 ff_cold while the bench's flop
+       always held the phase's old level. Run K's top and top_slow waveforms read back at the
+       clock edges show the flops of the whole circuit resolving near edges towards 1, about
+       -15 to -47 ps as an offset; the cause is the level a flop holds from the clock before
+       (rising balance point 19-49 ps later with the new level held). The sampler bench now
+       holds either level and takes the worst pairing: -31.5 tt, -41.7 ss_cold, -47.9 ss_hot,
+       -22.6 ff_cold (sampler bench with the deck and measurement of 244c053; all four rows pending; flop
+       attempts T1-T3 in doc/attempts/sampler_delta.md). OUT runs 7.5-21 points above the ring's
+       parity duty (doc/notes/out_duty_sampling.md; open)
    * - DR21
      - Revision 3. CI near 110 minutes on 8 cores; step or tolerance changes would touch
        ps-level figures

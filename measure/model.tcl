@@ -567,10 +567,13 @@ proc ::model::main {} {
     puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
     close $f
 
-    # c (started first). the ring in both ranges, the bench's longest run, in a second ngspice
-    # process beside steps a and b, which do not depend on it; read after them
+    # c and b (started first). the ring in both ranges, the bench's longest run, and the sampler
+    # deck, each in an ngspice process of its own beside step a, which depends on neither; read
+    # after it
     deck benches/model_ring.sp [file join $dir model_ring.sp]
     set ringrun [spice_start $dir model_ring]
+    deck benches/sampler.sp [file join $dir model_sampler.sp]
+    set samplerrun [spice_start $dir model_sampler]
 
     # a. stage fit: the stage bench's deck and fit (static: each input edge 2-4 ns after the last)
     deck benches/stage.sp [file join $dir model_stage.sp]
@@ -599,9 +602,8 @@ proc ::model::main {} {
         set fit($r) [stage::figures [stage::measure [file join $dir model_stage_$r.dat] 3 $held]]
     }
 
-    # b. capture offset: the sampler bench's deck and measurement
-    deck benches/sampler.sp [file join $dir model_sampler.sp]
-    spice $dir model_sampler
+    # b. capture offset: the sampler bench's deck (started before step a) and measurement
+    spice_wait $samplerrun
     set delta [expr {1e12 * ([dict get [sampler::polarity $dir fall] balance] \
         - [dict get [sampler::polarity $dir rise] balance])}]
 

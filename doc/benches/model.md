@@ -5,9 +5,9 @@ Run: `signoff sim signoff/entropy.toml model --corner C --samples 0` (rows `mode
 The command lists `c_stage`, `tg_dff` and `tg_xor` as its cells and simulates them through
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (schematic or extracted, as the configuration says);
 `spice/str_ring.sp` and `spice/sampler.sp` are included from the project's root. Every deck runs
-in `$SIGNOFF_DIR` with `num_threads=1`; the ring deck (step c), the longest, starts first in a
-second ngspice process and runs beside steps a and b, which do not depend on it, so a corner takes
-two cores for about half of its CPU time (a stage fit that fails stops it).
+in `$SIGNOFF_DIR` with `num_threads=1`; the ring deck (step c), the longest, and the sampler deck
+(step b) start first, each in an ngspice process of its own, and run beside step a, which depends
+on neither, so a corner takes up to three cores (a stage fit that fails stops the others).
 
 ## Steps
 
@@ -15,8 +15,8 @@ two cores for about half of its CPU time (a stage fit that fails stops it).
 |---|---|---|
 | a1. static stage fit | `benches/stage.sp` (the stage bench's deck, unchanged) | `measure/stage.tcl`'s fits of both chains: Dff, Drr, Dch, rise/fall with each input edge 2-4 ns after the stage's last event |
 | a2. stage fit at the ring's cadence | `benches/model_stage.sp` | the same two chains (`stage_chain` of `benches/stage_chain.sp`), but every source toggles each T/2, T from the period equation of the static fit (a1); the half-separation u walks up by a few ps a cycle (a vernier: the reverse source's period is shorter than the forward one's) over smean -/+ (max(5 Dch, 60 ps) + 80 ps), both ends cut where an input edge would come before the stage's previous event; it starts at the bottom, so the first 3 events of each polarity (start-up), which are left out, come from the end that has room; each polarity's Charlie parameter is held at a1's and only Dmean and smean are fitted (`stage::fit_dch`), decided when the events reach beyond smean -/+ 2 Dch; figures by `measure/stage.tcl`'s procs. **The model takes these parameters.** |
-| b. capture offset | `benches/sampler.sp` (the sampler bench's deck, unchanged) | delta = balance(fall) - balance(rise) from `measure/sampler.tcl` |
-| c. the ring | `benches/model_ring.sp` | two `str_ring`, RANGE 1 and 0 held static, each loaded by its `sampler` bank (5 fF on each flop output), CLK 100 MHz; RST falls at 5 ns; run to 110 ns, so that a ring of 150 MHz still gives 20 intervals of P12 from release + 30 ns; `measure/ring.tcl`'s measurement: period = 2 x mean interval, high and low times, parity duty |
+| b. capture offset | `benches/sampler.sp` (the sampler bench's deck, unchanged) | delta = balance(fall) - balance(rise) from `measure/sampler.tcl`, with the old level held on both edges (the sampler bench's `delta_same_ps`; the held-level pairings, which the sampler rows now judge, are not yet in the model: doc/notes/out_duty_sampling.md) |
+| c. the ring | `benches/model_ring.sp` | two `str_ring`, RANGE 1 and 0 held static, each loaded by its `sampler` bank (5 fF on each flop output), CLK 100 MHz; RST falls at 5 ns; run to 95 ns, as the ring bench, so that a ring of 167 MHz or faster gives 20 intervals of P12 from release + 30 ns (the slowest, the slow range at ss_hot, runs near 197 MHz); `measure/ring.tcl`'s measurement: period = 2 x mean interval, high and low times, parity duty |
 | d. the model's period | `model/model_tb.sv` in Icarus, event form, no jitter | P12's events from release + 30 ns (release at 5 ns, as in c), 200 ring periods; T_model = 2 x mean interval; error = \|T_model - T_ring\| / T_ring |
 | e. the two forms (DR9) | the same bench, 10^4 clocks each | event form with a per-firing jitter sigma_s (step f), then the decimated form (`str_phase_model`, K = 1) with SIGMA_CLK_FS = the event form's own walk and DUTY = the noiseless event form's parity duty as the flops see it (d, every phase's events); duty and walk compared |
 | f. jitter estimate (DR10) | `benches/model_noise.sp` | one stage at its switching threshold, keeper loop opened, output noise at Q; slew from a1's data |
@@ -174,13 +174,16 @@ is not the ring's; H takes the ring's parity duty less 13 delta / T (doc/notes/m
 Time a corner in run K (steps' wall times, the ring deck beside the others): 1,680 s (tt), 1,774 s
 (ss_cold), 1,943 s (ss_hot), 1,679 s (ff_cold) of steps, of which the ring deck 811-960 s and the
 static, cadence and sampler decks together 806-954 s, on a loaded machine of 8 cores; under the
-planted fault, on a lightly loaded one, 882-1,115 s. A corner thus takes about half its steps'
-time in wall time.
+planted fault, on a lightly loaded one, 882-1,115 s. A corner thus took about half its steps'
+time in wall time; with the sampler deck in a third process and the ring deck to 95 ns (after run
+K) the ring and sampler decks at tt ran 543 and 539 s beside stage and cadence decks of 244 and 291
+s on a machine loaded with other runs (`signoff sim signoff/entropy.toml model --corner tt`).
 
 The planted fault `tests/faults/slow_on_stage6.patch` (stage 6's SLOW tied to VDD) in run K's
 fault phase: model_fast 31.3% (tt), 32.3% (ss_cold), 27.7% (ss_hot), 33.4% (ff_cold): the drawn ring
 with one slow stage runs at 2,668.5, 3,379.1, 3,984.3 and 1,856.0 ps against the model's 1,834.0,
-2,287.5, 2,879.9 and 1,236.5 ps.
+2,287.5, 2,879.9 and 1,236.5 ps. After run K the fault is aimed at model_fast_tt, the same figure
+at typical alone (a project row), so that its rerun is one model run rather than four.
 
 On the revision-2 stage (extracted, `signoff sim` at 62f6a2c) the same bench gave model_fast 0.04-0.67% and
 model_slow 0.00-1.99%; on the schematic ring (commit ccc1337) model_fast 0.19-1.41% and
