@@ -111,9 +111,23 @@ run at the others). ps.
 | T2 | T1 with the master keeper's clocked devices at the rails and its data devices at MB, so its inner nodes no longer float between MB and a held charge | -51.08 | -34.22 | +11.9 / -5.0 | 44.9 | 613 |
 | T3 | T2 with the CKB-to-CKP inverter three times as wide (N 1.26, P 2.52), to shorten the time in which only the P halves of the master's TG and keeper act | -51.73 | -37.60 | +9.2 / -4.9 | 44.9 | 634 |
 
+| T4 | T2 with MPT1 0.84 | -32.21 | -16.26 | +13.4 / -2.5 | 44.0 | 609 |
+| T5 | T2 with MPT1 0.55 | +9.98 | +8.79 | +14.5 / +1.2 | 43.7 | 609 |
+| T6 | T2 with MPT1 1.12 | -42.85 | -26.86 | +12.1 / -3.9 | 44.4 | 611 |
+| T7 | T2 with MPT1 0.65 | -17.87 | -3.13 | +14.1 / -0.6 | 43.8 | 609 |
+
+T5 at the other corners (same bench; worst pairing, delta_same, history rise / fall): tt -3.27,
++0.20, +3.5 / +1.1 (budget 5.4, met); ss_cold +33.94, +27.34, +22.0 / +6.6 (budget 9); ff_cold
+-6.33, -4.21, +2.1 / +0.8 (budget 4).
+
 What the runs showed: the slave's charge is about half the held level's part (T1), the keeper's
 inner nodes most of the rest (T2); with both removed, the master's own offset shows (-34 ps at
 ss_hot, rising captured later), and it does not come from the CKB-to-CKP delay (T3 moves it by 3
-ps). None is within the 9 ps budget, so the committed flop stays R. Not yet tried: a master whose
+ps). It follows MPT1, the master TG's P, whose 1.48 um had been chosen (R) against the old level's
+share: at 0.55 um (T5) it is centred at tt and ss_hot but 27 ps off at ss_cold, the drift between
+cold and hot that the second input inverter had cancelled in R. About 14 ps of the held level's
+part is left at ss_hot (22 at ss_cold) with both sources above removed; its source is not yet
+known (the driver c_stage of the bench also made one more edge before the measured one when the
+new level is held). None is within the budget at every corner, so the committed flop stays R. Not yet tried: a master whose
 P and N halves close at the same instant (the keeper's halves on one clock phase each of equal
 delay, or a sense-amplifier front end), and a run of the whole circuit with T1.
