@@ -225,13 +225,19 @@ repeats for every ring, top, stage, sampler and preset figure quoted; DR21's CPU
      - Revision 3. CI near 110 minutes on 8 cores; step or tolerance changes would touch
        ps-level figures
      - blocks landing
-     - no step or tolerance changed; the str_ring configuration's ring row on the fast ring
-       alone (release + 70 ns); the entropy ring bench stays at release + 90 ns, which the
-       revision-3 slow range needs for 20 window intervals at ss_hot (doc/benches/ring.md);
-       ngspice's CPU record at the end of the long decks (make cputime); the model bench's
-       ring deck runs beside its stage fits (two cores a corner, the same figures); the
-       measurement tests run beside the signoff runs
-     - the whole CI run's wall time and CPU-s a bench (run G: 3,558 s wall on 8 cores; ngspice CPU-s: ring 8,092 in 44 runs, top 4,703 and top_slow 4,371 in 4 runs each, ripple 521, the fault's ring reruns 1,039; the model bench stopped early in that run). Run K (14640fd, a machine 2.2-2.5 times slower a run than run G's, 8 cores): 7,875 s wall, over the 90-minute budget and over 120 minutes; ngspice CPU-s: ring 17,972 in 44 runs (408 a run), top 11,730 and top_slow 10,495 in 4 runs each (up to 3,577 s a run, ff_cold), ripple 1,212; the model bench, now whole, 1,680-1,943 s of steps a corner in the spec phase, its ring deck (811-960 s) beside the stage, cadence and sampler decks (806-954 s), and 882-1,115 s a corner under the fault; spec phase 6,761 s, faults 1,104 s (the model fault two corners at a time). The spec phase's path is the ring's 44 runs (dispatched first, about 40 minutes) and then the top_slow runs (started 65 minutes in, the ff_cold one ending at 113 minutes). Not met: CI within 90 minutes on 8 cores of that machine
+     - no step or tolerance changed: every change tried failed the criterion or saved nothing
+       (doc/notes/ci_time.md: the ring deck at 15 or 20 ps moves ss_cold sample 3's slow spread
+       by 0.21 point, with or without tighter trtol or reltol; the top deck at 30 ps moves the
+       slow range's hi - lo by 1.08 ps at ff_cold and costs more CPU there; abstol, reltol, vntol,
+       gear and bypass leave ngspice's 4.3 iterations a time point); the str_ring configuration's
+       ring row on the fast ring alone (release + 70 ns); the entropy ring bench stays at
+       release + 90 ns, which the revision-3 slow range needs for 20 window intervals at ss_hot
+       (doc/benches/ring.md); ngspice's CPU record at the end of the long decks (make cputime);
+       the model bench's ring and sampler decks run beside its stage fits (three cores a
+       corner), its ring deck to 95 ns as the ring bench's; the one-stage fault aimed at
+       model_fast_tt (one model run, not four); the measurement tests run beside the signoff
+       runs
+     - the whole CI run's wall time and CPU-s a bench (run G: 3,558 s wall on 8 cores; ngspice CPU-s: ring 8,092 in 44 runs, top 4,703 and top_slow 4,371 in 4 runs each, ripple 521, the fault's ring reruns 1,039; the model bench stopped early in that run). Run K (14640fd, a machine 2.2-2.5 times slower a run than run G's, 8 cores): 7,875 s wall, over the 90-minute budget and over 120 minutes; ngspice CPU-s: ring 17,972 in 44 runs (408 a run), top 11,730 and top_slow 10,495 in 4 runs each (up to 3,577 s a run, ff_cold), ripple 1,212; the model bench, now whole, 1,680-1,943 s of steps a corner in the spec phase, its ring deck (811-960 s) beside the stage, cadence and sampler decks (806-954 s), and 882-1,115 s a corner under the fault; spec phase 6,761 s, faults 1,104 s (the model fault two corners at a time). The spec phase's path is the ring's 44 runs (dispatched first, about 40 minutes) and then the top_slow runs (started 65 minutes in, the ff_cold one ending at 113 minutes). Run L (6ef44f3, the machine of run K, 8 cores): 6,639 s wall, inside CI's 120 minutes; spec phase 6,263 s, faults 370 s (the model fault one run at tt, 362 s); ngspice CPU-s: ring 16,725 in 44 runs (380 a run, at most 456), top 10,480 and top_slow 9,641 in 4 runs each (at most 3,123 s, top at ff_cold), ripple 1,047; str_ring.toml's ring 601 in 4 runs; the model bench 732-839 s wall a corner on three processes; stage 197-221 s, sampler 142-193 s, preset 179 s wall a run; top_slow started 56-59 minutes in, its ff_cold run ending the spec phase (doc/notes/ci_time.md). Not met: CI within 90 minutes on 8 cores of that machine
    * - DR22
      - Revision 3. Drawing lowered the revision-2 fast slope from 0.179 to 0.103 at ss_cold;
        the low-Vt stage starts at 0.075 on the schematic

@@ -33,21 +33,18 @@ valid 3 ns after it, into 2 pF).
 
 ## Results
 
-Figures from one whole CI run ("run K": `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean
-clone at 14640fd, with ../shared beside it, on a machine of 8 cores): exit 2, CI wall time 7,875 s
-(both configurations side by side); `signoff/str_ring.toml` SIGNOFF PASS (DRC, LVS, extraction,
-spread_fast at every corner, the layout fault); `signoff/entropy.toml` SIGNOFF FAIL (spec: 29 of
-37 items passed in 6,761 s; faults: 3 of 3 caught in 1,104 s; tcltest 273 passed). Its one miss
-off the pending list is the flow bench: `make test` had started running the measurement tests
-beside the signoff runs with `make -j2`, the flow's own make inherited that job server and stopped
-("No rule to make target .../2_1_floorplan.sdc"), so the three flow rows had no value. 59fa1e5
-clears the inherited MAKEFLAGS (flow/run.sh and `make signoff`); with it, `signoff sim
-signoff/entropy.toml flow` under MAKEFLAGS=-j2 gives the figures in the table, and the old script
-fails the same way under it. No whole run of 59fa1e5 is recorded here. Run K repeats run G (the
-whole run at 3fe0532, the same design, 3,558 s on a faster machine) figure for figure wherever the
-table quotes a ring, top, stage, sampler, preset or ripple row; its model bench is the first whole
-run in which the revision-3 model rows have values. The CPU-s per bench, the wall time and what
-limits it are in doc/design_review.rst (DR21).
+Figures from one whole CI run ("run L": `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean
+clone at 6ef44f3, with ../shared beside it, on a machine of 8 cores, the machine of run K): exit
+0, CI wall time 6,639 s (both configurations side by side); `signoff/str_ring.toml` SIGNOFF PASS
+(DRC, LVS, extraction, spread_fast at every corner, the layout fault); `signoff/entropy.toml`
+SIGNOFF OPEN (spec: 29 of 38 items passed in 6,263 s, every miss on signoff/pending; faults: 3 of
+3 caught in 370 s; tcltest 277 passed). Run L repeats run K (the whole run at 14640fd, 7,875 s)
+figure for figure wherever the table quotes a ring (all 44 runs), top, top_slow, stage, preset or
+ripple row; what moved is the sampler bench, which now holds either level in the flop before the
+measured edge (doc/notes/out_duty_sampling.md), the model bench's ring deck (95 ns, as the ring
+bench's) and the one-stage fault's row (model_fast_tt). The CPU-s per bench, the wall time and
+what limits it are in doc/notes/ci_time.md and doc/design_review.rst (DR21): 110.7 minutes is
+inside CI's 120 but not the 90-minute budget.
 `signoff/entropy.toml` judges every row on the **drawn ring**:
 c_stage and str_ring carry their layout keys, so every bench simulates their capacitance-only
 extraction, with the schematics of the blocks not drawn (tg_dff, tg_xor, out_buffer; signoff
@@ -77,12 +74,12 @@ on its extracted layout (doc/notes/c_stage_rev3_sizing.md).
 | preset_from_any_state (preset, own row) | 0 errors at ss_cold | 0 | 39 of 39 nodes started opposite their presets; 4 tokens and the reference ring's period | extracted ring | met |
 | stage_slope_fast, stage_slope_slow (stage, own rows) | 0.1-0.6 | 0.231 fast (ss_cold), 0.311 slow (ss_cold) | fast 0.231-0.315, slow 0.243-0.311 | extracted stage | met |
 | sampler_tau (sampler, own row) | <= 100 ps | 61.6 ps (ss_hot) | 21.1 to 61.6 ps | extracted stage, flop schematic | met |
-| sampler_delta (sampler, own rows a corner) | +-4 ff_cold, +-5.4 tt, +-9 ss | -4.49 ps (tt) | -4.49 (tt), +2.39 (ss_cold), +1.38 (ss_hot), -3.84 (ff_cold) | extracted stage, flop schematic | met |
+| sampler_delta (sampler, own rows a corner) | +-4 ff_cold, +-5.4 tt, +-9 ss | -47.9 ps (ss_hot) | worst pairing over the level held: -31.5 (tt), -41.7 (ss_cold), -47.9 (ss_hot), -22.6 (ff_cold); with the old level held on both edges -4.49, +2.39, +1.38, -3.84 | extracted stage, flop schematic | **open** (every corner) |
 | spread_fast (str_ring.toml, drawn ring alone) | <= 10% | 3.04% (ff_cold) | 0.26% (ss_hot) to 3.04%; the fast ring alone (benches/ring_fast.sp, release + 70 ns) | extracted ring | met |
 | DRC, LVS, extraction (c_stage, str_ring) | zero errors, match | 0 errors, match | c_stage 158.6 um2, str_ring 2,886.3 um2 | drawn layout | met |
-| model_fast, model_slow (model) | <= 5% | 0.85% fast (ss_hot), 3.22% slow (ss_cold) | fast 0.05-0.85%, slow 0.51-3.22%; the stage fit at the ring's cadence with each polarity's Charlie parameter held at the static fit's (doc/notes/model_cadence_rev3.md) | model against the extracted ring | met |
+| model_fast, model_slow, model_fast_tt (model) | <= 5% | 0.85% fast (ss_hot), 3.25% slow (ss_cold) | fast 0.04-0.85% (0.56% at tt), slow 0.59-3.25%; the stage fit at the ring's cadence with each polarity's Charlie parameter held at the static fit's (doc/notes/model_cadence_rev3.md) | model against the extracted ring | met |
 | health_bench, health_reset (health) | 0 | 0 failed checks, 0 unknowns | with the revision-2 ring's K and cutoffs: the revision-3 claim (0.0221 bits at K = 2,000) puts the APT cutoff at its window and the bench counts 2 failed checks with it (doc/notes/health_claim.md, section 4; pending) | model, Icarus | met (claim open) |
-| flow_violations, slack_slow, slack_fast (flow) | 0, >= 0 ns | 0; 0.310 ns slow, 0.149 ns fast | no value in run K (see above); these figures from `signoff sim signoff/entropy.toml flow` at 59fa1e5 under MAKEFLAGS=-j2 | flow's routed layout | met alone, not in a whole run |
+| flow_violations, slack_slow, slack_fast (flow) | 0, >= 0 ns | 0; 0.310 ns slow, 0.149 ns fast | | flow's routed layout | met |
 | jitter_stage, min_entropy (stretch, estimate) | | 54-184 fs a stage; 0.00097 bits a raw bit (slow range, ss_cold) | min_entropy 0.00097-0.0012 (the least range at each corner) | model, extracted stage | printed only |
 | ripple (stretch) | <= 1 | 0.848 (ss_hot) | 0.551 to 0.848; 0.677 at tt | extracted ring | printed only |
 | ring_area (stretch) | <= 2,500 um2 | 2,886 um2 | | drawn layout | printed only |
@@ -95,12 +92,12 @@ stage bench's period equation (extracted stage, drawn-wire estimates) gives 1,85
 the ring's 1,824 ps. The preset bench at ss_cold: reset current 747 uA for the ring while RST holds,
 127 uA for a SET fight (nfet against the low-Vt pfet stack) and 244 uA for a CLR fight. The drawn
 stage is 26% slower than its schematic (doc/notes/c_stage_rev3_sizing.md), so it was sized on its
-extraction. Planted faults, all four caught in run K: stage 3's reverse wire on the wrong
+extraction. Planted faults, all four caught in run L: stage 3's reverse wire on the wrong
 neighbour in the layout (LVS, str_ring.toml); the health test's RCT compare off by two samples
-(health_bench 6); stage 6's SLOW tied on (model_fast 27.7-33.4% at the four corners: the drawn
-ring with one slow stage runs at 1,856-3,984 ps, the model of one healthy stage at 1,237-2,880 ps);
-stage 7's decoded preset lines swapped (the preset bench counts 6 tokens in the slow range at
-ss_cold: preset_errors 4).
+(health_bench 6); stage 6's SLOW tied on (model_fast_tt 31.3%: the drawn ring with one slow stage
+runs at 2,671 ps at tt, the model of one healthy stage at 1,834 ps; run K gave model_fast
+27.7-33.4% at all four corners); stage 7's decoded preset lines swapped (the preset bench counts
+6 tokens in the slow range at ss_cold: preset_errors 4).
 
 ## Use
 
@@ -112,7 +109,7 @@ Two commands do all the set-up and work, from the project's root:
                  # HOME on the machine of run K, ngspice 2,227 CPU-s)
     make test    # builds everything from source, runs the measurement tests and signoff run
                  # on each configuration in signoff/ (side by side); fails on any failure
-                 # (131 minutes on the 8 cores of run K)
+                 # (111 minutes on the 8 cores of run L)
 
 The project needs `signoff`, its sign-off tool, and ngspice, xschem, Magic, Netgen, KLayout,
 Icarus Verilog, Yosys, OpenROAD with its flow scripts, tclsh and make, and gnuplot for the

@@ -100,32 +100,41 @@ pfet against the nfet stack) 244 uA there. The same bench outside CI (`signoff s
 --corner C`, extracted, the design of run K): ring 1,053 uA, SET 191 uA, CLR 333 uA at tt;
 1,673 uA, 294 uA and 540 uA at ff_cold (1.98 V).
 
-## The raw bit (run K, extracted ring)
+## The raw bit (runs K and L, extracted ring)
 
 Sampled duty of OUT (share of 200 sampled bits that are 1; top and top_slow benches), the ring's
 own parity duty (share of time the parity of the 13 phases is 1, ring bench), and the sampler
-bench (one tg_dff, schematic, behind the drawn c_stage):
+bench (one tg_dff, schematic, behind the drawn c_stage; the capture offset is the worst pairing
+over the level the flop holds from the clock before, run L; in brackets with the old level held on
+both edges, as run K measured it):
 
 | corner | OUT duty fast | OUT duty slow | ring parity duty fast | ring parity duty slow | capture offset delta | flop tau |
 |---|---|---|---|---|---|---|
-| tt | 58.0% | 39.5% | 43.4% | 30.0% | -4.49 ps | 34.0 ps |
-| ss_cold | 53.0% | 52.5% | 41.8% | 44.8% | +2.39 ps | 52.0 ps |
-| ss_hot | 73.0% | 45.5% | 51.9% | 38.0% | +1.38 ps | 61.6 ps |
-| ff_cold | 51.5% | 25.0% | 31.9% | 16.7% | -3.84 ps | 21.1 ps |
+| tt | 58.0% | 39.5% | 43.4% | 30.0% | -31.5 ps (-4.49) | 34.0 ps |
+| ss_cold | 53.0% | 52.5% | 41.8% | 44.8% | -41.7 ps (+2.39) | 52.0 ps |
+| ss_hot | 73.0% | 45.5% | 51.9% | 38.0% | -47.9 ps (+1.38) | 61.6 ps |
+| ff_cold | 51.5% | 25.0% | 31.9% | 16.7% | -22.6 ps (-3.84) | 21.1 ps |
 | target | 35-65% (40-60% tt) | 35-65% (40-60% tt) | 40-60% | 40-60% | a corner's budget | <= 100 ps |
 
 The revision-3 stage's rise/fall drifts 6 ps from ss_cold to ss_hot (it drifted 176 ps in
-revision 2), and the capture offset meets its budget at every corner; the fast range's parity
+revision 2); the capture offset misses its budget at every corner once the flop may hold either
+level (it met it with the old level held); the fast range's parity
 misses at ff_cold (the ss-to-ff spread of the stage's rise/fall, at the shortest period), the slow
 range's wherever its capacitors leave it, and OUT misses at ss_hot (fast) and ff_cold and tt
-(slow): doc/attempts/parity_duty.md. The capture offset of the sampler bench is not the whole
-circuit's: read back at the clock edges, the phases' parity in the top benches is the ring's
-(51.5% at ss_hot, fast), and OUT sits 7.5-21 points above it because the 13 flops resolve near
-edges towards 1, as an offset of about -15 to -47 ps (doc/notes/out_duty_sampling.md). The bias bounds the min-entropy of a raw bit by -log2 max(p,
+(slow): doc/attempts/parity_duty.md. Read back at the clock edges, the phases' parity in the top
+benches is the ring's (51.5% at ss_hot, fast), and OUT sits 7.5-21 points above it because the 13
+flops resolve near edges towards 1, about -15 to -47 ps as an offset: a flop captures a rising
+edge up to 49 ps later when it holds the new level (doc/notes/out_duty_sampling.md; flop attempts
+T1-T7 in doc/attempts/sampler_delta.md, none within budget). The bias bounds the min-entropy of a raw bit by -log2 max(p,
 1 - p): 0.42 bits at 25% (slow range, ff_cold). Whole-circuit function: 0 errors in 200 cycles of
 each range at every corner; closest approach of a phase edge to the flops' clock 0.05-0.70 ps.
 
 ## The ring's model (run K, extracted stage and ring)
+
+Run L ran the ring deck to 95 ns instead of 110 ns (the ring's window 30 ns after release, 15 ns
+shorter): its model errors are within 0.1 point of the table's (fast 0.56 / 0.04 / 0.85 / 0.85%,
+slow 1.35 / 3.25 / 1.67 / 0.59% at tt / ss_cold / ss_hot / ff_cold) and its ring periods within
+3.2 ps.
 
 The model bench (doc/benches/model.md) fits one drawn stage at each corner: the stage bench's
 deck gives each polarity's Charlie parameter (static fit), and the same stage driven at the ring's
@@ -212,13 +221,18 @@ The sampler, XOR tree and buffer are not drawn yet.
 ## Open items
 
 Printed by CI from `signoff/pending`; each stands with its best figure and, where attempts were
-made, their records in doc/attempts/ (figures of run K):
+made, their records in doc/attempts/ (figures of runs K and L, which agree but for the sampler bench):
 - The raw bit's bias: ring parity duty 31.9% at ff_cold in the fast range (met at the other
   corners) and 16.7-44.8% in the slow range, against 40-60%; OUT duty 73% at ss_hot (fast) and
   25% at ff_cold and 39.5% at tt (slow), against 35-65% (40-60% at tt); OUT runs 7.5-21 points
   above the ring's parity duty at every corner, because the flops in the whole circuit resolve
-  near edges towards 1 (as a capture offset, about -15 to -47 ps, against the sampler bench's
-  -4.49 to +2.39 ps) (doc/attempts/parity_duty.md, doc/notes/out_duty_sampling.md).
+  near edges towards 1 (doc/attempts/parity_duty.md, doc/attempts/out_duty.md,
+  doc/notes/out_duty_sampling.md).
+- The capture offset: -31.5 (tt), -41.7 (ss_cold), -47.9 (ss_hot), -22.6 ps (ff_cold) as the worst
+  pairing over the level held, against 5.4, 9, 9 and 4 ps (sampler bench, run L;
+  doc/attempts/sampler_delta.md).
+- CI: 6,639 s on 8 cores (run L), inside CI's 120 minutes, over the 90-minute budget
+  (doc/notes/ci_time.md).
 - The health test's claim, K and cutoffs are the revision-2 ring's (see Health test above).
 - The sampler's capture offset at the crossing ff, 1.62 V, 125 C was last run behind the
   revision-2 stage (+10.64 ps against 9.32 ps; doc/crossings.md) and is not rerun yet.

@@ -45,7 +45,14 @@ in a third process and its ring deck to 95 ns (the ring bench's length), and the
 aimed at model_fast_tt, so that the fault phase reruns one model run instead of four. The sampler
 bench gained the held-level runs (doc/notes/out_duty_sampling.md), about 35% more of its own time.
 
-**What is left.** On this machine the order above sets the spec phase near 110 minutes: the ring's
+**Run L** (the whole CI run at 6ef44f3, `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone,
+the same machine, 8 cores): 6,639 s wall, exit 0, inside CI's 120 minutes by 9 minutes. Spec
+phase 6,263 s (run K 6,761), faults 370 s (run K 1,104: the model fault is one run at tt now).
+ngspice CPU-s (`make cputime`): ring 16,725 in 44 runs, top 10,480, top_slow 9,641, ripple 1,047,
+str_ring.toml's ring 601; the model bench 732-839 s wall a corner on three processes. top_slow
+started 56-59 minutes into the spec phase (run K: 62-64) and its ff_cold run ended it.
+
+**What is left.** On this machine the order above sets the spec phase near 105 minutes: the ring's
 37 minutes, then about 18 minutes of top, model and ripple runs before top_slow can start, then
 top_slow at ff_cold, 45-50 minutes, the longest run of all. The step changes that DR21 allows do
 not shorten that run. Reaching 90 minutes here needs either the ring's mismatch runs at a longer
