@@ -57,5 +57,6 @@ started 56-59 minutes into the spec phase (run K: 62-64) and its ff_cold run end
 top_slow at ff_cold, 45-50 minutes, the longest run of all. The step changes that DR21 allows do
 not shorten that run. Reaching 90 minutes here needs either the ring's mismatch runs at a longer
 step (about 7,300 CPU-s, but outside DR21's 0.1 point on a sample's slow spread, although no row
-judges a sample's spread), or the slow range's whole-circuit runs started with the top bench's,
+judges a sample's spread; the scheduling model above gives a spec phase of 97 minutes with the
+sample runs at 20 ps against 116 without, where it gave 117 for run K's measured 113), or the slow range's whole-circuit runs started with the top bench's,
 which signoff's order does not allow for a project row, or a machine about 1.3 times faster.
