@@ -58,5 +58,5 @@ top_slow at ff_cold, 45-50 minutes, the longest run of all. The step changes tha
 not shorten that run. Reaching 90 minutes here needs either the ring's mismatch runs at a longer
 step (about 7,300 CPU-s, but outside DR21's 0.1 point on a sample's slow spread, although no row
 judges a sample's spread; the scheduling model above gives a spec phase of 97 minutes with the
-sample runs at 20 ps against 116 without, where it gave 117 for run K's measured 113), or the slow range's whole-circuit runs started with the top bench's,
+sample runs at 20 ps against 116 without, with run K's CPU a run; it gave 117 minutes for run K's measured 113, and 116 for run L's measured 104), or the slow range's whole-circuit runs started with the top bench's,
 which signoff's order does not allow for a project row, or a machine about 1.3 times faster.
