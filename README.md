@@ -28,7 +28,7 @@ transmission-gate XOR tree folds them into one raw bit, and a tapered buffer dri
 
 Pins of `trng_top`: VDD, VSS (1.62-1.98 V, -40 to 125 C); RST (active high, asynchronous, at
 least 5 ns; needed after power-up); RANGE (1 fast, 0 slow; held in a latch that is transparent while RST is high, so it must be
-stable from 2 ns before to 2 ns after RST falls, and is ignored while RST is low); CLK (100 MHz); OUT (parity of the 13 phases sampled at the last CLK rising edge,
+stable from RST rising to 2 ns after RST falls, and is ignored while RST is low); CLK (100 MHz); OUT (parity of the 13 phases sampled at the last CLK rising edge,
 valid 3 ns after it, into 2 pF).
 
 ## Results

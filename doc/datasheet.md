@@ -46,7 +46,7 @@ asynchronous), `raw` (OUT), `fail` (sticky until rst), `done` (sticky: the start
 | parameter | value | notes |
 |---|---|---|
 | RST pulse width | >= 5 ns | |
-| RANGE set-up to RST falling | >= 2 ns | the latch closes as RST falls |
+| RANGE set-up | RANGE stable while RST is high | a change 2 ns before RST falls fails at ss_cold: the ring starts with 2 tokens |
 | RANGE hold after RST falling | >= 2 ns | RANGE is ignored while RST is low |
 | OUT valid after CLK rising | <= 3 ns, within 10% of a rail | settle row: worst 0.0097% of VDD at 3 ns (ff_cold, slow range, run K, extracted ring) |
 | Lock into the evenly spaced mode | see below | from RST falling |
@@ -180,7 +180,7 @@ a raw source for a conditioner, and the health test checks one bit in K.
 | decimation K | 2,000 clocks a test sample (one every 20 us at 100 MHz) | rtl/health_params.svh, written by measure/claim.tcl from the model bench at the four corners and 20 mismatch samples at tt and the top benches' OUT duty, all on the extracted ring of the **revision-2** stage at 38f2e25 (doc/benches/health.md) |
 | claim H | 0.0290 bits a test sample (least over the four corners, the 20 samples and both ranges of the model's estimate, halved: slow range at tt sample 5); the aim of 0.2 bits is **not met** at any K up to 2,000 | the same; doc/notes/health_claim.md, section 3 |
 | bias cap | 0.074 bits (OUT at 95%, slow range at ff_cold) | top_slow bench at 38f2e25 |
-| claim on the revision-3 ring (**open**, not in the committed files) | 0.0221 bits at K = 2,000 (slow range at ss_cold), bias cap 0.415 bits, RCT 907, APT 1,024 of 1,024: the APT could never fire, and the health bench counts 2 failed checks with those figures; against this estimate the committed cutoffs raise false alarms at about 2^-15 rather than 2^-20 | measure/claim.tcl on run K's values; doc/notes/health_claim.md, section 4 |
+| claim on the revision-3 ring (**open**, not in the committed files) | 0.0221 bits at K = 2,000 (slow range at ss_cold), bias cap 0.415 bits, RCT 907, APT 1,024 of 1,024: the APT could never fire, and the health bench counts 2 failed checks with those figures; against this estimate the committed cutoffs raise false alarms at about 2^-15 rather than 2^-20. These figures take successive test samples as independent. Where K clocks fall close to a whole number of the parity's periods, successive test samples are correlated, and the RCT then fails healthy start-up windows often. So the committed cutoffs hold neither 2^-20 nor 2^-15 there. | measure/claim.tcl on run K's values; doc/notes/health_claim.md, section 4 |
 | RCT cutoff | 690 equal samples (SP 800-90B 4.4.1, alpha 2^-20) | |
 | APT cutoff | 1,022 of a window of 1,024 (SP 800-90B 4.4.2, alpha 2^-20): it catches only a window with at most 2 rare values | |
 | start-up window | 1,024 test samples, 2,048,000 clocks (20.5 ms at 100 MHz); DONE rises at its end | |

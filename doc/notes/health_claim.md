@@ -132,4 +132,4 @@ bits, RCT 690, APT 1,022 of 1,024), on the pending list as health_claim_rev3. Ag
 revision-3 estimate of 0.0221 bits those cutoffs raise a false alarm more often than 2^-20: about
 2^-15 a sample for the RCT (2^(-0.0221 x 689)) and 2^-15.5 a window for the APT (the binomial tail
 of 1,022 alike in 1,024 at p = 2^-0.0221). The estimate is itself halved and credits no flicker
-noise.
+noise. These figures take successive test samples as independent. Where K clocks fall close to a whole number of the parity's periods, successive test samples are correlated, and the RCT then fails healthy start-up windows often. So the committed cutoffs hold neither 2^-20 nor 2^-15 there. A claim worked out again has to cover that case.

@@ -20,8 +20,9 @@ gives rl, and a clocked inverter (on while RST = 0) feeds rl back onto rngn. The
 RST inverter (rstlb), so that the preset lines' drivers carry no extra load. While RST is high the
 latch follows RANGE; from RST falling it holds, so a RANGE change while the ring runs moves neither
 the tokens (the decode takes rl and rngn) nor the reverse delay (SLOW = !rl, one inverter driving
-the SLOW line of all 13 stages, with an estimated 10 fF of wire). RANGE must be stable from 2 ns
-before to 2 ns after RST falls (architecture, pins).
+the SLOW line of all 13 stages, with an estimated 10 fF of wire). RANGE must be stable from RST
+rising to 2 ns after RST falls: a change 2 ns before RST falls fails at ss_cold (the ring starts
+with 2 tokens, neither range).
 
 The ring bench flips each ring's RANGE pin 10 ns after release (doc/benches/ring.md), so every
 spread, period and lock figure is taken with the latch holding against its pin.
