@@ -73,9 +73,9 @@ crossings: netlists
 	done; done
 
 # The CI record of CPU time (measure/cputime.tcl): CPU seconds a run of each bench, from a whole
-# run's folder, read from the ngspice CPU record that the ring, top, top_slow and ripple decks print
-# at their end. make cputime RUN=build/signoff/str_ring BENCHES=ring for the drawn ring's run.
-BENCHES ?= ring top top_slow ripple
+# run's folder, read from the ngspice CPU record that the ring, lock, top, top_slow and ripple decks
+# print at their end. make cputime RUN=build/signoff/str_ring BENCHES=ring for the drawn ring's run.
+BENCHES ?= ring lock top top_slow ripple
 cputime:
 	tclsh measure/cputime.tcl $(RUN) $(BENCHES)
 

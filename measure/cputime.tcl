@@ -1,9 +1,9 @@
 # measure/cputime.tcl -- the CI record of CPU time: CPU seconds a run of each bench, from a whole run's folder.
 #   tclsh measure/cputime.tcl RUN ?BENCH ...?
 # RUN is a signoff run's folder (build/signoff/entropy, build/signoff/str_ring) or one of
-# `signoff sim`'s. Every run.log under RUN whose bench is named (all benches when none is named)
-# must end its ngspice run with the record that the ring, top, top_slow and ripple decks print as
-# their last control lines:
+# `signoff sim`'s. Every run.log (lock.log for the lock bench) under RUN whose bench is named (all
+# benches when none is named) must end its ngspice run with the record that the ring, top, top_slow
+# and ripple decks print as their last control lines (the lock bench's deck is the ring deck's):
 #     ngspice CPU record follows
 #     PID (ngspice) STATE ... (the line /proc/PID/stat of the ngspice process)
 # whose fields 14 and 15 are its user and system time in clock ticks (getconf CLK_TCK). ngspice's
@@ -41,13 +41,16 @@ proc ::cputime::of_log {path tick} {
     return [expr {double($ut + $st) / $tick}]
 }
 
-# Every run.log under DIR, sorted.
+# Every run's log under DIR, sorted: a deck bench's run.log, or the lock bench's lock.log (its
+# command's ngspice log; the command's own output is command.log).
 proc ::cputime::logs {dir} {
     set out {}
     foreach sub [lsort [glob -nocomplain -types d -directory $dir *]] {
         lappend out {*}[logs $sub]
     }
-    if {[file isfile [file join $dir run.log]]} { lappend out [file join $dir run.log] }
+    foreach name {run.log lock.log} {
+        if {[file isfile [file join $dir $name]]} { lappend out [file join $dir $name]; break }
+    }
     return [lsort $out]
 }
 

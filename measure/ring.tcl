@@ -1,4 +1,4 @@
-# measure/ring.tcl -- post script of the ring bench: period, spread, lock, high/low times, CLK step and parity of each range.
+# measure/ring.tcl -- post script of the ring and lock benches: period, spread, lock, high/low times, CLK step and parity of each range.
 #   tclsh measure/ring.tcl ?-fast? ?DIR?     (DIR defaults to $env(SIGNOFF_DIR)); definitions: doc/benches/ring.md
 # Both ranges read ring_fast.dat and ring_slow.dat (benches/ring.sp); -fast reads ring_fast.dat alone
 # (benches/ring_fast.sp) and prints the fast range's figures only.
@@ -127,5 +127,9 @@ wave::main [info script] {
         foreach r $ranges {
             wave::figure ${name}_$r$unit [expr {[dict get $m($r) $key] * $scale}]
         }
+    }
+    # the phase's high/low alternation in % of the period: spread = |hilo| where it dominates
+    foreach r $ranges {
+        wave::figure hilo_${r}_pct [expr {100.0 * ([dict get $m($r) high] - [dict get $m($r) low]) / [dict get $m($r) period]}]
     }
 }

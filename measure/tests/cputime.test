@@ -97,6 +97,18 @@ test cputime-1.4 {a fault's own log (faults/NAME/run.log) is no bench run} -body
     table $tmp/1.4
 } -result {{faults/swapped/run/spec/ring 1 20.0 20.0 20.0} {spec/ring 1 10.0 10.0 10.0} {total 2 30.0}}
 
+test cputime-1.5 {the lock bench's lock.log is its run's log; a deck's run.log is taken before it} -body {
+    runlog $tmp/1.5 spec/ring/tt [s 10] 0
+    runlog $tmp/1.5 spec/lock/ss_cold_sample_1 [s 150] 0
+    runlog $tmp/1.5 spec/lock/ss_cold_sample_2 [s 140] 0
+    foreach k {1 2} {
+        file rename $tmp/1.5/spec/lock/ss_cold_sample_$k/run.log $tmp/1.5/spec/lock/ss_cold_sample_$k/lock.log
+    }
+    runlog $tmp/1.5 spec/stage/tt [s 5] 0
+    set f [open $tmp/1.5/spec/stage/tt/lock.log w]; puts $f "no record here"; close $f
+    table $tmp/1.5
+} -result {{spec/lock 2 290.0 145.0 150.0} {spec/ring 1 10.0 10.0 10.0} {spec/stage 1 5.0 5.0 5.0} {total 4 305.0}}
+
 test cputime-2.1 {a log without the record fails, naming it} -body {
     runlog $tmp/2.1 spec/ring/tt [s 10] 0
     runlog $tmp/2.1 spec/stage/tt -text "Note: Simulation executed from .control section\n"

@@ -147,6 +147,17 @@ test ring-1.2 {the independent expectation agrees with ring-1.1} -body {
     list [expect [events {300e-12 200e-12} 0.15e-9]] [expect [events {700e-12 500e-12} 0.1e-9]]
 } -result {{500.000 20.000 69.650 80.125} {1200.000 16.667 69.700 91.625}}
 
+test ring-1.6 {hilo is (high - low) / period with its sign: negative fast, positive slow} -body {
+    ringfile $tmp/1.6 ring_fast.dat [events {200e-12 300e-12} 0.15e-9]
+    ringfile $tmp/1.6 ring_slow.dat [events {700e-12 500e-12} 0.1e-9]
+    set got [figs $tmp/1.6 hilo_fast_pct hilo_slow_pct high_fast_ps low_fast_ps]
+    # the period of the expectation: the window of the fast ring holds one more 200 ps interval
+    set want [lmap e [list [events {200e-12 300e-12} 0.15e-9] [events {700e-12 500e-12} 0.1e-9]] hl {-100 200} {
+        format %.3f [expr {100.0 * $hl / [lindex [expect $e] 0]}]
+    }]
+    list $got [expr {[lrange $got 0 1] eq $want}]
+} -result {{-20.025 16.667 200.000 300.000} 1}
+
 # Intervals with a start-up, a late large deviation and a smaller one of the other sign, and
 # a later one under 10 %: fast has the large one positive, slow has it negative.
 proc disturbed {base start big small late} {
@@ -273,12 +284,12 @@ test ring-2.8 {clk that never changes leaves a clkstep class empty} -body {
 } -match regexp -result {^exit 1: ring\.tcl: .*ring_slow\.dat: no window interval with clk high at its midpoint$}
 
 # The fast range alone (-fast, benches/ring_fast.sp): ring_fast.dat only, the fast figures only.
-test ring-3.1 {-fast prints the eight fast figures of ring-1.1's fast ring, and no slow figure} -body {
+test ring-3.1 {-fast prints the nine fast figures of ring-1.1's fast ring, and no slow figure} -body {
     ringfile $tmp/3.1 ring_fast.dat [events {300e-12 200e-12} 0.15e-9]
     lassign [run $tmp/3.1 -fast] status fig err
     list $status [lsort [dict keys $fig]] [lmap n {freq_fast_mhz period_fast_ps high_fast_ps low_fast_ps \
         spread_fast_pct lock_fast_ns parity_duty_fast_pct} { format %.3f [dict get $fig $n] }]
-} -result {0 {clkstep_fast_pct freq_fast_mhz high_fast_ps lock_fast_ns low_fast_ps parity_duty_fast_pct period_fast_ps spread_fast_pct} {2000.000 500.000 300.000 200.000 20.000 69.650 80.125}}
+} -result {0 {clkstep_fast_pct freq_fast_mhz high_fast_ps hilo_fast_pct lock_fast_ns low_fast_ps parity_duty_fast_pct period_fast_ps spread_fast_pct} {2000.000 500.000 300.000 200.000 20.000 69.650 80.125}}
 
 test ring-3.2 {-fast gives the same fast figures as the run of both ranges} -body {
     set fast [disturbed 250e-12 {600e-12 500e-12 400e-12} 70e-12 -40e-12 20e-12]
@@ -286,7 +297,7 @@ test ring-3.2 {-fast gives the same fast figures as the run of both ranges} -bod
     ringfile $tmp/3.2 ring_slow.dat [events {600e-12}]
     lassign [run $tmp/3.2] s2 both
     lassign [run $tmp/3.2 -fast] s1 one
-    list $s2 $s1 [expr {[dict size $one] == 8 && [dict filter $both key *_fast_*] eq $one}]
+    list $s2 $s1 [expr {[dict size $one] == 9 && [dict filter $both key *_fast_*] eq $one}]
 } -result {0 0 1}
 
 test ring-3.3 {-fast with ring_fast.dat missing exits non-zero naming it} -body {

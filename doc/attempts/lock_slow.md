@@ -62,3 +62,35 @@ doc/notes/c_stage_rev3_sizing.md). In the whole CI run named in the README (ring
 ring, 20 mismatch samples at ss_cold and at ss_hot), all 40 samples lock: the longest is 19.3 ns
 (ss_hot sample 12) against 30 ns; nominal lock 3.8 ns (tt), 4.8 ns (ss_cold), 6.0 ns (ss_hot),
 0 (ff_cold); slow spread at most 5.7% over the 40 samples.
+
+## The margin on the schematic (rows lock_slow_margin, lock_fast_margin)
+
+The lock rows run on the schematic ring in the lock bench (doc/benches/lock.md); its 20 samples
+at each slow corner lock, but the slow range's high - low has a sigma of 2.40% (ss_cold) and 1.92%
+(ss_hot) of the period against the margin rows' 1.67% (doc/notes/lock_margin.md, which also gives
+the sensitivity of each device). The attempts below were judged first by the same one-off
+sensitivity sum (schematic, nominal ss_cold, the eight devices of largest share run again and the
+rest taken from the committed stage's sum: "sigma" below is that sum over the period, 2.31% slow
+and 1.46% fast for the committed stage), by nominal ring runs (offset = high - low over the period),
+and by the stage bench; none was run through the lock bench's 20 samples, and the circuit is
+unchanged. Stage bench figures of the committed stage for comparison: schematic at tt energy 0.233
+pJ, ring power 2,127 uW, slope_fast 0.323; extracted (`signoff sim signoff/entropy.toml stage`)
+slope_slow 0.24-0.31, slope_fast 0.23-0.31, energy 0.284 pJ at tt, predicted fast parity duty
+32.7-62.5%.
+
+| attempt | change (W / L um) | sigma slow / fast | other figures | why not kept |
+|---|---|---|---|---|
+| 7 | larger area at the drive of the old size at ss_cold: MNO 0.90/0.30, MNR 1.39/0.30, MTN2 1.21/0.30, MP2 0.98/0.50 | 1.91% / 1.04% | fast ring 13% slower (1,880 against 1,663 ps at ss_cold), slow 7.5%; each change alone costs 0.6-5% of the fast period | freq_fast at ss_hot would fall from 350 to about 310 MHz; MP2's share barely moved (at L 0.5 its drive is more threshold-sensitive) |
+| 8 | QB driven harder: MP2 1.34, MN2 1.55 (lengths kept), X's capacitor 1.2 x 1.2, QB's 2.0 x 2.5 | 1.33% / 1.43% | slow offset +3.2% ss_cold, -1.8% ss_hot; stage bench at tt (schematic) energy 0.256 pJ (+9.8%), ring power 2,326 uW (+9.4%); with MNO 0.90/0.30 too, fast 0.89% at +13.5% energy | about 3.04 mW on the drawn ring's 2.85 (the ring about 2.0 of it): power_fast missed |
+| 9 | as 8 at 1.5 times (MP2 1.0, MN2 1.15), X's capacitor 1.3 x 1.3, QB's 2.3 x 2.0; the keeper nfet at L 2 (3 before: 3.5 fF less on Q); MPO 1.15; MNO 0.84/0.30 | 1.51% / 0.95% | drawn (DRC and LVS clean, extracted stage bench): energy 0.293 pJ at tt, fast period 1% shorter, ring power +4% (about 2.93 mW); slope_slow 0.43-0.56, slope_fast 0.35-0.47; rise/fall -13.5 (ff_cold) to +2.3 ps (ss_cold), predicted fast parity duty 44.5-78.8%, 66.7% at tt | the fast parity duty at tt (43.4% on the ring now, inside its row) would leave its row; power margin 2% |
+| 10 | as 9 with the output inverter re-centred: (a) MPO 1.15, MNO 0.61/0.15, keeper as committed; (b) 9 with MPO 1.11 and QB's capacitor 2.8 x 2.0 | (a) 1.54% / 1.45%, (b) 1.55% / 0.95% | drawn: (a) slope_slow 0.639 at ss_cold, ring power +5.9%; (b) slope_slow still 0.557 at ss_cold (QB's capacitor behind its 0.84 um switch), rise/fall +17.4 ps at ss_cold, predicted fast parity duty 25.8% there | (a) stage_slope_slow's 0.6 missed; (b) the parity duty at ss_cold |
+
+Also run on the schematic, as 8 and 9 with the keeper nfet alone shortened: L 1.5 and L 1.0 put
+slope_fast at 0.17 and 0.13 at tt (0.32 committed); L 2 at 0.16 at ss_cold: the keeper pays for the
+wider inverter's energy, but the faster core lowers the fast slope toward the row's 0.1 (DR22).
+
+Best figure: the committed stage, sigma 2.40% (ss_cold) and 1.92% (ss_hot) slow, 2.24% and 1.87%
+fast, on the lock bench's 20 samples. What the mend needs: the wider X -> QB inverter of attempt 8
+or 9, power found elsewhere in the ring, QB's capacitor seen through a wider switch so that the
+slow slope stays under 0.6, and the output inverter re-centred on the extracted stage at all four
+corners.

@@ -1,0 +1,65 @@
+# Lock under mismatch on the schematic: the phases' high/low balance has too little margin
+
+**Failure.** The specification runs the lock rows on the schematic ring (spice/str_ring.sp with its
+estimated wire loads, the xschem c_stage). One set of 20 fixed-seed mismatch draws of that ring
+(the ring bench's deck, ss_cold and ss_hot, not this project's seeds) held one ring that never
+locked in the slow range at either temperature: it kept its 4 tokens, but P12 settled into a
+steady alternation of 1,435 ps high and 1,832 ps low at ss_cold (spread 12.1% against 10%; 13.6-14.8%
+at ss_hot), so its last interval more than 10% off the mean was at the end of the run.
+
+**What this project's runs show.** The lock bench (doc/benches/lock.md) on the circuit of 304433a,
+`signoff sim signoff/entropy.toml lock --corner C --samples 20`, schematic:
+
+| corner | range | samples that lock | worst lock (ns) | worst spread | hilo = (high - low) / period over the 20 samples: mean, sigma |
+|---|---|---|---|---|---|
+| ss_cold | slow | 20 of 20 | 3.59 | 5.10% (sample 12) | -1.08%, 2.40% |
+| ss_hot | slow | 20 of 20 | 15.69 | 4.86% (sample 6) | -1.89%, 1.92% |
+| ss_cold | fast | 20 of 20 | 0 | 7.39% (sample 6) | -0.95%, 2.24% |
+| ss_hot | fast | 20 of 20 | 0 | 5.43% (sample 6) | +0.25%, 1.87% |
+
+(sigma here over the 20 samples as a population; without mismatch the slow spread is 1.37% at
+ss_cold and 2.17% at ss_hot, `--samples 0`.) Seeds 21 to 300 of the same deck at ss_cold (the lock
+bench's deck with its seed line changed, at TMAX 40 ps to 75 ns; a one-off screen outside the
+project) gave the slow range's high - low a mean of -46 ps and a sigma of 73 ps over 280 rings, and
+no ring above 10%: the worst was seed 117 at 8.77% (8.98% with the lock bench's own step and
+length, 7.54% at ss_hot). The row holds on these 20 samples; the margin does not. A ring fails
+where |high - low| reaches 10% of its period (327 ps at ss_cold), 3.9 sigma from the mean: about
+6 rings in 10^5 at ss_cold. The fast range's margin is much the same (4.0 sigma at ss_cold).
+
+**Cause: device thresholds against slow edges.** The kit's mismatch model varies each device's
+threshold alone (delvto, with sigma A/sqrt(W L) and, for the standard nfet, a factor that grows
+for short and narrow devices). A one-off sensitivity run outside the project shifted one device of
+stage 6 at a time by one sigma of its threshold (a DC source in series with its gate), on the slow
+ring loaded by its sampler bank as in the lock deck, nominal ss_cold, 75 ns at TMAX 20 ps, and read
+the high - low of all 13 phases from release + 30 ns. By the ring's symmetry the sum of the squared
+changes over the phases is that device's share of any one phase's variance; the sum over the
+devices, 75.5 ps, agrees with the 20 samples' 78 ps (at ss_hot, where the 75 ns run leaves the
+nominal ring less settled, the sum overstates the samples' sigma by about a third; the shares are
+given).
+
+| device (committed sizes) | threshold sigma | share of the slow range's variance, ss_cold | ss_hot | fast range, ss_cold |
+|---|---|---|---|---|
+| MP2, X -> QB pfet (low-Vt, 0.67 / 0.35) | 22.5 mV | 42.7% | 42.6% | 11.5% |
+| MNR, RB nfet of the pull-down stack (0.96 / 0.15) | 21.2 mV | 14.6% | 15.1% | 7.3% |
+| MTN2, the QB capacitor's switch nfet (0.84 / 0.15) | 24.3 mV | 11.8% | 3.7% | 0 |
+| MPR, RB pfet of the pull-up stack (1.92 / 0.35) | 13.3 mV | 8.6% | 4.6% | 3.2% |
+| MNO, output nfet (0.66 / 0.15) | 31.6 mV | 6.9% | 6.8% | 56.8% |
+| MP3, MN3, MN2 (the rest of the reverse inverters) | 22.5, 9.4, 9.4 mV | 12.2% | 25.5% | 5.1% |
+| all others | | 3.2% | 1.7% | 16.1% (MPO 11.8%) |
+
+In the slow range QB carries its MOS capacitor behind a transmission gate and rises and falls
+slowly; a slow edge turns the threshold of whatever device drives or receives it into time: MP2's
+drive, the switch's conductance, and the RB inputs' thresholds (MNR, MPR) of the stage before. In
+the fast range the output nfet MNO, the shortest and narrowest nfet, holds more than half. (The
+linear sum gives 1.46% of the period for the fast range at ss_cold against the samples' 2.24%; the
+slow range's agrees.)
+
+**Not fixed yet.** The cure that works on the schematic is a QB that moves fast in the slow range:
+a wider X -> QB inverter with the slow capacitors re-split (MP2 1.34 um and MN2 1.55 um with QB's
+capacitor 2.0 x 2.5 um and X's 1.2 x 1.2 cut the slow range's sigma from 2.31% to 1.33% of the
+period in the same linear sum). It costs 5 to 10% of the ring's energy a period, and the power row
+stands at 2.85 of its 3 mW; on the drawn stage every variant tried moved the slow slope to
+0.43-0.64 (row 0.1-0.6) or the stage's rise/fall, and with it the fast parity duty that holds at
+tt, ss_cold and ss_hot now. Attempts 7 to 10 are in doc/attempts/lock_slow.md; the circuit is
+unchanged. The rows lock_slow_margin and lock_fast_margin (signoff/entropy.toml) hold the margin
+on the lock bench's 20 samples and stand on signoff/pending until it is mended.
