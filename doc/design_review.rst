@@ -237,7 +237,7 @@ repeats for every ring, top, stage, sampler and preset figure quoted; DR21's CPU
        corner), its ring deck to 95 ns as the ring bench's; the one-stage fault aimed at
        model_fast_tt (one model run, not four); the measurement tests run beside the signoff
        runs
-     - the whole CI run's wall time and CPU-s a bench (run G: 3,558 s wall on 8 cores; ngspice CPU-s: ring 8,092 in 44 runs, top 4,703 and top_slow 4,371 in 4 runs each, ripple 521, the fault's ring reruns 1,039; the model bench stopped early in that run). Run K (14640fd, a machine 2.2-2.5 times slower a run than run G's, 8 cores): 7,875 s wall, over the 90-minute budget and over 120 minutes; ngspice CPU-s: ring 17,972 in 44 runs (408 a run), top 11,730 and top_slow 10,495 in 4 runs each (up to 3,577 s a run, ff_cold), ripple 1,212; the model bench, now whole, 1,680-1,943 s of steps a corner in the spec phase, its ring deck (811-960 s) beside the stage, cadence and sampler decks (806-954 s), and 882-1,115 s a corner under the fault; spec phase 6,761 s, faults 1,104 s (the model fault two corners at a time). The spec phase's path is the ring's 44 runs (dispatched first, about 40 minutes) and then the top_slow runs (started 65 minutes in, the ff_cold one ending at 113 minutes). Run L (6ef44f3, the machine of run K, 8 cores): 6,639 s wall, inside CI's 120 minutes; spec phase 6,263 s, faults 370 s (the model fault one run at tt, 362 s); ngspice CPU-s: ring 16,725 in 44 runs (380 a run, at most 456), top 10,480 and top_slow 9,641 in 4 runs each (at most 3,123 s, top at ff_cold), ripple 1,047; str_ring.toml's ring 601 in 4 runs; the model bench 732-839 s wall a corner on three processes; stage 197-221 s, sampler 142-193 s, preset 179 s wall a run; top_slow started 56-59 minutes in, its ff_cold run ending the spec phase (doc/notes/ci_time.md). Not met: CI within 90 minutes on 8 cores of that machine
+     - the whole CI run's wall time and CPU-s a bench (run G: 3,558 s wall on 8 cores; ngspice CPU-s: ring 8,092 in 44 runs, top 4,703 and top_slow 4,371 in 4 runs each, ripple 521, the fault's ring reruns 1,039; the model bench stopped early in that run). Run K (14640fd, a machine 2.2-2.5 times slower a run than run G's, 8 cores): 7,875 s wall, over the 90-minute budget and over 120 minutes; ngspice CPU-s: ring 17,972 in 44 runs (408 a run), top 11,730 and top_slow 10,495 in 4 runs each (up to 3,577 s a run, ff_cold), ripple 1,212; the model bench, now whole, 1,680-1,943 s of steps a corner in the spec phase, its ring deck (811-960 s) beside the stage, cadence and sampler decks (806-954 s), and 882-1,115 s a corner under the fault; spec phase 6,761 s, faults 1,104 s (the model fault two corners at a time). The spec phase's path is the ring's 44 runs (dispatched first, about 40 minutes) and then the top_slow runs (started 65 minutes in, the ff_cold one ending at 113 minutes). Run L (6ef44f3, the machine of run K, 8 cores): 6,639 s wall, inside CI's 120 minutes; spec phase 6,263 s, faults 370 s (the model fault one run at tt, 362 s); ngspice CPU-s: ring 16,725 in 44 runs (380 a run, at most 456), top 10,480 and top_slow 9,641 in 4 runs each (at most 3,123 s, top at ff_cold), ripple 1,047; str_ring.toml's ring 601 in 4 runs; the model bench 732-839 s wall a corner on three processes; stage 197-221 s, sampler 142-193 s, preset 179 s wall a run; top_slow started 56-59 minutes in, its ff_cold run ending the spec phase (doc/notes/ci_time.md); CI within 90 minutes on 8 cores of that machine not met. Run M (be5f739, the lock's order with top_slow first and the lock rows in the lock bench at 20 ps, DR23; 8 cores): 3,905 s wall, spec phase 3,617 s, faults 283 s; ngspice CPU-s: top 8,363, top_slow 7,719, lock 5,634 in 40 runs, ring 1,386 in 4, ripple 521; inside the 90-minute budget
    * - DR22
      - Revision 3. Drawing lowered the revision-2 fast slope from 0.179 to 0.103 at ss_cold;
        the low-Vt stage starts at 0.075 on the schematic
@@ -245,4 +245,48 @@ repeats for every ring, top, stage, sampler and preset figure quoted; DR21's CPU
      - reverse path sized on the extracted stage (stage bench simulates the drawn cell with the
        drawn-wire estimates): reverse inverters 0.67 um with nfets at L 0.55
      - stage_slope_fast on the extracted stage (0.231 at ss_cold, 0.231-0.315 over the corners); lock_fast with 20 samples at ss_cold
-       and ss_hot (0 ns in all 40 samples; lock_slow 40 of 40 within 19.3 ns)
+       and ss_hot (0 ns in all 40 samples of the extracted ring in run K; in run M the lock bench
+       runs them on the schematic ring: 0 ns in all 40)
+   * - DR23
+     - Revision 4. A lock bench run to release + 50 ns holds 7-9 slow intervals after the
+       30 ns mark, and measure/ring.tcl stops below 20: all 40 runs would fail both lock rows
+     - breaks two locked, met rows
+     - the lock bench (measure/lock.tcl, doc/benches/lock.md) runs the ring bench's deck to
+       release + 90 ns at TMAX 20 ps, on the schematic ring that the specification names; the
+       project's settle_slow and function_slow rows went with the commit that copied the lock
+     - the 40 samples at 20 ps against the same deck at 10 ps (one-off runs of the deck): every
+       verdict kept, lock times within 1.2 ps (0.2 ns allowed), spreads within 0.05 point,
+       the slow range's high - low within 0.53 ps; lock_fast and lock_slow in the whole run
+   * - DR24
+     - Revision 4. The health bench clocks every stream through 1,024 K + 2K clocks: at
+       K = 2^15 in both ranges about 20 minutes, rerun whole by the RCT fault
+     - breaks the CI budget
+     - prescaler apart from the test core; the bench drives the core one test sample a clock
+     - not built yet: K is still 2,000 in one range (health_claim_rev3 on signoff/pending)
+   * - DR25
+     - Revision 4. The flop rules repeated measured failures (a slave buffer, enable devices
+       beside the keeper's output, MPT1 sized across zero at one corner only)
+     - blocks the sampler rows and the drawn IP
+     - keeper without floating nodes and slave through its own buffer, the N/P gap set by
+       sizing; judged on the held-level sampler bench at four corners before drawing
+     - not built yet: the committed flop stands (sampler_delta rows on signoff/pending)
+   * - DR26
+     - Revision 4. The claim's 20 mismatch samples at tt were said to come from one whole run,
+       but no row runs the model at samples; the slow range needs 2^18 for 0.2 bits
+     - misstates the slow claim and cutoffs
+     - the samples a recorded make target read and named by measure/claim.tcl; the slow range
+       at K = 2^15 with a claim near 0.08 bits
+     - not built yet (health_claim_rev3 on signoff/pending)
+   * - DR27
+     - Revision 4. With flop i beside stage i, the space between the flop rows is the ring: an
+       XOR tree there adds 45-50% to each crossing wire and couples the clock into the ring
+     - breaks the equal-wire rule or the ring's intervals
+     - XOR tree at the ring's far end from the control cell; the clock split there into two
+       equal row spines; no top-level wire over the ring
+     - not built yet: only str_ring and c_stage are drawn
+   * - M1
+     - Measured, not a review finding. Schematic lock under mismatch: P12's high - low sigma is
+       2.4% of the slow period at ss_cold, so never locking (10%) is 3.9 sigma away
+     - thin lock margin
+     - not fixed: attempts 7-10, doc/attempts/lock_slow.md
+     - lock_slow_margin, lock_fast_margin (pending)

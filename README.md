@@ -33,20 +33,18 @@ valid 3 ns after it, into 2 pF).
 
 ## Results
 
-Figures from one whole CI run ("run L": `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean
-clone at 6ef44f3, with ../shared beside it, on a machine of 8 cores, the machine of run K): exit
-0, CI wall time 6,639 s (both configurations side by side); `signoff/str_ring.toml` SIGNOFF PASS
-(DRC, LVS, extraction, spread_fast at every corner, the layout fault); `signoff/entropy.toml`
-SIGNOFF OPEN (spec: 29 of 38 items passed in 6,263 s, every miss on signoff/pending; faults: 3 of
-3 caught in 370 s; tcltest 277 passed). Run L repeats run K (the whole run at 14640fd, 7,875 s)
-figure for figure wherever the table quotes a ring (all 44 runs), top, top_slow, stage, preset or
-ripple row; what moved is the sampler bench, which now holds either level in the flop before the
-measured edge (doc/notes/out_duty_sampling.md), the model bench's ring deck (95 ns, as the ring
-bench's) and the one-stage fault's row (model_fast_tt). The CPU-s per bench, the wall time and
-what limits it are in doc/notes/ci_time.md and doc/design_review.rst (DR21): 110.7 minutes is
-inside CI's 120 but not the 90-minute budget.
-`signoff/entropy.toml` judges every row on the **drawn ring**:
-c_stage and str_ring carry their layout keys, so every bench simulates their capacitance-only
+Figures from one whole CI run ("run M": `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean
+clone at be5f739, with ../shared beside it, on a machine of 8 cores): exit 0, CI wall time 3,905
+s (both configurations side by side); `signoff/str_ring.toml` SIGNOFF PASS (DRC, LVS, extraction,
+spread_fast at every corner, the layout fault); `signoff/entropy.toml` SIGNOFF OPEN (spec: 29 of
+40 items passed in 3,617 s, every miss on signoff/pending; faults: 3 of 3 caught in 283 s;
+tcltest 287 passed). The locked limits now stand longest bench first and hold the lock rows in a
+bench of their own (`lock`, measure/lock.tcl): the ring bench's deck at the 20 mismatch samples of
+each slow corner, on the **schematic** ring, as the specification names it (doc/benches/lock.md).
+Every other row repeats run L (the whole run at 6ef44f3) figure for figure; the CPU-s per bench
+and the order of the runs are in doc/notes/ci_time.md.
+`signoff/entropy.toml` judges every other row on the **drawn ring**:
+c_stage and str_ring carry their layout keys, so every deck bench simulates their capacitance-only
 extraction, with the schematics of the blocks not drawn (tg_dff, tg_xor, out_buffer; signoff
 labels such mixed rows "schematic"). `signoff/str_ring.toml` judges the drawn ring alone. "worst"
 is the worst of the four corners tt, ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C) and
@@ -56,12 +54,13 @@ on its extracted layout (doc/notes/c_stage_rev3_sizing.md).
 
 | row | limit | worst (corner) | range over corners | source | status |
 |---|---|---|---|---|---|
-| spread_fast (ring) | <= 10% | 3.07% (ff_cold) | 0.27% (ss_hot) to 3.07%; 1.24% at tt; 3.82% at most over 40 samples | extracted ring | met |
-| spread_slow (ring) | <= 10% | 5.34% (ff_cold) | 1.11% (ss_cold) to 5.34%; 3.42% at tt; 5.73% at most over 40 samples | extracted ring | met |
+| spread_fast (ring) | <= 10% | 3.07% (ff_cold) | 0.27% (ss_hot) to 3.07%; 1.24% at tt; on the schematic ring 7.39% at most over the lock bench's 40 samples | extracted ring | met |
+| spread_slow (ring) | <= 10% | 5.34% (ff_cold) | 1.11% (ss_cold) to 5.34%; 3.42% at tt; on the schematic ring 5.10% at most over the lock bench's 40 samples | extracted ring | met |
 | freq_fast (ring) | >= 300 MHz | 350 MHz (ss_hot) | 350 to 816 MHz; 548 MHz at tt | extracted ring | met |
 | period_ratio (ring) | >= 1.2 | 1.765 (ss_hot) | 1.765 to 1.849; 1.821 at tt | extracted ring | met |
-| lock_fast (ring, 20 samples) | <= 30 ns | 0 ns | 40 of 40 samples at 0 ns | extracted ring | met |
-| lock_slow (ring, 20 samples) | <= 30 ns | 19.3 ns (ss_hot sample 12) | 40 of 40 samples lock | extracted ring | met |
+| lock_fast (lock, 20 samples) | <= 30 ns | 0 ns | 40 of 40 samples at 0 ns | schematic ring | met; margin open (lock_fast_margin) |
+| lock_slow (lock, 20 samples) | <= 30 ns | 15.7 ns (ss_hot sample 8) | the specification runs this row on the schematic; there this bench's 40 samples lock (worst slow spread 5.10%), but another set of 20 draws of the same schematic held one sample that failed to lock in the slow range at both corners, and the margin row misses | schematic ring | **open** (lock_slow_margin) |
+| lock_slow_margin, lock_fast_margin (lock, own rows) | sigma of (high - low) / period over 20 samples <= 1.67% | 2.46% slow, 2.29% fast (ss_cold) | 1.97% slow, 1.92% fast at ss_hot: a ring that never locks is 3.9 sigma away in the slow range at ss_cold (doc/notes/lock_margin.md; attempts 7-10 in doc/attempts/lock_slow.md) | schematic ring | **open** |
 | settle (top) | <= 10% | 0.0092% (ff_cold) | 0.0047% to 0.0092% | extracted ring | met |
 | power_fast (top) | <= 3 mW | 2.85 mW (tt, ring at 548 MHz) | the architecture's budget of 2.7 mW is missed by 0.15 mW | extracted ring | met |
 | function_tt, function_all (top) | 0 | 0 | 0 at every corner | extracted ring | met |
@@ -92,7 +91,7 @@ stage bench's period equation (extracted stage, drawn-wire estimates) gives 1,85
 the ring's 1,824 ps. The preset bench at ss_cold: reset current 747 uA for the ring while RST holds,
 127 uA for a SET fight (nfet against the low-Vt pfet stack) and 244 uA for a CLR fight. The drawn
 stage is 26% slower than its schematic (doc/notes/c_stage_rev3_sizing.md), so it was sized on its
-extraction. Planted faults, all four caught in run L: stage 3's reverse wire on the wrong
+extraction. Planted faults, all four caught in run M: stage 3's reverse wire on the wrong
 neighbour in the layout (LVS, str_ring.toml); the health test's RCT compare off by two samples
 (health_bench 6); stage 6's SLOW tied on (model_fast_tt 31.3%: the drawn ring with one slow stage
 runs at 2,671 ps at tt, the model of one healthy stage at 1,834 ps; run K gave model_fast
@@ -109,7 +108,7 @@ Two commands do all the set-up and work, from the project's root:
                  # HOME on the machine of run K, ngspice 2,227 CPU-s)
     make test    # builds everything from source, runs the measurement tests and signoff run
                  # on each configuration in signoff/ (side by side); fails on any failure
-                 # (111 minutes on the 8 cores of run L)
+                 # (65 minutes on the 8 cores of run M)
 
 The project needs `signoff`, its sign-off tool, and ngspice, xschem, Magic, Netgen, KLayout,
 Icarus Verilog, Yosys, OpenROAD with its flow scripts, tclsh and make, and gnuplot for the
@@ -127,7 +126,7 @@ list `signoff/pending`, which `make test` prints; no release is cut while a row 
 | `benches/` | ngspice decks: `ring`, `top` and `top_slow` (one body, `top_body.inc`), `stage`, `preset`, `sampler`, `ripple`, and the model bench's `model_stage`, `model_ring`, `model_noise`; `stage_chain.sp` (the stage under test and its neighbours, shared by `stage` and `model_stage`) and `wires.sp` (the drawn stage-to-stage wire loads); definitions in `doc/benches/` |
 | `layout/` | `str_ring.tcl` (Magic Tcl, the kit's device generators): `make layout` draws `c_stage` and `str_ring` into `build/layout/`; `make layout-png` draws `doc/layout.png` |
 | `crossings/` | the crossings of the ranges, run once outside CI by `make crossings` (doc/crossings.md) |
-| `measure/` | Tcl measurements (period, intervals, spread, lock, settle, parity, the stage fit) and their tcltest cases |
+| `measure/` | Tcl measurements (period, intervals, spread, lock, settle, parity, the stage fit), the command benches (`model.tcl`, `lock.tcl`: the ring deck on the schematic ring at the mismatch samples, `health.tcl`) and their tcltest cases |
 | `signoff/` | `entropy.toml` (kind models, the whole IP), `str_ring.toml` (kind analog, the drawn ring), the locked limits, `pending` |
 | `model/` | `str_model.sv`: the ring's real-number model (event form and decimated phase form), and its Icarus bench `model_tb.sv` |
 | `rtl/`, `tb/` | `health_test.sv` (the start-up health test) and `health_params.svh` (K and cutoffs, written by `measure/claim.tcl`); its self-checking bench and reset test |

@@ -18,7 +18,11 @@ SIGNOFF PASS; entropy.toml SIGNOFF FAIL, 29 of 37 spec items passed and the 3 pl
 caught: its flow bench stopped because it inherited `make test`'s -j2, mended in 59fa1e5, where
 `signoff sim signoff/entropy.toml flow` alone gives the figures below; every other miss is on the
 pending list; README); it gives every figure of the ring, top, stage, sampler, preset, ripple and
-model benches below that names it. "Run G", the whole CI run at 3fe0532 (the same design; exit 2,
+model benches below that names it. "Run M", the whole CI run at be5f739 (exit 0, 3,905 s on 8
+cores; str_ring.toml SIGNOFF PASS; entropy.toml SIGNOFF OPEN, 29 of 40 spec items passed, every
+miss pending, the 3 planted faults caught), repeats run K and run L figure for figure for every
+ring, top, stage, preset, ripple and model row quoted here, and gives the lock rows, now run on
+the schematic ring (lock bench). "Run G", the whole CI run at 3fe0532 (the same design; exit 2,
 3,558 s on a faster machine), gave the same figures for the ring, top, stage, sampler, preset and
 ripple benches wherever this datasheet quotes them; its model bench stopped before the model ran.
 Earlier runs, of the revision-2 stage: "run E" the whole CI run at af26277 (exit 0, 6,383 s;
@@ -79,10 +83,21 @@ couples into the slower ring.
 
 Both plots were drawn from run G (whose figures run K repeats) by `make plots RUN=build/signoff/entropy` (plots/*.gp).
 
-**Mismatch yield of the lock rows** (run K, ring bench, 20 fixed-seed mismatch samples at each of
-ss_cold and ss_hot, extracted): fast range 40 of 40 samples lock at 0 ns; slow range 40 of 40
-lock within 19.3 ns (ss_hot sample 12; limit 30 ns): lock_slow is met (doc/attempts/lock_slow.md).
-Over the 40 samples the fast spread is at most 3.82% and the slow spread at most 5.73%.
+**Mismatch yield of the lock rows.** The specification runs the lock rows on the schematic ring
+(the lock bench, doc/benches/lock.md: the ring bench's deck with the xschem c_stage and
+spice/str_ring.sp's estimated wire loads, 20 fixed-seed mismatch samples at each of ss_cold and
+ss_hot; run M). On this bench's samples the fast range locks at 0 ns in 40 of 40 and the slow
+range in 40 of 40 within 15.7 ns (ss_hot sample 8; limit 30 ns), with spreads of at most 7.39%
+(fast) and 5.10% (slow). But another set of 20 draws of the same schematic held one sample that
+failed to lock in the slow range at both corners (P12 1,435 ps high and 1,832 ps low at ss_cold,
+a spread of 12.1%), and the margin is thin: over this bench's 20 samples the slow range's
+(high - low) / period has a sigma of 2.46% at ss_cold and 1.97% at ss_hot (fast 2.29% and 1.92%),
+so a ring whose alternation reaches the 10% that never locks lies about 3.9 sigma from the mean at
+ss_cold, some 6 rings in 10^5 (280 more seeds at ss_cold, a screen outside CI: none failed, the
+worst 8.98%). lock_slow is not called met: the rows lock_slow_margin and lock_fast_margin (sigma
+at most 1.67%) stand open (doc/notes/lock_margin.md, doc/attempts/lock_slow.md). The drawn ring's
+own 40 samples (run K, extracted, before the lock rows moved to the schematic) all locked, within
+19.3 ns.
 
 ## Power (run K, top bench, fast range, extracted ring)
 
@@ -221,7 +236,8 @@ The sampler, XOR tree and buffer are not drawn yet.
 ## Open items
 
 Printed by CI from `signoff/pending`; each stands with its best figure and, where attempts were
-made, their records in doc/attempts/ (figures of runs K and L, which agree but for the sampler bench):
+made, their records in doc/attempts/ (figures of runs K, L and M, which agree but for the sampler
+bench and the lock rows):
 - The raw bit's bias: ring parity duty 31.9% at ff_cold in the fast range (met at the other
   corners) and 16.7-44.8% in the slow range, against 40-60%; OUT duty 73% at ss_hot (fast) and
   25% at ff_cold and 39.5% at tt (slow), against 35-65% (40-60% at tt); OUT runs 7.5-21 points
@@ -231,8 +247,9 @@ made, their records in doc/attempts/ (figures of runs K and L, which agree but f
 - The capture offset: -31.5 (tt), -41.7 (ss_cold), -47.9 (ss_hot), -22.6 ps (ff_cold) as the worst
   pairing over the level held, against 5.4, 9, 9 and 4 ps (sampler bench, run L;
   doc/attempts/sampler_delta.md).
-- CI: 6,639 s on 8 cores (run L), inside CI's 120 minutes, over the 90-minute budget
-  (doc/notes/ci_time.md).
+- The lock rows' margin under mismatch on the schematic: sigma of (high - low) / period 2.46%
+  slow and 2.29% fast at ss_cold against 1.67% (lock bench, run M; doc/notes/lock_margin.md,
+  doc/attempts/lock_slow.md).
 - The health test's claim, K and cutoffs are the revision-2 ring's (see Health test above).
 - The sampler's capture offset at the crossing ff, 1.62 V, 125 C was last run behind the
   revision-2 stage (+10.64 ps against 9.32 ps; doc/crossings.md) and is not rerun yet.

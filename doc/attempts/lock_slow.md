@@ -66,7 +66,7 @@ ring, 20 mismatch samples at ss_cold and at ss_hot), all 40 samples lock: the lo
 ## The margin on the schematic (rows lock_slow_margin, lock_fast_margin)
 
 The lock rows run on the schematic ring in the lock bench (doc/benches/lock.md); its 20 samples
-at each slow corner lock, but the slow range's high - low has a sigma of 2.40% (ss_cold) and 1.92%
+at each slow corner lock, but the slow range's high - low has a sigma of 2.46% (ss_cold) and 1.97%
 (ss_hot) of the period against the margin rows' 1.67% (doc/notes/lock_margin.md, which also gives
 the sensitivity of each device). The attempts below were judged first by the same one-off
 sensitivity sum (schematic, nominal ss_cold, the eight devices of largest share run again and the
@@ -89,8 +89,8 @@ Also run on the schematic, as 8 and 9 with the keeper nfet alone shortened: L 1.
 slope_fast at 0.17 and 0.13 at tt (0.32 committed); L 2 at 0.16 at ss_cold: the keeper pays for the
 wider inverter's energy, but the faster core lowers the fast slope toward the row's 0.1 (DR22).
 
-Best figure: the committed stage, sigma 2.40% (ss_cold) and 1.92% (ss_hot) slow, 2.24% and 1.87%
-fast, on the lock bench's 20 samples. What the mend needs: the wider X -> QB inverter of attempt 8
+Best figure: the committed stage, sigma 2.46% (ss_cold) and 1.97% (ss_hot) slow, 2.29% and 1.92%
+fast, on the lock bench's 20 samples (run M). What the mend needs: the wider X -> QB inverter of attempt 8
 or 9, power found elsewhere in the ring, QB's capacitor seen through a wider switch so that the
 slow slope stays under 0.6, and the output inverter re-centred on the extracted stage at all four
 corners.

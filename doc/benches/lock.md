@@ -25,7 +25,10 @@ It runs one ngspice process (`num_threads=1`) in `$SIGNOFF_DIR`.
 `measure/ring.tcl` on the deck's `ring_fast.dat` and `ring_slow.dat`, exactly as the ring bench
 (doc/benches/ring.md): lock = end of the last interval of P12 after release that is more than 10%
 from the mean of the window (from release + 30 ns), less the release; 0 if none. The bench prints
-all of the ring bench's figures; the rows judge `lock_fast_ns` and `lock_slow_ns`.
+all of the ring bench's figures; the locked rows judge `lock_fast_ns` and `lock_slow_ns`, and the
+project's rows `lock_slow_margin` and `lock_fast_margin` the sigma over the 20 samples of
+`hilo_slow_pct` and `hilo_fast_pct`, (high - low) / period of P12, at most 1.67% (signoff/entropy.toml;
+doc/notes/lock_margin.md).
 
 Tests: `measure/tests/lock.test` (the deck written from a ring deck, a wrong or doubled step line,
 a missing include, a netlist that defines c_stage, the command run outside signoff).

@@ -1,7 +1,9 @@
 # Ring bench (`benches/ring.sp`, `measure/ring.tcl`)
 
-Run: `signoff sim signoff/entropy.toml ring --corner C --samples 0` for the nominal corners;
-`--samples 20` at ss_cold and ss_hot for the lock rows (20 runs).
+Run: `signoff sim signoff/entropy.toml ring --corner C --samples 0` at the four corners (rows
+spread_fast, spread_slow, freq_fast, period_ratio, parity_duty_fast, parity_duty_slow). The lock
+rows run this deck on the schematic ring at the mismatch samples, at TMAX 20 ps, in the lock
+bench (doc/benches/lock.md).
 
 ## Circuit
 Two `str_ring` (`spice/str_ring.sp`), one held at RANGE = 1 (fast) and one at RANGE = 0 (slow)
@@ -40,13 +42,14 @@ The deck writes `ring_fast.dat` and `ring_slow.dat`, each with the columns
 | spread | max \|interval - mean\| / mean over the window |
 | lock | end of the last interval after release that is more than 10% from the mean, less release (0 if none) |
 | high / low | mean window interval starting at a rising / falling crossing of `p12` |
+| hilo | (high - low) / period: the phase's high/low alternation, which is the spread where it dominates (the lock bench's margin rows hold its sigma over the mismatch samples) |
 | clkstep | (mean window interval whose midpoint sees `clk` high - the same with `clk` low) / mean |
 | parity | share of the time from release + 30 ns to the last sample for which the XOR of the 13 phases, each digitised at 50%, is 1, from the crossing times of all phases |
 
 Figures: `freq_fast_mhz`, `period_fast_ps`, `period_slow_ps`, `period_ratio`, `spread_fast_pct`,
 `spread_slow_pct`, `lock_fast_ns`, `lock_slow_ns`, `high_fast_ps`, `low_fast_ps`, `high_slow_ps`,
 `low_slow_ps`, `clkstep_fast_pct`, `clkstep_slow_pct`, `parity_duty_fast_pct`,
-`parity_duty_slow_pct`.
+`parity_duty_slow_pct`, `hilo_fast_pct`, `hilo_slow_pct`.
 
 A ring with fewer than 20 window intervals, or with no `p12` event in the last two mean intervals of
 the data (stopped), is an error; so is a missing or garbled file or column.

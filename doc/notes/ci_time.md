@@ -60,3 +60,21 @@ step (about 7,300 CPU-s, but outside DR21's 0.1 point on a sample's slow spread,
 judges a sample's spread; the scheduling model above gives a spec phase of 97 minutes with the
 sample runs at 20 ps against 116 without, with run K's CPU a run; it gave 117 minutes for run K's measured 113, and 116 for run L's measured 104), or the slow range's whole-circuit runs started with the top bench's,
 which signoff's order does not allow for a project row, or a machine about 1.3 times faster.
+
+**The lock's order and the lock bench (run M).** The locked limits now stand longest bench first
+(top_slow, top, model, ring, lock, then the logic) and hold the lock rows in a bench of their own:
+the ring bench's deck at TMAX 20 ps on the schematic ring, at the 2 x 20 mismatch samples
+(doc/benches/lock.md); the ring bench runs its four corners only. DR23's comparison: the 40
+samples' deck at 10 ps against 20 ps (the lock bench's own deck, run directly with its seed line,
+one-off): every verdict kept, lock times within 1.2 ps, spreads within 0.05 point (0.046 fast and
+0.015 slow at ss_cold, 0.021 and 0.014 at ss_hot), the slow range's high - low within 0.53 ps.
+Run M (the whole CI run at be5f739, `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone, 8
+cores): 3,905 s wall, exit 0; spec phase 3,617 s, faults 283 s. ngspice CPU-s (`make cputime`):
+top 8,363 and top_slow 7,719 in 4 runs each (at most 2,505, top at ff_cold), lock 5,634 in 40
+runs (141 a run, at most 174), ring 1,386 in 4 (347 a run), ripple 521, str_ring.toml's ring 487
+in 4; the model bench 465-564 s wall a corner on three processes; stage 75-84 s, sampler 88-92 s,
+preset 119 s wall a run (folder to last log). The eight top runs start first and hold the cores
+for about 40 minutes while the rest packs in behind them. The same top and top_slow decks took 16,082
+CPU-s here against run L's 20,121, so part of the gain is the machine's (or its load); the rest is
+the ring bench's 40 sample runs at 10 ps (16,725 CPU-s in run L with its 4 corners) replaced by the
+lock bench's 40 at 20 ps on the schematic (5,634) and the order.

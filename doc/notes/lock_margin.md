@@ -8,17 +8,17 @@ steady alternation of 1,435 ps high and 1,832 ps low at ss_cold (spread 12.1% ag
 at ss_hot), so its last interval more than 10% off the mean was at the end of the run.
 
 **What this project's runs show.** The lock bench (doc/benches/lock.md) on the circuit of 304433a,
-`signoff sim signoff/entropy.toml lock --corner C --samples 20`, schematic:
+`signoff sim signoff/entropy.toml lock --corner C --samples 20`, schematic (the whole run M of the
+README repeats every figure; sigma is signoff's, over the 20 samples):
 
 | corner | range | samples that lock | worst lock (ns) | worst spread | hilo = (high - low) / period over the 20 samples: mean, sigma |
 |---|---|---|---|---|---|
-| ss_cold | slow | 20 of 20 | 3.59 | 5.10% (sample 12) | -1.08%, 2.40% |
-| ss_hot | slow | 20 of 20 | 15.69 | 4.86% (sample 6) | -1.89%, 1.92% |
-| ss_cold | fast | 20 of 20 | 0 | 7.39% (sample 6) | -0.95%, 2.24% |
-| ss_hot | fast | 20 of 20 | 0 | 5.43% (sample 6) | +0.25%, 1.87% |
+| ss_cold | slow | 20 of 20 | 3.59 | 5.10% (sample 12) | -1.08%, 2.46% |
+| ss_hot | slow | 20 of 20 | 15.69 | 4.86% (sample 6) | -1.89%, 1.97% |
+| ss_cold | fast | 20 of 20 | 0 | 7.39% (sample 6) | -0.95%, 2.29% |
+| ss_hot | fast | 20 of 20 | 0 | 5.43% (sample 6) | +0.25%, 1.92% |
 
-(sigma here over the 20 samples as a population; without mismatch the slow spread is 1.37% at
-ss_cold and 2.17% at ss_hot, `--samples 0`.) Seeds 21 to 300 of the same deck at ss_cold (the lock
+(Without mismatch the slow spread is 1.37% at ss_cold and 2.17% at ss_hot, `--samples 0`.) Seeds 21 to 300 of the same deck at ss_cold (the lock
 bench's deck with its seed line changed, at TMAX 40 ps to 75 ns; a one-off screen outside the
 project) gave the slow range's high - low a mean of -46 ps and a sigma of 73 ps over 280 rings, and
 no ring above 10%: the worst was seed 117 at 8.77% (8.98% with the lock bench's own step and
@@ -33,7 +33,7 @@ stage 6 at a time by one sigma of its threshold (a DC source in series with its 
 ring loaded by its sampler bank as in the lock deck, nominal ss_cold, 75 ns at TMAX 20 ps, and read
 the high - low of all 13 phases from release + 30 ns. By the ring's symmetry the sum of the squared
 changes over the phases is that device's share of any one phase's variance; the sum over the
-devices, 75.5 ps, agrees with the 20 samples' 78 ps (at ss_hot, where the 75 ns run leaves the
+devices, 75.5 ps, agrees with the 20 samples' 80 ps (at ss_hot, where the 75 ns run leaves the
 nominal ring less settled, the sum overstates the samples' sigma by about a third; the shares are
 given).
 
@@ -51,8 +51,8 @@ In the slow range QB carries its MOS capacitor behind a transmission gate and ri
 slowly; a slow edge turns the threshold of whatever device drives or receives it into time: MP2's
 drive, the switch's conductance, and the RB inputs' thresholds (MNR, MPR) of the stage before. In
 the fast range the output nfet MNO, the shortest and narrowest nfet, holds more than half. (The
-linear sum gives 1.46% of the period for the fast range at ss_cold against the samples' 2.24%; the
-slow range's agrees.)
+linear sum gives 1.46% of the period for the fast range at ss_cold against the samples' 2.29%;
+for the slow range 2.31% against 2.46%.)
 
 **Not fixed yet.** The cure that works on the schematic is a QB that moves fast in the slow range:
 a wider X -> QB inverter with the slow capacitors re-split (MP2 1.34 um and MN2 1.55 um with QB's
