@@ -286,7 +286,8 @@ repeats for every ring, top, stage, sampler and preset figure quoted; DR21's CPU
      - not built yet: only str_ring and c_stage are drawn
    * - M1
      - Measured, not a review finding. Schematic lock under mismatch: P12's high - low sigma is
-       2.4% of the slow period at ss_cold, so never locking (10%) is 3.9 sigma away
+       2.4% of the slow period at ss_cold, so never locking (10%) is 3.9 sigma away; the tail
+       is longer than a normal one's, so this is no failure rate
      - thin lock margin
      - not fixed: attempts 7-10, doc/attempts/lock_slow.md
      - lock_slow_margin, lock_fast_margin (pending)

@@ -59,8 +59,8 @@ on its extracted layout (doc/notes/c_stage_rev3_sizing.md).
 | freq_fast (ring) | >= 300 MHz | 350 MHz (ss_hot) | 350 to 816 MHz; 548 MHz at tt | extracted ring | met |
 | period_ratio (ring) | >= 1.2 | 1.765 (ss_hot) | 1.765 to 1.849; 1.821 at tt | extracted ring | met |
 | lock_fast (lock, 20 samples) | <= 30 ns | 0 ns | 40 of 40 samples at 0 ns | schematic ring | met; margin open (lock_fast_margin) |
-| lock_slow (lock, 20 samples) | <= 30 ns | 15.7 ns (ss_hot sample 8) | the specification runs this row on the schematic; there this bench's 40 samples lock (worst slow spread 5.10%), but another set of 20 draws of the same schematic held one sample that failed to lock in the slow range at both corners, and the margin row misses | schematic ring | **open** (lock_slow_margin) |
-| lock_slow_margin, lock_fast_margin (lock, own rows) | sigma of (high - low) / period over 20 samples <= 1.67% | 2.46% slow, 2.29% fast (ss_cold) | 1.97% slow, 1.92% fast at ss_hot: a ring that never locks is 3.9 sigma away in the slow range at ss_cold (doc/notes/lock_margin.md; attempts 7-10 in doc/attempts/lock_slow.md) | schematic ring | **open** |
+| lock_slow (lock, 20 samples) | <= 30 ns | 15.7 ns (ss_hot sample 8) | the specification runs this row on the schematic; there this bench's 40 samples lock (worst slow spread 5.10%), but other draws of the same schematic held rings that never locked in the slow range, and the margin row misses | schematic ring | **open** (lock_slow_margin) |
+| lock_slow_margin, lock_fast_margin (lock, own rows) | sigma of (high - low) / period over 20 samples <= 1.67% | 2.46% slow, 2.29% fast (ss_cold) | 1.97% slow, 1.92% fast at ss_hot: a ring that never locks is 3.9 sigma away in the slow range at ss_cold; the tail is longer than a normal one's, so this is no failure rate (doc/notes/lock_margin.md; attempts 7-10 in doc/attempts/lock_slow.md) | schematic ring | **open** |
 | settle (top) | <= 10% | 0.0092% (ff_cold) | 0.0047% to 0.0092% | extracted ring | met |
 | power_fast (top) | <= 3 mW | 2.85 mW (tt, ring at 548 MHz) | the architecture's budget of 2.7 mW is missed by 0.15 mW | extracted ring | met |
 | function_tt, function_all (top) | 0 | 0 | 0 at every corner | extracted ring | met |

@@ -88,13 +88,15 @@ Both plots were drawn from run G (whose figures run K repeats) by `make plots RU
 spice/str_ring.sp's estimated wire loads, 20 fixed-seed mismatch samples at each of ss_cold and
 ss_hot; run M). On this bench's samples the fast range locks at 0 ns in 40 of 40 and the slow
 range in 40 of 40 within 15.7 ns (ss_hot sample 8; limit 30 ns), with spreads of at most 7.39%
-(fast) and 5.10% (slow). But another set of 20 draws of the same schematic held one sample that
-failed to lock in the slow range at both corners (P12 1,435 ps high and 1,832 ps low at ss_cold,
-a spread of 12.1%), and the margin is thin: over this bench's 20 samples the slow range's
-(high - low) / period has a sigma of 2.46% at ss_cold and 1.97% at ss_hot (fast 2.29% and 1.92%),
-so a ring whose alternation reaches the 10% that never locks lies about 3.9 sigma from the mean at
-ss_cold, some 6 rings in 10^5 (280 more seeds at ss_cold, a screen outside CI: none failed, the
-worst 8.98%). lock_slow is not called met: the rows lock_slow_margin and lock_fast_margin (sigma
+(fast) and 5.10% (slow). But other draws of the same schematic held rings that never locked in
+the slow range (two of a set of 40 at ss_cold, P12 1,435 ps high and 1,832 ps low, a spread of
+12.1%, and 1,470 / 1,826 ps, 10.8%), and the margin is thin: over this bench's 20 samples the slow
+range's (high - low) / period has a sigma of 2.46% at ss_cold and 1.97% at ss_hot (fast 2.29% and
+1.92%), so a ring whose alternation reaches the 10% that never locks lies about 3.9 sigma from
+the mean at ss_cold. That gives no failure rate: the slow range's (high - low) / period has a
+longer tail toward short high times than a normal one (280 more seeds at ss_cold, a screen outside
+CI: none failed, the worst 8.98%, already further out than a normal tail would put the worst of
+280). lock_slow is not called met: the rows lock_slow_margin and lock_fast_margin (sigma
 at most 1.67%) stand open (doc/notes/lock_margin.md, doc/attempts/lock_slow.md). The drawn ring's
 own 40 samples (run K, extracted, before the lock rows moved to the schematic) all locked, within
 19.3 ns.

@@ -1,11 +1,15 @@
 # Lock under mismatch on the schematic: the phases' high/low balance has too little margin
 
 **Failure.** The specification runs the lock rows on the schematic ring (spice/str_ring.sp with its
-estimated wire loads, the xschem c_stage). One set of 20 fixed-seed mismatch draws of that ring
-(the ring bench's deck, ss_cold and ss_hot, not this project's seeds) held one ring that never
-locked in the slow range at either temperature: it kept its 4 tokens, but P12 settled into a
-steady alternation of 1,435 ps high and 1,832 ps low at ss_cold (spread 12.1% against 10%; 13.6-14.8%
-at ss_hot), so its last interval more than 10% off the mean was at the end of the run.
+estimated wire loads, the xschem c_stage). A set of 40 fixed-seed mismatch draws of that ring,
+not this project's seeds (loaded by its sampler bank; ss, 1.62 V, -40 C; RST and RANGE through
+50 ohm with 100 ps edges; 65 ns at a 20 ps step), held two rings that never locked in the slow
+range. Both kept their 4 tokens, but P12 settled into a steady alternation, 1,435 ps high and
+1,832 ps low (spread 12.1% against 10%) in one and 1,470 ps and 1,826 ps (10.8%) in the other,
+steady to 150 ns at a 10 ps step, so the last interval more than 10% off the mean was at the end
+of the run. Both fail in the same way on the ring bench's load (5 fF on each flop output, RANGE
+flipped 10 ns after release, 95 ns). At ss_hot the first fails too (spread 13.6-14.8%); the second
+locks there, with a spread of 9.8%.
 
 **What this project's runs show.** The lock bench (doc/benches/lock.md) on the circuit of 304433a,
 `signoff sim signoff/entropy.toml lock --corner C --samples 20`, schematic (the whole run M of the
@@ -23,8 +27,18 @@ bench's deck with its seed line changed, at TMAX 40 ps to 75 ns; a one-off scree
 project) gave the slow range's high - low a mean of -46 ps and a sigma of 73 ps over 280 rings, and
 no ring above 10%: the worst was seed 117 at 8.77% (8.98% with the lock bench's own step and
 length, 7.54% at ss_hot). The row holds on these 20 samples; the margin does not. A ring fails
-where |high - low| reaches 10% of its period (327 ps at ss_cold), 3.9 sigma from the mean: about
-6 rings in 10^5 at ss_cold. The fast range's margin is much the same (4.0 sigma at ss_cold).
+where |high - low| reaches 10% of its period (327 ps at ss_cold), 3.9 sigma from the mean (the
+fast range's margin is much the same, 4.0 sigma at ss_cold).
+
+**Sigma gives no failure rate.** In the slow range the distribution of (high - low) / period has a
+longer tail toward short high times than a normal one. Over the 13 phases of the 40 draws of the
+Failure paragraph (520 values), (high - low) / period has a mean of -1.46% and a sigma of 2.34%;
+five values lie below -8% and two below -10%, where a normal curve of that mean and sigma puts 1.4
+and 0.07. In the 280-seed screen the worst ring (8.77%) lies at least 3.3 sigma from the mean,
+which a normal tail gives at most once in 2,000 rings. So the 3.9 sigma above measures the margin
+and gives no share of rings that never lock, and other draws of this schematic held rings that
+never locked in the slow range. The fast range's tail has not been counted; its 4.0 sigma is no
+failure rate either.
 
 **Cause: device thresholds against slow edges.** The kit's mismatch model varies each device's
 threshold alone (delvto, with sigma A/sqrt(W L) and, for the standard nfet, a factor that grows
