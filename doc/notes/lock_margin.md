@@ -36,9 +36,8 @@ Failure paragraph (520 values), (high - low) / period has a mean of -1.46% and a
 five values lie below -8% and two below -10%, where a normal curve of that mean and sigma puts 1.4
 and 0.07. In the 280-seed screen the worst ring (8.77%) lies at least 3.3 sigma from the mean,
 which a normal tail gives at most once in 2,000 rings. So the 3.9 sigma above measures the margin
-and gives no share of rings that never lock, and other draws of this schematic held rings that
-never locked in the slow range. The fast range's tail has not been counted; its 4.0 sigma is no
-failure rate either.
+and gives no share of rings that never lock. The fast range's tail has not been counted; its 4.0
+sigma is no failure rate either.
 
 **Cause: device thresholds against slow edges.** The kit's mismatch model varies each device's
 threshold alone (delvto, with sigma A/sqrt(W L) and, for the standard nfet, a factor that grows
